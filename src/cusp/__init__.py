@@ -1,0 +1,1 @@
+"""cusp-glitch: Liberty toolkit and ngspice characteriser for sky130_fd_sc_hd sequential cells."""
