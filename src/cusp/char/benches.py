@@ -1,0 +1,398 @@
+"""The benches of a sequential cell as deck sections: stimulus timelines, measures and RES lines.
+
+Each section is one template of src/cusp/spice/templates filled for one table and one side state:
+  sweep  - delay and transition tables (clk2q: CLK->Q rising_edge; clear: RESET_B->Q)
+  search - constraints by bisection on an offset x (setup, hold, recovery, removal, min_pulse_width)
+  pincap - rise and fall capacitance of one input, charge over swing
+Times are in seconds, levels in volts, loads in farads inside the deck; every stimulus edge is a
+straight ramp whose 20-80% time (times slew_derate_from_library) is the index value, so its full
+swing takes index / swing with swing = (upper - lower threshold) / derate.
+A search decides pass or fail only from measures that always succeed (`find ... at`, `max`, `min`);
+the one `when` measure runs on the relaxed probe, which must pass.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from cusp.char.cellspec import CellSpec
+from cusp.spice.deck import indent, pwl_lines, render
+
+TFAST = "20e-12"       # full-swing time of an edge that only sets a state up
+RES_ABS = 1e-12        # search resolution: 1 ps or 1% of the value, whichever is larger
+RES_REL = 0.01
+MAX_STEPS = 24         # a count, not a time: a search that has not closed by then is an error
+DEGRADE = 1.10         # pass: clock-to-Q within 10% of its relaxed value
+
+
+@dataclass
+class Env:
+    """Corner figures a bench needs (from the shipped header of the corner)."""
+    vdd: float
+    lower: float = 0.2      # slew thresholds, as fractions of vdd
+    upper: float = 0.8
+    derate: float = 1.0     # slew_derate_from_library
+
+    @property
+    def swing(self) -> float:
+        return (self.upper - self.lower) / self.derate
+
+
+@dataclass
+class Section:
+    table: str
+    kind: str                    # sweep | search | pincap
+    text: str
+    names: list[str]             # RES names each point prints
+    shape: tuple[int, int]
+    meta: dict = field(default_factory=dict)
+
+
+def _net(pin: str) -> str:
+    return pin.lower()
+
+
+def _echo(table: str, names: list[str], ij: str = "$&i $&j") -> list[str]:
+    return [f'echo "RES {table} {ij} {n} = $&{n}"' for n in names]
+
+
+def _waves(spec: CellSpec, waves: dict, env: Env, tag: str) -> list[str]:
+    """alter lines for every input of the cell; pins not named in waves sit at their level in waves['_hold']."""
+    lines = ["let order_bad = 0"]
+    for pin in _inputs(spec):
+        v0, edges = waves[pin]
+        lines += pwl_lines(_net(pin), _lvl(v0, env), [(t, _lvl(l, env), f) for t, l, f in edges], tag)
+    return lines
+
+
+def _lvl(level, env: Env) -> str:
+    if level in (0, 1):
+        return "0" if level == 0 else repr(env.vdd)
+    return str(level)
+
+
+def _inputs(spec: CellSpec) -> list[str]:
+    pins = [spec.clock] + list(spec.data)
+    if spec.clear:
+        pins.append(spec.clear)
+    return pins
+
+
+def _held(spec: CellSpec, state: dict, waves: dict) -> dict:
+    """Pins without a wave of their own hold the side state's level (a missing level is an error)."""
+    out = dict(waves)
+    for pin in _inputs(spec):
+        if pin not in out:
+            if pin not in state:
+                raise ValueError(f"{spec.name}: the bench gives {pin} no level and the side state names none")
+            out[pin] = (state[pin], [])
+    return out
+
+
+def state_name(state: dict) -> str:
+    return " ".join(f"{k}={v}" for k, v in sorted(state.items())) or "none"
+
+
+# ---------------------------------------------------------------- delay and transition sweeps
+
+def clk2q(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env: Env, table: str) -> Section:
+    """CLK->Q rising_edge: one transient per point captures 0, then 1 (cell_rise), then 0 (cell_fall)."""
+    q = _net(spec.output)
+    d = spec.data[0]
+    k3 = 3 * spec.window_kohm * 1e3
+    timeline = [
+        f"let h = tf + 0.4e-9 + {k3!r} * c",
+        "let r0 = tf + 0.1e-9",
+        "let r1 = r0 + 2 * h",
+        "let r2 = r0 + 4 * h",
+        "let tstop = r2 + h",
+    ]
+    waves = {
+        spec.clock: (0, [("r0", 1, "tf"), ("r0 + h", 0, "tf"), ("r1", 1, "tf"), ("r1 + h", 0, "tf"), ("r2", 1, "tf")]),
+        d: (0, [("r0 + 1.5 * h", 1, TFAST), ("r0 + 3.5 * h", 0, TFAST)]),
+    }
+    v20, v50, v80 = env.lower * env.vdd, 0.5 * env.vdd, env.upper * env.vdd
+    meas = [
+        "let ta = r1 - tf / 2",
+        f"meas tran qpre1 find v({q}) at=$&ta",
+        f"meas tran t50r when v({q})={v50!r} rise=1 td=$&ta",
+        f"meas tran t20r when v({q})={v20!r} rise=1 td=$&ta",
+        f"meas tran t80r when v({q})={v80!r} rise=1 td=$&ta",
+        "let tb = r2 - tf / 2",
+        f"meas tran qpre2 find v({q}) at=$&tb",
+        f"meas tran t50f when v({q})={v50!r} fall=1 td=$&tb",
+        f"meas tran t80f when v({q})={v80!r} fall=1 td=$&tb",
+        f"meas tran t20f when v({q})={v20!r} fall=1 td=$&tb",
+        f"meas tran qend find v({q}) at=$&tz",
+        "let cell_rise = t50r - r1",
+        f"let rise_transition = (t80r - t20r) / {env.derate!r}",
+        "let cell_fall = t50f - r2",
+        f"let fall_transition = (t20f - t80f) / {env.derate!r}",
+    ]
+    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "qpre1", "qpre2", "qend", "order_bad"]
+    text = render("sweep", table=table, about=f"{spec.clock}->{spec.output} rising_edge, side state {state_name(state)}",
+                  var1="input_net_transition", var2="total_output_net_capacitance",
+                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
+                  tag=table, swing=repr(env.swing), timeline=indent(timeline, 4),
+                  stimulus=indent(_waves(spec, _held(spec, state, waves), env, table), 4),
+                  measures=indent(meas + _echo(table, names), 4))
+    checks = {"qpre1": ("max", 0.02 * env.vdd), "qpre2": ("min", 0.98 * env.vdd), "qend": ("max", 0.1 * env.vdd),
+              "order_bad": ("max", 0)}
+    return Section(table, "sweep", text, names, (len(idx1), len(idx2)),
+                   dict(arc="clk2q", related_pin=spec.clock, state=state, index_1=idx1, index_2=idx2, checks=checks,
+                        figures=["cell_rise", "rise_transition", "cell_fall", "fall_transition"]))
+
+
+def clear(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env: Env, table: str) -> Section:
+    """RESET_B->Q clear: capture 1, set CLK then D to the side state, then RESET_B falls (cell_fall)."""
+    q = _net(spec.output)
+    d = spec.data[0]
+    k3 = 3 * spec.window_kohm * 1e3
+    timeline = [
+        f"let hc = 0.4e-9 + {k3!r} * c",
+        f"let h = tf + 0.4e-9 + {k3!r} * c",
+        "let r0 = 0.1e-9",
+        "let ta = r0 + 2 * hc",
+        "let tb = ta + 0.3e-9",
+        "let trb = tb + 0.3e-9 + tf / 2",
+        "let tstop = trb + h",
+    ]
+    clk_edges = [("r0", 1, TFAST), ("r0 + hc", 0, TFAST)]
+    if state.get(spec.clock) == 1:
+        clk_edges.append(("ta", 1, TFAST))
+    d_edges = [("tb", 0, TFAST)] if state.get(d) == 0 else []
+    waves = {spec.clock: (0, clk_edges), d: (1, d_edges), spec.clear: (1, [("trb", 0, "tf")])}
+    v20, v50, v80 = env.lower * env.vdd, 0.5 * env.vdd, env.upper * env.vdd
+    meas = [
+        "let tx = trb - tf / 2",
+        f"meas tran qpre1 find v({q}) at=$&tx",
+        f"meas tran t50f when v({q})={v50!r} fall=1 td=$&tx",
+        f"meas tran t80f when v({q})={v80!r} fall=1 td=$&tx",
+        f"meas tran t20f when v({q})={v20!r} fall=1 td=$&tx",
+        f"meas tran qend find v({q}) at=$&tz",
+        "let cell_fall = t50f - trb",
+        f"let fall_transition = (t20f - t80f) / {env.derate!r}",
+    ]
+    names = ["cell_fall", "fall_transition", "qpre1", "qend", "order_bad"]
+    text = render("sweep", table=table, about=f"{spec.clear}->{spec.output} clear, side state {state_name(state)}",
+                  var1="input_net_transition", var2="total_output_net_capacitance",
+                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
+                  tag=table, swing=repr(env.swing), timeline=indent(timeline, 4),
+                  stimulus=indent(_waves(spec, _held(spec, state, waves), env, table), 4),
+                  measures=indent(meas + _echo(table, names), 4))
+    checks = {"qpre1": ("min", 0.98 * env.vdd), "qend": ("max", 0.1 * env.vdd), "order_bad": ("max", 0)}
+    return Section(table, "sweep", text, names, (len(idx1), len(idx2)),
+                   dict(arc="clear", related_pin=spec.clear, state=state, index_1=idx1, index_2=idx2, checks=checks,
+                        figures=["cell_fall", "fall_transition"]))
+
+
+# ---------------------------------------------------------------- constraint searches
+
+def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
+    """Pass: Q has crossed 50% toward VALUE by r1 + 1.1 * drel, stays past 50% to the end, ends within 10% of the rail."""
+    half = 0.5 * env.vdd
+    lines = [
+        f"let tq = r1 + {DEGRADE!r} * drel",
+        f"meas tran qa find v({q}) at=$&tq",
+        f"meas tran qx {'min' if value else 'max'} v({q}) from=$&tq to=$&tz",
+        f"meas tran qe find v({q}) at=$&tz",
+    ]
+    if value:
+        ok = f"(qa gt {half!r}) and (qx gt {half!r}) and (qe gt {0.9 * env.vdd!r}) and (order_bad eq 0)"
+    else:
+        ok = f"(qa lt {half!r}) and (qx lt {half!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+    return lines, ok
+
+
+def _relaxed(q: str, value: int, env: Env) -> list[str]:
+    edge = "rise" if value else "fall"
+    return [f"meas tran tqr when v({q})={0.5 * env.vdd!r} {edge}=1 td=$&r1s",
+            "let drel = tqr - r1"]
+
+
+def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, probe, passes, relaxed, lo, hi,
+            relaxed_x, meta, cload) -> Section:
+    rel = relaxed if relaxed else ["let drel = 0"]
+    text = render("search", table=table, about=about, var1=var1, var2=var2,
+                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
+                  tag=table, swing=repr(env.swing), cload=repr(cload), lo=lo, hi=hi,
+                  relaxed=relaxed_x, timeline=indent(timeline, 6),
+                  stimulus=indent(_waves(spec, waves, env, table), 6), probe=indent(probe, 6), passes=passes,
+                  relaxed_measure=indent(rel, 8), res_rel=repr(RES_REL), res_abs=repr(RES_ABS),
+                  max_steps=MAX_STEPS)
+    if not relaxed:
+        text = text.replace("    let phase = 0\n", "    let phase = 1\n", 1)
+    return Section(table, "search", text, ["value", "lo", "bracket", "relaxed"], (len(idx1), len(idx2)),
+                   dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), **meta))
+
+
+def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, env: Env, table: str,
+               cload: float) -> Section:
+    """setup_rising / hold_rising of the first data pin; sense 'rise' or 'fall' is the data pin's edge.
+
+    setup: D reaches 50% x before CLK's 50%; the new value must be captured.
+    hold:  D leaves the captured value x after CLK's 50% (x may be negative); the old value must be captured.
+    The smallest passing x is written.
+    """
+    q, d = _net(spec.output), spec.data[0]
+    v = 1 if sense == "rise" else 0
+    if check == "setup":
+        lo, hi = "-0.5 * (tf1 + tf2) - 0.2e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
+        timeline = [
+            "let span = 0.5 * (tf1 + tf2) + 0.8e-9",
+            "let r0 = tf1 + 0.1e-9",
+            "let rf = r0 + tf1 + 0.4e-9",
+            "let r1 = r0 + 2 * tf1 + span + tf2 + 1.5e-9",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf1 + tf2 + 1.5e-9",
+        ]
+        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf", 0, "tf1"), ("r1", 1, "tf1")]),
+                 d: (1 - v, [("r1 - x", v, "tf2")])}
+        captured = v
+        relaxed_x = "hi + 0.5e-9"
+    else:
+        lo, hi = "-0.5 * (tf1 + tf2) - 0.8e-9", "0.5 * (tf1 + tf2) + 0.4e-9"
+        timeline = [
+            "let span = 0.5 * (tf1 + tf2) + 0.8e-9",
+            "let r0 = tf1 + 0.1e-9",
+            "let rf = r0 + tf1 + 0.4e-9",
+            "let tdf = r0 + tf1 / 2 + 0.4e-9",
+            "let r1 = r0 + 2 * tf1 + tf2 + span + 1.0e-9",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf1 + tf2 + span + 2.0e-9",
+        ]
+        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf", 0, "tf1"), ("r1", 1, "tf1")]),
+                 d: (v, [("tdf", 1 - v, TFAST), ("r1 + x", v, "tf2")])}
+        captured = 1 - v
+        relaxed_x = "hi + 0.5e-9"
+    probe, passes = _capture_probe(q, captured, env)
+    about = f"{check}_rising {'rise' if v else 'fall'}_constraint of {d} to {spec.clock}, side state {state_name(state)}"
+    meta = dict(arc=check, pin=d, related_pin=spec.clock, timing_type=f"{check}_rising", sense=sense, state=state)
+    return _search(spec, table, about, "related_pin_transition", "constrained_pin_transition", idx1, idx2, env,
+                   timeline, _held(spec, state, waves), probe, passes, _relaxed(q, captured, env), lo, hi,
+                   relaxed_x, meta, cload)
+
+
+def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: Env, table: str,
+                     cload: float) -> Section:
+    """recovery_rising / removal_rising of the clear pin (its rising edge, release).
+
+    recovery: RESET_B rises x before CLK's 50%; the clock edge must capture D=1 within 10% of relaxed.
+    removal:  RESET_B rises x after CLK's 50%; the clock edge must be ignored: Q stays below 50% and ends low.
+    """
+    q, rb = _net(spec.output), spec.clear
+    if check == "recovery":
+        lo, hi = "-0.5 * (tf1 + tf2) - 0.2e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
+        timeline = [
+            "let span = 0.5 * (tf1 + tf2) + 0.8e-9",
+            "let r1 = span + 0.5e-9 + tf2 / 2 + tf1 / 2 + 0.2e-9",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf1 + tf2 + 1.5e-9",
+        ]
+        waves = {spec.clock: (0, [("r1", 1, "tf1")]), rb: (0, [("r1 - x", 1, "tf2")])}
+        probe, passes = _capture_probe(q, 1, env)
+        relaxed = _relaxed(q, 1, env)
+        relaxed_x = "hi + 0.5e-9"
+    else:
+        lo, hi = "-0.5 * (tf1 + tf2) - 0.4e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
+        timeline = [
+            "let span = 0.5 * (tf1 + tf2) + 0.4e-9",
+            "let r1 = tf1 / 2 + tf2 / 2 + span + 0.3e-9",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf2 + 0.5 * (tf1 + tf2) + 0.8e-9 + 1.5e-9",
+        ]
+        waves = {spec.clock: (0, [("r1", 1, "tf1")]), rb: (0, [("r1 + x", 1, "tf2")])}
+        half = 0.5 * env.vdd
+        probe = [f"meas tran qx max v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
+        passes = f"(qx lt {half!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+        relaxed = None
+        relaxed_x = "hi"
+    about = f"{check}_rising rise_constraint of {rb} to {spec.clock}, side state {state_name(state)}"
+    meta = dict(arc=check, pin=rb, related_pin=spec.clock, timing_type=f"{check}_rising", sense="rise", state=state)
+    return _search(spec, table, about, "related_pin_transition", "constrained_pin_transition", idx1, idx2, env,
+                   timeline, _held(spec, state, waves), probe, passes, relaxed, lo, hi, relaxed_x, meta, cload)
+
+
+def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env: Env, table: str,
+                    cload: float) -> Section:
+    """min_pulse_width of CLK (rise: high pulse, fall: low pulse) or of the clear pin (fall: low pulse).
+
+    The pulse is x wide between its 50% points; its ramps take the full-swing time tf, so the narrowest
+    pulse that can be applied is tf wide (lo = tf + 1 ps). CLK: the pulse must capture D within 10% of the
+    relaxed clock-to-Q and Q must hold. Clear: Q must end cleared and not rise again.
+    """
+    q, d = _net(spec.output), spec.data[0]
+    half = 0.5 * env.vdd
+    lo, hi = "tf1 + 1e-12", "tf1 + 1.0e-9"
+    if pin == spec.clock and sense == "rise":
+        timeline = [
+            "let r0 = tf1 + 0.1e-9",
+            "let rf0 = r0 + tf1 + 0.4e-9",
+            "let td1 = rf0 + tf1 / 2 + 0.2e-9",
+            "let r1 = rf0 + tf1 + 0.6e-9",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf1 + 1.0e-9 + 0.5e-9 + tf1 + 1.5e-9",
+        ]
+        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf0", 0, "tf1"), ("r1", 1, "tf1"), ("r1 + x", 0, "tf1")]),
+                 d: (0, [("td1", 1, TFAST)])}
+        probe, passes = _capture_probe(q, 1, env)
+        relaxed = _relaxed(q, 1, env)
+    elif pin == spec.clock and sense == "fall":
+        timeline = [
+            "let r0 = tf1 + 0.1e-9",
+            "let td1 = r0 + tf1 / 2 + 0.4e-9",
+            "let r1 = r0 + 2 * tf1 + 1.0e-9 + 0.5e-9 + 0.8e-9 + tf1",
+            "let r1s = r1 - tf1 / 2",
+            "let tstop = r1 + tf1 + 1.5e-9",
+        ]
+        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("r1 - x", 0, "tf1"), ("r1", 1, "tf1")]),
+                 d: (0, [("td1", 1, TFAST)])}
+        probe, passes = _capture_probe(q, 1, env)
+        relaxed = _relaxed(q, 1, env)
+    elif pin == spec.clear and sense == "fall":
+        timeline = [
+            "let r0 = 0.1e-9",
+            "let ta = r0 + 0.6e-9",
+            "let r1 = ta + 0.6e-9 + tf1 / 2",
+            "let r1s = r1 - tf1 / 2",
+            "let tend = r1 + x + tf1 / 2",
+            "let tstop = r1 + tf1 + 1.0e-9 + 0.5e-9 + tf1 + 1.5e-9",
+        ]
+        clk_edges = [("r0", 1, TFAST), ("r0 + 0.3e-9", 0, TFAST)]
+        if state.get(spec.clock) == 1:
+            clk_edges.append(("ta", 1, TFAST))
+        waves = {spec.clock: (0, clk_edges), d: (1, []), spec.clear: (1, [("r1", 0, "tf1"), ("r1 + x", 1, "tf1")])}
+        probe = [f"meas tran qx max v({q}) from=$&tend to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
+        passes = f"(qx lt {half!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+        relaxed = None
+    else:
+        raise ValueError(f"{spec.name}: no min_pulse_width bench for {pin} {sense}")
+    about = f"min_pulse_width {sense}_constraint of {pin}, side state {state_name(state)}"
+    meta = dict(arc="min_pulse_width", pin=pin, related_pin=pin, timing_type="min_pulse_width", sense=sense,
+                state=state, slew_limited_ok=True)
+    return _search(spec, table, about, "related_pin_transition", "none", idx1, [0.0], env, timeline,
+                   _held(spec, state, waves), probe, passes, relaxed, lo, hi, "hi + 0.5e-9", meta, cload)
+
+
+# ---------------------------------------------------------------- pin capacitance
+
+def pincap(spec: CellSpec, pin: str, slew: float, env: Env, table: str, cload: float) -> Section:
+    """Charge over swing of one input: precondition Q=0 with a clock pulse, then ramp the pin away from
+    its idle level and back, holding the other inputs in the cell file's state (no output switches)."""
+    state = dict(spec.pincap[pin])
+    state.pop(spec.output, None)
+    idle = 1 if pin == spec.clear else 0
+    timeline = ["let r0 = 0.1e-9", "let ta = 1.2e-9", "let tb = ta + tf + 1.5e-9", "let tstop = tb + tf + 1.5e-9"]
+    waves = {}
+    if pin == spec.clock:
+        waves[pin] = (0, [("r0", 1, TFAST), ("r0 + 0.5e-9", 0, TFAST), ("ta + tf / 2", 1, "tf"), ("tb + tf / 2", 0, "tf")])
+    else:
+        waves[spec.clock] = (0, [("r0", 1, TFAST), ("r0 + 0.5e-9", 0, TFAST)] +
+                             ([("r0 + 0.9e-9", 1, TFAST)] if state.get(spec.clock) == 1 else []))
+        waves[pin] = (idle, [("ta + tf / 2", 1 - idle, "tf"), ("tb + tf / 2", idle, "tf")])
+    text = render("pincap", table=table, pin=pin, net=_net(pin), out=_net(spec.output),
+                  about=f"held at {state_name(state)}", cload=repr(cload), slew=repr(slew), swing=repr(env.swing),
+                  timeline="\n".join(timeline),
+                  stimulus="\n".join(_waves(spec, _held(spec, state, waves), env, table)))
+    first = "fall" if idle else "rise"
+    return Section(table, "pincap", text, ["c_first", "c_second", "out_max", "out_min", "order_bad"],
+                   (1, 1), dict(arc="pincap", pin=pin, first=first, state=state, slew=slew))

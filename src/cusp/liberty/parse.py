@@ -1,0 +1,176 @@
+"""Liberty text -> Group tree, with the lark LALR grammar in liberty.lark.
+
+The tree is built while parsing (a transformer run inside the LALR parser), so no
+parse tree is kept. Errors are LibertySyntaxError with `file:line:col: what was expected`.
+"""
+
+from __future__ import annotations
+
+from functools import lru_cache
+from pathlib import Path
+
+from lark import Lark, Transformer, UnexpectedCharacters, UnexpectedInput, UnexpectedToken
+
+from .errors import LibertySyntaxError
+from .model import Attr, Complex, Group, Value
+
+_GRAMMAR = Path(__file__).with_name("liberty.lark")
+
+_NAMES = {"LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'", "COLON": "':'",
+          "SEMICOLON": "';'", "COMMA": "','", "BARE": "a name or number", "STRING": "a quoted string",
+          "OP": "an operator", "$END": "end of file"}
+
+
+class _Build(Transformer):
+    """Makes Group/Attr/Complex/Value objects as the parser reduces each rule."""
+
+    def start(self, c):
+        return c[0]
+
+    def group(self, c):
+        name, args = c[0], c[1]
+        return Group(str(name), args or [], c[2:], name.line)
+
+    def simple(self, c):
+        return Attr(str(c[0]), c[1], c[0].line)
+
+    def complex(self, c):
+        return Complex(str(c[0]), c[1] or [], c[0].line)
+
+    def args(self, c):
+        return c
+
+    def string(self, c):
+        return Value(c[0][1:-1], True)
+
+    def expr(self, c):
+        if len(c) == 1:
+            return Value(str(c[0]), False)
+        # Tokens joined as written: a space where the source had any whitespace.
+        parts = [str(c[0])]
+        for prev, tok in zip(c, c[1:]):
+            if tok.start_pos != prev.end_pos:
+                parts.append(" ")
+            parts.append(str(tok))
+        return Value("".join(parts), False)
+
+
+@lru_cache(maxsize=1)
+def _parser() -> Lark:
+    return Lark(_GRAMMAR.read_text(), parser="lalr", lexer="contextual",
+                transformer=_Build(), propagate_positions=False, maybe_placeholders=True)
+
+
+def parse_text(text: str, filename: str = "<text>") -> Group:
+    """Parse Liberty text holding one top-level group; returns that group."""
+    try:
+        return _parser().parse(text)
+    except UnexpectedInput as e:
+        raise _syntax_error(e, text, filename) from None
+
+
+def parse_file(path) -> Group:
+    """Parse a Liberty file; errors name the file as given."""
+    path = Path(path)
+    return parse_text(path.read_text(), str(path))
+
+
+# ----------------------------------------------------------------- errors
+
+def _line_col(text: str, pos: int) -> tuple[int, int]:
+    line = text.count("\n", 0, pos) + 1
+    return line, pos - (text.rfind("\n", 0, pos) + 1) + 1
+
+
+def _expected(names) -> str:
+    shown = sorted(_NAMES.get(n, n) for n in names)
+    return shown[0] if len(shown) == 1 else "one of " + ", ".join(shown)
+
+
+def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertySyntaxError:
+    if isinstance(e, UnexpectedCharacters):
+        pos = e.pos_in_stream
+        line, col = _line_col(text, pos)
+        ch = text[pos]
+        if ch == '"':
+            return LibertySyntaxError(filename, line, col,
+                                      "unterminated string (a closing '\"' is expected before the end of the line)")
+        return LibertySyntaxError(filename, line, col,
+                                  f"unexpected character {ch!r}, expected {_expected(e.allowed or [])}")
+    if isinstance(e, UnexpectedToken):
+        tok = e.token
+        if tok.type == "$END":
+            opened = _innermost_open_group(e)
+            if opened is not None:
+                return LibertySyntaxError(filename, opened.line, opened.column,
+                                          f"group '{opened}' opened here is not closed: "
+                                          "expected '}' before end of file")
+            line, col = _line_col(text, len(text))
+            return LibertySyntaxError(filename, line, col,
+                                      f"unexpected end of file, expected {_expected(e.expected)}")
+        if "SEMICOLON" in e.expected:
+            end = _previous_token_end(text, tok.start_pos)
+            if _line_col(text, end)[0] < tok.line:
+                line, col = _line_col(text, end)
+                return LibertySyntaxError(filename, line, col, "expected ';' at the end of the line")
+        shown = f"string {tok.value}" if tok.type == "STRING" else repr(str(tok.value))
+        return LibertySyntaxError(filename, tok.line, tok.column,
+                                  f"unexpected {shown}, expected {_expected(e.expected)}")
+    line, col = getattr(e, "line", 0), getattr(e, "column", 0)
+    return LibertySyntaxError(filename, line, col, str(e).splitlines()[0])
+
+
+def _innermost_open_group(e: UnexpectedToken):
+    """The name token of the innermost group whose '{' has no '}' yet."""
+    try:
+        stack = e.interactive_parser.parser_state.value_stack
+    except AttributeError:
+        return None
+    for i in range(len(stack) - 1, -1, -1):
+        item = stack[i]
+        if getattr(item, "type", None) == "LBRACE":
+            for j in range(i - 1, -1, -1):
+                if getattr(stack[j], "type", None) == "LPAR" and j > 0:
+                    return stack[j - 1]
+            return None
+    return None
+
+
+def _previous_token_end(text: str, pos: int) -> int:
+    """Position just after the last token before `pos` (skips blanks, comments, continuations)."""
+    i = pos
+    while i > 0:
+        c = text[i - 1]
+        if c in " \t\r\n\f":
+            i -= 1
+        elif c == "\\" and text[i:i + 1] in ("\n", "\r", " ", "\t"):
+            i -= 1
+        elif c == "/" and i >= 2 and text[i - 2] == "*":
+            start = text.rfind("/*", 0, i - 2)
+            i = start if start >= 0 else i
+            if start < 0:
+                break
+        else:
+            line_start = text.rfind("\n", 0, i) + 1
+            cut = _line_comment_start(text[line_start:i])
+            if cut is None:
+                break
+            i = line_start + cut
+    return i
+
+
+def _line_comment_start(line: str) -> int | None:
+    """Index of a `//` outside quotes in `line`, or None."""
+    quoted = False
+    k = 0
+    while k < len(line) - 1:
+        c = line[k]
+        if c == "\\" and quoted:
+            k += 2
+            continue
+        if c == '"':
+            quoted = not quoted
+        elif not quoted and line.startswith("//", k):
+            return k
+        k += 1
+    return None

@@ -1,0 +1,71 @@
+"""Group tree -> Liberty text in one canonical layout.
+
+Four spaces per level, one item per line, `values(...)` with one row per line joined by
+backslash continuations (as the shipped files write them). Every value is written from
+its text: the source text when untouched, the %.10g text a change through the API made.
+"""
+
+from __future__ import annotations
+
+import os
+import tempfile
+from pathlib import Path
+
+from .model import Attr, Complex, Group
+
+INDENT = "    "
+
+
+def write_text(group: Group) -> str:
+    """The Liberty text of `group` and everything in it."""
+    out: list[str] = []
+    _group(group, 0, out)
+    return "".join(out)
+
+
+def write_file(group: Group, path) -> None:
+    """Write `group` to `path` through a temporary file in the same folder renamed on
+    success; on any error nothing is left behind and an existing file is untouched."""
+    path = Path(path)
+    text = write_text(group)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+            f.flush()
+            os.fsync(f.fileno())
+        os.replace(tmp, path)
+    except BaseException:
+        try:
+            os.unlink(tmp)
+        except FileNotFoundError:
+            pass
+        raise
+
+
+def _args(args) -> str:
+    return ", ".join(a.source() for a in args)
+
+
+def _group(g: Group, level: int, out: list[str]) -> None:
+    pad = INDENT * level
+    out.append(f"{pad}{g.kind} ({_args(g.args)}) {{\n")
+    for item in g.items:
+        if isinstance(item, Attr):
+            out.append(f"{pad}{INDENT}{item.name} : {item.value.source()};\n")
+        elif isinstance(item, Complex):
+            _complex(item, level + 1, out)
+        elif isinstance(item, Group):
+            _group(item, level + 1, out)
+        else:
+            raise TypeError(f"cannot write {type(item).__name__} inside {g.label()}")
+    out.append(f"{pad}}}\n")
+
+
+def _complex(c: Complex, level: int, out: list[str]) -> None:
+    pad = INDENT * level
+    if c.name == "values" and len(c.args) > 1:
+        sep = ", \\\n" + pad + INDENT
+        out.append(f"{pad}values({sep.join(a.source() for a in c.args)});\n")
+    else:
+        out.append(f"{pad}{c.name}({_args(c.args)});\n")

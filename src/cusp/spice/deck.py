@@ -1,0 +1,64 @@
+"""Render SPICE deck templates (src/cusp/spice/templates/*.sp) into one deck per cell.
+
+Templates are ngspice text with ${name} fields; the deck written for a
+cell runs by hand with `ngspice -b deck.sp`. This module knows ngspice syntax only: piecewise-linear
+stimulus lines and control-language lets. What the benches do is in cusp.char.benches.
+"""
+from __future__ import annotations
+
+import re
+from importlib import resources
+
+FIELD = re.compile(r"\$\{(\w+)\}")
+
+
+def template(name: str) -> str:
+    """The text of src/cusp/spice/templates/NAME.sp."""
+    return resources.files("cusp.spice").joinpath("templates", f"{name}.sp").read_text()
+
+
+def render(name: str, **fields) -> str:
+    """Fill the ${name} fields of a template (ngspice's own $&var stays as it is).
+
+    A field the template names but the caller did not give, or one given but not in the template,
+    is an error: a deck is never written with a hole in it.
+    """
+    text = template(name)
+    named = set(FIELD.findall(text))
+    missing = named - fields.keys()
+    extra = fields.keys() - named
+    if missing or extra:
+        raise KeyError(f"template {name}: missing fields {sorted(missing)}, unknown fields {sorted(extra)}")
+    return FIELD.sub(lambda m: str(fields[m.group(1)]), text)
+
+
+def indent(lines: list[str], n: int) -> str:
+    pad = " " * n
+    return "\n".join(pad + ln for ln in lines)
+
+
+def pwl_lines(net: str, v0: str, edges: list[tuple[str, str, str]], tag: str) -> list[str]:
+    """Control-language lines that rewrite source v_NET to a piecewise-linear wave.
+
+    v0 is the starting level (an expression); each edge is (t50, level, tfull): the time its ramp
+    crosses 50%, the level it goes to, and its full-swing time, all control-language expressions.
+    The ramp runs from t50 - tfull/2 to t50 + tfull/2. Breakpoints that would not rise in time are
+    counted into the vector `order_bad`, which the bench echoes so that Python refuses the point.
+    """
+    lines: list[str] = []
+    points = ["0", v0]
+    prev = None
+    level = v0
+    for k, (t50, new, tfull) in enumerate(edges):
+        a, b = f"e_{tag}_{net}_{k}a", f"e_{tag}_{net}_{k}b"
+        lines.append(f"let {a} = ({t50}) - ({tfull}) / 2")
+        lines.append(f"let {b} = {a} + ({tfull})")
+        first = prev if prev is not None else "0"
+        lines.append(f"let order_bad = order_bad + ({a} le {first})")
+        points += [f"$&{a}", level, f"$&{b}", new]
+        level = new
+        prev = b
+    if not edges:
+        points += ["1", v0]
+    lines.append(f"alter @v_{net}[pwl] = [ {' '.join(points)} ]")
+    return lines

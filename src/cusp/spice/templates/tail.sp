@@ -1,0 +1,5 @@
+echo "MARK end"
+rusage time
+echo "DONE"
+.endc
+.end
