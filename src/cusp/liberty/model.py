@@ -463,6 +463,8 @@ class Table:
         rows = [v.as_floats() for v in c.args]
         i1, i2 = self.index_1, self.index_2
         where = f"table {self.group.label()} at line {self.group.line}"
+        if i2 is not None and i1 is None:
+            raise LibertyValueError(f"{where}: index_2 without index_1")
         if i2 is not None:
             if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
                 raise LibertyValueError(f"{where}: values are {len(rows)}x{[len(r) for r in rows]}, "

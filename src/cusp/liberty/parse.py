@@ -70,9 +70,17 @@ def parse_text(text: str, filename: str = "<text>") -> Group:
 
 
 def parse_file(path) -> Group:
-    """Parse a Liberty file; errors name the file as given."""
+    """Parse a UTF-8 (or ASCII) Liberty file; errors name the file as given."""
     path = Path(path)
-    return parse_text(path.read_text(), str(path))
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        before = data[:e.start].decode("utf-8")
+        line, col = _line_col(before, len(before))
+        raise LibertySyntaxError(str(path), line, col,
+                                 f"byte 0x{data[e.start]:02x} is not UTF-8 text") from None
+    return parse_text(text, str(path))
 
 
 # ----------------------------------------------------------------- errors
@@ -91,7 +99,7 @@ def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertySyntax
     if isinstance(e, UnexpectedCharacters):
         pos = e.pos_in_stream
         line, col = _line_col(text, pos)
-        ch = text[pos]
+        ch = text[pos] if pos < len(text) else ""
         if ch == '"':
             return LibertySyntaxError(filename, line, col,
                                       "unterminated string (a closing '\"' is expected before the end of the line)")
@@ -102,36 +110,60 @@ def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertySyntax
         if tok.type == "$END":
             opened = _innermost_open_group(e)
             if opened is not None:
-                return LibertySyntaxError(filename, opened.line, opened.column,
-                                          f"group '{opened}' opened here is not closed: "
+                name, args = opened
+                return LibertySyntaxError(filename, name.line, name.column,
+                                          f"group {name} ({args}) opened here is not closed: "
                                           "expected '}' before end of file")
             line, col = _line_col(text, len(text))
             return LibertySyntaxError(filename, line, col,
                                       f"unexpected end of file, expected {_expected(e.expected)}")
-        if "SEMICOLON" in e.expected:
+        expected = set(e.expected)
+        if "SEMICOLON" in expected and "RPAR" in expected:
+            # LALR shares one state for a value after ':' and one inside '(...)';
+            # the nearest ':' or '(' on the stack tells which one this is.
+            inside = _value_context(e)
+            if inside == "COLON":
+                expected -= {"RPAR", "COMMA"}
+            elif inside == "LPAR":
+                expected.discard("SEMICOLON")
+        if "SEMICOLON" in expected:
             end = _previous_token_end(text, tok.start_pos)
             if _line_col(text, end)[0] < tok.line:
                 line, col = _line_col(text, end)
                 return LibertySyntaxError(filename, line, col, "expected ';' at the end of the line")
         shown = f"string {tok.value}" if tok.type == "STRING" else repr(str(tok.value))
         return LibertySyntaxError(filename, tok.line, tok.column,
-                                  f"unexpected {shown}, expected {_expected(e.expected)}")
+                                  f"unexpected {shown}, expected {_expected(expected)}")
     line, col = getattr(e, "line", 0), getattr(e, "column", 0)
     return LibertySyntaxError(filename, line, col, str(e).splitlines()[0])
 
 
-def _innermost_open_group(e: UnexpectedToken):
-    """The name token of the innermost group whose '{' has no '}' yet."""
+def _value_stack(e: UnexpectedToken) -> list:
     try:
-        stack = e.interactive_parser.parser_state.value_stack
+        return e.interactive_parser.parser_state.value_stack
     except AttributeError:
-        return None
+        return []
+
+
+def _value_context(e: UnexpectedToken) -> str | None:
+    """'COLON' when the parser stands in a simple attribute's value, 'LPAR' inside
+    a complex attribute's or group's arguments, None when the stack does not say."""
+    for item in reversed(_value_stack(e)):
+        kind = getattr(item, "type", None)
+        if kind in ("COLON", "LPAR"):
+            return kind
+    return None
+
+
+def _innermost_open_group(e: UnexpectedToken):
+    """(name token, argument text) of the innermost group whose '{' has no '}' yet."""
+    stack = _value_stack(e)
     for i in range(len(stack) - 1, -1, -1):
-        item = stack[i]
-        if getattr(item, "type", None) == "LBRACE":
-            for j in range(i - 1, -1, -1):
-                if getattr(stack[j], "type", None) == "LPAR" and j > 0:
-                    return stack[j - 1]
+        if getattr(stack[i], "type", None) == "LBRACE":
+            for j in range(i - 1, 0, -1):
+                if getattr(stack[j], "type", None) == "LPAR":
+                    args = stack[j + 1] if j + 1 < i and isinstance(stack[j + 1], list) else []
+                    return stack[j - 1], ", ".join(a.source() for a in args)
             return None
     return None
 

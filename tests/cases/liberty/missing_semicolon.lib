@@ -1,0 +1,9 @@
+library ("garbled") {
+    time_unit : "1ns";
+    cell ("garbled__buf_1") {
+        area : 3.75
+        pin ("A") {
+            direction : "input";
+        }
+    }
+}
