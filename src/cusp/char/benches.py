@@ -99,16 +99,18 @@ def clk2q(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env
     q = _net(spec.output)
     d = spec.data[0]
     k3 = 3 * spec.window_kohm * 1e3
+    # r0: a fast clock pulse captures D=0 (sets Q up); r1 captures 1 (cell_rise), r2 captures 0 (cell_fall)
     timeline = [
         f"let h = tf + 0.4e-9 + {k3!r} * c",
-        "let r0 = tf + 0.1e-9",
-        "let r1 = r0 + 2 * h",
-        "let r2 = r0 + 4 * h",
+        "let r0 = 0.1e-9",
+        "let r1 = r0 + 1.0e-9 + tf / 2",
+        "let r2 = r1 + 2 * h",
         "let tstop = r2 + h",
     ]
     waves = {
-        spec.clock: (0, [("r0", 1, "tf"), ("r0 + h", 0, "tf"), ("r1", 1, "tf"), ("r1 + h", 0, "tf"), ("r2", 1, "tf")]),
-        d: (0, [("r0 + 1.5 * h", 1, TFAST), ("r0 + 3.5 * h", 0, TFAST)]),
+        spec.clock: (0, [("r0", 1, TFAST), ("r0 + 0.3e-9", 0, TFAST), ("r1", 1, "tf"), ("r1 + h", 0, "tf"),
+                         ("r2", 1, "tf")]),
+        d: (0, [("r0 + 0.5e-9", 1, TFAST), ("r1 + 1.5 * h", 0, TFAST)]),
     }
     v20, v50, v80 = env.lower * env.vdd, 0.5 * env.vdd, env.upper * env.vdd
     meas = [
@@ -221,7 +223,7 @@ def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, pr
                   max_steps=MAX_STEPS)
     if not relaxed:
         text = text.replace("    let phase = 0\n", "    let phase = 1\n", 1)
-    return Section(table, "search", text, ["value", "lo", "bracket", "relaxed"], (len(idx1), len(idx2)),
+    return Section(table, "search", text, ["value", "lo", "bracket", "relaxed", "span0", "steps"], (len(idx1), len(idx2)),
                    dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), **meta))
 
 
@@ -239,13 +241,14 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
         lo, hi = "-0.5 * (tf1 + tf2) - 0.2e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
         timeline = [
             "let span = 0.5 * (tf1 + tf2) + 0.8e-9",
-            "let r0 = tf1 + 0.1e-9",
-            "let rf = r0 + tf1 + 0.4e-9",
-            "let r1 = r0 + 2 * tf1 + span + tf2 + 1.5e-9",
+            "let r0 = 0.1e-9",
+            "let rf = r0 + 0.3e-9",
+            "let r1 = rf + 0.9e-9 + span + tf2 / 2",
             "let r1s = r1 - tf1 / 2",
             "let tstop = r1 + tf1 + tf2 + 1.5e-9",
         ]
-        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf", 0, "tf1"), ("r1", 1, "tf1")]),
+        # a fast clock pulse at r0 stores the old value; the edge at r1 is the one judged
+        waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
                  d: (1 - v, [("r1 - x", v, "tf2")])}
         captured = v
         relaxed_x = "hi + 0.5e-9"
@@ -253,14 +256,15 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
         lo, hi = "-0.5 * (tf1 + tf2) - 0.8e-9", "0.5 * (tf1 + tf2) + 0.4e-9"
         timeline = [
             "let span = 0.5 * (tf1 + tf2) + 0.8e-9",
-            "let r0 = tf1 + 0.1e-9",
-            "let rf = r0 + tf1 + 0.4e-9",
-            "let tdf = r0 + tf1 / 2 + 0.4e-9",
-            "let r1 = r0 + 2 * tf1 + tf2 + span + 1.0e-9",
+            "let r0 = 0.1e-9",
+            "let rf = r0 + 0.3e-9",
+            "let tdf = r0 + 0.4e-9",
+            "let r1 = tdf + 0.4e-9 + span + tf2 / 2",
             "let r1s = r1 - tf1 / 2",
-            "let tstop = r1 + tf1 + tf2 + span + 2.0e-9",
+            "let tstop = r1 + tf1 + tf2 + span + 1.5e-9",
         ]
-        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf", 0, "tf1"), ("r1", 1, "tf1")]),
+        # a fast clock pulse at r0 stores the value D leaves; the edge at r1 is the one judged
+        waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
                  d: (v, [("tdf", 1 - v, TFAST), ("r1 + x", v, "tf2")])}
         captured = 1 - v
         relaxed_x = "hi + 0.5e-9"
@@ -325,26 +329,26 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
     lo, hi = "tf1 + 1e-12", "tf1 + 1.0e-9"
     if pin == spec.clock and sense == "rise":
         timeline = [
-            "let r0 = tf1 + 0.1e-9",
-            "let rf0 = r0 + tf1 + 0.4e-9",
-            "let td1 = rf0 + tf1 / 2 + 0.2e-9",
-            "let r1 = rf0 + tf1 + 0.6e-9",
+            "let r0 = 0.1e-9",
+            "let rf0 = r0 + 0.3e-9",
+            "let td1 = rf0 + 0.2e-9",
+            "let r1 = td1 + 0.6e-9 + tf1 / 2",
             "let r1s = r1 - tf1 / 2",
             "let tstop = r1 + tf1 + 1.0e-9 + 0.5e-9 + tf1 + 1.5e-9",
         ]
-        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("rf0", 0, "tf1"), ("r1", 1, "tf1"), ("r1 + x", 0, "tf1")]),
+        waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf0", 0, TFAST), ("r1", 1, "tf1"), ("r1 + x", 0, "tf1")]),
                  d: (0, [("td1", 1, TFAST)])}
         probe, passes = _capture_probe(q, 1, env)
         relaxed = _relaxed(q, 1, env)
     elif pin == spec.clock and sense == "fall":
         timeline = [
-            "let r0 = tf1 + 0.1e-9",
-            "let td1 = r0 + tf1 / 2 + 0.4e-9",
-            "let r1 = r0 + 2 * tf1 + 1.0e-9 + 0.5e-9 + 0.8e-9 + tf1",
+            "let r0 = 0.1e-9",
+            "let td1 = r0 + 0.4e-9",
+            "let r1 = td1 + 0.3e-9 + 1.0e-9 + 0.5e-9 + 1.5 * tf1",
             "let r1s = r1 - tf1 / 2",
             "let tstop = r1 + tf1 + 1.5e-9",
         ]
-        waves = {spec.clock: (0, [("r0", 1, "tf1"), ("r1 - x", 0, "tf1"), ("r1", 1, "tf1")]),
+        waves = {spec.clock: (0, [("r0", 1, TFAST), ("r1 - x", 0, "tf1"), ("r1", 1, "tf1")]),
                  d: (0, [("td1", 1, TFAST)])}
         probe, passes = _capture_probe(q, 1, env)
         relaxed = _relaxed(q, 1, env)

@@ -44,21 +44,29 @@ def pwl_lines(net: str, v0: str, edges: list[tuple[str, str, str]], tag: str) ->
     crosses 50%, the level it goes to, and its full-swing time, all control-language expressions.
     The ramp runs from t50 - tfull/2 to t50 + tfull/2. Breakpoints that would not rise in time are
     counted into the vector `order_bad`, which the bench echoes so that Python refuses the point.
+
+    The wave is built as a vector and handed to `alter` whole, so breakpoints keep full double
+    precision (text through `$&` keeps six significant digits, which puts every breakpoint and the
+    stop time on one decimal grid; a step sequence then lands 1e-22 s short of a breakpoint and
+    ngspice aborts with "Timestep too small"). Every wave ends with a point at `tlast`, half a step
+    before the stop time (set by the template), so the last step is half a step long.
     """
-    lines: list[str] = []
-    points = ["0", v0]
-    prev = None
+    vec = f"pw_{tag}_{net}"
+    values = ["0", v0]
+    checks: list[str] = []
+    prev = "0"
     level = v0
     for k, (t50, new, tfull) in enumerate(edges):
         a, b = f"e_{tag}_{net}_{k}a", f"e_{tag}_{net}_{k}b"
-        lines.append(f"let {a} = ({t50}) - ({tfull}) / 2")
-        lines.append(f"let {b} = {a} + ({tfull})")
-        first = prev if prev is not None else "0"
-        lines.append(f"let order_bad = order_bad + ({a} le {first})")
-        points += [f"$&{a}", level, f"$&{b}", new]
+        checks.append(f"let {a} = ({t50}) - ({tfull}) / 2")
+        checks.append(f"let {b} = {a} + ({tfull})")
+        checks.append(f"let order_bad = order_bad + ({a} le {prev})")
+        values += [a, level, b, new]
         level = new
         prev = b
-    if not edges:
-        points += ["1", v0]
-    lines.append(f"alter @v_{net}[pwl] = [ {' '.join(points)} ]")
+    checks.append(f"let order_bad = order_bad + (tlast le {prev})")
+    values += ["tlast", level]
+    lines = checks + [f"let {vec} = vector({len(values)})"]
+    lines += [f"let {vec}[{k}] = {v}" for k, v in enumerate(values)]
+    lines.append(f"alter @v_{net}[pwl] = {vec}")
     return lines

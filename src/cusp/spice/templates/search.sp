@@ -17,6 +17,7 @@ while i < length(${tag}_x1)
     let tf2 = s2 / ${swing}
     let lo = ${lo}
     let hi = ${hi}
+    let span0 = hi - lo
     let drel = 0
     let x = ${relaxed}
     let bracket = 0
@@ -35,7 +36,10 @@ while i < length(${tag}_x1)
         let x = (lo + hi) / 2
       end
 ${timeline}
-      let tz = tstop - 2e-12
+      * the stop time lies on the step grid: a last step of a few femtoseconds aborts ngspice (Timestep too small)
+      let tstop = tstep * (floor(tstop / tstep) + 1)
+      let tz = tstop - tstep
+      let tlast = tstop - tstep / 2
 ${stimulus}
       tran $&tstep $&tstop 0 $&tstep
       echo "TRAN ${table}"
@@ -86,6 +90,8 @@ ${relaxed_measure}
     echo "RES ${table} $&i $&j lo = $&lo"
     echo "RES ${table} $&i $&j bracket = $&bracket"
     echo "RES ${table} $&i $&j relaxed = $&drel"
+    echo "RES ${table} $&i $&j span0 = $&span0"
+    echo "RES ${table} $&i $&j steps = $&steps"
     let j = j + 1
   end
   let i = i + 1

@@ -14,7 +14,10 @@ while i < length(${tag}_x1)
     let c = ${tag}_x2[j]
     alter cload = $&c
 ${timeline}
-    let tz = tstop - 2e-12
+    * the stop time lies on the step grid: a last step of a few femtoseconds aborts ngspice (Timestep too small)
+    let tstop = tstep * (floor(tstop / tstep) + 1)
+    let tz = tstop - tstep
+    let tlast = tstop - tstep / 2
 ${stimulus}
     tran $&tstep $&tstop 0 $&tstep
     echo "TRAN ${table}"

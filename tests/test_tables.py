@@ -1,0 +1,65 @@
+"""Result processing of cusp.char.tables: worst side state, search brackets, missing and garbled RES."""
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from cusp.char import tables as T
+from cusp.errors import SimError
+
+
+def test_worst_picks_greatest_in_both_orders():
+    assert T.worst([1.0, 2.0]) == (2.0, 1)
+    assert T.worst([2.0, 1.0]) == (2.0, 0)
+
+
+def test_worst_over_states_per_point():
+    a = [[1.0, 5.0]]
+    b = [[2.0, 4.0]]
+    val, win = T.worst_over_states([a, b])
+    assert val == [[2.0, 5.0]] and win == [[1, 0]]
+
+
+def _search(res, limited_ok=False):
+    sec = SimpleNamespace(table="setup_rise_0", shape=(1, 1),
+                          names=["value", "lo", "bracket", "relaxed", "span0", "steps"],
+                          meta={"relaxed": True, "slew_limited_ok": limited_ok})
+    return T.search_table("cellx", sec, {(0, 0): res})
+
+
+GOOD = {"value": 5e-11, "lo": 4e-11, "bracket": 0, "relaxed": 2e-10, "span0": 1e-9, "steps": 9}
+
+
+def test_search_closed_gives_value():
+    assert _search(dict(GOOD))["value"] == [[5e-11]]
+
+
+@pytest.mark.parametrize("code,words", [(1, "low end"), (2, "high end"), (3, "step limit"), (7, "unknown")])
+def test_search_bracket_failures_are_simerror(code, words):
+    with pytest.raises(SimError, match=words) as e:
+        _search(dict(GOOD, bracket=code))
+    assert "cellx" in str(e.value) and "setup_rise_0" in str(e.value) and "(0, 0)" in str(e.value)
+
+
+def test_slew_limited_pulse_writes_the_narrowest_pulse():
+    assert _search(dict(GOOD, bracket=1), limited_ok=True)["value"] == [[4e-11]]
+
+
+def test_missing_and_garbled_res_fail():
+    res = dict(GOOD)
+    del res["relaxed"]
+    with pytest.raises(SimError, match="relaxed missing"):
+        _search(res)
+    with pytest.raises(SimError, match="not a number"):
+        _search(dict(GOOD, value=math.nan))
+    sec = SimpleNamespace(table="t", shape=(1, 1), names=["value"], meta={})
+    with pytest.raises(SimError, match="no RES lines"):
+        T.search_table("cellx", sec, {})
+
+
+def test_sweep_check_just_past_limit():
+    sec = SimpleNamespace(table="clk2q_0", shape=(1, 1), names=["cell_rise", "qend"],
+                          meta={"figures": ["cell_rise"], "checks": {"qend": ("max", 0.18)}})
+    assert T.sweep_table("c", sec, {(0, 0): {"cell_rise": 2e-10, "qend": 0.18}})["cell_rise"] == [[2e-10]]
+    with pytest.raises(SimError, match="qend"):
+        T.sweep_table("c", sec, {(0, 0): {"cell_rise": 2e-10, "qend": 0.1800001}})
