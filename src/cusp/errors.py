@@ -1,23 +1,35 @@
-"""Errors of the characteriser: each names what failed."""
+"""Errors raised by the characteriser: the kit, the corner, and ngspice sessions.
+
+The Liberty layer has its own errors in cusp.liberty.errors.
+"""
+from __future__ import annotations
 
 
 class CuspError(Exception):
-    """Base class of the project's own errors."""
+    """Base class of the characteriser's errors."""
 
 
 class SimError(CuspError):
-    """An ngspice run that gives no value: an Error line, a failed measure, a missing RES line,
-    a non-zero exit or a bracket end that does not behave. Names the cell, table (arc) and point."""
+    """An ngspice session that failed, or printed results that cannot be used.
 
-    def __init__(self, cell, table, point, message):
-        self.cell, self.table, self.point, self.message = cell, table, point, message
-        where = f"point {point}" if point is not None else "no point"
-        super().__init__(f"{cell}: table {table}, {where}: {message}")
+    cell: the cell the session was for; table: the arc's table (the one whose MARK was seen last,
+    or None before the first); point: (i, j) of the table's grid, or None when the failure is not
+    at one point; message: what failed. str() names all four.
+    """
+
+    def __init__(self, cell: str, table: str | None, point: tuple[int, int] | None, message: str):
+        self.cell = cell
+        self.table = table
+        self.point = point
+        self.message = message
+        where = "none (before the first table)" if table is None else table
+        at = "none" if point is None else f"({point[0]}, {point[1]})"
+        super().__init__(f"cell {cell}, table {where}, point {at}: {message}")
 
 
 class KitError(CuspError):
-    """The kit, a kit file or a cell in it is missing or ambiguous."""
+    """The kit (PDK root, kit name, cell library, netlist, LEF) is absent or does not hold what was asked."""
 
 
 class CornerError(CuspError):
-    """A corner name that cannot be read, or one that disagrees with the shipped header."""
+    """A garbled corner name, or a corner that disagrees with the shipped Liberty header."""
