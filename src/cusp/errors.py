@@ -22,7 +22,7 @@ class SimError(CuspError):
         self.table = table
         self.point = point
         self.message = message
-        where = "none (before the first table)" if table is None else table
+        where = "none" if table is None else table
         at = "none" if point is None else f"({point[0]}, {point[1]})"
         super().__init__(f"cell {cell}, table {where}, point {at}: {message}")
 
