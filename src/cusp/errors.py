@@ -1,9 +1,4 @@
-"""Errors raised by the characteriser: the kit, the corner, and ngspice sessions.
-
-The Liberty layer has its own errors in cusp.liberty.errors.
-"""
 from __future__ import annotations
-
 
 class CuspError(Exception):
     """Base class of the characteriser's errors."""
@@ -33,3 +28,7 @@ class KitError(CuspError):
 
 class CornerError(CuspError):
     """A garbled corner name, or a corner that disagrees with the shipped Liberty header."""
+
+
+class ExtractError(CuspError):
+    """Magic missing or failing, a garbled extracted netlist, or one that does not match the plain netlist."""

@@ -1,4 +1,3 @@
-"""Cell files (src/cusp/cells/*.toml): pin roles, side states and function groups of each cell."""
 from __future__ import annotations
 
 import tomllib
@@ -22,6 +21,7 @@ class CellSpec:
     arcs: dict
     pincap: dict
     window_kohm: float
+    stored_nodes: list[str] = field(default_factory=list)
     source: str = field(repr=False, default="")
 
     @property
@@ -58,4 +58,5 @@ def load(short: str) -> CellSpec:
         raise CellSpecError(f"cells/{short}.toml: missing {', '.join(missing)}")
     return CellSpec(name=d["name"], kind=d["kind"], output=d["output"], clock=d["clock"], data=list(d["data"]),
                     clear=d.get("clear"), ff=d["ff"], arcs=d["arcs"], pincap=d["pincap"],
-                    window_kohm=float(d["window_kohm"]), source=f"cells/{short}.toml")
+                    window_kohm=float(d["window_kohm"]), stored_nodes=list(d.get("stored_nodes", [])),
+                    source=f"cells/{short}.toml")

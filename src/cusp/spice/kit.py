@@ -1,12 +1,3 @@
-"""Where the kit is, and what its files say about one cell: subckt text, port order, LEF area.
-
-Paths, under $PDK_ROOT/<kit> (sky130A):
-  netlist       libs.ref/<library>/spice/<library>.spice
-  device models libs.tech/combined/sky130.lib.spice (section: the corner's process, e.g. tt)
-  Liberty       libs.ref/<library>/lib/<library>__<corner>.lib
-  LEF           libs.ref/<library>/lef/<library>.lef
-Files are read once per process (the netlist is 0.9 MB, the LEF 1.4 MB).
-"""
 from __future__ import annotations
 
 import os
@@ -17,6 +8,8 @@ from pathlib import Path
 from cusp.errors import KitError
 
 MAX_CANDIDATES = 10      # cell names shown in a no-match or ambiguity error
+NETLISTS = ("plain", "extracted")
+EXTRACTED_DIR = Path("lib/netlists")     # `cusp extract` output, relative to the project's root
 
 _SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)[^\n]*\n.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 _MACRO = re.compile(r"^MACRO[ \t]+(\S+)[ \t]*\n(.*?)^END[ \t]+\1\b", re.M | re.S)
@@ -24,9 +17,17 @@ _SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
 class Kit:
-    """One cell library of one kit under the PDK root ($PDK_ROOT when pdk_root is not given)."""
+    """One cell library of one kit under the PDK root ($PDK_ROOT when pdk_root is not given).
 
-    def __init__(self, pdk_root=None, name: str = "sky130A", library: str = "sky130_fd_sc_hd"):
+    Paths under $PDK_ROOT/<kit>: netlist libs.ref/<library>/spice/<library>.spice; device models
+    libs.tech/combined/sky130.lib.spice (section: the corner's process); Liberty
+    libs.ref/<library>/lib/<library>__<corner>.lib; LEF libs.ref/<library>/lef/<library>.lef; layouts
+    libs.ref/<library>/mag/<cell>.mag. Extracted netlists are the project's own (`cusp extract`), one
+    file a cell in extracted_dir.
+    """
+
+    def __init__(self, pdk_root=None, name: str = "sky130A", library: str = "sky130_fd_sc_hd",
+                 extracted_dir=EXTRACTED_DIR):
         if pdk_root is None:
             pdk_root = os.environ.get("PDK_ROOT")
             if not pdk_root:
@@ -46,8 +47,7 @@ class Kit:
             raise KitError(f"cell library {library!r} is not in {refs}; libraries there: "
                            f"{', '.join(libraries) or 'none'}")
         self.library = library
-
-    # ------------------------------------------------------------ paths
+        self.extracted_dir = Path(extracted_dir)
 
     @property
     def netlist(self) -> Path:
@@ -62,12 +62,40 @@ class Kit:
     def lef(self) -> Path:
         return self.root / "libs.ref" / self.library / "lef" / f"{self.library}.lef"
 
+    @property
+    def magic_rc(self) -> Path:
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    def layout(self, cell: str) -> Path:
+        """The Magic layout of a cell; a cell the netlist has but whose layout is missing is KitError."""
+        full = self.resolve(cell)
+        path = self.root / "libs.ref" / self.library / "mag" / f"{full}.mag"
+        if not path.is_file():
+            raise KitError(f"cell {full} has no layout: {path} is not there")
+        return path
+
+    def netlist_file(self, cell: str, netlist: str = "plain") -> Path:
+        """The file holding the cell's subckt: the kit's netlist (plain) or extracted_dir/CELL.spice."""
+        if netlist not in NETLISTS:
+            raise KitError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
+        full = self.resolve(cell)
+        if netlist == "plain":
+            return self.netlist
+        path = self.extracted_dir / f"{full}.spice"
+        if not path.is_file():
+            raise KitError(f"no extracted netlist of {full}: {path} is not there "
+                           f"(`cusp extract {_short(full)} -o {self.extracted_dir}` writes it)")
+        return path
+
+    def device_models(self, section: str) -> frozenset[str]:
+        """Names of the devices (subckts, and models less any .N bin suffix) that section `section`
+        of the combined models defines, following its .include and .lib lines."""
+        return _device_models(str(self.models), section)
+
     def liberty(self, corner) -> Path:
         """The shipped Liberty of a corner (a Corner or a corner name such as tt_025C_1v80)."""
         name = getattr(corner, "name", corner)
         return self.root / "libs.ref" / self.library / "lib" / f"{self.library}__{name}.lib"
-
-    # ------------------------------------------------------------ cells
 
     def cells(self) -> list[str]:
         """Every subckt name of the netlist, in file order."""
@@ -99,10 +127,10 @@ class Kit:
             raise KitError(f"no cell {name!r} in {self.netlist.name}; the one cell containing it: {shown}")
         raise KitError(f"no cell {name!r} in {self.netlist.name}, and no cell name contains it")
 
-    def subckt(self, cell: str) -> tuple[str, list[str]]:
-        """(the .subckt ... .ends text of the cell as the netlist holds it, its ports in order)."""
+    def subckt(self, cell: str, netlist: str = "plain") -> tuple[str, list[str]]:
+        """(the .subckt ... .ends text of the cell as the netlist file holds it, its ports in order)."""
         full = self.resolve(cell)
-        text = load_subckt_text(self.netlist, full)
+        text = load_subckt_text(self.netlist_file(full, netlist), full)
         return text, _ports(text)
 
     def area(self, cell: str) -> float:
@@ -124,8 +152,6 @@ def load_subckt_text(netlist: Path, cell: str) -> str:
     return blocks[cell]
 
 
-# ---------------------------------------------------------------- file reading (cached)
-
 def _read(path: str, what: str) -> str:
     p = Path(path)
     if not p.is_file():
@@ -133,8 +159,16 @@ def _read(path: str, what: str) -> str:
     return p.read_text()
 
 
-@lru_cache(maxsize=4)
 def _subckts(path: str) -> dict[str, str]:
+    p = Path(path)
+    if not p.is_file():
+        raise KitError(f"netlist {p} is not there")
+    st = p.stat()
+    return _subckts_of(path, st.st_size, st.st_mtime_ns)
+
+
+@lru_cache(maxsize=16)
+def _subckts_of(path: str, size: int, mtime_ns: int) -> dict[str, str]:
     """{subckt name: block text} of a netlist; a name defined twice is KitError."""
     text = _read(path, "netlist")
     blocks: dict[str, str] = {}
@@ -181,3 +215,52 @@ def _ports(block: str) -> list[str]:
             break
         ports.append(w)
     return ports
+
+
+_LIB_LINE = re.compile(r"^\.lib\s+(\S+)\s*$|^\.lib\s+(\S+)\s+(\S+)\s*$|^\.endl\b", re.I)
+_INCLUDE = re.compile(r"^\.include\s+(\S+)", re.I)
+_DEFINES = re.compile(r"^\.(subckt|model)\s+(\S+)", re.I)
+
+
+@lru_cache(maxsize=8)
+def _device_models(path: str, section: str) -> frozenset[str]:
+    names: set[str] = set()
+    _walk_models(Path(path), section, names, set())
+    if not names:
+        raise KitError(f"section {section!r} of {path} defines no device")
+    return frozenset(names)
+
+
+def _walk_models(path: Path, section: str | None, names: set, seen: set) -> None:
+    key = (path.resolve(), section)
+    if key in seen:
+        return
+    seen.add(key)
+    text = _read(str(path), "model file")
+    inside = section is None
+    found = section is None
+    for line in text.splitlines():
+        m = _LIB_LINE.match(line.strip())
+        if m:
+            if m.group(1) is not None:
+                if m.group(1).lower() == (section or "").lower():
+                    inside = found = True
+                elif inside and section is not None:
+                    inside = False
+            elif m.group(2) is not None and inside:
+                _walk_models(path.parent / m.group(2).strip('"'), m.group(3), names, seen)
+            elif inside and section is not None:
+                inside = False
+            continue
+        if not inside:
+            continue
+        m = _INCLUDE.match(line.strip())
+        if m:
+            _walk_models(path.parent / m.group(1).strip('"'), None, names, seen)
+            continue
+        m = _DEFINES.match(line.strip())
+        if m:
+            name = m.group(2).lower()
+            names.add(re.sub(r"\.\d+$", "", name) if m.group(1).lower() == "model" else name)
+    if not found:
+        raise KitError(f"model file {path} has no section .lib {section}")
