@@ -1,17 +1,267 @@
-Design review: cases from a second review of the plan
-=====================================================
+Design review table
+===================
 
-Cases that held for the plan, each in brief, with where the project handles it.
+One row per finding of the project's design review of the plan (first and second round), with the
+failing case, its severity, the fix or the reason for none, and the test or run that shows it
+handled, or the work and the ``signoff/pending`` row that will. Severity is high where a wrong table
+or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and are kept once.
 
-Merge and library defaults (case 6)
------------------------------------
-A cell that inherits a limit from a library-level ``default_*`` attribute would silently take
-the first library's default after a merge. ``cusp.liberty.ops.merge`` writes each differing
-inherited value (after unit conversion) onto the affected pins or cells of the library whose
-default is not kept, and refuses defaults that cannot be written there. Tests:
-``tests/test_liberty_merge.py`` (``default_max_transition`` 1.5 ns against 0.75 ns, both orders
-of the two files).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 24 24
 
-The other five cases (dlclkp_2 GATE immunity across a CLK edge, the runt-clock and latch setup
-rules, signoff of the committed library, constraints and immunity at every side state, the
-delay-only kit median) concern parts not built yet; each is a row of ``signoff/pending``.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - O1
+     - drive resistance taken as swing over mean current is not a resistance
+     - on a 1 kΩ resistor the victim fit over [0, Vpeak] gives 2.00 kΩ, the aggressor fit over 0 to
+       VDD/2 gives 0.667 kΩ; K 3× low, ramp peak about 2× high
+     - high
+     - R = mean of V/I over the device's own voltage (Vsd for the pull-up, Vds for the holding
+       device)
+     - not built yet (``cusp:bump``): drive fits on an ideal 1 kΩ, Ra = Rb = 1.000 kΩ ± 1%
+   * - O2
+     - dfxtp_4, the typed aggressor and the planted-fault cell, may be the first cell the kit median
+       drops
+     - dfxtp_4 CLK→Q rise 26.1% against the 25% bound; left out, ``cusp bump --aggr dfxtp_4:Q``
+       loses its tr and the clock-inverter fault has no arc to fail on
+     - high
+     - bump takes the aggressor's edge from its own ngspice run; noise tables in per-cell files
+       judged by playback; own checks build their own decks, so the unseen-point check catches the
+       fault when signoff cannot see the cell
+     - not built yet (``cusp:reference:kit_median``, ``cusp:fault:dfxtp_4_clock_inverter_long``,
+       ``cusp:check:unseen``)
+   * - O3
+     - noise groups placed in a setup_rising group read as the clock's immunity
+     - sdfxtp_2 would carry four noise_immunity_low tables with related_pin CLK and none for D
+     - high
+     - noise groups only in an output arc whose related_pin is the noisy pin; D, SCD, SCE, DE and
+       dlclkp_2 GATE keep their tables in the cell's noise file; the verdict refuses two tables for
+       one pin and sense
+     - not built yet (``cusp:noise:immunity``): in sdfxtp_2 one timing group with related_pin CLK
+       holds noise_immunity_low
+   * - O4
+     - the printed step model is not the typed formula; the factor-1.5 gate misses on strong
+       victims
+     - typed case: Cb divider 0.80 V, typed Ca divider 1.09 V, ramp 0.35 V, ngspice near the ramp
+       (the cell's edge is 25 ps at zero load)
+     - medium
+     - typed form printed as "step", victim-divider form on its own labelled row; the factor-1.5
+       gate runs on ideal-step RC benches
+     - not built yet (``cusp:bump``): RC bench at K 0.25 to 4, step/ngspice ≤ 1.36; a doubled Cc
+       gives > 1.5 and fails
+   * - O5
+     - the verdict judges real bumps by limits measured on triangles and never reads the receivers
+       it simulates
+     - victim τ 17 ps against aggressor tr 62 ps: a flat-topped bump of the same height and width
+       holds a receiver above threshold longer, so it may flip under a PASS
+     - high
+     - the bump deck applies each receiver's failure criterion from its cell file and prints that
+       outcome beside the table verdict; exit 1 when either fails
+     - not built yet (``cusp:bump``): ``--cc`` swept across sdfxtp_2:CLK's flip, verdict and
+       receiver outcome agree within 3.5 mV plus the shape error
+   * - L1
+     - the input_noise_width grid stops on the rail plateau and the verdict clamps to it
+     - dfxtp_4 CLK low survives 1.8 V at 0.02 and 0.04 ns, so the 1% rule ends the grid; a 0.30 ns,
+       1.2 V bump reads 1.8 V and passes
+     - high
+     - the grid ends only below the rail (two widths a factor 2 apart within one bisection step),
+       never before 3× min_pulse_width; beyond the widest width the static (DC) limit stands
+     - not built yet (``cusp:noise:immunity``, ``cusp:noise:playback``): synthetic curve extends;
+       playback of dfxtp_4 CLK at 0.3 ns
+   * - L2
+     - "a failed meas raises SimError" cannot coexist with bisection; the workaround writes
+       defaults that playback repeats
+     - below setup ``meas ... when`` prints an error and ngspice exits 0; a misspelled node becomes
+       "fail at every height" and 0 V is written
+     - high
+     - pass or fail from measures that always succeed; ``when`` only on passing probes; both
+       bracket ends first, any surprise there is SimError; the ns-as-ps fault in assemble.py
+     - partly: src/cusp/spice/templates/search.sp runs both bracket ends first;
+       tests/test_tables.py and tests/test_session.py (each bracket code, a missing or NaN RES line,
+       and ngspice failure lines raise SimError naming cell, table, point); no immunity search yet
+       (``cusp:noise:immunity``)
+   * - L4
+     - the shipped templates hold placeholder indices; subset drops a referenced template
+     - del_1_7_7 and vio_3_3_1 carry 1 to 7, swept as 1 to 7 ns and 1 to 7 pF; a subset without
+       driver_waveform_template draws OpenSTA warning 1256
+     - high
+     - grids from each arc's own kit table, deduplicated at 1e-6 relative; subset and assembly keep
+       every referenced template
+     - partly: ops.subset keeps referenced templates (tests/test_liberty_merge.py,
+       tests/test_liberty_parse.py); grids from kit tables not built yet (``cusp:char``)
+   * - B1
+     - CI does not fit 60 minutes on 2 cores
+     - six cells' timing about 46 CPU-min, unseen points about 12 min, round trip about 9 min,
+       recipe 6 min, faults at least 10 min: about 70 min
+     - medium
+     - a fixed CI sample sized to a transient budget; unseen points on the last interval and one
+       interior point per axis; the recipe on one cell's CLK→Q; each step prints transients and
+       CPU-s
+     - not built yet (``cusp:char``, ``cusp:signoff``): .ci/run prints the wall time of
+       ``make test``, which runs no characterisation yet; to run: ``taskset -c 0,1 bash .ci/run``
+       under 45 min
+   * - B2
+     - ngspice keeps every transient in memory
+     - 2.7 MB per dfxtp_4 transient; sdfxtp_2's 4,000 transients about 15 GB, six cells at once
+       about 50 GB
+     - medium
+     - templates ``save`` only the measured nodes; each point ends with ``destroy all``
+     - partly: head.sp saves only measured nodes and each point ends with ``destroy all``; no RSS
+       figure at 20 and 200 points yet (``cusp:char``)
+   * - B3
+     - the 45 CPU-min budget is half of what the grids cost
+     - timing about 46 CPU-min and noise about 42 CPU-min before added points
+     - medium
+     - immunity at the lightest and heaviest load first; constraint searches from the neighbour ± a
+       few steps; time step from a convergence check; a budget per table
+     - open: one 3x3 hold_rising table of dfxtp_4 took 107 transients, 70 CPU-s at 2 ps (an
+       earlier session's run, not committed); ``cusp:char:cost``, ``cusp:char:timestep``
+   * - B4
+     - three of four faults can be rebuilt only by recharacterising
+     - the clock-inverter fault touches every deck; the two assembly faults re-simulate the cell
+     - medium
+     - results kept per cell in out/runs/CELL/results.csv keyed by the deck's hash;
+       ``cusp char --reuse`` re-runs only decks whose text changed
+     - not built yet (``cusp:char``; faults ``cusp:fault:*``): ``signoff run`` with faults on 2
+       cores, each fault timed
+   * - B5
+     - the first work item was several items
+     - item 1 needed parse, write, merge, session, four templates, two searches, noise placement
+       and CI
+     - low
+     - small items in order: the timing method on dfxtp_4 and dfrtp_1 through signoff in CI, then
+       immunity on the first cells (the plan, section 11)
+     - in progress: the order of work in the plan, section 11
+   * - U1
+     - dlclkp_2 GATE immunity measured where no glitch can fail
+     - GATE glitch with CLK idle: the AND blocks it at either CLK level, every point is written as
+       rail, and playback and bump agree with the false table
+     - high
+     - the GATE glitch crosses a rising CLK edge at a list of offsets, refined around the lowest
+       limit; lowest failing height written (the plan, section 6.4)
+     - not built yet (``cusp:noise:gate_immunity``): a limit below the rail at one width
+   * - U2
+     - the setup/hold pass rule accepts runt clocks on dlclkp_2 and means nothing for dlxtn_1
+     - GATE falling just before CLK: GCLK runt, the latch settles at 0, the point passes; dlxtn_1
+       with D early gives a negative clock-to-Q
+     - high
+     - pass rules per kind (the plan, section 6.3): GCLK peak below 10% of VDD through CLK high;
+       dlxtn_1 setup limits the D→Q delay increase to 10%
+     - not built yet (``cusp:char:dlclkp_2_setup_runt``, ``cusp:char:dlxtn_1_setup_definition``):
+       a runt case that must fail
+   * - U3
+     - the committed lib/ library is never signed off
+     - a constraint change, ``make char`` rerun, a table wrong outside the CI sample, CI green
+     - high
+     - signoff on lib/, own checks on a selection covering every cell, deck-hash check,
+       re-assembly compared by ``[[rebuilt]]`` (the plan, section 9.5)
+     - not built yet (``cusp:check:committed_lib``): CI with a changed template (hash fails) and a
+       changed assembly line (``[[rebuilt]]`` fails)
+   * - U4
+     - constraints and immunity not taken at the worst side state
+     - sdfxtp_2 SCE setup differs for D=0/SCD=1 and D=1/SCD=0; dfrtp_1 RESET_B dip differs with
+       CLK low and high
+     - high
+     - every allowed side state, both CLK levels for non-clock pins; largest constraint and lowest
+       height written, the winning state reported (the plan, sections 6.3 and 6.4)
+     - partly: constraints over every side state of the cell file (src/cusp/char/plan.py), largest
+       per point (tests/test_tables.py, both orders); immunity and the report of the winning state
+       not built yet (``cusp:noise:side_states_and_clk_levels``)
+   * - U5
+     - pooling transitions with delays hides a missed clock-to-Q
+     - dfxtp_4 CLK→Q rise: delay 30.7%, transition 16.0%, pooled 26.1%; a 30% delay median can pass
+       under 25%
+     - high
+     - per cell, delays alone held to the bound beside the pooled figure; the delay-only median
+       decides (the plan, section 9.2); extraction brought forward (section 11, step 1)
+     - partly: ``cusp extract`` built; reports/extraction-tt.md gives a first per-point comparison
+       of CLK→Q delays; the kit-median report not built yet (``cusp:reference:delay_median``,
+       ``cusp:reference:kit_median``)
+   * - U6
+     - merge silently changes limits inherited from library defaults
+     - default_max_transition 1.5 ns against 0.75 ns: a pin of the second library inherits 1.5 ns
+       after the merge
+     - high
+     - differing ``default_*`` values written, after unit conversion, onto the cells and pins that
+       inherit them; refused where they cannot be written
+     - handled: tests/test_liberty_merge.py (default_max_transition 1.5 ns against 0.75 ns, both
+       orders of the two files)
+   * - R1
+     - own checks and bump still simulate the plain netlist once the extracted library carries the
+       cells
+     - dfxtp_4 CLK→Q fall: extracted table near 350 ps, the plain-netlist unseen-point check gets
+       235.6 ps, a 33% miss on a clean copy
+     - medium
+     - each library names its netlist; extracted netlists committed under lib/netlists/ as
+       generated files and regenerated in CI; own checks and bump include the named file by path
+       (the plan, section 9.3)
+     - partly: ``cusp extract`` (src/cusp/extract/) writes the netlists under lib/netlists/,
+       regenerated and compared in CI (``make check-netlists``, run by ``make test``);
+       ``Kit.netlist_file(cell, "plain"|"extracted")`` names the file;
+       tests/test_extract_devices.py (devices against the plain subckt),
+       tests/test_extract_capacitance.py (a hand-calculated metal1 capacitance),
+       tests/test_extract_cells.py (runs and errors); reports/extraction-tt.md (against the kit's
+       tt tables); own checks and libraries that name their netlist not built yet
+       (``cusp:check:unseen``, ``cusp:char``)
+   * - R2
+     - the plain library holds no flip-flop, yet mapping, paths and bump run on every written
+       library
+     - every flop left out on delays alone; dfflibmap leaves ``$_DFFE_PP_`` unmapped; paths cannot
+       link
+     - medium
+     - mapping, paths and bump judge the extracted library; on the plain library they are pending
+       rows with each cell's measured delay median (the plan, section 9.3)
+     - not built yet (``cusp:mapping:yosys_shift_register``, ``cusp:check:paths``,
+       ``cusp:bump``)
+   * - R3
+     - the bracket rule turns expected results into SimError
+     - dlclkp_2 CLK with GATE low survives the rail (expected); a dlclkp_2 GATE setup jumping 126.5
+       to 274.8 ps between neighbours escapes a seeded bracket; the last width's seeded top passes
+       again
+     - medium
+     - a rail-high pass returns VDD flagged "rail"; a seeded bracket widens by doubling, its runs
+       counted; only a full-range bracket that misbehaves is SimError (the plan, section 6.2)
+     - not built yet (``cusp:char``, ``cusp:noise:immunity``): a narrow start that must widen, a
+       rail pass, a full-range failure
+   * - R4
+     - the GATE offset grid reads the limit up to 14% high and hides it from checks that share it
+     - capture window about 5 ps; a triangle w/8 off its peak is at 7/8 height: about 100 mV at a
+       0.7 V limit
+     - high
+     - golden-section refinement of the offset to 1 ps; playback also at offsets between the
+       grid's (the plan, section 6.4)
+     - not built yet (``cusp:noise:gate_immunity``, ``cusp:noise:playback``): playback of dlclkp_2
+       GATE at an off-grid offset
+   * - R5
+     - the deck-hash check cannot see a change in assembly code
+     - the high/low swap lands in assemble.py; deck texts unchanged, hashes match, lib/ stale
+     - high
+     - lib/ keeps its per-cell results CSV; CI re-assembles with ``--reuse`` and signoff's
+       ``[[rebuilt]]`` compares with the committed lib/ (the plan, section 9.5)
+     - not built yet (``cusp:check:committed_lib``, ``cusp:char``): CI with a changed assembly
+       line fails on ``[[rebuilt]]``
+
+Held on reading
+---------------
+
+What the design review of the plan found sound, as it gives it:
+
+- the shipped thresholds (50%, 20 to 80%, derate 1.0) and units hold at every hd corner;
+- the ``_low`` and ``_high`` senses pair with the victim states;
+- the kit's timing types for dlxtn_1 and dlclkp_2;
+- X22/X23 are dfxtp_4's CLK inverter;
+- a 3.5 mV bisection resolution against the 25 mV playback bound;
+- playback can catch both noise faults;
+- results do not depend on ``-j N``;
+- parser memory on the ccsnoise files, and output sizes;
+- ``cusp scale --cap-unit 1pf`` is a no-op on the shipped header (already pF), so tests convert to
+  another unit and back;
+- signoff counts a netlist with C elements as extracted (10% bound);
+- taking the largest constraint over side states does not trip signoff's "disturbed 30% short"
+  check;
+- no overrun of 60 minutes on 2 cores could be shown from the plan's figures.

@@ -1,15 +1,3 @@
-"""The benches of a sequential cell as deck sections: stimulus timelines, measures and RES lines.
-
-Each section is one template of src/cusp/spice/templates filled for one table and one side state:
-  sweep  - delay and transition tables (clk2q: CLK->Q rising_edge; clear: RESET_B->Q)
-  search - constraints by bisection on an offset x (setup, hold, recovery, removal, min_pulse_width)
-  pincap - rise and fall capacitance of one input, charge over swing
-Times are in seconds, levels in volts, loads in farads inside the deck; every stimulus edge is a
-straight ramp whose 20-80% time (times slew_derate_from_library) is the index value, so its full
-swing takes index / swing with swing = (upper - lower threshold) / derate.
-A search decides pass or fail only from measures that always succeed (`find ... at`, `max`, `min`);
-the one `when` measure runs on the relaxed probe, which must pass.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -34,6 +22,7 @@ class Env:
 
     @property
     def swing(self) -> float:
+        """Share of the full swing that an index value times: a ramp's full swing takes index / swing."""
         return (self.upper - self.lower) / self.derate
 
 
@@ -92,18 +81,18 @@ def state_name(state: dict) -> str:
     return " ".join(f"{k}={v}" for k, v in sorted(state.items())) or "none"
 
 
-# ---------------------------------------------------------------- delay and transition sweeps
 
 def clk2q(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env: Env, table: str) -> Section:
     """CLK->Q rising_edge: one transient per point captures 0, then 1 (cell_rise), then 0 (cell_fall)."""
     q = _net(spec.output)
     d = spec.data[0]
     k3 = 3 * spec.window_kohm * 1e3
-    # r0: a fast clock pulse captures D=0 (sets Q up); r1 captures 1 (cell_rise), r2 captures 0 (cell_fall)
+    # r0: a fast clock pulse captures D=0 (sets Q up, which settles by r1 at any load); r1 captures 1
+    # (cell_rise), r2 captures 0 (cell_fall)
     timeline = [
         f"let h = tf + 0.4e-9 + {k3!r} * c",
         "let r0 = 0.1e-9",
-        "let r1 = r0 + 1.0e-9 + tf / 2",
+        f"let r1 = r0 + 1.0e-9 + tf / 2 + {k3!r} * c",
         "let r2 = r1 + 2 * h",
         "let tstop = r2 + h",
     ]
@@ -187,7 +176,6 @@ def clear(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env
                         figures=["cell_fall", "fall_transition"]))
 
 
-# ---------------------------------------------------------------- constraint searches
 
 def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
     """Pass: Q has crossed 50% toward VALUE by r1 + 1.1 * drel, stays past 50% to the end, ends within 10% of the rail."""
@@ -377,7 +365,6 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
                    _held(spec, state, waves), probe, passes, relaxed, lo, hi, "hi + 0.5e-9", meta, cload)
 
 
-# ---------------------------------------------------------------- pin capacitance
 
 def pincap(spec: CellSpec, pin: str, slew: float, env: Env, table: str, cload: float) -> Section:
     """Charge over swing of one input: precondition Q=0 with a clock pulse, then ramp the pin away from

@@ -1,10 +1,3 @@
-"""Corner name -> process, temperature, voltage; the header and the cells of the shipped Liberty.
-
-The shipped Liberty of a corner (12.8 MB at tt) is never parsed whole: the header is the text
-before the first `cell (` group, closed with the library's brace, and a cell is its own
-`cell ("NAME") { ... }` text cut out by brace matching. The corner name and the header's
-operating_conditions must agree, or the run stops.
-"""
 from __future__ import annotations
 
 import re
@@ -15,6 +8,7 @@ from pathlib import Path
 from cusp.errors import CornerError, KitError
 from cusp.liberty.model import Attr, Cell, Complex, Group
 from cusp.liberty.parse import parse_text
+from cusp.spice.kit import file_key
 
 AGREE = 1e-6        # temperature (C) and voltage (V) of the name and the header agree within this
 
@@ -55,7 +49,6 @@ def _corner(corner) -> Corner:
     return corner if isinstance(corner, Corner) else parse_corner(corner)
 
 
-# ---------------------------------------------------------------- header
 
 def read_header(kit, corner) -> dict:
     """The header of the kit's shipped Liberty of `corner` (a Corner or its name); see header_of."""
@@ -169,7 +162,6 @@ def _float(value, name: str, where: str) -> float:
         raise CornerError(f"{where}: {name} is not a number: {value.source()}") from None
 
 
-# ---------------------------------------------------------------- cells
 
 def kit_cell(kit, corner, cell: str) -> Cell:
     """The shipped cell group of `corner`, cut out of the Liberty file and parsed alone.
@@ -177,11 +169,7 @@ def kit_cell(kit, corner, cell: str) -> Cell:
     Cached: callers share the returned tree, so one that changes it works on group.copy().
     """
     corner = _corner(corner)
-    path = kit.liberty(corner)
-    if not path.is_file():
-        raise KitError(f"shipped Liberty {path} is not there")
-    st = path.stat()
-    return _kit_cell(str(path), st.st_size, st.st_mtime_ns, kit.resolve(cell))
+    return _kit_cell(*file_key(kit.liberty(corner), "shipped Liberty"), kit.resolve(cell))
 
 
 @lru_cache(maxsize=64)
@@ -196,15 +184,10 @@ def _kit_cell(path: str, size: int, mtime_ns: int, full: str) -> Cell:
     return Cell(parse_text(text[start:end], f"{path} (cell {full})"))
 
 
-# ---------------------------------------------------------------- scanning
 
 def _liberty_text(path: str) -> str:
     """The text of a Liberty file, read once while the file is unchanged (size and mtime)."""
-    p = Path(path)
-    if not p.is_file():
-        raise KitError(f"shipped Liberty {p} is not there")
-    st = p.stat()
-    return _read_text(path, st.st_size, st.st_mtime_ns)
+    return _read_text(*file_key(path, "shipped Liberty"))
 
 
 @lru_cache(maxsize=2)

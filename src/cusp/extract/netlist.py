@@ -57,7 +57,7 @@ def spice_number(text: str, where: str = "") -> float:
     return float(m.group(1)) * _SUFFIX[(m.group(2) or "").lower()]
 
 
-def _lines(text: str) -> list[tuple[int, str]]:
+def _lines(text: str, where: str) -> list[tuple[int, str]]:
     """Logical lines (continuations joined), with the number of the first physical line; comments dropped."""
     out: list[tuple[int, str]] = []
     for no, raw in enumerate(text.splitlines(), start=1):
@@ -66,7 +66,7 @@ def _lines(text: str) -> list[tuple[int, str]]:
             continue
         if ln.startswith("+"):
             if not out:
-                raise ExtractError(f"line {no}: a continuation line with nothing before it")
+                raise ExtractError(f"{where}:{no}: a continuation line with nothing before it")
             out[-1] = (out[-1][0], out[-1][1] + " " + ln[1:].strip())
             continue
         out.append((no, ln))
@@ -81,7 +81,7 @@ def read_subckt(text: str, cell: str, where: str) -> Subckt:
     """
     found: Subckt | None = None
     current: Subckt | None = None
-    for no, ln in _lines(text):
+    for no, ln in _lines(text, where):
         words = ln.split()
         head = words[0].lower()
         at = f"{where}:{no}"

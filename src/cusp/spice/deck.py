@@ -1,15 +1,11 @@
-"""Render SPICE deck templates (src/cusp/spice/templates/*.sp) into one deck per cell.
-
-Templates are ngspice text with ${name} fields; the deck written for a
-cell runs by hand with `ngspice -b deck.sp`. This module knows ngspice syntax only: piecewise-linear
-stimulus lines and control-language lets. What the benches do is in cusp.char.benches.
-"""
 from __future__ import annotations
 
 import re
 from importlib import resources
 
 FIELD = re.compile(r"\$\{(\w+)\}")
+HOLD_END = "1"           # s: the closing point of every piecewise-linear wave
+TQ = 2.0 ** -50          # s (0.89 fs): breakpoints are whole multiples of it
 
 
 def template(name: str) -> str:
@@ -46,10 +42,11 @@ def pwl_lines(net: str, v0: str, edges: list[tuple[str, str, str]], tag: str) ->
     counted into the vector `order_bad`, which the bench echoes so that Python refuses the point.
 
     The wave is built as a vector and handed to `alter` whole, so breakpoints keep full double
-    precision (text through `$&` keeps six significant digits, which puts every breakpoint and the
-    stop time on one decimal grid; a step sequence then lands 1e-22 s short of a breakpoint and
-    ngspice aborts with "Timestep too small"). Every wave ends with a point at `tlast`, half a step
-    before the stop time (set by the template), so the last step is half a step long.
+    precision (text through `$&` keeps six significant digits), rounded to whole multiples of TQ,
+    which binary arithmetic holds exactly. Unrounded, a step forced onto a breakpoint could stop a
+    fraction of a femtosecond short of it, and ngspice 45 then aborted with "Timestep too small" at
+    that breakpoint (dfrtp_1 CLK->Q at 1 ps: D's edge at 1.82024 ns). `tlast`, half a step before
+    the stop time, bounds the edges; the wave closes with a point at HOLD_END s, past any stop time.
     """
     vec = f"pw_{tag}_{net}"
     values = ["0", v0]
@@ -58,14 +55,14 @@ def pwl_lines(net: str, v0: str, edges: list[tuple[str, str, str]], tag: str) ->
     level = v0
     for k, (t50, new, tfull) in enumerate(edges):
         a, b = f"e_{tag}_{net}_{k}a", f"e_{tag}_{net}_{k}b"
-        checks.append(f"let {a} = ({t50}) - ({tfull}) / 2")
-        checks.append(f"let {b} = {a} + ({tfull})")
+        checks.append(f"let {a} = floor((({t50}) - ({tfull}) / 2) / {TQ!r} + 0.5) * {TQ!r}")
+        checks.append(f"let {b} = floor(({a} + ({tfull})) / {TQ!r} + 0.5) * {TQ!r}")
         checks.append(f"let order_bad = order_bad + ({a} le {prev})")
         values += [a, level, b, new]
         level = new
         prev = b
     checks.append(f"let order_bad = order_bad + (tlast le {prev})")
-    values += ["tlast", level]
+    values += [HOLD_END, level]
     lines = checks + [f"let {vec} = vector({len(values)})"]
     lines += [f"let {vec}[{k}] = {v}" for k, v in enumerate(values)]
     lines.append(f"alter @v_{net}[pwl] = {vec}")

@@ -159,12 +159,17 @@ def _read(path: str, what: str) -> str:
     return p.read_text()
 
 
-def _subckts(path: str) -> dict[str, str]:
+def file_key(path, what: str) -> tuple[str, int, int]:
+    """(path, size, mtime in ns): a cache key that changes when the file does; KitError when absent."""
     p = Path(path)
     if not p.is_file():
-        raise KitError(f"netlist {p} is not there")
+        raise KitError(f"{what} {p} is not there")
     st = p.stat()
-    return _subckts_of(path, st.st_size, st.st_mtime_ns)
+    return str(p), st.st_size, st.st_mtime_ns
+
+
+def _subckts(path: str) -> dict[str, str]:
+    return _subckts_of(*file_key(path, "netlist"))
 
 
 @lru_cache(maxsize=16)

@@ -1,4 +1,4 @@
-* ---- table ${table}: pin capacitance of ${pin}, charge over swing from its source current, ${about}
+* table ${table}: pin capacitance of ${pin}, charge over swing from its source current, ${about}
 * the pin ramps away from its idle level over [ta, tb] (first) and back over [tb, tstop] (second)
 echo "MARK ${table}"
 rusage time
@@ -6,8 +6,8 @@ alter cload = ${cload}
 let s = ${slew}
 let tf = s / ${swing}
 ${timeline}
-* the stop time lies on the step grid: a last step of a few femtoseconds aborts ngspice (Timestep too small)
-let tstop = tstep * (floor(tstop / tstep) + 1)
+* the stop time lies half a step off the step grid (one on it aborted ngspice 45: Timestep too small)
+let tstop = tstep * (floor(tstop / tstep) + 1.5)
 let tz = tstop - tstep
 let tlast = tstop - tstep / 2
 ${stimulus}

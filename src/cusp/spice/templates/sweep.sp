@@ -1,21 +1,22 @@
-* ---- table ${table}: ${about}
+* table ${table}: ${about}
 * index_1 ${var1} (s): ${index_1}
 * index_2 ${var2} (F): ${index_2}
 echo "MARK ${table}"
 rusage time
-compose ${tag}_x1 values ${index_1}
-compose ${tag}_x2 values ${index_2}
+* a trailing pad value: ngspice cannot index a vector that holds one value
+compose ${tag}_x1 values ${index_1} 0
+compose ${tag}_x2 values ${index_2} 0
 let i = 0
-while i < length(${tag}_x1)
+while i < length(${tag}_x1) - 1
   let j = 0
-  while j < length(${tag}_x2)
+  while j < length(${tag}_x2) - 1
     let s = ${tag}_x1[i]
     let tf = s / ${swing}
     let c = ${tag}_x2[j]
     alter cload = $&c
 ${timeline}
-    * the stop time lies on the step grid: a last step of a few femtoseconds aborts ngspice (Timestep too small)
-    let tstop = tstep * (floor(tstop / tstep) + 1)
+    * the stop time lies half a step off the step grid (one on it aborted ngspice 45: Timestep too small)
+    let tstop = tstep * (floor(tstop / tstep) + 1.5)
     let tz = tstop - tstep
     let tlast = tstop - tstep / 2
 ${stimulus}
