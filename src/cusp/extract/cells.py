@@ -16,10 +16,14 @@ from cusp.extract.plain_form import check_models, check_nodes, write
 SECTION = "tt"      # device names are the same in every section of the combined models
 
 
+def _short(full: str) -> str:
+    return full.rsplit("__", 1)[-1]
+
+
 def header(kit, full: str, version: str, transistors: int, capacitors: int) -> list[str]:
     layout = f"$PDK_ROOT/{kit.name}/libs.ref/{kit.library}/mag/{full}.mag"
     return [
-        f"* Generated file, do not edit: written by `cusp extract {full.rsplit('__', 1)[-1]}` "
+        f"* Generated file, do not edit: written by `cusp extract {_short(full)}` "
         f"(src/cusp/extract/extract.tcl, Magic {version}) from {layout}",
         "* C-only extraction (extract no resistance; ext2spice cthresh 0): ground and coupling capacitances",
         f"* {transistors} transistors, the same devices as the kit's plain netlist; {capacitors} capacitors",
@@ -30,10 +34,9 @@ def header(kit, full: str, version: str, transistors: int, capacitors: int) -> l
 
 def stored_nodes(full: str) -> list[str]:
     """Internal nodes the cell file names (none for a cell without a cell file)."""
-    short = full.rsplit("__", 1)[-1]
-    if short not in cellspec.available():
+    if _short(full) not in cellspec.available():
         return []
-    return cellspec.load(short).stored_nodes
+    return cellspec.load(_short(full)).stored_nodes
 
 
 def extract_cell(kit, full: str, work: Path) -> str:
@@ -44,7 +47,7 @@ def extract_cell(kit, full: str, work: Path) -> str:
     plain = read_subckt(plain_text, full, f"{kit.netlist} (subckt {full})")
     check_models(full, extracted, kit.device_models(SECTION), SECTION)
     n = compare_devices(full, plain, extracted)
-    check_nodes(full, extracted, stored_nodes(full), f"cells/{full.rsplit('__', 1)[-1]}.toml (stored_nodes)")
+    check_nodes(full, extracted, stored_nodes(full), f"cells/{_short(full)}.toml (stored_nodes)")
     text = write(extracted, plain_ports, header(kit, full, magic.version(), n, len(extracted.caps)))
     again = read_subckt(text, full, f"written netlist of {full}")
     compare_devices(full, plain, again)

@@ -32,10 +32,9 @@ def _magic() -> str:
     return path
 
 
-@lru_cache(maxsize=2)
-def version(path: str | None = None) -> str:
-    exe = path or _magic()
-    proc = subprocess.run([exe, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+@lru_cache(maxsize=1)
+def version() -> str:
+    proc = subprocess.run([_magic(), "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = (proc.stdout + proc.stderr).strip()
     if proc.returncode != 0 or not re.fullmatch(r"\d+\.\d+\.\d+", text):
         raise ExtractError(f"`magic --version` gave {text!r} (exit {proc.returncode}), not a version number")

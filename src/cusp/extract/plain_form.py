@@ -51,14 +51,13 @@ def write(sub: Subckt, plain_ports: list[str], header: list[str]) -> str:
                                    "suffix are expected from extract style ngspice()")
             params[k] = geometry_text(spice_number(v))
         rest = " ".join(f"{k}={v}" for k, v in params.items() if k not in GEOMETRY)
-        rows.append((m.model, m.d, m.g, m.s, m.b,
-                     f"{m.d} {m.g} {m.s} {m.b} {m.model} w={params['w']} l={params['l']}"
+        rows.append((m.model, f"{m.d} {m.g} {m.s} {m.b} {m.model} w={params['w']} l={params['l']}"
                      + (f" {rest}" if rest else "")))
     rows.sort()
     caps = sorted((tuple(sorted((c.a, c.b))), c.value) for c in sub.caps)
     out = list(header)
     out.append(f".subckt {sub.name} {' '.join(plain_ports)}")
-    out += [f"X{k} {r[-1]}" for k, r in enumerate(rows)]
+    out += [f"X{k} {line}" for k, (_, line) in enumerate(rows)]
     out += [f"C{k} {a} {b} {v}" for k, ((a, b), v) in enumerate(caps)]
     out.append(".ends")
     return "\n".join(out) + "\n"

@@ -11,8 +11,9 @@ from cusp.char import cellspec
 from cusp.char.corner import kit_cell, parse_corner, read_header
 from cusp.char.deckplan import deck
 from cusp.char.tables import sweep_table, worst_over_states
-from cusp.spice import session
 from cusp.errors import KitError
+from cusp.liberty.units import CAP, TIME, library_units
+from cusp.spice import session
 from cusp.spice.kit import NETLISTS, Kit
 
 CELLS = ("dfxtp_4", "dfrtp_1")
@@ -25,21 +26,30 @@ def ends_and_middle(index: list[float]) -> list[int]:
     return sorted({0, (len(index) - 1) // 2, len(index) - 1})
 
 
-def kit_clk2q(kit, corner, short: str) -> dict:
-    """The shipped CLK->Q rising_edge tables of Q: {figure: (index_1 s, index_2 F, values s)}."""
+def clk2q_tables(timing, time_s: float, cap_f: float, where: str) -> dict:
+    """{figure: (index_1 s, index_2 F, values s)} of one timing group; cell_rise and cell_fall must
+    share their indices, since each point is simulated once for both."""
+    out = {}
+    for f in FIGURES:
+        t = timing.table(f)
+        out[f] = ([v * time_s for v in t.index_1], [v * cap_f for v in t.index_2],
+                  [[v * time_s for v in row] for row in t.values])
+    if out["cell_rise"][:2] != out["cell_fall"][:2]:
+        raise KitError(f"{where}: cell_rise and cell_fall have different indices")
+    return out
+
+
+def kit_clk2q(kit, corner, short: str, time_s: float, cap_f: float) -> dict:
+    """The shipped CLK->Q rising_edge tables of Q, in s and F (time_s, cap_f: the library's units)."""
     cell = kit_cell(kit, corner, short)
     spec = cellspec.load(short)
+    where = f"{short} in the shipped {getattr(corner, 'name', corner)} Liberty"
     found = [t for t in cell.pin(spec.output).timings()
              if t.related_pin == spec.clock and t.timing_type == "rising_edge"]
     if len(found) != 1:
-        raise KitError(f"{short}: the shipped {getattr(corner, 'name', corner)} Liberty has {len(found)} rising_edge timing groups of "
-                       f"{spec.output} related to {spec.clock}, not one")
-    out = {}
-    for f in FIGURES:
-        t = found[0].table(f)
-        out[f] = ([v * 1e-9 for v in t.index_1], [v * 1e-12 for v in t.index_2],
-                  [[v * 1e-9 for v in row] for row in t.values])
-    return out
+        raise KitError(f"{where}: {len(found)} rising_edge timing groups of {spec.output} related to "
+                       f"{spec.clock}, not one")
+    return clk2q_tables(found[0], time_s, cap_f, where)
 
 
 def clk2q_points(kit, corner, env: B.Env, short: str, netlist: str, idx1, idx2, tstep: float, folder: Path) -> dict:
@@ -63,12 +73,13 @@ def clk2q_points(kit, corner, env: B.Env, short: str, netlist: str, idx1, idx2, 
 def run(kit, corner_name: str, work: Path) -> dict:
     corner = parse_corner(corner_name)
     head = read_header(kit, corner)
+    units = library_units(head["library"])
     fig = head["figures"]
     env = B.Env(vdd=corner.voltage, lower=fig["slew_lower_threshold_pct_rise"] / 100,
                 upper=fig["slew_upper_threshold_pct_rise"] / 100, derate=fig["slew_derate_from_library"])
     rows, cost = [], {}
     for short in CELLS:
-        shipped = kit_clk2q(kit, corner, short)
+        shipped = kit_clk2q(kit, corner, short, float(units[TIME].scale), float(units[CAP].scale))
         i1, i2, _ = shipped["cell_rise"]
         pick1, pick2 = ends_and_middle(i1), ends_and_middle(i2)
         idx1, idx2 = [i1[k] for k in pick1], [i2[k] for k in pick2]
