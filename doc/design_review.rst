@@ -33,8 +33,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - bump takes the aggressor's edge from its own ngspice run; noise tables in per-cell files
        judged by playback; own checks build their own decks, so the unseen-point check catches the
        fault when signoff cannot see the cell
-     - not built yet (``cusp:reference:kit_median``, ``cusp:fault:dfxtp_4_clock_inverter_long``,
-       ``cusp:check:unseen``)
+     - partly: dfxtp_4 is left out of the plain library (delays alone 31.8%, pooled 25.5%) and kept
+       in the extracted one (2.3%, 3.4%; reports/kit-median-tt.md); the fault and the unseen-point
+       check not built yet (``cusp:fault:dfxtp_4_clock_inverter_long``, ``cusp:check:unseen``)
    * - O3
      - noise groups placed in a setup_rising group read as the clock's immunity
      - sdfxtp_2 would carry four noise_immunity_low tables with related_pin CLK and none for D
@@ -93,7 +94,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - grids from each arc's own kit table, deduplicated at 1e-6 relative; subset and assembly keep
        every referenced template
      - partly: ops.subset keeps referenced templates (tests/test_liberty_merge.py,
-       tests/test_liberty_parse.py); grids from kit tables not built yet (``cusp:char``)
+       tests/test_liberty_parse.py); grids from each arc's shipped table (src/cusp/char/grids.py,
+       tests/test_char_run.py), every table carrying its own indices and a template of the same
+       grid; OpenSTA reads two merged fragments with no warning (tests/test_assemble.py) and
+       signoff's liberty check reads lib/extracted with 0 complaints
    * - B1
      - CI does not fit 60 minutes on 2 cores
      - six cells' timing about 46 CPU-min, unseen points about 12 min, round trip about 9 min,
@@ -102,33 +106,38 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - a fixed CI sample sized to a transient budget; unseen points on the last interval and one
        interior point per axis; the recipe on one cell's CLK→Q; each step prints transients and
        CPU-s
-     - not built yet (``cusp:char``, ``cusp:signoff``): .ci/run prints the wall time of
-       ``make test``, which runs no characterisation yet; to run: ``taskset -c 0,1 bash .ci/run``
-       under 45 min
+     - partly: ``make test`` runs ``cusp char`` on tests/cases/ci_sample.txt for both netlists,
+       signoff on the sample and on lib/, each step timed (wall and CPU); the clean-clone time on
+       2 cores is in the closing note of the session that ran it; unseen points, the recipe and
+       faults not built yet
    * - B2
      - ngspice keeps every transient in memory
      - 2.7 MB per dfxtp_4 transient; sdfxtp_2's 4,000 transients about 15 GB, six cells at once
        about 50 GB
      - medium
      - templates ``save`` only the measured nodes; each point ends with ``destroy all``
-     - partly: head.sp saves only measured nodes and each point ends with ``destroy all``; no RSS
-       figure at 20 and 200 points yet (``cusp:char``)
+     - partly: head.sp saves only measured nodes and each point ends with ``destroy all``; the
+       session max RSS is in each report (lib/extracted/report.md: 77 MB for dfxtp_4 at 87
+       transients and for dfrtp_1 at 453); no run at 20 against 200 points of one template yet
    * - B3
      - the 45 CPU-min budget is half of what the grids cost
      - timing about 46 CPU-min and noise about 42 CPU-min before added points
      - medium
      - immunity at the lightest and heaviest load first; constraint searches from the neighbour ± a
        few steps; time step from a convergence check; a budget per table
-     - open: one 3x3 hold_rising table of dfxtp_4 took 107 transients, 70 CPU-s at 2 ps (an
-       earlier session's run, not committed); ``cusp:char:cost``, ``cusp:char:timestep``
+     - partly: the time step of each bench comes from a step check (src/cusp/spice/templates/step.sp,
+       tests/test_step_check.py); the delay and capacitance tables of both cells cost 202.1 CPU-s
+       (plain) and 141.6 CPU-s (extracted), against 2 CPU-min expected (lib/*/report.md);
+       constraints and immunity not built (``cusp:char:cost``, ``cusp:char:constraints``)
    * - B4
      - three of four faults can be rebuilt only by recharacterising
      - the clock-inverter fault touches every deck; the two assembly faults re-simulate the cell
      - medium
      - results kept per cell in out/runs/CELL/results.csv keyed by the deck's hash;
        ``cusp char --reuse`` re-runs only decks whose text changed
-     - not built yet (``cusp:char``; faults ``cusp:fault:*``): ``signoff run`` with faults on 2
-       cores, each fault timed
+     - partly: results kept keyed by the deck hash (src/cusp/char/results.py); ``cusp char --reuse``
+       re-runs only cells whose deck changed (the second ``make char`` of 2026-12-22 reused the
+       plain run's two cells in 1 s); faults not built yet (``cusp:fault:*``)
    * - B5
      - the first work item was several items
      - item 1 needed parse, write, merge, session, four templates, two searches, noise placement
@@ -160,8 +169,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - signoff on lib/, own checks on a selection covering every cell, deck-hash check,
        re-assembly compared by ``[[rebuilt]]`` (the plan, section 9.5)
-     - not built yet (``cusp:check:committed_lib``): CI with a changed template (hash fails) and a
-       changed assembly line (``[[rebuilt]]`` fails)
+     - partly: CI (``make ci-committed``) regenerates every deck of lib/'s run with ``cusp char
+       --reuse --no-simulate`` (fails on a hash that differs from lib/NETLIST/results), re-assembles
+       lib/ from the committed results and runs signoff/committed.toml and committed-plain.toml
+       with ``[[rebuilt]]``; tests/test_deck_hash.py (a changed sweep template fails, an unchanged
+       tree passes); unseen points and playback on lib/ not built yet (``cusp:check:committed_lib``)
    * - U4
      - constraints and immunity not taken at the worst side state
      - sdfxtp_2 SCE setup differs for D=0/SCD=1 and D=1/SCD=0; dfrtp_1 RESET_B dip differs with
@@ -179,9 +191,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - per cell, delays alone held to the bound beside the pooled figure; the delay-only median
        decides (the plan, section 9.2); extraction brought forward (section 11, step 1)
-     - partly: ``cusp extract`` built; reports/extraction-tt.md gives a first per-point comparison
-       of CLK→Q delays; the kit-median report not built yet (``cusp:reference:delay_median``,
-       ``cusp:reference:kit_median``)
+     - handled: ``cusp select`` (src/cusp/char/select.py, median.py) keeps a cell only when both the
+       pooled figure (signoff's reference CSV of a measuring run) and the CLK→Q delays alone meet
+       the bound; tests/test_median.py (25.0001% left out, 24.9999% kept, both orders);
+       reports/kit-median-tt.md (make char, 2026-12-22): plain dfxtp_4 delays alone 31.8%, pooled
+       25.5%; dfrtp_1 36.2% and 19.9%, so dfrtp_1 is left out on the delay figure alone
    * - U6
      - merge silently changes limits inherited from library defaults
      - default_max_transition 1.5 ns against 0.75 ns: a pin of the second library inherits 1.5 ns
@@ -206,8 +220,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        tests/test_extract_devices.py (devices against the plain subckt),
        tests/test_extract_capacitance.py (a hand-calculated metal1 capacitance),
        tests/test_extract_cells.py (runs and errors); reports/extraction-tt.md (against the kit's
-       tt tables); own checks and libraries that name their netlist not built yet
-       (``cusp:check:unseen``, ``cusp:char``)
+       tt tables); each written library names its netlist in its ``comment`` and
+       signoff/cusp-extracted.toml and committed.toml simulate lib/netlists/{cell}.spice, the
+       file char simulated; own checks that include it by path not built yet (``cusp:check:unseen``)
    * - R2
      - the plain library holds no flip-flop, yet mapping, paths and bump run on every written
        library
@@ -216,8 +231,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - mapping, paths and bump judge the extracted library; on the plain library they are pending
        rows with each cell's measured delay median (the plan, section 9.3)
-     - not built yet (``cusp:mapping:yosys_shift_register``, ``cusp:check:paths``,
-       ``cusp:bump``)
+     - handled as pending rows: the plain library of make char holds no cell (reports/kit-median-tt.md);
+       signoff/pending rows ``cusp:plain:mapping``, ``cusp:plain:paths`` and ``cusp:plain:bump``
+       give each cell's delay median; the three proofs themselves are not built yet
    * - R3
      - the bracket rule turns expected results into SimError
      - dlclkp_2 CLK with GATE low survives the rail (expected); a dlclkp_2 GATE setup jumping 126.5
@@ -226,8 +242,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - a rail-high pass returns VDD flagged "rail"; a seeded bracket widens by doubling, its runs
        counted; only a full-range bracket that misbehaves is SimError (the plan, section 6.2)
-     - not built yet (``cusp:char``, ``cusp:noise:immunity``): a narrow start that must widen, a
-       rail pass, a full-range failure
+     - not built yet (``cusp:char:constraints``, ``cusp:noise:immunity``): a narrow start that must
+       widen, a rail pass, a full-range failure
    * - R4
      - the GATE offset grid reads the limit up to 14% high and hides it from checks that share it
      - capture window about 5 ps; a triangle w/8 off its peak is at 7/8 height: about 100 mV at a
@@ -243,8 +259,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - lib/ keeps its per-cell results CSV; CI re-assembles with ``--reuse`` and signoff's
        ``[[rebuilt]]`` compares with the committed lib/ (the plan, section 9.5)
-     - not built yet (``cusp:check:committed_lib``, ``cusp:char``): CI with a changed assembly
-       line fails on ``[[rebuilt]]``
+     - handled for changes over signoff's ``[[rebuilt]]`` tolerance (1% or 0.5 ps): a run on a
+       copy with pin capacitance written as rise + fall in assemble.py (2x) failed ``rebuilt`` on
+       all five pins (2026-12-22); the same copy with max(rise, fall) in place of the mean (under
+       1%) passed it, so an assembly change below 1% is not caught
 
 Held on reading
 ---------------

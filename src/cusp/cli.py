@@ -25,6 +25,35 @@ def cmd_extract(args) -> int:
     return 0
 
 
+def cmd_char(args) -> int:
+    from cusp.char.run import char
+
+    if args.no_simulate and not args.reuse:
+        raise CuspError("--no-simulate assembles from earlier results: give --reuse too")
+    command = "cusp char " + " ".join(sys.argv[2:] if args.argv is None else args.argv[1:])
+    got = char(args.cells, args.corner, args.netlist, args.output, jobs=args.jobs, reuse=args.reuse,
+               no_simulate=args.no_simulate, results_from=args.results_from, command=command)
+    r = got["record"]
+    print(f"cusp char: {len(r['cells'])} cells, {r['netlist']} netlist, {r['transients']:.0f} transients, "
+          f"{r['cpu_s']:.1f} CPU-s in ngspice, {r['wall_s']:.0f} s wall; reused: {', '.join(r['reused']) or 'none'}; "
+          f"report {args.output}/report.md")
+    return 0
+
+
+def cmd_select(args) -> int:
+    from cusp.char.select import select
+
+    if args.measure_log and not args.reference:
+        raise CuspError("--measure-log goes with --reference")
+    got = select(args.output, reference=args.reference, recorded=args.recorded, measure_log=args.measure_log)
+    for d in got["decisions"]:
+        print(f"{d['cell']}: {'in' if d['kept'] else 'left out'}: {d['reason']}")
+    for row in got["pending"]:
+        print(f"pending: {row}")
+    print(f"written library: {got['library']} ({sum(d['kept'] for d in got['decisions'])} cells)")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="cusp", description="Liberty toolkit and ngspice characteriser "
                                 "for the sky130_fd_sc_hd sequential cells")
@@ -35,11 +64,30 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                    help="Magic processes at once (default: cores)")
     e.set_defaults(run=cmd_extract)
+    c = sub.add_parser("char", help="characterise the cells of a list with ngspice")
+    c.add_argument("cells", help="cell list: one cell a line, # starts a comment")
+    c.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    c.add_argument("--netlist", required=True, choices=["plain", "extracted"])
+    c.add_argument("-o", "--output", required=True, help="output folder")
+    c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cells at once (default: cores)")
+    c.add_argument("--reuse", action="store_true", help="re-run only cells whose deck text changed")
+    c.add_argument("--results-from", help="folder of CELL.csv results to reuse (default: each run folder's own)")
+    c.add_argument("--no-simulate", action="store_true",
+                   help="with --reuse: fail when a deck's hash differs from its results' instead of running it")
+    c.set_defaults(run=cmd_char)
+    s = sub.add_parser("select", help="kit median of a char run; write the library of the cells that meet it")
+    s.add_argument("output", help="the output folder of cusp char")
+    g = s.add_mutually_exclusive_group(required=True)
+    g.add_argument("--reference", help="signoff's models/reference.CORNER.csv of a measuring run on OUTPUT/all")
+    g.add_argument("--recorded", help="kit_median.csv of an earlier select (re-assembly of a committed library)")
+    s.add_argument("--measure-log", help="the measuring run's signoff log: its verdict is recorded")
+    s.set_defaults(run=cmd_select)
     return p
 
 
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
+    args.argv = argv
     if getattr(args, "jobs", 1) < 1:
         print("cusp: error: -j must be at least 1", file=sys.stderr)
         return 2

@@ -21,6 +21,9 @@ class SimError(CuspError):
         at = "none" if point is None else f"({point[0]}, {point[1]})"
         super().__init__(f"cell {cell}, table {where}, point {at}: {message}")
 
+    def __reduce__(self):
+        return (SimError, (self.cell, self.table, self.point, self.message))
+
 
 class KitError(CuspError):
     """The kit (PDK root, kit name, cell library, netlist, LEF) is absent or does not hold what was asked."""
@@ -32,3 +35,7 @@ class CornerError(CuspError):
 
 class ExtractError(CuspError):
     """Magic missing or failing, a garbled extracted netlist, or one that does not match the plain netlist."""
+
+
+class MedianError(CuspError):
+    """A signoff reference CSV that is absent or garbled, or a kit median that cannot be taken."""

@@ -9,6 +9,11 @@ TFAST = "20e-12"       # full-swing time of an edge that only sets a state up
 RES_ABS = 1e-12        # search resolution: 1 ps or 1% of the value, whichever is larger
 RES_REL = 0.01
 MAX_STEPS = 24         # a count, not a time: a search that has not closed by then is an error
+H0 = 0.5               # the first relative time step a step check tries
+KMAX = 10              # halvings a step check may make (a count): 0.5 down to 0.5 / 1024
+EDGE = 20e-12          # s: the fixed part of a point's time scale, about the fastest output edge
+OUT_SHARE = 0.1        # the share of the rough output time constant (window_kohm x load) in a point's time scale
+CONVERGED = 0.002      # halving the step moves no figure by this share or more
 DEGRADE = 1.10         # pass: clock-to-Q within 10% of its relaxed value
 
 
@@ -82,7 +87,71 @@ def state_name(state: dict) -> str:
 
 
 
-def clk2q(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env: Env, table: str) -> Section:
+@dataclass
+class Parts:
+    """A sweep bench's lines for one point, before a template puts them in its loop.
+
+    The loop sets s (input_net_transition, s), tf (the ramp's full-swing time, s) and c (the load, F).
+    scale: the point's time scale (an expression in s); the point's time step is a relative step times it."""
+    about: str
+    scale: str
+    timeline: list[str]
+    stimulus: list[str]
+    measures: list[str]
+    names: list[str]             # RES names each point prints
+    figures: list[str]           # the measured figures among them (the step check compares these)
+    checks: dict
+    meta: dict
+
+
+def _run_lines() -> list[str]:
+    return ["* the stop time lies half a step off the step grid (one on it aborted ngspice 45: Timestep too small)",
+            "let tstop = tstep * (floor(tstop / tstep) + 1.5)",
+            "let tz = tstop - tstep",
+            "let tlast = tstop - tstep / 2"]
+
+
+def _body(parts: Parts, table: str, echo: bool) -> list[str]:
+    lines = parts.timeline + _run_lines() + parts.stimulus
+    lines += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + parts.measures
+    return lines + (_echo(table, parts.names) if echo else [])
+
+
+def _grid_text(values: list[float]) -> str:
+    return " ".join(f"{v:.6g}" for v in values)
+
+
+def sweep(parts: Parts, table: str, idx1: list[float], idx2: list[float], env: Env, rel: str,
+          var1: str = "input_net_transition", var2: str = "total_output_net_capacitance") -> Section:
+    """Every point of idx1 x idx2 (s, F), at the relative time step held in the control variable `rel`."""
+    text = render("sweep", table=table, about=parts.about, var1=var1, var2=var2, index_1=_grid_text(idx1),
+                  index_2=_grid_text(idx2), tag=table, swing=repr(env.swing), rel=rel, scale=parts.scale,
+                  body=indent(_body(parts, table, True), 4))
+    return Section(table, "sweep", text, parts.names, (len(idx1), len(idx2)),
+                   dict(parts.meta, index_1=idx1, index_2=idx2, checks=parts.checks, figures=parts.figures,
+                        rel_var=rel))
+
+
+def step_check(parts: Parts, table: str, points: list[tuple[float, float]], env: Env, var: str) -> Section:
+    """The relative time step of one bench: from H0 it halves until halving it moves no figure at any of
+    `points` ((s, F) pairs) by CONVERGED or more; the coarser step of that pair goes into control variable `var`.
+    A point's time step is the relative step times the bench's time scale at that point."""
+    nfig = len(parts.figures)
+    collect = [f"let fcur[m * {nfig} + {q}] = {f}" for q, f in enumerate(parts.figures)]
+    text = render("step", table=table, about=parts.about, tag=table, swing=repr(env.swing),
+                  points_1=_grid_text([p[0] for p in points]), points_2=_grid_text([p[1] for p in points]),
+                  nfig=nfig, h0=repr(H0), kmax=KMAX, scale=parts.scale, conv=repr(CONVERGED), conv_pct=f"{100 * CONVERGED:g}",
+                  var=var, body=indent(_body(parts, table, False) + collect, 4))
+    return Section(table, "step", text, ["rel", "conv", "dev", "passes"], (1, 1),
+                   dict(arc="step", var=var, points=points, figures=parts.figures, scale=parts.scale))
+
+
+def _out_scale(spec: CellSpec) -> str:
+    """A point's time scale: EDGE plus OUT_SHARE of the rough output resistance times the load."""
+    return f"{EDGE!r} + {OUT_SHARE * spec.window_kohm * 1e3:.6g} * c"
+
+
+def clk2q(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
     """CLK->Q rising_edge: one transient per point captures 0, then 1 (cell_rise), then 0 (cell_fall)."""
     q = _net(spec.output)
     d = spec.data[0]
@@ -119,21 +188,16 @@ def clk2q(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env
         "let cell_fall = t50f - r2",
         f"let fall_transition = (t20f - t80f) / {env.derate!r}",
     ]
-    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "qpre1", "qpre2", "qend", "order_bad"]
-    text = render("sweep", table=table, about=f"{spec.clock}->{spec.output} rising_edge, side state {state_name(state)}",
-                  var1="input_net_transition", var2="total_output_net_capacitance",
-                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
-                  tag=table, swing=repr(env.swing), timeline=indent(timeline, 4),
-                  stimulus=indent(_waves(spec, _held(spec, state, waves), env, table), 4),
-                  measures=indent(meas + _echo(table, names), 4))
+    figures = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    names = figures + ["qpre1", "qpre2", "qend", "order_bad"]
     checks = {"qpre1": ("max", 0.02 * env.vdd), "qpre2": ("min", 0.98 * env.vdd), "qend": ("max", 0.1 * env.vdd),
               "order_bad": ("max", 0)}
-    return Section(table, "sweep", text, names, (len(idx1), len(idx2)),
-                   dict(arc="clk2q", related_pin=spec.clock, state=state, index_1=idx1, index_2=idx2, checks=checks,
-                        figures=["cell_rise", "rise_transition", "cell_fall", "fall_transition"]))
+    return Parts(f"{spec.clock}->{spec.output} rising_edge, side state {state_name(state)}", _out_scale(spec), timeline,
+                 _waves(spec, _held(spec, state, waves), env, table), meas, names, figures, checks,
+                 dict(arc="clk2q", related_pin=spec.clock, state=state))
 
 
-def clear(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env: Env, table: str) -> Section:
+def clear(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
     """RESET_B->Q clear: capture 1, set CLK then D to the side state, then RESET_B falls (cell_fall)."""
     q = _net(spec.output)
     d = spec.data[0]
@@ -163,18 +227,12 @@ def clear(spec: CellSpec, state: dict, idx1: list[float], idx2: list[float], env
         "let cell_fall = t50f - trb",
         f"let fall_transition = (t20f - t80f) / {env.derate!r}",
     ]
-    names = ["cell_fall", "fall_transition", "qpre1", "qend", "order_bad"]
-    text = render("sweep", table=table, about=f"{spec.clear}->{spec.output} clear, side state {state_name(state)}",
-                  var1="input_net_transition", var2="total_output_net_capacitance",
-                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
-                  tag=table, swing=repr(env.swing), timeline=indent(timeline, 4),
-                  stimulus=indent(_waves(spec, _held(spec, state, waves), env, table), 4),
-                  measures=indent(meas + _echo(table, names), 4))
+    figures = ["cell_fall", "fall_transition"]
+    names = figures + ["qpre1", "qend", "order_bad"]
     checks = {"qpre1": ("min", 0.98 * env.vdd), "qend": ("max", 0.1 * env.vdd), "order_bad": ("max", 0)}
-    return Section(table, "sweep", text, names, (len(idx1), len(idx2)),
-                   dict(arc="clear", related_pin=spec.clear, state=state, index_1=idx1, index_2=idx2, checks=checks,
-                        figures=["cell_fall", "fall_transition"]))
-
+    return Parts(f"{spec.clear}->{spec.output} clear, side state {state_name(state)}", _out_scale(spec), timeline,
+                 _waves(spec, _held(spec, state, waves), env, table), meas, names, figures, checks,
+                 dict(arc="clear", related_pin=spec.clear, state=state))
 
 
 def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
@@ -366,24 +424,31 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
 
 
 
-def pincap(spec: CellSpec, pin: str, slew: float, env: Env, table: str, cload: float) -> Section:
+def pincap(spec: CellSpec, pin: str, env: Env, table: str) -> Parts:
     """Charge over swing of one input: precondition Q=0 with a clock pulse, then ramp the pin away from
-    its idle level and back, holding the other inputs in the cell file's state (no output switches)."""
+    its idle level over [ta, tb] (first) and back over [tb, tz] (second), holding the other inputs in the
+    cell file's state (no output switches). c_first and c_second are |charge| / vdd of the pin's source."""
     state = dict(spec.pincap[pin])
     state.pop(spec.output, None)
     idle = 1 if pin == spec.clear else 0
     timeline = ["let r0 = 0.1e-9", "let ta = 1.2e-9", "let tb = ta + tf + 1.5e-9", "let tstop = tb + tf + 1.5e-9"]
     waves = {}
     if pin == spec.clock:
-        waves[pin] = (0, [("r0", 1, TFAST), ("r0 + 0.5e-9", 0, TFAST), ("ta + tf / 2", 1, "tf"), ("tb + tf / 2", 0, "tf")])
+        waves[pin] = (0, [("r0", 1, TFAST), ("r0 + 0.5e-9", 0, TFAST), ("ta + tf / 2", 1, "tf"),
+                          ("tb + tf / 2", 0, "tf")])
     else:
         waves[spec.clock] = (0, [("r0", 1, TFAST), ("r0 + 0.5e-9", 0, TFAST)] +
                              ([("r0 + 0.9e-9", 1, TFAST)] if state.get(spec.clock) == 1 else []))
         waves[pin] = (idle, [("ta + tf / 2", 1 - idle, "tf"), ("tb + tf / 2", idle, "tf")])
-    text = render("pincap", table=table, pin=pin, net=_net(pin), out=_net(spec.output),
-                  about=f"held at {state_name(state)}", cload=repr(cload), slew=repr(slew), swing=repr(env.swing),
-                  timeline="\n".join(timeline),
-                  stimulus="\n".join(_waves(spec, _held(spec, state, waves), env, table)))
+    out, net = _net(spec.output), _net(pin)
+    meas = [f"meas tran q_first integ i(v_{net}) from=$&ta to=$&tb",
+            f"meas tran q_second integ i(v_{net}) from=$&tb to=$&tz",
+            f"meas tran out_max max v({out}) from=$&ta to=$&tz",
+            f"meas tran out_min min v({out}) from=$&ta to=$&tz",
+            "let c_first = abs(q_first) / vdd",
+            "let c_second = abs(q_second) / vdd"]
+    figures = ["c_first", "c_second"]
     first = "fall" if idle else "rise"
-    return Section(table, "pincap", text, ["c_first", "c_second", "out_max", "out_min", "order_bad"],
-                   (1, 1), dict(arc="pincap", pin=pin, first=first, state=state, slew=slew))
+    return Parts(f"pin capacitance of {pin}, charge over swing, held at {state_name(state)}", f"{EDGE!r} + tf", timeline,
+                 _waves(spec, _held(spec, state, waves), env, table), meas, figures + ["out_max", "out_min", "order_bad"],
+                 figures, {}, dict(arc="pincap", pin=pin, first=first, state=state))

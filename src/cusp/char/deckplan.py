@@ -8,7 +8,7 @@ from cusp.spice.deck import render
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
-def head(spec: CellSpec, corner, subckt: str, ports: list[str], models: str, tstep: float) -> str:
+def head(spec: CellSpec, corner, subckt: str, ports: list[str], models: str) -> str:
     nets = []
     for p in ports:
         nets.append(SUPPLY_NETS.get(p, _net(p)))
@@ -20,12 +20,11 @@ def head(spec: CellSpec, corner, subckt: str, ports: list[str], models: str, tst
     saves = " ".join([f"v({_net(spec.output)})"] + [f"v({_net(p)})" for p in pins] + [f"v_{_net(p)}#branch" for p in pins])
     return render("head", cell=spec.name, corner=corner.name, models=models, section=corner.process,
                   temp=repr(corner.temperature), subckt=subckt.strip(), vdd=repr(corner.voltage), sources=sources,
-                  out=_net(spec.output), ports=" ".join(nets), saves=saves, tstep=repr(tstep))
+                  out=_net(spec.output), ports=" ".join(nets), saves=saves)
 
 
-def deck(spec: CellSpec, corner, subckt: str, ports: list[str], models: str, tstep: float,
-         sections: list[Section]) -> str:
-    parts = [head(spec, corner, subckt, ports, models, tstep)]
+def deck(spec: CellSpec, corner, subckt: str, ports: list[str], models: str, sections: list[Section]) -> str:
+    parts = [head(spec, corner, subckt, ports, models)]
     parts += [s.text for s in sections]
     parts.append(render("tail"))
     return "\n".join(parts) + "\n"

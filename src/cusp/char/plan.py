@@ -1,47 +1,52 @@
-"""The sections of one cell's deck: which bench runs for which table, side state and grid.
+"""The sections of one cell's deck: the time-step check of each bench, then one sweep a table and side state.
 
-Grids are the kit's own table indices of the same arc (seconds and farads here); every side state
-the cell file allows gets its own section, and the worst is taken when the tables are made.
+Grids are the kit's own table indices of the same arc with any added points (grids.py), in s and F.
+Each step check runs the bench in the arc's first side state at the four corners of its grid; the
+sweeps of that bench then run at the step it chose.
 """
 from __future__ import annotations
 
 from cusp.char import benches as B
 from cusp.char.cellspec import CellSpec
 
+TIMING = ("clk2q", "clear")
+
 
 def _tag(*parts) -> str:
     return "_".join(str(p) for p in parts).lower()
 
 
-def sections(spec: CellSpec, grids: dict, env: B.Env, tsteps: dict) -> list[B.Section]:
-    """All sections of the cell, in a fixed order. grids: arc -> (index_1, index_2) in s and F;
-    tsteps: bench template name -> time step (s)."""
-    out: list[B.Section] = []
-    cmin = grids["clk2q"][1][0]                        # constraint and capacitance benches: lightest load
-    for k, st in enumerate(spec.side_states("clk2q")):
-        out.append(B.clk2q(spec, st, *grids["clk2q"], env, _tag("clk2q", k)))
-    if spec.clear:
-        for k, st in enumerate(spec.side_states("clear")):
-            out.append(B.clear(spec, st, *grids["clear"], env, _tag("clear", k)))
-    for check in ("setup", "hold"):
-        for sense in ("rise", "fall"):
-            for k, st in enumerate(spec.side_states("setup")):
-                out.append(B.setup_hold(spec, st, check, sense, *grids[check], env, _tag(check, sense, k), cmin))
-    if spec.clear:
-        for check in ("recovery", "removal"):
-            for k, st in enumerate(spec.side_states("recovery")):
-                out.append(B.recovery_removal(spec, st, check, *grids[check], env, _tag(check, k), cmin))
-    for sense in ("rise", "fall"):
-        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clock}")):
-            out.append(B.min_pulse_width(spec, st, spec.clock, sense, grids[f"mpw_{spec.clock}"], env,
-                                         _tag("mpw", spec.clock, sense, k), cmin))
-    if spec.clear:
-        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clear}")):
-            out.append(B.min_pulse_width(spec, st, spec.clear, "fall", grids[f"mpw_{spec.clear}"], env,
-                                         _tag("mpw", spec.clear, "fall", k), cmin))
-    for pin in B._inputs(spec):
-        out.append(B.pincap(spec, pin, grids["pincap_slew"], env, _tag("pincap", pin), cmin))
-    for s in out:
-        s.meta["tstep"] = tsteps[s.kind if s.kind != "sweep" else s.meta["arc"]]
-        s.text = f"let tstep = {s.meta['tstep']!r}\n" + s.text
-    return out
+def corners(idx1: list[float], idx2: list[float]) -> list[tuple[float, float]]:
+    pts = [(a, b) for a in (idx1[0], idx1[-1]) for b in (idx2[0], idx2[-1])]
+    return list(dict.fromkeys(pts))
+
+
+def pincap_point(grids: dict) -> tuple[float, float]:
+    """(input transition s, load F) of the pin-capacitance bench: the middle input_net_transition of the
+    clock arc's grid and its lightest load."""
+    idx1, idx2 = grids["clk2q"]
+    return idx1[(len(idx1) - 1) // 2], idx2[0]
+
+
+def sections(spec: CellSpec, grids: dict, env: B.Env) -> list[B.Section]:
+    """Step checks first, then every sweep, in a fixed order. grids: arc -> (index_1 s, index_2 F)."""
+    benches = {"clk2q": B.clk2q, "clear": B.clear}
+    arcs = [a for a in TIMING if a == "clk2q" or (a == "clear" and spec.clear)]
+    steps, sweeps = [], []
+    for arc in arcs:
+        idx1, idx2 = grids[arc]
+        states = spec.side_states(arc)
+        tag = _tag("step", arc)
+        steps.append(B.step_check(benches[arc](spec, states[0], env, tag), tag, corners(idx1, idx2), env,
+                                  f"rel_{arc}"))
+        for k, st in enumerate(states):
+            tag = _tag(arc, k)
+            sweeps.append(B.sweep(benches[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
+    slew, cload = pincap_point(grids)
+    pins = B._inputs(spec)
+    tag = _tag("step", "pincap")
+    steps.append(B.step_check(B.pincap(spec, pins[0], env, tag), tag, [(slew, cload)], env, "rel_pincap"))
+    for pin in pins:
+        tag = _tag("pincap", pin)
+        sweeps.append(B.sweep(B.pincap(spec, pin, env, tag), tag, [slew], [cload], env, "rel_pincap"))
+    return steps + sweeps

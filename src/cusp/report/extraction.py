@@ -58,10 +58,10 @@ def clk2q_points(kit, corner, env: B.Env, short: str, netlist: str, idx1, idx2, 
     subckt, ports = kit.subckt(short, netlist)
     sections = []
     for k, st in enumerate(spec.side_states("clk2q")):
-        s = B.clk2q(spec, st, idx1, idx2, env, f"clk2q_{k}")
-        s.text = f"let tstep = {tstep!r}\n" + s.text
-        sections.append(s)
-    text = deck(spec, corner, subckt, ports, str(kit.models), tstep, sections)
+        parts = B.clk2q(spec, st, env, f"clk2q_{k}")
+        parts.scale = "1"
+        sections.append(B.sweep(parts, f"clk2q_{k}", idx1, idx2, env, repr(tstep)))
+    text = deck(spec, corner, subckt, ports, str(kit.models), sections)
     r = session.run(text, folder, spec.name, {s.table: (s.shape, s.names) for s in sections})
     tables = [sweep_table(spec.name, s, r.values[s.table]) for s in sections]
     out = {f: worst_over_states([t[f] for t in tables])[0] for f in FIGURES}

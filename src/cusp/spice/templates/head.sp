@@ -1,5 +1,5 @@
 * cusp-glitch characterisation deck: ${cell} at ${corner}
-* Written by `cusp char` from src/cusp/spice/templates (head, sweep, search, pincap, tail).
+* Written by `cusp char` from src/cusp/spice/templates (head, step, sweep, search, tail).
 * Runs by hand: ngspice -b deck.sp   (one session: models load once, the .control block walks every point)
 .lib "${models}" ${section}
 .temp ${temp}
@@ -18,4 +18,3 @@ set num_threads=1
 set noaskquit
 save ${saves}
 let vdd = ${vdd}
-let tstep = ${tstep}

@@ -1,6 +1,7 @@
 * table ${table}: ${about}
 * index_1 ${var1} (s): ${index_1}
 * index_2 ${var2} (F): ${index_2}
+* time step of each point: ${rel} x (${scale})
 echo "MARK ${table}"
 rusage time
 * a trailing pad value: ngspice cannot index a vector that holds one value
@@ -14,15 +15,8 @@ while i < length(${tag}_x1) - 1
     let tf = s / ${swing}
     let c = ${tag}_x2[j]
     alter cload = $&c
-${timeline}
-    * the stop time lies half a step off the step grid (one on it aborted ngspice 45: Timestep too small)
-    let tstop = tstep * (floor(tstop / tstep) + 1.5)
-    let tz = tstop - tstep
-    let tlast = tstop - tstep / 2
-${stimulus}
-    tran $&tstep $&tstop 0 $&tstep
-    echo "TRAN ${table}"
-${measures}
+    let tstep = ${rel} * (${scale})
+${body}
     destroy all
     let j = j + 1
   end

@@ -1,0 +1,286 @@
+library ("cusp_tt_025C_1v80") {
+    comment : "cusp char: netlist extracted, lib/netlists/CELL.spice of each cell (cusp extract)";
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    lu_table_template ("cusp_del_7x8_56c18494") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+        index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
+    }
+    lu_table_template ("cusp_del_7x7_71ffde8f") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+        index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+    }
+    lu_table_template ("cusp_del_9x10_1a70f65a") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+        index_2("0.0005, 0.00132718, 0.00352281, 0.006436815, 0.00935082, 0.01708561, 0.0248204, 0.0453514, 0.0658824, 0.174876");
+    }
+    cell ("sky130_fd_sc_hd__dfxtp_4") {
+        area : 23.7728;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.00203395;
+            rise_capacitance : 0.00203233;
+            fall_capacitance : 0.00203557;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.00169141;
+            rise_capacitance : 0.00168839;
+            fall_capacitance : 0.00169443;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("cusp_del_7x8_56c18494") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
+                    values("0.302034, 0.305751, 0.315763, 0.341093, 0.376658, 0.411026, 0.628265, 1.32135", \
+                        "0.306788, 0.310505, 0.320516, 0.345847, 0.381416, 0.41579, 0.633088, 1.32602", \
+                        "0.317772, 0.321488, 0.331498, 0.356826, 0.392393, 0.426765, 0.644087, 1.33715", \
+                        "0.342782, 0.346497, 0.356504, 0.381823, 0.417378, 0.451742, 0.669045, 1.36212", \
+                        "0.387202, 0.390917, 0.400919, 0.426226, 0.461769, 0.496126, 0.713418, 1.40668", \
+                        "0.447315, 0.451036, 0.461025, 0.486307, 0.52184, 0.556189, 0.77346, 1.46668", \
+                        "0.515487, 0.519208, 0.529217, 0.554505, 0.590027, 0.624363, 0.841602, 1.53483");
+                }
+                rise_transition ("cusp_del_7x8_56c18494") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
+                    values("0.025127, 0.027814, 0.036067, 0.062568, 0.107542, 0.154166, 0.460286, 1.44676", \
+                        "0.02512, 0.027806, 0.036068, 0.06257, 0.10754, 0.154166, 0.460268, 1.44676", \
+                        "0.025126, 0.027807, 0.036067, 0.062569, 0.107541, 0.154166, 0.46027, 1.44677", \
+                        "0.025129, 0.027807, 0.036059, 0.06257, 0.107543, 0.154165, 0.460275, 1.44678", \
+                        "0.025118, 0.027811, 0.03606, 0.062575, 0.107543, 0.154165, 0.460285, 1.44678", \
+                        "0.025139, 0.027844, 0.036093, 0.062595, 0.107551, 0.154171, 0.460284, 1.44678", \
+                        "0.025222, 0.027921, 0.036164, 0.06264, 0.107572, 0.154183, 0.460283, 1.44677");
+                }
+                cell_fall ("cusp_del_7x8_56c18494") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
+                    values("0.321949, 0.325582, 0.335244, 0.356992, 0.381336, 0.401081, 0.50375, 0.807163", \
+                        "0.326865, 0.330567, 0.340313, 0.361942, 0.386148, 0.405841, 0.508532, 0.811766", \
+                        "0.338603, 0.342301, 0.351958, 0.373247, 0.397189, 0.416779, 0.519434, 0.822873", \
+                        "0.364731, 0.368341, 0.377751, 0.398544, 0.422162, 0.441644, 0.544242, 0.847702", \
+                        "0.408767, 0.412325, 0.421583, 0.442117, 0.465599, 0.485045, 0.587632, 0.891194", \
+                        "0.466213, 0.469783, 0.479077, 0.4997, 0.523287, 0.542778, 0.645392, 0.948941", \
+                        "0.529282, 0.532856, 0.542167, 0.562834, 0.586448, 0.605947, 0.708571, 1.01209");
+                }
+                fall_transition ("cusp_del_7x8_56c18494") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
+                    values("0.026991, 0.029021, 0.034385, 0.047552, 0.065864, 0.083428, 0.197817, 0.58891", \
+                        "0.02699, 0.029024, 0.034388, 0.047555, 0.065867, 0.083428, 0.197823, 0.58891", \
+                        "0.026989, 0.029019, 0.034387, 0.047553, 0.065871, 0.083429, 0.197823, 0.58892", \
+                        "0.026989, 0.029022, 0.034386, 0.047555, 0.065868, 0.083428, 0.197819, 0.58891", \
+                        "0.026989, 0.029027, 0.034391, 0.047557, 0.065866, 0.083428, 0.197817, 0.58889", \
+                        "0.026996, 0.02903, 0.0344, 0.047561, 0.06587, 0.083431, 0.197823, 0.58889", \
+                        "0.027006, 0.029042, 0.034413, 0.047571, 0.06588, 0.08342, 0.19783, 0.58889");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        area : 25.024;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0020686;
+            rise_capacitance : 0.00206615;
+            fall_capacitance : 0.00207105;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.00214896;
+            rise_capacitance : 0.00214626;
+            fall_capacitance : 0.00215166;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("cusp_del_7x7_71ffde8f") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.300096, 0.30935, 0.330045, 0.376966, 0.493006, 0.796238, 1.59875", \
+                        "0.304853, 0.314108, 0.334803, 0.381726, 0.497783, 0.801066, 1.60347", \
+                        "0.315921, 0.325175, 0.345868, 0.39279, 0.508844, 0.812155, 1.61477", \
+                        "0.341305, 0.350558, 0.371248, 0.41816, 0.534202, 0.837499, 1.64011", \
+                        "0.387677, 0.396929, 0.417614, 0.464514, 0.58054, 0.883834, 1.68653", \
+                        "0.450951, 0.460204, 0.480892, 0.527785, 0.643797, 0.947083, 1.74976", \
+                        "0.523743, 0.533004, 0.553709, 0.600615, 0.716602, 1.01989, 1.82256");
+                }
+                rise_transition ("cusp_del_7x7_71ffde8f") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.032408, 0.040739, 0.061915, 0.119047, 0.277856, 0.707508, 1.85056", \
+                        "0.032416, 0.040742, 0.061918, 0.119049, 0.277857, 0.707509, 1.85056", \
+                        "0.032418, 0.040749, 0.061919, 0.11905, 0.277857, 0.707508, 1.85056", \
+                        "0.032425, 0.040742, 0.06192, 0.119054, 0.277858, 0.707505, 1.85057", \
+                        "0.032434, 0.04075, 0.061929, 0.119054, 0.277859, 0.707505, 1.85056", \
+                        "0.032455, 0.040784, 0.061954, 0.119065, 0.277861, 0.707511, 1.85057", \
+                        "0.032518, 0.040846, 0.062002, 0.1191, 0.277876, 0.707512, 1.85057");
+                }
+                cell_fall ("cusp_del_7x7_71ffde8f") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.344925, 0.352986, 0.369853, 0.401964, 0.463661, 0.600441, 0.950811", \
+                        "0.349633, 0.357902, 0.374879, 0.406864, 0.468422, 0.605227, 0.955554", \
+                        "0.361211, 0.369518, 0.386368, 0.418053, 0.479339, 0.616127, 0.966601", \
+                        "0.387326, 0.395496, 0.412051, 0.443295, 0.504253, 0.640998, 0.99154", \
+                        "0.432921, 0.441001, 0.457368, 0.488362, 0.549175, 0.68591, 1.03653", \
+                        "0.49338, 0.501481, 0.5179, 0.548997, 0.609911, 0.746658, 1.09727", \
+                        "0.561707, 0.569826, 0.58627, 0.617406, 0.678351, 0.815087, 1.16569");
+                }
+                fall_transition ("cusp_del_7x7_71ffde8f") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.02984, 0.034739, 0.04542, 0.069615, 0.129218, 0.292901, 0.74867", \
+                        "0.029842, 0.034743, 0.045422, 0.069616, 0.129222, 0.292901, 0.74867", \
+                        "0.029848, 0.034747, 0.045417, 0.069617, 0.129214, 0.292899, 0.74868", \
+                        "0.029856, 0.034755, 0.04543, 0.069619, 0.12922, 0.292892, 0.74868", \
+                        "0.029866, 0.034769, 0.045432, 0.069618, 0.129227, 0.292901, 0.74869", \
+                        "0.029881, 0.034785, 0.045451, 0.069632, 0.129229, 0.292905, 0.74866", \
+                        "0.029905, 0.034808, 0.045466, 0.069635, 0.12924, 0.2929, 0.74866");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                timing_sense : "positive_unate";
+                cell_fall ("cusp_del_9x10_1a70f65a") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.006436815, 0.00935082, 0.01708561, 0.0248204, 0.0453514, 0.0658824, 0.174876");
+                    values("0.160464, 0.168912, 0.186074, 0.204337, 0.220071, 0.254826, 0.283153, 0.350988, 0.42004, 0.772169", \
+                        "0.16535, 0.173808, 0.190961, 0.209232, 0.22498, 0.259773, 0.288251, 0.355977, 0.425436, 0.775823", \
+                        "0.177796, 0.186246, 0.203348, 0.221621, 0.237375, 0.272208, 0.300725, 0.368503, 0.438171, 0.788955", \
+                        "0.20899, 0.217444, 0.234479, 0.252722, 0.268475, 0.303332, 0.331861, 0.399687, 0.469704, 0.82064", \
+                        "0.284336, 0.292725, 0.309781, 0.327978, 0.343713, 0.378542, 0.407083, 0.474951, 0.545653, 0.896143", \
+                        "0.367335, 0.376397, 0.394446, 0.413148, 0.429133, 0.464106, 0.492616, 0.561466, 0.631816, 0.98173", \
+                        "0.438484, 0.4486, 0.468646, 0.489055, 0.506216, 0.542446, 0.571106, 0.641592, 0.71096, 1.06071", \
+                        "0.575739, 0.587838, 0.611946, 0.635983, 0.655821, 0.695128, 0.724493, 0.799061, 0.867603, 1.21707", \
+                        "0.691544, 0.705185, 0.732666, 0.759818, 0.782128, 0.824239, 0.85412, 0.932442, 1.00062, 1.35024");
+                }
+                fall_transition ("cusp_del_9x10_1a70f65a") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.006436815, 0.00935082, 0.01708561, 0.0248204, 0.0453514, 0.0658824, 0.174876");
+                    values("0.031849, 0.037223, 0.04913, 0.063368, 0.075723, 0.103404, 0.131006, 0.216696, 0.299605, 0.74912", \
+                        "0.031872, 0.037245, 0.049148, 0.063385, 0.075729, 0.103395, 0.131034, 0.216722, 0.299632, 0.74906", \
+                        "0.031894, 0.037269, 0.049155, 0.063409, 0.07573, 0.103428, 0.131051, 0.216737, 0.299579, 0.74904", \
+                        "0.031895, 0.037258, 0.0492, 0.063443, 0.07581, 0.103497, 0.131189, 0.216765, 0.299484, 0.74873", \
+                        "0.031933, 0.037341, 0.04931, 0.063565, 0.075883, 0.103465, 0.131727, 0.216813, 0.299189, 0.74788", \
+                        "0.036254, 0.041414, 0.052575, 0.066006, 0.07767, 0.104269, 0.133366, 0.216866, 0.298767, 0.74723", \
+                        "0.04181, 0.047368, 0.059043, 0.072468, 0.083471, 0.108027, 0.137791, 0.218292, 0.299055, 0.74701", \
+                        "0.052737, 0.059224, 0.072439, 0.086608, 0.096623, 0.119362, 0.149249, 0.224404, 0.302573, 0.74705", \
+                        "0.061903, 0.069174, 0.083944, 0.099125, 0.108383, 0.13101, 0.159707, 0.230111, 0.305889, 0.74758");
+                }
+            }
+        }
+        pin ("RESET_B") {
+            direction : "input";
+            capacitance : 0.003765495;
+            rise_capacitance : 0.00376513;
+            fall_capacitance : 0.00376586;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+}

@@ -1,0 +1,173 @@
+from __future__ import annotations
+
+import hashlib
+import math
+from fractions import Fraction
+
+from cusp.liberty.model import Attr, Complex, Group, Value
+from cusp.liberty.units import CAP, TIME
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+POWER, GROUND = "VPWR", "VGND"
+
+
+class AssembleError(ValueError):
+    pass
+
+
+def template_name(index_1, index_2) -> str:
+    """cusp_del_<n1>x<n2>_<8 hex digits>: the hash is of the grid's %.10g texts in SI units
+    (input_net_transition in s, total_output_net_capacitance in F), so equal grids share a
+    name whatever the library's units."""
+    text = Value.floats(index_1).text + ";" + Value.floats(index_2).text
+    return f"cusp_del_{len(index_1)}x{len(index_2)}_{hashlib.sha256(text.encode()).hexdigest()[:8]}"
+
+
+def templates(cells_data_list, units) -> list[Group]:
+    """One lu_table_template per distinct grid of the arcs of every cell's data, sorted by name."""
+    scale_t, scale_c = _scales(units)
+    grids: dict[str, tuple] = {}
+    for data in cells_data_list:
+        for arc in data.get("arcs", []):
+            grid = (tuple(arc["index_1"]), tuple(arc["index_2"]))
+            name = template_name(*grid)
+            if grids.setdefault(name, grid) != grid:
+                raise AssembleError(f"template name {name} is shared by two different grids: "
+                                    f"{grids[name]} and {grid}")
+    return [Group.new("lu_table_template", [name], [
+        Attr.new("variable_1", "input_net_transition"),
+        Attr.new("variable_2", "total_output_net_capacitance"),
+        Complex.new("index_1", [Value.floats(_convert(grids[name][0], scale_t))]),
+        Complex.new("index_2", [Value.floats(_convert(grids[name][1], scale_c))]),
+    ]) for name in sorted(grids)]
+
+
+def library_group(name, header_items, templates, cells) -> Group:
+    """library ("NAME") { copies of the header items in order; the templates; the cells }."""
+    return Group.new("library", [name], [i.copy() for i in header_items] + list(templates) + list(cells))
+
+
+def cell_group(spec, data, units) -> Group:
+    """The cell ("FULLNAME") group of `spec` from plain data in SI units (area in um^2,
+    capacitance in F, time in s), written in the time_unit and capacitive_load_unit of `units`."""
+    scale_t, scale_c = _scales(units)
+    cell = spec.name
+    area = _positive(data.get("area"), f"cell {cell}: area")
+    items = [Attr.new("area", area), _ff(spec)]
+    items += [Group.new("pg_pin", [n], [Attr.new("pg_type", PG_PINS[n]), Attr.new("voltage_name", n)])
+              for n in sorted(PG_PINS)]
+    inputs = [spec.clock] + list(spec.data) + ([spec.clear] if spec.clear else [])
+    pins_data = data.get("pins", {})
+    unknown = sorted(set(pins_data) - set(inputs))
+    if unknown:
+        raise AssembleError(f"cell {cell}: capacitance given for {', '.join(unknown)}, "
+                            f"which are not inputs of the cell file ({', '.join(inputs)})")
+    pins = {p: _input_pin(cell, p, p == spec.clock, pins_data.get(p), scale_c) for p in inputs}
+    if not data.get("arcs"):
+        raise AssembleError(f"cell {cell}: no timing arcs")
+    pins[spec.output] = _output_pin(spec, inputs, data["arcs"], scale_t, scale_c)
+    items += [pins[p] for p in sorted(pins)]
+    return Group.new("cell", [cell], items)
+
+
+def _scales(units) -> tuple[Fraction, Fraction]:
+    t, c = units.get(TIME), units.get(CAP)
+    if t is None or c is None:
+        raise AssembleError(f"library units lack a {'time_unit' if t is None else 'capacitive_load_unit'}")
+    return t.scale, c.scale
+
+
+def _convert(xs, scale: Fraction) -> list[float]:
+    return [float(Fraction(x) / scale) for x in xs]
+
+
+def _positive(x, where: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise AssembleError(f"{where}: {x!r} is not a number")
+    if not math.isfinite(x) or x <= 0:
+        raise AssembleError(f"{where}: {x!r} is not a positive finite number")
+    return float(x)
+
+
+def _ff(spec) -> Group:
+    ff = spec.ff
+    missing = [k for k in ("states", "clocked_on", "next_state") if k not in ff]
+    if missing:
+        raise AssembleError(f"cell {spec.name}: [ff] lacks {', '.join(missing)}")
+    items = [Attr.new("clocked_on", ff["clocked_on"]), Attr.new("next_state", ff["next_state"])]
+    if ff.get("clear"):
+        items.append(Attr.new("clear", ff["clear"]))
+    return Group.new("ff", list(ff["states"]), items)
+
+
+def _input_pin(cell: str, pin: str, clock: bool, caps, scale_c: Fraction) -> Group:
+    where = f"cell {cell}, pin {pin}"
+    if caps is None:
+        raise AssembleError(f"{where}: no pin capacitance")
+    got = {}
+    for k in ("rise_capacitance", "fall_capacitance"):
+        if k not in caps:
+            raise AssembleError(f"{where}: no {k}")
+        got[k] = _positive(caps[k], f"{where}: {k}")
+    rise, fall = _convert([got["rise_capacitance"], got["fall_capacitance"]], scale_c)
+    items = [Attr.new("direction", "input")]
+    if clock:
+        items.append(Attr.new("clock", "true"))
+    items += [Attr.new("capacitance", (rise + fall) / 2), Attr.new("rise_capacitance", rise),
+              Attr.new("fall_capacitance", fall),
+              Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)]
+    return Group.new("pin", [pin], items)
+
+
+def _output_pin(spec, inputs, arcs, scale_t: Fraction, scale_c: Fraction) -> Group:
+    items = [Attr.new("direction", "output"), Attr.new("function", spec.ff["states"][0]),
+             Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)]
+    for arc in arcs:
+        items.append(_timing(spec, inputs, arc, scale_t, scale_c))
+    return Group.new("pin", [spec.output], items)
+
+
+def _timing(spec, inputs, arc, scale_t: Fraction, scale_c: Fraction) -> Group:
+    pin, related, ttype = arc.get("pin"), arc.get("related_pin"), arc.get("timing_type")
+    where = f"cell {spec.name}, pin {pin}, arc {related} {ttype}"
+    if pin != spec.output:
+        raise AssembleError(f"{where}: the arc's pin is not the cell's output {spec.output}")
+    if related not in inputs:
+        raise AssembleError(f"{where}: related_pin is not an input of the cell ({', '.join(inputs)})")
+    if not ttype:
+        raise AssembleError(f"{where}: no timing_type")
+    tables = arc.get("tables") or {}
+    unknown = sorted(set(tables) - set(TABLES))
+    if unknown or not tables:
+        raise AssembleError(f"{where}: tables {', '.join(unknown) or 'none'}; expected some of {', '.join(TABLES)}")
+    i1 = _index(arc.get("index_1"), f"{where}: index_1")
+    i2 = _index(arc.get("index_2"), f"{where}: index_2")
+    name = template_name(i1, i2)
+    idx1 = Complex.new("index_1", [Value.floats(_convert(i1, scale_t))])
+    idx2 = Complex.new("index_2", [Value.floats(_convert(i2, scale_c))])
+    items = [Attr.new("related_pin", related), Attr.new("timing_type", ttype)]
+    if arc.get("timing_sense") is not None:
+        items.append(Attr.new("timing_sense", arc["timing_sense"]))
+    for kind in (k for k in TABLES if k in tables):
+        rows = _rows(tables[kind], len(i1), len(i2), f"{where}, table {kind}")
+        values = Complex.new("values", [Value.floats(_convert(r, scale_t)) for r in rows])
+        items.append(Group.new(kind, [name], [idx1.copy(), idx2.copy(), values]))
+    return Group.new("timing", [], items)
+
+
+def _index(xs, where: str) -> list[float]:
+    if not xs:
+        raise AssembleError(f"{where}: empty or missing")
+    out = [_positive(x, where) for x in xs]
+    for a, b in zip(out, out[1:]):
+        if not b > a:
+            raise AssembleError(f"{where}: {a!r} then {b!r} does not strictly increase")
+    return out
+
+
+def _rows(rows, n1: int, n2: int, where: str) -> list[list[float]]:
+    if rows is None or len(rows) != n1 or any(len(r) != n2 for r in rows):
+        shape = "none" if rows is None else f"{len(rows)}x{[len(r) for r in rows]}"
+        raise AssembleError(f"{where}: values are {shape}, indices {n1}x{n2}")
+    return [[_positive(x, where) for x in r] for r in rows]

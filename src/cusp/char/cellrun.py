@@ -1,0 +1,157 @@
+"""One cell and netlist: its deck, its session (or the results of an equal deck), its tables.
+
+Returns plain data: the assembly input (area, pin capacitances, arcs in s and F), the report's
+figures (per table: transients, CPU-seconds, winning side states; the time step of each bench; added
+grid points) and the deck hash.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from cusp.char import benches as B
+from cusp.char import cellspec, plan, results
+from cusp.char.corner import parse_corner, read_header
+from cusp.char.deckplan import deck
+from cusp.char.grids import cell_grids
+from cusp.char.library import KIT_NETLIST
+from cusp.char.tables import pincap_value, sweep_table, worst_over_states
+from cusp.errors import CuspError, SimError
+from cusp.spice import session
+from cusp.spice.kit import Kit
+
+SENSE = {"clk2q": None, "clear": "positive_unate"}
+TIMING_TYPE = {"clk2q": "rising_edge", "clear": "clear"}
+
+
+class DeckChanged(CuspError):
+    """--no-simulate found a deck whose text differs from the one its results were made by."""
+
+
+def env_of(head: dict, corner) -> B.Env:
+    fig = head["figures"]
+    for a, b in (("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+                 ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")):
+        if fig[a] != fig[b]:
+            raise CuspError(f"{head['path']}: {a} {fig[a]:g} differs from {b} {fig[b]:g}; the benches take one")
+    return B.Env(vdd=corner.voltage, lower=fig["slew_lower_threshold_pct_rise"] / 100,
+                 upper=fig["slew_upper_threshold_pct_rise"] / 100, derate=fig["slew_derate_from_library"])
+
+
+def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None) -> dict:
+    """The deck of one cell and what is needed to read its results (no simulation)."""
+    kit = kit or Kit()
+    corner = parse_corner(corner_name)
+    spec = cellspec.load(short)
+    head = read_header(kit, corner)
+    env = env_of(head, corner)
+    grids = cell_grids(kit, corner, spec, head)
+    sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env)
+    subckt, ports = kit.subckt(short, netlist)
+    text = deck(spec, corner, subckt, ports, str(kit.models), sections)
+    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "sections": sections,
+            "text": text, "hash": results.deck_hash(text),
+            "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
+
+
+def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_from: Path | None) -> dict:
+    """The session's values and cost: from results of an equal deck where allowed, else from ngspice."""
+    spec = built["spec"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(built["text"])
+    keep = folder / "results.csv"
+    source = (results_from / f"{spec.name}.csv") if results_from else keep
+    if reuse or no_simulate:
+        if source.is_file():
+            old = results.read(source)
+            if old["deck_sha256"] == built["hash"]:
+                if source != keep:
+                    keep.write_text(source.read_text())
+                return dict(old, reused=True)
+            if no_simulate:
+                raise DeckChanged(f"{spec.name}: deck hash {built['hash'][:12]} differs from {old['deck_sha256'][:12]} "
+                                  f"recorded in {source}; the deck text changed since those results were made")
+        elif no_simulate:
+            raise DeckChanged(f"{spec.name}: no results file {source} to assemble from")
+    expect = {s.table: (s.shape, s.names) for s in built["sections"]}
+    r = session.run(built["text"], folder, spec.name, expect)
+    sess = {"max_rss_mb": r.max_rss_mb, "wall_s": r.wall_s, "total_cpu_s": r.total_cpu_s}
+    results.write(keep, built["hash"], r.values, r.transients, r.cpu_s, sess)
+    return {"deck_sha256": built["hash"], "values": r.values, "transients": r.transients, "cpu_s": r.cpu_s,
+            "session": sess, "reused": False}
+
+
+def _steps(spec, sections, values) -> dict:
+    out = {}
+    for s in sections:
+        if s.kind != "step":
+            continue
+        got = values.get(s.table, {}).get((0, 0))
+        if got is None or any(n not in got for n in s.names):
+            raise SimError(spec.name, s.table, (0, 0), "step check printed no complete RES set")
+        if got["conv"] != 1:
+            raise SimError(spec.name, s.table, (0, 0), f"halving the step {int(got['passes'])} times did not bring "
+                           f"the figures within {100 * B.CONVERGED:g}% (last move {100 * got['dev']:.3g}%)")
+        out[s.meta["var"]] = {"rel": got["rel"], "dev": got["dev"], "passes": int(got["passes"]),
+                              "table": s.table, "scale": s.meta["scale"]}
+    return out
+
+
+def _step_range(step: dict, idx1, idx2, env) -> tuple[float, float]:
+    """The least and greatest time step (s) over a grid: the relative step times the time scale."""
+    got = [step["rel"] * eval(step["scale"], {"__builtins__": {}}, {"c": c, "tf": s / env.swing})
+           for s in idx1 for c in idx2]
+    return min(got), max(got)
+
+
+def tables(built: dict, sim: dict) -> dict:
+    """Assembly input and report figures from the session's values."""
+    spec, sections, env = built["spec"], built["sections"], built["env"]
+    values = sim["values"]
+    steps = _steps(spec, sections, values)
+    arcs, pins, report = [], {}, []
+    for arc in plan.TIMING:
+        secs = [s for s in sections if s.kind == "sweep" and s.meta.get("arc") == arc]
+        if not secs:
+            continue
+        per_state = [sweep_table(spec.name, s, values.get(s.table, {})) for s in secs]
+        figures = secs[0].meta["figures"]
+        out_tables, winners = {}, {}
+        for f in figures:
+            out_tables[f], win = worst_over_states([t[f] for t in per_state])
+            winners[f] = [B.state_name(secs[k].meta["state"]) for row in win for k in row]
+        g = built["grids"][arc]
+        arcs.append({"pin": spec.output, "related_pin": secs[0].meta["related_pin"], "timing_type": TIMING_TYPE[arc],
+                     "timing_sense": SENSE[arc], "index_1": g["index_1"], "index_2": g["index_2"],
+                     "tables": out_tables})
+        report.append({"arc": arc, "tables": [s.table for s in secs], "winners": winners,
+                       "transients": sum(sim["transients"].get(s.table, 0) for s in secs),
+                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in secs),
+                       "tstep": steps[secs[0].meta["rel_var"]], "added": g["added"],
+                       "step_s": _step_range(steps[secs[0].meta["rel_var"]], g["index_1"], g["index_2"], env),
+                       "shape": (len(g["index_1"]), len(g["index_2"]))})
+    caps = [s for s in sections if s.kind == "sweep" and s.meta.get("arc") == "pincap"]
+    for s in caps:
+        pins[s.meta["pin"]] = pincap_value(spec.name, s, values.get(s.table, {}), env.vdd)
+    report.append({"arc": "pincap", "tables": [s.table for s in caps], "winners": {},
+                   "transients": sum(sim["transients"].get(s.table, 0) for s in caps),
+                   "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in caps),
+                   "tstep": steps["rel_pincap"], "added": [], "shape": (1, 1),
+                   "step_s": _step_range(steps["rel_pincap"], *map(lambda v: [v], plan.pincap_point(
+                       {a: (g["index_1"], g["index_2"]) for a, g in built["grids"].items()})), env)})
+    step_cost = [s.table for s in sections if s.kind == "step"]
+    return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs},
+            "report": report,
+            "step_cost": {"transients": sum(sim["transients"].get(t, 0) for t in step_cost),
+                          "cpu_s": sum(sim["cpu_s"].get(t, 0.0) for t in step_cost)}}
+
+
+def run_cell(job: dict) -> dict:
+    """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable)."""
+    built = build(job["short"], job["corner"], job["netlist"])
+    sim = simulate(built, Path(job["folder"]), job["reuse"], job["no_simulate"],
+                   Path(job["results_from"]) if job.get("results_from") else None)
+    made = tables(built, sim)
+    spec = built["spec"]
+    return {"cell": spec.name, "short": spec.short, "netlist": job["netlist"], "netlist_path": built["netlist_path"],
+            "deck_sha256": built["hash"], "reused": sim["reused"], "session": sim["session"],
+            "transients": sum(sim["transients"].values()), "cpu_s": sum(sim["cpu_s"].values()), **made}

@@ -1,0 +1,51 @@
+"""Liberty files of a run: one fragment a cell (out/cells/CELL.lib), the library of every cell
+(out/all/LIB.lib, the one a measuring run of signoff judges) and the written library of the cells
+that meet the kit median (out/LIB.lib), each merged from fragments with cusp.liberty.ops.merge."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from cusp.char import assemble
+from cusp.liberty.model import Attr, Group
+from cusp.liberty.ops import merge_files
+from cusp.liberty.units import library_units
+from cusp.liberty.write import write_file
+
+KIT_NETLIST = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def library_name(corner: str) -> str:
+    return f"cusp_{corner}"
+
+
+def netlist_comment(netlist: str) -> str:
+    if netlist == "plain":
+        return f"cusp char: netlist plain, the kit's {KIT_NETLIST}"
+    return "cusp char: netlist extracted, lib/netlists/CELL.spice of each cell (cusp extract)"
+
+
+def header_items(head: dict, netlist: str) -> list:
+    return [Attr.new("comment", netlist_comment(netlist))] + [i.copy() for i in head["items"]]
+
+
+def fragment(spec, data: dict, head: dict, corner: str, netlist: str) -> Group:
+    units = library_units(head["library"])
+    return assemble.library_group(library_name(corner), header_items(head, netlist),
+                                  assemble.templates([data], units), [assemble.cell_group(spec, data, units)])
+
+
+def write_fragment(path, spec, data, head, corner, netlist) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_file(fragment(spec, data, head, corner, netlist), path)
+    return path
+
+
+def write_merged(paths: list[Path], out: Path, head: dict, corner: str, netlist: str) -> Path:
+    """The fragments merged into `out`; with no fragment, a library holding the header alone."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if paths:
+        merge_files(paths, out)
+    else:
+        write_file(assemble.library_group(library_name(corner), header_items(head, netlist), [], []), out)
+    return out

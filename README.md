@@ -8,10 +8,42 @@ noise side of the shipped tables.
 
 Built: the Liberty layer (`cusp.liberty`: lark grammar with `file:line:col` errors, lossless values,
 canonical writer, units and conversion, subset, merge with library `default_*` values written onto
-the cells and pins that inherit them, table lookup), the cell files (`src/cusp/cells/*.toml`), the
-SPICE deck templates (`src/cusp/spice/templates/`) and the bench code that fills them, the
-processing of result lines into tables, and `cusp extract` (below). Not built yet: `cusp char` and
-everything else in `signoff/pending`.
+the cells and pins that inherit them, table lookup), `cusp extract` and `cusp char` with `cusp select`
+for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
+transition tables, pin capacitance, area, pg_pins and the ff group, on the plain and the extracted
+netlist. Not built yet: the constraint tables, noise, the other four cells and everything else in
+`signoff/pending`.
+
+## Characterisation
+
+    cusp char CELLS.txt --corner tt_025C_1v80 --netlist plain|extracted -o OUT [-j N] [--reuse]
+    signoff run signoff/measure-NETLIST.toml -D out=...     # measuring run on OUT/all (verdict recorded only)
+    cusp select OUT --reference build/signoff/measure-NETLIST/models/reference.tt.csv
+
+`cusp char` writes one ngspice deck a cell (OUT/runs/CELL/deck.sp, which runs by hand with
+`ngspice -b deck.sp`) and runs it once, one process a cell (`-j N` cells at once; the output does not
+depend on N). Each deck first checks its benches' time step: a point's step is a relative step times
+the point's time scale, and the relative step halves from 0.5 until halving it moves no figure at the
+four corners of the grid by 0.2% or more. Grids are the shipped table's own indices of the same arc,
+with midpoints added where the shipped table predicts that linear interpolation would miss half of
+signoff's between-point bound (5% or 2 ps). Each table is the slowest of the side states the cell file
+allows, per point; the report names the winner. Pin capacitance is charge over swing from the pin's
+source current, the cell held so that no output switches. Results are kept in OUT/runs/CELL/results.csv
+under the hash of the deck text; `--reuse` re-runs only cells whose deck changed, and `--no-simulate`
+fails instead of running one. OUT gets a fragment a cell (OUT/cells), the library of every cell
+(OUT/all), decks.csv, char.json and report.md (transients, CPU-seconds, time steps, winners, added
+points, sessions' max RSS).
+
+`cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
+(|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
+10% on the extracted one: the pooled one of delays and slews, read from signoff's reference CSV, and
+the one of CLK->Q cell_rise and cell_fall alone, from the run's own tables at the shipped grid points.
+A left-out cell stays in OUT/cells and is listed in signoff/pending with both figures. Every written
+library names its netlist in its `comment`.
+
+`make char` runs all of this for cells.txt on both netlists and commits the result to lib/plain and
+lib/extracted (the written library, the cell list, char.json with the command, report.md, decks.csv,
+kit_median.csv/.md and each cell's results CSV) and reports/kit-median-tt.md.
 
 ## Extracted netlists
 
@@ -33,13 +65,16 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
 ## Set-up commands
 
     make test     # creates .venv, installs the package with its pinned test dependencies,
-                  # runs the unit tests (pytest prints one dot a test and the count passed),
-                  # extracts the six cells afresh and compares them with lib/netlists/,
-                  # then prints signoff/pending
-    make char     # the characterisation run; not built yet: it stops with exit 2 and says so
+                  # runs the unit tests, extracts the six cells afresh and compares them with
+                  # lib/netlists/, runs cusp char + the measuring run + cusp select on
+                  # tests/cases/ci_sample.txt for both netlists into out/ci, signoff on the two
+                  # written libraries (signoff/cusp-plain.toml, cusp-extracted.toml), the deck check
+                  # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
+                  # each step printing its wall time and CPU-seconds, then prints signoff/pending
+    make char     # the committed run: cells.txt on both netlists into out/, then lib/ and reports/
 
 CI runs `bash .ci/run`, which checks the tools (ngspice, magic, sta, yosys, signoff, $PDK_ROOT) and calls
-`make test`. Results of `make char` will land in out/ (ignored by git).
+`make test`. A signoff verdict of FAIL fails it; OPEN passes with every open item on signoff/pending.
 
 ## Tools the project needs
 
