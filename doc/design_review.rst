@@ -173,7 +173,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        --reuse --no-simulate`` (fails on a hash that differs from lib/NETLIST/results), re-assembles
        lib/ from the committed results and runs signoff/committed.toml and committed-plain.toml
        with ``[[rebuilt]]``; tests/test_deck_hash.py (a changed sweep template fails, an unchanged
-       tree passes); unseen points and playback on lib/ not built yet (``cusp:check:committed_lib``)
+       tree passes); the own constraint check runs on lib/extracted in CI (``make ci-constraint``);
+       unseen points and playback on lib/ not built yet (``cusp:check:committed_lib``)
    * - U4
      - constraints and immunity not taken at the worst side state
      - sdfxtp_2 SCE setup differs for D=0/SCD=1 and D=1/SCD=0; dfrtp_1 RESET_B dip differs with
@@ -181,9 +182,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - every allowed side state, both CLK levels for non-clock pins; largest constraint and lowest
        height written, the winning state reported (the plan, sections 6.3 and 6.4)
-     - partly: constraints over every side state of the cell file (src/cusp/char/plan.py), largest
-       per point (tests/test_tables.py, both orders); immunity and the report of the winning state
-       not built yet (``cusp:noise:side_states_and_clk_levels``)
+     - partly: constraints over every side state of the cell file (src/cusp/char/plan.py; dfrtp_1
+       recovery and removal with D at both levels), largest per point over the states that have a
+       limit (tests/test_tables.py, both orders), the winning state per table in reports/constraints-tt.md;
+       immunity not built yet (``cusp:noise:side_states_and_clk_levels``)
    * - U5
      - pooling transitions with delays hides a missed clock-to-Q
      - dfxtp_4 CLK→Q rise: delay 30.7%, transition 16.0%, pooled 26.1%; a 30% delay median can pass
@@ -222,7 +224,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        tests/test_extract_cells.py (runs and errors); reports/extraction-tt.md (against the kit's
        tt tables); each written library names its netlist in its ``comment`` and
        signoff/cusp-extracted.toml and committed.toml simulate lib/netlists/{cell}.spice, the
-       file char simulated; own checks that include it by path not built yet (``cusp:check:unseen``)
+       file char simulated; the own constraint check (src/cusp/check/constraint.py, its own template)
+       reads the netlist the library's comment names by path (tests/test_check_constraint.py; in CI on
+       the sample and lib/); the unseen-point check not built yet (``cusp:check:unseen``)
    * - R2
      - the plain library holds no flip-flop, yet mapping, paths and bump run on every written
        library
@@ -242,8 +246,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - a rail-high pass returns VDD flagged "rail"; a seeded bracket widens by doubling, its runs
        counted; only a full-range bracket that misbehaves is SimError (the plan, section 6.2)
-     - not built yet (``cusp:char:constraints``, ``cusp:noise:immunity``): a narrow start that must
-       widen, a rail pass, a full-range failure
+     - partly: the constraint searches (src/cusp/spice/templates/search.sp) widen a seeded bracket by
+       doubling, count the runs (reports/constraints-tt.md) and leave a full range whose low end passes
+       as "no limit" in that state; tests/test_search_bracket.py (a seeded start that must widen, one
+       that need not, a full-range high end that fails: SimError, a low end that passes: no limit);
+       the rail pass of immunity not built yet (``cusp:noise:immunity``)
    * - R4
      - the GATE offset grid reads the limit up to 14% high and hides it from checks that share it
      - capture window about 5 ps; a triangle w/8 off its peak is at 7/8 height: about 100 mV at a

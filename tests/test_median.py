@@ -123,3 +123,10 @@ def test_delay_median_fails_on_a_missing_shipped_index():
     ours = ([0.01, 1.5 * (1 + 1e-5)], [0.0005, 0.5], [[1.0, 2.0], [3.0, 4.0]])
     with pytest.raises(MedianError, match="cell_rise: shipped index_1 value 1.5 is not in our index_1"):
         M.delay_median({"cell_rise": ours, "cell_fall": SHIP}, {"cell_rise": SHIP, "cell_fall": SHIP})
+
+
+def test_constraint_rows_with_negative_shipped_values_are_read_and_not_pooled(tmp_path):
+    p = _csv(tmp_path, f"{DFR},CLK-D,setup_rising,rise_constraint,2 0,-5.4,-4.7057\n"
+                       f"{DFR},CLK-Q,rising_edge,cell_rise,0 0,330.0,300.0\n")
+    rows = M.read_reference(p)[DFR]
+    assert len(rows) == 2 and M.pooled(rows) == pytest.approx(10.0)

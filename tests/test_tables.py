@@ -22,23 +22,42 @@ def test_worst_over_states_per_point():
 
 def _search(res, limited_ok=False):
     sec = SimpleNamespace(table="setup_rise_0", shape=(1, 1),
-                          names=["value", "lo", "bracket", "relaxed", "span0", "steps"],
+                          names=["value", "lo", "bracket", "relaxed", "span0", "steps", "widen"],
                           meta={"relaxed": True, "slew_limited_ok": limited_ok})
     return T.search_table("cellx", sec, {(0, 0): res})
 
 
-GOOD = {"value": 5e-11, "lo": 4e-11, "bracket": 0, "relaxed": 2e-10, "span0": 1e-9, "steps": 9}
+GOOD = {"value": 5e-11, "lo": 4e-11, "bracket": 0, "relaxed": 2e-10, "span0": 1e-9, "steps": 9, "widen": 0}
 
 
 def test_search_closed_gives_value():
     assert _search(dict(GOOD))["value"] == [[5e-11]]
 
 
-@pytest.mark.parametrize("code,words", [(1, "low end"), (2, "high end"), (3, "step limit"), (7, "unknown")])
+@pytest.mark.parametrize("code,words", [(2, "high end"), (3, "step limit"), (7, "unknown")])
 def test_search_bracket_failures_are_simerror(code, words):
     with pytest.raises(SimError, match=words) as e:
         _search(dict(GOOD, bracket=code))
     assert "cellx" in str(e.value) and "setup_rise_0" in str(e.value) and "(0, 0)" in str(e.value)
+
+
+def test_low_end_passing_is_no_limit_in_that_state():
+    got = _search(dict(GOOD, bracket=1))
+    assert got["value"] == [[None]] and got["no_limit"] == 1
+
+
+def test_largest_over_states_in_both_orders_and_skips_states_without_limit():
+    a, b = [[1e-11, None]], [[2e-11, 3e-11]]
+    assert T.largest_over_states("c", "t", [a, b]) == ([[2e-11, 3e-11]], [[1, 1]])
+    assert T.largest_over_states("c", "t", [b, a]) == ([[2e-11, 3e-11]], [[0, 0]])
+    with pytest.raises(SimError, match="no side state has a limit"):
+        T.largest_over_states("c", "t", [[[None]], [[None]]])
+
+
+def test_full_bisection_count_just_past_a_halving():
+    # span 64 ps, resolution 1 ps: 6 halvings; 65 ps needs a 7th
+    assert T.full_bisection_count(64e-12, 1e-11, relaxed=True) == 1 + 2 + 6
+    assert T.full_bisection_count(65e-12, 1e-11, relaxed=False) == 2 + 7
 
 
 def test_slew_limited_pulse_writes_the_narrowest_pulse():

@@ -1,5 +1,5 @@
 library ("cusp_tt_025C_1v80") {
-    comment : "cusp char: netlist extracted, lib/netlists/CELL.spice of each cell (cusp extract)";
+    comment : "cusp char: netlist extracted, lib/netlists/CELL.spice of each cell (cusp extract). Constraints: setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% of its rail at the end; removal passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within 10% of VGND at the end).";
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -43,6 +43,16 @@ library ("cusp_tt_025C_1v80") {
         index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
         index_2("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.03479525, 0.053059, 0.170297, 0.54658");
     }
+    lu_table_template ("cusp_mpw_3_84af30aa") {
+        variable_1 : "related_pin_transition";
+        index_1("0.01, 0.5, 1.5");
+    }
+    lu_table_template ("cusp_vio_3x3_d3bba55c") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("0.01, 0.5, 1.5");
+        index_2("0.01, 0.5, 1.5");
+    }
     lu_table_template ("cusp_del_7x7_71ffde8f") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -85,6 +95,18 @@ library ("cusp_tt_025C_1v80") {
             fall_capacitance : 0.00203557;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("cusp_mpw_3_84af30aa") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.175712, 0.834333, 2.501");
+                }
+                fall_constraint ("cusp_mpw_3_84af30aa") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.183516, 0.834333, 2.501");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -93,6 +115,42 @@ library ("cusp_tt_025C_1v80") {
             fall_capacitance : 0.00169443;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.0734538, 0.183593, 0.255156", \
+                        "5.0776e-05, 0.0990644, 0.156614", \
+                        "-0.00543222, 0.0883262, 0.139284");
+                }
+                fall_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.110286, 0.331002, 0.65816", \
+                        "0.00882106, 0.22562, 0.548842", \
+                        "-0.0529315, 0.16062, 0.474766");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.0319824, -0.128368, -0.169712", \
+                        "0.0228757, -0.0669414, -0.107137", \
+                        "0.0242553, -0.0653411, -0.105124");
+                }
+                fall_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.0355957, -0.236348, -0.489404", \
+                        "0.0600456, -0.143717, -0.421569", \
+                        "0.113998, -0.0879162, -0.367344");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";
@@ -180,6 +238,18 @@ library ("cusp_tt_025C_1v80") {
             fall_capacitance : 0.00207105;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("cusp_mpw_3_84af30aa") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.159127, 0.834333, 2.501");
+                }
+                fall_constraint ("cusp_mpw_3_84af30aa") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.197174, 0.834333, 2.501");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -188,6 +258,42 @@ library ("cusp_tt_025C_1v80") {
             fall_capacitance : 0.00215166;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.0769857, 0.191113, 0.268643", \
+                        "0.00236198, 0.106154, 0.170505", \
+                        "-0.00378312, 0.0950339, 0.153109");
+                }
+                fall_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.112305, 0.336326, 0.668854", \
+                        "0.00961799, 0.226449, 0.552225", \
+                        "-0.0572381, 0.154761, 0.477612");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.0368001, -0.138542, -0.188316", \
+                        "0.0207201, -0.0743177, -0.120406", \
+                        "0.0257618, -0.0676139, -0.113937");
+                }
+                fall_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.0259603, -0.223282, -0.460835", \
+                        "0.0777259, -0.124249, -0.393444", \
+                        "0.139069, -0.0594038, -0.332442");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";
@@ -281,6 +387,36 @@ library ("cusp_tt_025C_1v80") {
             fall_capacitance : 0.00376586;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "recovery_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.20153, -0.0679749, 0.254782", \
+                        "-0.342281, -0.224491, 0.0485109", \
+                        "-0.44384, -0.333375, -0.0870931");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "removal_rising";
+                rise_constraint ("cusp_vio_3x3_d3bba55c") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.277083, 0.424339, 0.705091", \
+                        "0.402527, 0.546927, 0.815828", \
+                        "0.499048, 0.640397, 0.902836");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "min_pulse_width";
+                fall_constraint ("cusp_mpw_3_84af30aa") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.300587, 0.834333, 2.501");
+                }
+            }
         }
     }
 }

@@ -24,23 +24,49 @@ def template_name(index_1, index_2) -> str:
     return f"cusp_del_{len(index_1)}x{len(index_2)}_{hashlib.sha256(text.encode()).hexdigest()[:8]}"
 
 
+def constraint_template_name(index_1, index_2=None) -> str:
+    """cusp_vio_<n1>x<n2>_<hash> (related_pin_transition x constrained_pin_transition) or
+    cusp_mpw_<n1>_<hash> (related_pin_transition alone), hashed from the grid's texts in s."""
+    text = Value.floats(index_1).text + ";" + (Value.floats(index_2).text if index_2 else "")
+    digest = hashlib.sha256(text.encode()).hexdigest()[:8]
+    if index_2:
+        return f"cusp_vio_{len(index_1)}x{len(index_2)}_{digest}"
+    return f"cusp_mpw_{len(index_1)}_{digest}"
+
+
 def templates(cells_data_list, units) -> list[Group]:
-    """One lu_table_template per distinct grid of the arcs of every cell's data, sorted by name."""
+    """One lu_table_template per distinct grid of the arcs and constraints of every cell's data, sorted by name."""
     scale_t, scale_c = _scales(units)
     grids: dict[str, tuple] = {}
     for data in cells_data_list:
         for arc in data.get("arcs", []):
-            grid = (tuple(arc["index_1"]), tuple(arc["index_2"]))
-            name = template_name(*grid)
-            if grids.setdefault(name, grid) != grid:
-                raise AssembleError(f"template name {name} is shared by two different grids: "
-                                    f"{grids[name]} and {grid}")
-    return [Group.new("lu_table_template", [name], [
-        Attr.new("variable_1", "input_net_transition"),
-        Attr.new("variable_2", "total_output_net_capacitance"),
-        Complex.new("index_1", [Value.floats(_convert(grids[name][0], scale_t))]),
-        Complex.new("index_2", [Value.floats(_convert(grids[name][1], scale_c))]),
-    ]) for name in sorted(grids)]
+            grid = ("delay", tuple(arc["index_1"]), tuple(arc["index_2"]))
+            _keep(grids, template_name(*grid[1:]), grid)
+        for con in data.get("constraints", []):
+            i2 = tuple(con["index_2"]) if con.get("index_2") else None
+            _keep(grids, constraint_template_name(con["index_1"], i2), ("constraint", tuple(con["index_1"]), i2))
+    out = []
+    for name in sorted(grids):
+        kind, i1, i2 = grids[name]
+        if kind == "delay":
+            items = [Attr.new("variable_1", "input_net_transition"),
+                     Attr.new("variable_2", "total_output_net_capacitance"),
+                     Complex.new("index_1", [Value.floats(_convert(i1, scale_t))]),
+                     Complex.new("index_2", [Value.floats(_convert(i2, scale_c))])]
+        else:
+            items = [Attr.new("variable_1", "related_pin_transition")]
+            if i2:
+                items.append(Attr.new("variable_2", "constrained_pin_transition"))
+            items.append(Complex.new("index_1", [Value.floats(_convert(i1, scale_t))]))
+            if i2:
+                items.append(Complex.new("index_2", [Value.floats(_convert(i2, scale_t))]))
+        out.append(Group.new("lu_table_template", [name], items))
+    return out
+
+
+def _keep(grids: dict, name: str, grid: tuple) -> None:
+    if grids.setdefault(name, grid) != grid:
+        raise AssembleError(f"template name {name} is shared by two different grids: {grids[name]} and {grid}")
 
 
 def library_group(name, header_items, templates, cells) -> Group:
@@ -64,6 +90,10 @@ def cell_group(spec, data, units) -> Group:
         raise AssembleError(f"cell {cell}: capacitance given for {', '.join(unknown)}, "
                             f"which are not inputs of the cell file ({', '.join(inputs)})")
     pins = {p: _input_pin(cell, p, p == spec.clock, pins_data.get(p), scale_c) for p in inputs}
+    for con in data.get("constraints", []):
+        if con.get("pin") not in inputs:
+            raise AssembleError(f"cell {cell}: constraint on {con.get('pin')!r}, which is not an input")
+        pins[con["pin"]].items.append(_constraint(cell, inputs, con, scale_t))
     if not data.get("arcs"):
         raise AssembleError(f"cell {cell}: no timing arcs")
     pins[spec.output] = _output_pin(spec, inputs, data["arcs"], scale_t, scale_c)
@@ -154,6 +184,47 @@ def _timing(spec, inputs, arc, scale_t: Fraction, scale_c: Fraction) -> Group:
         values = Complex.new("values", [Value.floats(_convert(r, scale_t)) for r in rows])
         items.append(Group.new(kind, [name], [idx1.copy(), idx2.copy(), values]))
     return Group.new("timing", [], items)
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def _constraint(cell: str, inputs, con, scale_t: Fraction) -> Group:
+    """timing () { related_pin; timing_type; rise_constraint / fall_constraint } of a constraint on an input;
+    a one-axis table (index_2 None) holds one value an index_1 value. Values may be negative."""
+    pin, related, ttype = con["pin"], con.get("related_pin"), con.get("timing_type")
+    where = f"cell {cell}, pin {pin}, {ttype} related to {related}"
+    if related not in inputs or not ttype:
+        raise AssembleError(f"{where}: related_pin must be an input and timing_type given")
+    tables = con.get("tables") or {}
+    unknown = sorted(set(tables) - set(CONSTRAINT_TABLES))
+    if unknown or not tables:
+        raise AssembleError(f"{where}: tables {', '.join(unknown) or 'none'}; expected some of "
+                            f"{', '.join(CONSTRAINT_TABLES)}")
+    i1 = _index(con.get("index_1"), f"{where}: index_1")
+    i2 = _index(con["index_2"], f"{where}: index_2") if con.get("index_2") else None
+    name = constraint_template_name(i1, i2)
+    items = [Attr.new("related_pin", related), Attr.new("timing_type", ttype)]
+    for kind in (k for k in CONSTRAINT_TABLES if k in tables):
+        rows = _finite_rows(tables[kind], len(i1), len(i2) if i2 else 1, f"{where}, table {kind}")
+        body = [Complex.new("index_1", [Value.floats(_convert(i1, scale_t))])]
+        if i2:
+            body.append(Complex.new("index_2", [Value.floats(_convert(i2, scale_t))]))
+            body.append(Complex.new("values", [Value.floats(_convert(r, scale_t)) for r in rows]))
+        else:
+            body.append(Complex.new("values", [Value.floats(_convert([r[0] for r in rows], scale_t))]))
+        items.append(Group.new(kind, [name], body))
+    return Group.new("timing", [], items)
+
+
+def _finite_rows(rows, n1: int, n2: int, where: str) -> list[list[float]]:
+    if rows is None or len(rows) != n1 or any(len(r) != n2 for r in rows):
+        raise AssembleError(f"{where}: values are not {n1}x{n2}")
+    for r in rows:
+        for x in r:
+            if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+                raise AssembleError(f"{where}: {x!r} is not a finite number")
+    return [[float(x) for x in r] for r in rows]
 
 
 def _index(xs, where: str) -> list[float]:

@@ -9,12 +9,19 @@ TFAST = "20e-12"       # full-swing time of an edge that only sets a state up
 RES_ABS = 1e-12        # search resolution: 1 ps or 1% of the value, whichever is larger
 RES_REL = 0.01
 MAX_STEPS = 24         # a count, not a time: a search that has not closed by then is an error
+KSEED = 4              # a seeded bracket starts this many resolution steps either side of the last value
+SEARCH_NAMES = ["value", "lo", "bracket", "relaxed", "span0", "steps", "widen"]
 H0 = 0.5               # the first relative time step a step check tries
 KMAX = 10              # halvings a step check may make (a count): 0.5 down to 0.5 / 1024
 EDGE = 20e-12          # s: the fixed part of a point's time scale, about the fastest output edge
 OUT_SHARE = 0.1        # the share of the rough output time constant (window_kohm x load) in a point's time scale
 CONVERGED = 0.002      # halving the step moves no figure by this share or more
 DEGRADE = 1.10         # pass: clock-to-Q within 10% of its relaxed value
+PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK "
+             "at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% "
+             "of its rail at the end; removal passes when the clock edge leaves Q cleared (below 50% throughout, "
+             "within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below "
+             "50% from the pulse's end on, within 10% of VGND at the end).")
 
 
 @dataclass
@@ -251,6 +258,12 @@ def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
     return lines, ok
 
 
+def _stays_cleared(q: str, env: Env) -> tuple[list[str], str]:
+    """Pass: Q stays below 50% from the judged clock edge on and ends within 10% of VGND."""
+    probe = [f"meas tran qx max v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
+    return probe, f"(qx lt {0.5 * env.vdd!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+
+
 def _relaxed(q: str, value: int, env: Env) -> list[str]:
     edge = "rise" if value else "fall"
     return [f"meas tran tqr when v({q})={0.5 * env.vdd!r} {edge}=1 td=$&r1s",
@@ -258,23 +271,28 @@ def _relaxed(q: str, value: int, env: Env) -> list[str]:
 
 
 def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, probe, passes, relaxed, lo, hi,
-            relaxed_x, meta, cload) -> Section:
-    rel = relaxed if relaxed else ["let drel = 0"]
-    text = render("search", table=table, about=about, var1=var1, var2=var2,
-                  index_1=" ".join(f"{v:.6g}" for v in idx1), index_2=" ".join(f"{v:.6g}" for v in idx2),
-                  tag=table, swing=repr(env.swing), cload=repr(cload), lo=lo, hi=hi,
-                  relaxed=relaxed_x, timeline=indent(timeline, 6),
-                  stimulus=indent(_waves(spec, waves, env, table), 6), probe=indent(probe, 6), passes=passes,
-                  relaxed_measure=indent(rel, 8), res_rel=repr(RES_REL), res_abs=repr(RES_ABS),
-                  max_steps=MAX_STEPS)
-    if not relaxed:
-        text = text.replace("    let phase = 0\n", "    let phase = 1\n", 1)
-    return Section(table, "search", text, ["value", "lo", "bracket", "relaxed", "span0", "steps"], (len(idx1), len(idx2)),
-                   dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), **meta))
+            relaxed_x, meta, cload, rel, kit=None) -> Section:
+    """kit: the shipped table's values at idx1 x idx2 (s), only to place each seeded bracket; None: zeros."""
+    flat = [v for row in kit for v in row] if kit else [0.0] * (len(idx1) * len(idx2))
+    if len(flat) != len(idx1) * len(idx2):
+        raise ValueError(f"{table}: {len(flat)} shipped values for a {len(idx1)} x {len(idx2)} grid")
+    body = timeline + _run_lines() + _waves(spec, waves, env, table)
+    body += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + probe
+    text = render("search", table=table, about=about, var1=var1, var2=var2, index_1=_grid_text(idx1),
+                  index_2=_grid_text(idx2), tag=table, swing=repr(env.swing), cload=repr(cload), lo=lo, hi=hi,
+                  relaxed=relaxed_x, body=indent(body, 6), passes=passes,
+                  relaxed_measure=indent(relaxed if relaxed else ["let drel = 0"], 8), res_rel=repr(RES_REL),
+                  res_abs=repr(RES_ABS), max_steps=MAX_STEPS, kseed=KSEED, phase0=0 if relaxed else 1, rel=rel,
+                  scale=_out_scale(spec),
+                  kit="\n".join([f"let {table}_k = vector({len(flat) + 1})"] +
+                                [f"let {table}_k[{m}] = {v:.6g}" for m, v in enumerate(flat)]),
+                  kit_note="the shipped table's values" if kit else "none, zeros")
+    return Section(table, "search", text, SEARCH_NAMES, (len(idx1), len(idx2)),
+                   dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), cload=cload, rel_var=rel, **meta))
 
 
 def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, env: Env, table: str,
-               cload: float) -> Section:
+               cload: float, rel: str = "rel_delay", kit=None) -> Section:
     """setup_rising / hold_rising of the first data pin; sense 'rise' or 'fall' is the data pin's edge.
 
     setup: D reaches 50% x before CLK's 50%; the new value must be captured.
@@ -297,7 +315,7 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
                  d: (1 - v, [("r1 - x", v, "tf2")])}
         captured = v
-        relaxed_x = "hi + 0.5e-9"
+        relaxed_x = "hif + 0.5e-9"
     else:
         lo, hi = "-0.5 * (tf1 + tf2) - 0.8e-9", "0.5 * (tf1 + tf2) + 0.4e-9"
         timeline = [
@@ -313,21 +331,24 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
                  d: (v, [("tdf", 1 - v, TFAST), ("r1 + x", v, "tf2")])}
         captured = 1 - v
-        relaxed_x = "hi + 0.5e-9"
+        relaxed_x = "hif + 0.5e-9"
     probe, passes = _capture_probe(q, captured, env)
     about = f"{check}_rising {'rise' if v else 'fall'}_constraint of {d} to {spec.clock}, side state {state_name(state)}"
     meta = dict(arc=check, pin=d, related_pin=spec.clock, timing_type=f"{check}_rising", sense=sense, state=state)
     return _search(spec, table, about, "related_pin_transition", "constrained_pin_transition", idx1, idx2, env,
                    timeline, _held(spec, state, waves), probe, passes, _relaxed(q, captured, env), lo, hi,
-                   relaxed_x, meta, cload)
+                   relaxed_x, meta, cload, rel, kit)
 
 
 def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: Env, table: str,
-                     cload: float) -> Section:
+                     cload: float, rel: str = "rel_delay", kit=None) -> Section:
     """recovery_rising / removal_rising of the clear pin (its rising edge, release).
 
-    recovery: RESET_B rises x before CLK's 50%; the clock edge must capture D=1 within 10% of relaxed.
+    recovery: RESET_B rises x before CLK's 50%; the clock edge must capture D (its side-state level) within 10%
+              of the relaxed clock-to-Q.
     removal:  RESET_B rises x after CLK's 50%; the clock edge must be ignored: Q stays below 50% and ends low.
+    With D=0 the capture and the reset leave the same state, so no offset fails: the full range's low end
+    passes (bracket 1), which is a result (no limit in that state), not a value.
     """
     q, rb = _net(spec.output), spec.clear
     if check == "recovery":
@@ -339,9 +360,15 @@ def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: E
             "let tstop = r1 + tf1 + tf2 + 1.5e-9",
         ]
         waves = {spec.clock: (0, [("r1", 1, "tf1")]), rb: (0, [("r1 - x", 1, "tf2")])}
-        probe, passes = _capture_probe(q, 1, env)
-        relaxed = _relaxed(q, 1, env)
-        relaxed_x = "hi + 0.5e-9"
+        value = state.get(spec.data[0], 1)
+        if value:
+            probe, passes = _capture_probe(q, value, env)
+            relaxed = _relaxed(q, value, env)
+            relaxed_x = "hif + 0.5e-9"
+        else:
+            # capturing 0 leaves Q as the reset left it: no clock-to-Q to time, Q must stay cleared
+            probe, passes = _stays_cleared(q, env)
+            relaxed, relaxed_x = None, "hi"
     else:
         lo, hi = "-0.5 * (tf1 + tf2) - 0.4e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
         timeline = [
@@ -351,19 +378,17 @@ def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: E
             "let tstop = r1 + tf2 + 0.5 * (tf1 + tf2) + 0.8e-9 + 1.5e-9",
         ]
         waves = {spec.clock: (0, [("r1", 1, "tf1")]), rb: (0, [("r1 + x", 1, "tf2")])}
-        half = 0.5 * env.vdd
-        probe = [f"meas tran qx max v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
-        passes = f"(qx lt {half!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+        probe, passes = _stays_cleared(q, env)
         relaxed = None
         relaxed_x = "hi"
     about = f"{check}_rising rise_constraint of {rb} to {spec.clock}, side state {state_name(state)}"
     meta = dict(arc=check, pin=rb, related_pin=spec.clock, timing_type=f"{check}_rising", sense="rise", state=state)
     return _search(spec, table, about, "related_pin_transition", "constrained_pin_transition", idx1, idx2, env,
-                   timeline, _held(spec, state, waves), probe, passes, relaxed, lo, hi, relaxed_x, meta, cload)
+                   timeline, _held(spec, state, waves), probe, passes, relaxed, lo, hi, relaxed_x, meta, cload, rel, kit)
 
 
 def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env: Env, table: str,
-                    cload: float) -> Section:
+                    cload: float, rel: str = "rel_delay", kit=None) -> Section:
     """min_pulse_width of CLK (rise: high pulse, fall: low pulse) or of the clear pin (fall: low pulse).
 
     The pulse is x wide between its 50% points; its ramps take the full-swing time tf, so the narrowest
@@ -420,7 +445,7 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
     meta = dict(arc="min_pulse_width", pin=pin, related_pin=pin, timing_type="min_pulse_width", sense=sense,
                 state=state, slew_limited_ok=True)
     return _search(spec, table, about, "related_pin_transition", "none", idx1, [0.0], env, timeline,
-                   _held(spec, state, waves), probe, passes, relaxed, lo, hi, "hi + 0.5e-9", meta, cload)
+                   _held(spec, state, waves), probe, passes, relaxed, lo, hi, "hif + 0.5e-9", meta, cload, rel, kit)
 
 
 

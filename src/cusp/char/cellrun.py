@@ -12,9 +12,10 @@ from cusp.char import benches as B
 from cusp.char import cellspec, plan, results
 from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
-from cusp.char.grids import cell_grids
+from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
-from cusp.char.tables import pincap_value, sweep_table, worst_over_states
+from cusp.char.tables import (full_bisection_count, largest_over_states, pincap_value, search_table, sweep_table,
+                               worst_over_states)
 from cusp.errors import CuspError, SimError
 from cusp.spice import session
 from cusp.spice.kit import Kit
@@ -45,10 +46,14 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None) ->
     head = read_header(kit, corner)
     env = env_of(head, corner)
     grids = cell_grids(kit, corner, spec, head)
-    sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env)
+    cgrids = {c: constraint_grid(kit, corner, spec, c, head) for c in CONSTRAINTS
+              if CONSTRAINTS[c][0] != "clear" or spec.clear}
+    sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
+                             {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()})
     subckt, ports = kit.subckt(short, netlist)
     text = deck(spec, corner, subckt, ports, str(kit.models), sections)
-    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "sections": sections,
+    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids,
+            "sections": sections,
             "text": text, "hash": results.deck_hash(text),
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
 
@@ -138,11 +143,57 @@ def tables(built: dict, sim: dict) -> dict:
                    "tstep": steps["rel_pincap"], "added": [], "shape": (1, 1),
                    "step_s": _step_range(steps["rel_pincap"], *map(lambda v: [v], plan.pincap_point(
                        {a: (g["index_1"], g["index_2"]) for a, g in built["grids"].items()})), env)})
+    constraints, creport = _constraints(spec, built, sim)
+    search_step = None
+    if "rel_delay" in steps:
+        c = next(s.meta["cload"] for s in sections if s.kind == "search")
+        search_step = {"arc": "searches (delay check)", "tstep": steps["rel_delay"],
+                       "step_s": _step_range(steps["rel_delay"], [0.0], [c], env)}
     step_cost = [s.table for s in sections if s.kind == "step"]
-    return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs},
+    return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs, "constraints": constraints},
+            "constraints": creport, "search_step": search_step,
             "report": report,
             "step_cost": {"transients": sum(sim["transients"].get(t, 0) for t in step_cost),
                           "cpu_s": sum(sim["cpu_s"].get(t, 0.0) for t in step_cost)}}
+
+
+def _constraints(spec, built: dict, sim: dict) -> tuple[list, list]:
+    """Constraint groups (largest over the side states per point) and their report rows."""
+    values = sim["values"]
+    groups: dict[tuple, list] = {}
+    for s in built["sections"]:
+        if s.kind == "search":
+            groups.setdefault((s.meta["pin"], s.meta["related_pin"], s.meta["timing_type"], s.meta["sense"]), []).append(s)
+    cgrid = {(g["pin"], g["related_pin"], g["timing_type"]): g for g in built["cgrids"].values()}
+    out: dict[tuple, dict] = {}
+    report = []
+    for (pin, related, ttype, sense), secs in groups.items():
+        per_state = [search_table(spec.name, s, values.get(s.table, {})) for s in secs]
+        table = f"{sense}_constraint"
+        val, win = largest_over_states(spec.name, secs[0].table, [t["value"] for t in per_state])
+        g = cgrid[(pin, related, ttype)]
+        entry = out.setdefault((pin, related, ttype), {"pin": pin, "related_pin": related, "timing_type": ttype,
+                                                       "index_1": g["index_1"], "index_2": g["index_2"], "tables": {}})
+        entry["tables"][table] = val
+        full = 0
+        for s, t in zip(secs, per_state):
+            k = 0
+            for i, row in enumerate(t["value"]):
+                for j, v in enumerate(row):
+                    got = values[s.table][(i, j)]
+                    full += full_bisection_count(t["span0"][k], got["value"] if v is None else v,
+                                                 s.meta["relaxed"])
+                    k += 1
+        report.append({"pin": pin, "related_pin": related, "timing_type": ttype, "table": table,
+                       "shape": (len(val), len(val[0])), "states": len(secs),
+                       "winners": [B.state_name(secs[k].meta["state"]) for row in win for k in row],
+                       "no_limit": {B.state_name(s.meta["state"]): t["no_limit"] for s, t in zip(secs, per_state)
+                                    if t["no_limit"]},
+                       "slew_limited": sum(t["slew_limited"] for t in per_state),
+                       "widen": sum(sum(t["widen"]) for t in per_state),
+                       "transients": sum(sim["transients"].get(s.table, 0) for s in secs),
+                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in secs), "full_bisection": full})
+    return list(out.values()), report
 
 
 def run_cell(job: dict) -> dict:

@@ -114,3 +114,41 @@ def arc_grid(kit, corner, spec, arc: str, head) -> dict:
 def cell_grids(kit, corner, spec, head) -> dict:
     arcs = ["clk2q"] + (["clear"] if spec.clear else [])
     return {arc: arc_grid(kit, corner, spec, arc, head) for arc in arcs}
+
+
+CONSTRAINTS = {"setup": ("data", "setup_rising", ("rise_constraint", "fall_constraint")),
+               "hold": ("data", "hold_rising", ("rise_constraint", "fall_constraint")),
+               "recovery": ("clear", "recovery_rising", ("rise_constraint",)),
+               "removal": ("clear", "removal_rising", ("rise_constraint",)),
+               "mpw_clock": ("clock", "min_pulse_width", ("rise_constraint", "fall_constraint")),
+               "mpw_clear": ("clear", "min_pulse_width", ("fall_constraint",))}
+
+
+def constraint_grid(kit, corner, spec, check: str, head) -> dict:
+    """{pin, related_pin, timing_type, tables, index_1 (s), index_2 (s, or None for a one-axis table), kit} of
+    the shipped constraint group of `check`; its tables must share one grid. kit: {table: values (s)}, one
+    row an index_1 value, which places the searches' seeded brackets and is never written."""
+    role, timing_type, names = CONSTRAINTS[check]
+    pin = spec.data[0] if role == "data" else getattr(spec, role)
+    related = pin if timing_type == "min_pulse_width" else spec.clock
+    units = library_units(head["library"])
+    ts = float(units[TIME].scale)
+    cell = kit_cell(kit, corner, spec.short)
+    where = f"{spec.short} {pin} {timing_type} related to {related} in the shipped {corner.name} Liberty"
+    found = [t for t in cell.pin(pin).timings() if t.related_pin == related and t.timing_type == timing_type]
+    if len(found) != 1:
+        raise KitError(f"{where}: {len(found)} timing groups, not one")
+    grid, kit = None, {}
+    for name in names:
+        t = found[0].table(name)
+        g = (t.index_1, t.index_2)
+        if grid is not None and g != grid:
+            raise KitError(f"{where}: {name} has other indices than {names[0]}")
+        grid = g
+        rows = [[v * ts for v in row] for row in t.values]
+        kit[name] = [[v] for v in rows[0]] if t.index_2 is None else rows
+    i1, i2 = grid
+    if len(set(i1)) != len(i1) or (i2 is not None and len(set(i2)) != len(i2)):
+        raise KitError(f"{where}: repeated index values")
+    return {"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": names,
+            "index_1": [v * ts for v in i1], "index_2": None if i2 is None else [v * ts for v in i2], "kit": kit}

@@ -6,6 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import assemble
+from cusp.char.benches import PASS_RULE
 from cusp.liberty.model import Attr, Group
 from cusp.liberty.ops import merge_files
 from cusp.liberty.units import library_units
@@ -25,7 +26,8 @@ def netlist_comment(netlist: str) -> str:
 
 
 def header_items(head: dict, netlist: str) -> list:
-    return [Attr.new("comment", netlist_comment(netlist))] + [i.copy() for i in head["items"]]
+    text = f"{netlist_comment(netlist)}. Constraints: {PASS_RULE}"
+    return [Attr.new("comment", text)] + [i.copy() for i in head["items"]]
 
 
 def fragment(spec, data: dict, head: dict, corner: str, netlist: str) -> Group:

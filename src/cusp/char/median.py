@@ -52,7 +52,7 @@ def read_reference(path) -> dict[str, list[dict]]:
         row = {c: fields[at[c]].strip() for c in COLUMNS}
         row["own_ps"] = _number(path, n, "own_ps", row["own_ps"])
         row["kit_ps"] = _number(path, n, "kit_ps", row["kit_ps"])
-        if row["kit_ps"] <= 0:
+        if row["kit_ps"] <= 0 and row["table"] in POOLED_TABLES:
             raise MedianError(f"{path} line {n}: kit_ps {row['kit_ps']:g} ps is not positive")
         if not row["cell"]:
             raise MedianError(f"{path} line {n}: empty cell name")

@@ -28,8 +28,41 @@ def pincap_point(grids: dict) -> tuple[float, float]:
     return idx1[(len(idx1) - 1) // 2], idx2[0]
 
 
-def sections(spec: CellSpec, grids: dict, env: B.Env) -> list[B.Section]:
-    """Step checks first, then every sweep, in a fixed order. grids: arc -> (index_1 s, index_2 F)."""
+def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) -> list[B.Section]:
+    """Every constraint table in every side state the cell file allows, at the delay step check's time step.
+    cgrids: check -> (index_1 s, index_2 s or None, {table: shipped values s})."""
+    out: list[B.Section] = []
+    table = {"rise": "rise_constraint", "fall": "fall_constraint"}
+    for check in ("setup", "hold"):
+        i1, i2, kit = cgrids[check]
+        for sense in ("rise", "fall"):
+            for k, st in enumerate(spec.side_states("setup")):
+                out.append(B.setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, sense, k), cload,
+                                        kit=kit[table[sense]]))
+    if spec.clear:
+        for check in ("recovery", "removal"):
+            i1, i2, kit = cgrids[check]
+            for k, st in enumerate(spec.side_states("recovery")):
+                out.append(B.recovery_removal(spec, st, check, i1, i2, env, _tag(check, k), cload,
+                                              kit=kit["rise_constraint"]))
+    i1, _, kit = cgrids["mpw_clock"]
+    for sense in ("rise", "fall"):
+        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clock}")):
+            out.append(B.min_pulse_width(spec, st, spec.clock, sense, i1, env, _tag("mpw", spec.clock, sense, k),
+                                         cload, kit=kit[table[sense]]))
+    if spec.clear:
+        i1, _, kit = cgrids["mpw_clear"]
+        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clear}")):
+            out.append(B.min_pulse_width(spec, st, spec.clear, "fall", i1, env, _tag("mpw", spec.clear, "fall", k),
+                                         cload, kit=kit["fall_constraint"]))
+    return out
+
+
+def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None) -> list[B.Section]:
+    """Step checks first, then every sweep, then the constraint searches, in a fixed order.
+    grids: arc -> (index_1 s, index_2 F); cgrids: check -> (index_1 s, index_2 s or None, shipped values).
+    The searches run at the step of a check on the CLK->Q bench's delays alone (step_delay): their pass
+    rule reads only Q's 50% crossing and its levels, never a transition."""
     benches = {"clk2q": B.clk2q, "clear": B.clear}
     arcs = [a for a in TIMING if a == "clk2q" or (a == "clear" and spec.clear)]
     steps, sweeps = [], []
@@ -42,6 +75,11 @@ def sections(spec: CellSpec, grids: dict, env: B.Env) -> list[B.Section]:
         for k, st in enumerate(states):
             tag = _tag(arc, k)
             sweeps.append(B.sweep(benches[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
+    if cgrids:
+        idx1, idx2 = grids["clk2q"]
+        parts = B.clk2q(spec, spec.side_states("clk2q")[0], env, "step_delay")
+        parts.figures = ["cell_rise", "cell_fall"]
+        steps.append(B.step_check(parts, "step_delay", corners(idx1, idx2), env, "rel_delay"))
     slew, cload = pincap_point(grids)
     pins = B._inputs(spec)
     tag = _tag("step", "pincap")
@@ -49,4 +87,5 @@ def sections(spec: CellSpec, grids: dict, env: B.Env) -> list[B.Section]:
     for pin in pins:
         tag = _tag("pincap", pin)
         sweeps.append(B.sweep(B.pincap(spec, pin, env, tag), tag, [slew], [cload], env, "rel_pincap"))
-    return steps + sweeps
+    searches = constraint_sections(spec, cgrids, env, cload) if cgrids else []
+    return steps + sweeps + searches

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from collections import Counter
 
-from cusp.char.benches import CONVERGED
+from cusp.char.benches import CONVERGED, PASS_RULE
 
 
 def winners(names: list[str]) -> str:
@@ -26,7 +26,7 @@ def markdown(record: dict, cells: list[dict]) -> str:
            "| cell | bench | relative step | time scale (s) | step range over the grid (ps) | move on the last halving (%) | relative steps tried |",
            "|---|---|---|---|---|---|---|"]
     for c in cells:
-        for t in c["report"]:
+        for t in c["report"] + ([c["search_step"]] if c.get("search_step") else []):
             st = t["tstep"]
             lo, hi = t["step_s"]
             out.append(f"| {c['short']} | {t['arc']} | {st['rel']:g} | {st['scale']} | {lo * 1e12:.3g} to {hi * 1e12:.3g} | "
@@ -41,6 +41,22 @@ def markdown(record: dict, cells: list[dict]) -> str:
                        f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {won} |")
         out.append(f"| {c['short']} | step checks | - | - | {c['step_cost']['transients']:.0f} | "
                    f"{c['step_cost']['cpu_s']:.1f} | - |")
+    out += ["", "## Constraint tables", "",
+            "Smallest passing offset by bisection, stopping at 1 ps or 1% of the value, whichever is larger. Pass "
+            "rule: " + PASS_RULE + " Each point's bracket starts at the last value found, moved by the shipped "
+            "table's step between the two points, +- 4 resolution steps, and widens by doubling while an end does "
+            "not hold the limit; the full-bisection column counts what a fixed full-range bisection of every point "
+            "and side state would have spent (relaxed probe, both ends, halvings to the resolution).", "",
+            "| cell | pin | timing_type | table | grid | side states | transients | CPU (s) | full bisection (transients) | widening runs | side state that won (points) | states with no limit (points) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        for t in c.get("constraints", []):
+            free = "; ".join(f"{k}: {n}" for k, n in t["no_limit"].items()) or "-"
+            if t["slew_limited"]:
+                free += f"; slew-limited pulse (the pin's own ramps): {t['slew_limited']}"
+            out.append(f"| {c['short']} | {t['pin']} | {t['timing_type']} | {t['table']} | {t['shape'][0]}x{t['shape'][1]} | "
+                       f"{t['states']} | {t['transients']:.0f} | {t['cpu_s']:.1f} | {t['full_bisection']} | {t['widen']:.0f} | "
+                       f"{winners(t['winners'])} | {free} |")
     out += ["", "## Grid points added to the kit's own indices", ""]
     added = [(c["short"], t["arc"], why) for c in cells for t in c["report"] for why in t["added"]]
     out += [f"- {cell} {arc}: {why}" for cell, arc, why in added] or ["- none"]

@@ -3,7 +3,9 @@
 Delay and transition tables: each point's precondition and end checks must hold; the table is the
 largest over the side states, per point, and the winning state of each point is kept.
 Constraints: a search must close (bracket 0); a min_pulse_width whose narrowest applicable pulse
-(the pin's own ramps, lo) already passes is slew-limited and written as that pulse (bracket 1).
+(the pin's own ramps, lo) already passes is slew-limited and written as that pulse (bracket 1);
+another check whose full range's low end passes has no limit in that side state (None), and the
+largest value over the states that have one is written.
 Pin capacitance: charge over swing, rise and fall, with the output held within 10% of its rail.
 Anything else is SimError naming cell, table and point; no value is ever filled in.
 """
@@ -11,6 +13,7 @@ from __future__ import annotations
 
 import math
 
+from cusp.char.benches import RES_ABS, RES_REL
 from cusp.errors import SimError
 
 
@@ -58,12 +61,12 @@ def sweep_table(cell: str, section, res: dict) -> dict:
 
 
 def search_table(cell: str, section, res: dict) -> dict:
-    """One search section -> {'value': 2-D list, 'slew_limited': count, 'steps', 'span0'}."""
+    """One search section -> {'value': 2-D list (None where the state has no limit), 'slew_limited': count,
+    'no_limit': count, 'steps', 'span0', 'widen'}."""
     n1, n2 = section.shape
-    vals = [[0.0] * n2 for _ in range(n1)]
-    limited = 0
-    steps = []
-    spans = []
+    vals = [[None] * n2 for _ in range(n1)]
+    limited = free = 0
+    steps, spans, widen = [], [], []
     for i in range(n1):
         for j in range(n2):
             got = _point(cell, section.table, res, i, j, section.names)
@@ -74,18 +77,42 @@ def search_table(cell: str, section, res: dict) -> dict:
                 vals[i][j] = got["lo"]
                 limited += 1
             elif b == 1:
-                raise SimError(cell, section.table, (i, j), "the low end of the bracket already passes")
+                free += 1
             elif b == 2:
-                raise SimError(cell, section.table, (i, j), "the high end of the bracket fails")
+                raise SimError(cell, section.table, (i, j), "the high end of the full range fails")
             elif b == 3:
                 raise SimError(cell, section.table, (i, j), "the bisection did not close within its step limit")
             else:
                 raise SimError(cell, section.table, (i, j), f"unknown bracket code {got['bracket']}")
-            if section.meta.get("relaxed") and got["relaxed"] <= 0:
+            if b == 0 and section.meta.get("relaxed") and got["relaxed"] <= 0:
                 raise SimError(cell, section.table, (i, j), f"relaxed clock-to-Q {got['relaxed']:.6g} s")
             steps.append(got["steps"])
             spans.append(got["span0"])
-    return {"value": vals, "slew_limited": limited, "steps": steps, "span0": spans}
+            widen.append(got["widen"])
+    return {"value": vals, "slew_limited": limited, "no_limit": free, "steps": steps, "span0": spans, "widen": widen}
+
+
+def full_bisection_count(span0: float, value: float, relaxed: bool) -> int:
+    """Transients a fixed full-range bisection spends on one point: the relaxed probe, both ends, and the
+    halvings of span0 down to the resolution at `value`."""
+    res = max(RES_ABS, RES_REL * abs(value))
+    return int(relaxed) + 2 + max(0, math.ceil(math.log2(span0 / res)))
+
+
+def largest_over_states(cell: str, table: str, tables: list) -> tuple[list, list]:
+    """Per point, the largest value over the side states that have a limit there, and which state gave it;
+    a point where no state has a limit is SimError."""
+    n1, n2 = len(tables[0]), len(tables[0][0])
+    val = [[0.0] * n2 for _ in range(n1)]
+    win = [[0] * n2 for _ in range(n1)]
+    for i in range(n1):
+        for j in range(n2):
+            got = [(t[i][j], k) for k, t in enumerate(tables) if t[i][j] is not None]
+            if not got:
+                raise SimError(cell, table, (i, j), "no side state has a limit: the full range's low end passes in each")
+            best = worst([v for v, _ in got])
+            val[i][j], win[i][j] = best[0], got[best[1]][1]
+    return val, win
 
 
 def pincap_value(cell: str, section, res: dict, vdd: float) -> dict:

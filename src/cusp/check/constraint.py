@@ -1,0 +1,801 @@
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections.abc import Callable
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from cusp.errors import CuspError
+from cusp.liberty.errors import LibertyError
+from cusp.liberty.model import Cell, Library, Table
+from cusp.liberty.parse import parse_file
+from cusp.liberty.units import CAP, TIME, VOLT, library_units
+
+PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK "
+             "at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% "
+             "of its rail at the end; removal passes when the clock edge leaves Q cleared (below 50% throughout, "
+             "within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below "
+             "50% from the pulse's end on, within 10% of VGND at the end).")
+DEGRADE = 1.10         # a capture's clock-to-Q may be this many times its relaxed value
+HALF = 0.5             # share of VPWR: Q past 50%
+RAIL = 0.1             # share of VPWR: within 10% of the rail at the end
+
+TSTEP = 2e-12          # s: the maximum time step of every probe (the template states it)
+TSTEP_TEXT = "2p"
+TQ = 2.0 ** -50        # s: breakpoints are whole multiples of it
+HOLD_END = 1.0         # s: the closing point of every piecewise-linear wave
+TFAST = 20e-12         # s: full-swing time of an edge that only sets a state up
+T0 = 0.1e-9            # s: 50% time of the first set-up edge
+PRE_WIDTH = 0.3e-9     # s: a pre-store clock pulse, 50% to 50%
+T_DATA = 1.0e-9        # s: 50% time of a set-up edge of the data pin
+GAP = 1.0e-9           # s: from the end of the last set-up edge to the start of the first judged edge
+SETTLE = 1.5e-9        # s: from the end of the last judged edge to the stop time
+RELAXED_MIN = 1.0e-9   # s: a relaxed probe's x is at least this
+RELAXED_OFF = 0.5e-9   # s: and at least the value plus this
+RES_ABS = 1e-12        # s: res = max(1 ps, 1% of |value|)
+RES_REL = 0.01
+TIMEOUT_S = 3600       # one ngspice session
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+_EXTRACTED = re.compile(r"^cusp char: netlist extracted, lib/netlists/CELL\.spice of each cell")
+_PLAIN = re.compile(r"^cusp char: netlist plain, the kit's (\S+?\.spice)\.")
+_CHK = re.compile(r"^CHK (\S+) (\w+) = (\S+)\s*$")
+_TROUBLE = re.compile(r"error|warning|failed|timestep too small", re.I)
+NOT_APPLIED = "cannot be applied: the pulse is narrower than its ramps"
+
+
+class ConstraintCheckError(CuspError):
+    """A library, netlist or kit the check cannot use, a missing tool, or ngspice output it cannot read."""
+
+
+# library
+
+@dataclass
+class Header:
+    vdd: float             # V
+    temp: float            # C
+    corner: str
+    section: str           # of the combined models
+    swing: float           # share of a full swing that a slew index times
+    time: float            # s per library time unit
+    cap: float             # F per library capacitance unit
+
+
+@dataclass
+class Pins:
+    clock: str
+    data: str
+    clear: str | None      # active low
+    out: str
+    inputs: list[str]
+    supplies: dict[str, int]   # pg pin -> 1 (power, nwell) or 0 (ground, pwell)
+
+
+@dataclass
+class Spot:
+    """One table at its chosen grid point."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str             # rise_constraint | fall_constraint
+    index: tuple[int, ...]
+    point: tuple[float, ...]   # index values (s)
+    value: float           # s
+    tf_related: float      # s: full-swing time of the related pin's ramp
+    tf_constrained: float  # s: of the constrained pin's ramp (= tf_related for min_pulse_width)
+
+    @property
+    def res(self) -> float:
+        return max(RES_ABS, RES_REL * abs(self.value))
+
+
+def _num(lib: Library, name: str, where) -> float:
+    v = lib.get(name)
+    if v is None:
+        raise ConstraintCheckError(f"{where}: the library header has no {name}")
+    try:
+        return v.as_float()
+    except LibertyError as e:
+        raise ConstraintCheckError(f"{where}: {name}: {e}") from None
+
+
+def read_header(lib: Library, where) -> Header:
+    units = library_units(lib.group)
+    if units[CAP] is None:
+        raise ConstraintCheckError(f"{where}: the library has no capacitive_load_unit")
+    corner_v = lib.get("default_operating_conditions")
+    if corner_v is None:
+        raise ConstraintCheckError(f"{where}: the library has no default_operating_conditions")
+    corner = corner_v.as_str()
+    m = re.fullmatch(r"([a-z]{2})_\S+", corner)
+    if m is None:
+        raise ConstraintCheckError(f"{where}: default_operating_conditions {corner!r} does not start with a "
+                                   "process corner such as tt_")
+    pct = {}
+    for edge in ("rise", "fall"):
+        for end in ("lower", "upper"):
+            pct[end, edge] = _num(lib, f"slew_{end}_threshold_pct_{edge}", where)
+    if (pct["lower", "rise"], pct["upper", "rise"]) != (pct["lower", "fall"], pct["upper", "fall"]):
+        raise ConstraintCheckError(f"{where}: rising and falling slew thresholds differ; the check takes one swing")
+    derate = lib.get("slew_derate_from_library")
+    derate = 1.0 if derate is None else _num(lib, "slew_derate_from_library", where)
+    swing = (pct["upper", "rise"] - pct["lower", "rise"]) / 100.0 / derate
+    if not swing > 0:
+        raise ConstraintCheckError(f"{where}: slew thresholds give a swing share of {swing}")
+    return Header(vdd=_num(lib, "nom_voltage", where) * float(units[VOLT].scale),
+                  temp=_num(lib, "nom_temperature", where), corner=corner, section=m.group(1),
+                  swing=swing, time=float(units[TIME].scale), cap=float(units[CAP].scale))
+
+
+def _bare_pin(expr: str, what: str, cell: str) -> str:
+    if not re.fullmatch(r"\w+", expr):
+        raise ConstraintCheckError(f"cell {cell}: {what} {expr!r} is not one pin; the check has no bench for it")
+    return expr
+
+
+def read_pins(cell: Cell) -> Pins:
+    ff = cell.group.groups("ff")
+    if len(ff) != 1:
+        raise ConstraintCheckError(f"cell {cell.name}: the check needs one ff group, found {len(ff)}")
+    ff = ff[0]
+    for name in ("clocked_on", "next_state"):
+        if ff.get(name) is None:
+            raise ConstraintCheckError(f"cell {cell.name}: ff has no {name}")
+    if ff.get("preset") is not None:
+        raise ConstraintCheckError(f"cell {cell.name}: ff has a preset; the check has no bench for it")
+    clock = _bare_pin(ff.get("clocked_on").as_str(), "clocked_on", cell.name)
+    data = _bare_pin(ff.get("next_state").as_str(), "next_state", cell.name)
+    clear = None
+    if ff.get("clear") is not None:
+        text = ff.get("clear").as_str().replace(" ", "")
+        if not text.startswith("!"):
+            raise ConstraintCheckError(f"cell {cell.name}: clear {text!r} is not active low (!PIN); "
+                                       "the check has no bench for it")
+        clear = _bare_pin(text[1:], "clear", cell.name)
+    state = ff.args[0].as_str() if ff.args else None
+    outs = [p for p in cell.pins() if p.group.get("direction") is not None and p.direction == "output"
+            and p.group.get("function") is not None and p.group.get("function").as_str() == state]
+    if len(outs) != 1:
+        raise ConstraintCheckError(f"cell {cell.name}: the check needs one output pin of function {state!r}, "
+                                   f"found {len(outs)}")
+    inputs = [p.name for p in cell.pins() if p.group.get("direction") is not None and p.direction == "input"]
+    known = {clock, data} | ({clear} if clear else set())
+    if set(inputs) != known:
+        raise ConstraintCheckError(f"cell {cell.name}: input pins {', '.join(inputs)}; the check knows only "
+                                   f"{', '.join(sorted(known))}")
+    supplies = {}
+    for g in cell.group.groups("pg_pin"):
+        kind = g.get("pg_type").as_str() if g.get("pg_type") is not None else None
+        if kind in ("primary_power", "nwell"):
+            supplies[g.name] = 1
+        elif kind in ("primary_ground", "pwell"):
+            supplies[g.name] = 0
+        else:
+            raise ConstraintCheckError(f"cell {cell.name}: pg_pin {g.name} has pg_type {kind!r}")
+    if not supplies:
+        raise ConstraintCheckError(f"cell {cell.name}: no pg_pin groups; the check cannot tell the supplies")
+    return Pins(clock, data, clear, outs[0].name, [clock, data] + ([clear] if clear else []), supplies)
+
+
+def _variables(lib: Library, t: Table, where) -> list[str]:
+    try:
+        template = lib.table_template(t.group)
+    except LibertyError as e:
+        raise ConstraintCheckError(f"{where}: {e}") from None
+    return [template.get(f"variable_{n}").as_str() for n in (1, 2, 3) if template.get(f"variable_{n}") is not None]
+
+
+def load_cap(lib: Library, cell: Cell, pins: Pins, head: Header) -> float:
+    """The first total_output_net_capacitance of the CLK->Q rising_edge cell_rise table (F)."""
+    for t in cell.pin(pins.out).timings():
+        if t.group.get("related_pin") is None or t.related_pin != pins.clock or t.timing_type != "rising_edge":
+            continue
+        g = t.group.groups("cell_rise")
+        if len(g) != 1:
+            break
+        table = Table(g[0], lib)
+        names = _variables(lib, table, f"cell {cell.name}")
+        if "total_output_net_capacitance" not in names:
+            break
+        index = table.index(names.index("total_output_net_capacitance") + 1)
+        return index[0] * head.cap
+    raise ConstraintCheckError(f"cell {cell.name}: no {pins.clock}->{pins.out} rising_edge cell_rise table "
+                               "indexed by total_output_net_capacitance, which gives the load")
+
+
+def spots(lib: Library, cell: Cell, head: Header) -> list[Spot]:
+    """Every rise_constraint/fall_constraint of the cell at its chosen point: (n1//2, n2//2) of a 2-D table,
+    index 0 of a 1-D one."""
+    out = []
+    for pin in cell.pins():
+        for t in pin.timings():
+            for kind in ("rise_constraint", "fall_constraint"):
+                for g in t.group.groups(kind):
+                    where = f"cell {cell.name}, pin {pin.name}, {t.timing_type} {kind}"
+                    table = Table(g, lib)
+                    try:
+                        values = table.values
+                        i1, i2 = table.index_1, table.index_2
+                    except LibertyError as e:
+                        raise ConstraintCheckError(f"{where}: {e}") from None
+                    if i1 is None:
+                        raise ConstraintCheckError(f"{where}: a table without index_1")
+                    names = _variables(lib, table, where)
+                    if i2 is None:
+                        if names[:1] != ["related_pin_transition"]:
+                            raise ConstraintCheckError(f"{where}: a 1-D table of {names}, expected "
+                                                       "related_pin_transition")
+                        index, point = (0,), (i1[0] * head.time,)
+                        value = values[0][0]
+                        tf_r = tf_c = point[0] / head.swing
+                    else:
+                        if sorted(names[:2]) != ["constrained_pin_transition", "related_pin_transition"]:
+                            raise ConstraintCheckError(f"{where}: a 2-D table of {names}, expected "
+                                                       "related_pin_transition and constrained_pin_transition")
+                        index = (len(i1) // 2, len(i2) // 2)
+                        point = (i1[index[0]] * head.time, i2[index[1]] * head.time)
+                        value = values[index[0]][index[1]]
+                        first = point[0] / head.swing
+                        second = point[1] / head.swing
+                        tf_r, tf_c = (first, second) if names[0] == "related_pin_transition" else (second, first)
+                    out.append(Spot(pin.name, t.related_pin, t.timing_type, kind, index, point,
+                                    value * head.time, tf_r, tf_c))
+    return out
+
+
+# netlist and kit
+
+def _pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConstraintCheckError("PDK_ROOT is not set: the device models (and a plain netlist) cannot be found")
+    return Path(root)
+
+
+def comment_netlist(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
+    """('extracted' | 'plain', cell -> netlist path) from the library's comment; also checks that the
+    comment states the pass rule this check implements."""
+    c = lib.get("comment")
+    text = c.as_str() if c is not None else ""
+    if _EXTRACTED.match(text):
+        kind, path_of = "extracted", (lambda cell: Path(root) / "lib" / "netlists" / f"{cell}.spice")
+    elif (m := _PLAIN.match(text)):
+        raw = m.group(1)
+        if not raw.startswith("$PDK_ROOT/") or "$" in raw[1:]:
+            raise ConstraintCheckError(f"{lib_path}: the comment's netlist {raw} is not under $PDK_ROOT")
+        path = _pdk_root() / raw[len("$PDK_ROOT/"):]
+        kind, path_of = "plain", (lambda cell: path)
+    else:
+        raise ConstraintCheckError(f"{lib_path}: the library comment names no netlist (expected 'cusp char: "
+                                   f"netlist extracted, ...' or 'cusp char: netlist plain, ...'); it reads "
+                                   f"{text[:80]!r}")
+    _, sep, rule = text.partition(" Constraints: ")
+    if not sep or " ".join(rule.split()) != " ".join(PASS_RULE.split()):
+        raise ConstraintCheckError(f"{lib_path}: the library comment does not state the pass rule this check "
+                                   "implements (after 'Constraints: ')")
+    return kind, path_of
+
+
+def read_subckt(path: Path, cell: str) -> tuple[list[str], str]:
+    """Ports of `.subckt CELL` (continuation lines '+' joined) and the text from that line to its `.ends`."""
+    if not path.is_file():
+        raise ConstraintCheckError(f"netlist {path} of cell {cell} is not there")
+    lines = path.read_text().splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        head = words[2:]
+        j = i + 1
+        while j < len(lines) and lines[j].startswith("+"):
+            head += lines[j][1:].split()
+            j += 1
+        for k in range(j, len(lines)):
+            first = lines[k].split()[:1]
+            if first and first[0].lower() == ".subckt":
+                break
+            if first and first[0].lower() == ".ends":
+                ports = [w for w in head if "=" not in w]
+                if not ports:
+                    raise ConstraintCheckError(f"{path}: .subckt {cell} has no ports")
+                return ports, "\n".join(lines[i:k + 1])
+        raise ConstraintCheckError(f"{path}: .subckt {cell} at line {i + 1} has no .ends")
+    raise ConstraintCheckError(f"{path} holds no .subckt {cell}")
+
+
+# stimuli
+
+@dataclass
+class Stim:
+    """A probe's waves: per pin, its starting level (0/1), set-up edges at absolute times and judged edges at
+    offsets from tc, each (t50, level, full-swing time); what is measured (capture of `captured`, else a clear
+    judged from tc + clear_from); clock_tf: the full-swing time of the clock edge at tc."""
+    start: dict[str, int]
+    setup: dict[str, list]
+    judged: dict[str, list]
+    captured: int | None
+    clock_tf: float = 0.0
+    clear_from: float = 0.0
+    applied: bool = True
+
+
+def side_states(spot: Spot, pins: Pins) -> list[dict[str, int]]:
+    if spot.timing_type in ("recovery_rising", "removal_rising"):
+        return [{pins.data: 1}]
+    if spot.timing_type == "min_pulse_width" and spot.pin == pins.clear:
+        return [{pins.clock: 0, pins.data: 1}, {pins.clock: 1, pins.data: 1}]
+    return [{pins.clear: 1}] if pins.clear else [{}]
+
+
+def state_name(state: dict[str, int]) -> str:
+    return ",".join(f"{k}={v}" for k, v in sorted(state.items())) or "none"
+
+
+def bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
+    """The stimulus of one probe at offset or width x (s); a bench the check lacks is ConstraintCheckError."""
+    tt, kind, tfr, tfc = spot.timing_type, spot.table, spot.tf_related, spot.tf_constrained
+    clk, d, rb = pins.clock, pins.data, pins.clear
+    pre = [(T0, 1, TFAST), (T0 + PRE_WIDTH, 0, TFAST)]
+    v = 1 if kind == "rise_constraint" else 0
+    clocked = spot.related_pin == clk
+    if tt == "setup_rising" and spot.pin == d and clocked:
+        return Stim({clk: 0, d: 1 - v}, {clk: pre}, {clk: [(0.0, 1, tfr)], d: [(-x, v, tfc)]}, v, tfr)
+    elif tt == "hold_rising" and spot.pin == d and clocked:
+        return Stim({clk: 0, d: v}, {clk: pre, d: [(T_DATA, 1 - v, TFAST)]},
+                    {clk: [(0.0, 1, tfr)], d: [(x, v, tfc)]}, 1 - v, tfr)
+    elif tt == "recovery_rising" and rb and spot.pin == rb and clocked and v == 1:
+        return Stim({clk: 0, rb: 0}, {}, {clk: [(0.0, 1, tfr)], rb: [(-x, 1, tfc)]}, state[d], tfr)
+    elif tt == "removal_rising" and rb and spot.pin == rb and clocked and v == 1:
+        return Stim({clk: 0, rb: 0}, {}, {clk: [(0.0, 1, tfr)], rb: [(x, 1, tfc)]}, None, tfr,
+                    clear_from=-tfr / 2)
+    elif tt == "min_pulse_width" and spot.pin == clk and spot.related_pin == clk:
+        applied = x > tfr
+        if v == 1:
+            return Stim({clk: 0, d: 0}, {clk: pre, d: [(T0 + PRE_WIDTH + 0.3e-9, 1, TFAST)]},
+                        {clk: [(0.0, 1, tfr), (x, 0, tfr)]}, 1, tfr, applied=applied)
+        return Stim({clk: 0, d: 0}, {clk: [(T0, 1, TFAST)], d: [(T0 + 0.4e-9, 1, TFAST)]},
+                    {clk: [(-x, 0, tfr), (0.0, 1, tfr)]}, 1, tfr, applied=applied)
+    elif tt == "min_pulse_width" and rb and spot.pin == rb and spot.related_pin == rb and v == 0:
+        edges = pre + ([(T0 + 2 * PRE_WIDTH, 1, TFAST)] if state[clk] == 1 else [])
+        return Stim({clk: 0, rb: 1}, {clk: edges}, {rb: [(0.0, 0, tfr), (x, 1, tfr)]}, None, tfr,
+                    clear_from=x + tfr / 2, applied=x > tfr)
+    raise ConstraintCheckError(f"no bench for {tt} {kind} of pin {spot.pin} related to {spot.related_pin}")
+
+
+@dataclass
+class Placed:
+    waves: dict[str, list[tuple[float, float]]]   # pin -> PWL points (s, V)
+    tc: float
+    tstop: float
+    tz: float
+
+
+def _snap(t: float) -> float:
+    return math.floor(t / TQ + 0.5) * TQ
+
+
+def place(stim: Stim, state: dict[str, int], pins: Pins, vdd: float) -> Placed:
+    """tc late enough that every judged edge starts GAP after the last set-up edge ends; breakpoints on TQ;
+    the stop time SETTLE after the last judged edge, half a step off the step grid."""
+    ends = [t + tf / 2 for edges in stim.setup.values() for t, _, tf in edges]
+    ready = max(ends, default=0.0)
+    judged = [e for edges in stim.judged.values() for e in edges]
+    tc = max(ready + GAP - (off - tf / 2) for off, _, tf in judged)
+    last = max(tc + off + tf / 2 for off, _, tf in judged)
+    tstop = TSTEP * (math.floor((last + SETTLE) / TSTEP) + 1.5)
+    waves = {}
+    for pin in pins.inputs:
+        if pin in stim.start:
+            level = stim.start[pin]
+        elif pin in state:
+            level = state[pin]
+        else:
+            raise ConstraintCheckError(f"the bench gives {pin} no level and the side state names none")
+        edges = stim.setup.get(pin, []) + [(tc + off, lv, tf) for off, lv, tf in stim.judged.get(pin, [])]
+        points = [(0.0, level * vdd)]
+        for t50, lv, tf in sorted(edges):
+            a, b = _snap(t50 - tf / 2), _snap(t50 - tf / 2 + tf)
+            if a <= points[-1][0] or b >= tstop - TSTEP / 2:
+                raise ConstraintCheckError(f"edges of {pin} out of order at {t50:.4g} s")
+            points += [(a, level * vdd), (b, lv * vdd)]
+            level = lv
+        points.append((HOLD_END, level * vdd))
+        waves[pin] = points
+    return Placed(waves, tc, tstop, tstop - TSTEP)
+
+
+# deck
+
+@dataclass
+class Probe:
+    name: str
+    spot: int              # index into the cell's spots
+    half: str              # relaxed | plus | minus
+    state: dict
+    x: float
+    stim: Stim
+    placed: Placed | None
+    relaxed: str | None = None     # the ngspice vector of the relaxed clock-to-Q a capture is held to
+    names: list[str] = field(default_factory=list)
+
+
+def net(pin: str) -> str:
+    return pin.lower()
+
+
+def _g(x: float) -> str:
+    return repr(float(x))
+
+
+def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
+    pl = p.placed
+    lines = [f"* {p.name}: {about}, x = {p.x:.6g} s, side state {state_name(p.state)}, tc = {pl.tc:.6g} s"]
+    for pin, points in pl.waves.items():
+        lines.append(f"alter @v_{net(pin)}[pwl] = [ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]")
+    lines.append(f"tran {TSTEP_TEXT} {_g(pl.tstop)} 0 {TSTEP_TEXT}")
+    half = HALF * vdd
+    q = f"v({out})"
+    if p.half == "relaxed":
+        edge = "rise" if p.stim.captured else "fall"
+        lines += [f"meas tran tqr when {q}={_g(half)} {edge}=1 td={_g(pl.tc - p.stim.clock_tf / 2)}",
+                  f"let {p.relaxed} = tqr - {_g(pl.tc)}",
+                  f"meas tran qe find {q} at={_g(pl.tz)}"]
+        p.names = ["drel", "qe"]
+        echo = {"drel": f"$&{p.relaxed}", "qe": "$&qe"}
+    elif p.stim.captured is not None:
+        worst = "min" if p.stim.captured else "max"
+        lines += [f"let tq = {_g(pl.tc)} + {DEGRADE!r} * {p.relaxed}",
+                  f"meas tran qa find {q} at=$&tq",
+                  f"meas tran qx {worst} {q} from=$&tq to={_g(pl.tz)}",
+                  f"meas tran qe find {q} at={_g(pl.tz)}"]
+        p.names = ["qa", "qx", "qe"]
+        echo = {n: f"$&{n}" for n in p.names}
+    else:
+        lines += [f"meas tran qx max {q} from={_g(pl.tc + p.stim.clear_from)} to={_g(pl.tz)}",
+                  f"meas tran qe find {q} at={_g(pl.tz)}"]
+        p.names = ["qx", "qe"]
+        echo = {n: f"$&{n}" for n in p.names}
+    lines += [f'echo "CHK {p.name} {n} = {e}"' for n, e in echo.items()]
+    return lines + ["destroy all"]
+
+
+def render(fields: dict) -> str:
+    text = resources.files("cusp.check").joinpath("templates", "constraint.sp").read_text()
+    named = set(re.findall(r"\$\{(\w+)\}", text))
+    if named != set(fields):
+        raise KeyError(f"template constraint.sp: missing fields {sorted(named - set(fields))}, "
+                       f"unknown fields {sorted(set(fields) - named)}")
+    return re.sub(r"\$\{(\w+)\}", lambda m: str(fields[m.group(1)]), text)
+
+
+# ngspice output
+
+def read_chk(text: str) -> dict[str, dict[str, float]]:
+    """CHK lines by probe and name; a CHK line that is garbled or holds no finite number is an error."""
+    out: dict[str, dict[str, float]] = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("CHK"):
+            continue
+        if line.strip() == "CHK end":
+            out.setdefault("end", {})
+            continue
+        m = _CHK.match(line)
+        if m is None:
+            raise ConstraintCheckError(f"ngspice output line {n}: garbled CHK line {line!r}")
+        try:
+            value = float(m.group(3))
+        except ValueError:
+            raise ConstraintCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} is not a number: "
+                                       f"{m.group(3)!r}") from None
+        if not math.isfinite(value):
+            raise ConstraintCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} = {value}")
+        out.setdefault(m.group(1), {})[m.group(2)] = value
+    return out
+
+
+def session_trouble(text: str) -> list[str]:
+    """ngspice lines naming an error, a warning, a failure or a time step too small."""
+    return [ln.strip() for ln in text.splitlines() if _TROUBLE.search(ln) and not ln.startswith("CHK")]
+
+
+def read_session(text: str, rc: int | None, probes: list[Probe]) -> dict[str, dict[str, float]]:
+    """The figures of every probe; any trouble line, a non-zero exit, or a missing CHK line is an error."""
+    if rc != 0:
+        raise ConstraintCheckError(f"ngspice exited with {rc}")
+    trouble = session_trouble(text)
+    if trouble:
+        raise ConstraintCheckError(f"ngspice printed {trouble[0]!r}" +
+                                   (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
+    got = read_chk(text)
+    if "end" not in got:
+        raise ConstraintCheckError("ngspice output has no 'CHK end' line: the session stopped early")
+    for p in probes:
+        missing = [n for n in p.names if n not in got.get(p.name, {})]
+        if missing:
+            raise ConstraintCheckError(f"ngspice output has no CHK line for {p.name} {', '.join(missing)}")
+    return got
+
+
+# verdicts
+
+def captured_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
+    """Q past 50% toward `value` at CLK + DEGRADE x relaxed clock-to-Q and from then on, within 10% of its
+    rail at the end."""
+    half = HALF * vdd
+    if value:
+        return fig["qa"] > half and fig["qx"] > half and fig["qe"] > (1 - RAIL) * vdd
+    return fig["qa"] < half and fig["qx"] < half and fig["qe"] < RAIL * vdd
+
+
+def cleared_ok(fig: dict[str, float], vdd: float) -> bool:
+    """Q below 50% from the reference time on and within 10% of VGND at the end."""
+    return fig["qx"] < HALF * vdd and fig["qe"] < RAIL * vdd
+
+
+def relaxed_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
+    rail = fig["qe"] > (1 - RAIL) * vdd if value else fig["qe"] < RAIL * vdd
+    return rail and fig["drel"] > 0
+
+
+def probe_passes(p: Probe, fig: dict[str, float], vdd: float) -> bool:
+    if p.stim.captured is None:
+        return cleared_ok(fig, vdd)
+    return captured_ok(fig, p.stim.captured, vdd)
+
+
+def verdict(spot: Spot, probes: list[Probe], got: dict, vdd: float) -> dict:
+    """The row of one table from its probes' figures."""
+    row = _row(spot)
+    for p in probes:
+        if p.half == "relaxed" and not relaxed_ok(got[p.name], p.stim.captured, vdd):
+            return row | dict(verdict="fail", plus="not judged", minus="not judged",
+                              reason=f"the relaxed probe (x = {p.x * 1e12:.1f} ps) is no capture in "
+                                     f"{state_name(p.state)}: Q ends at {got[p.name]['qe']:.3g} V")
+    halves = {}
+    for half in ("plus", "minus"):
+        ps = [p for p in probes if p.half == half]
+        if not all(p.stim.applied for p in ps):
+            halves[half] = (None, NOT_APPLIED)
+            continue
+        passing = {state_name(p.state): probe_passes(p, got[p.name], vdd) for p in ps}
+        bad = [s for s, ok in passing.items() if not ok]
+        fails = "fails" + ("" if bad == ["none"] else " in " + " ".join(bad))
+        if half == "plus":
+            halves[half] = (not bad, fails if bad else "passes")
+        else:
+            halves[half] = (bool(bad), fails if bad else "passes in every side state")
+    (plus, plus_text), (minus, minus_text) = halves["plus"], halves["minus"]
+    if plus and minus:
+        v, reason = "pass", "value + 2 res passes in every side state, value - 2 res fails in one"
+    elif plus is False or minus is False:
+        parts = []
+        if plus is False:
+            parts.append(f"value + 2 res {plus_text}: the value is too small")
+        if minus is False:
+            parts.append("value - 2 res passes in every side state: the value is larger than needed")
+        v, reason = "fail", "; ".join(parts)
+    elif plus is None and minus is None:
+        v, reason = "fail", f"neither half {NOT_APPLIED}"
+    else:
+        done = "value + 2 res passes" if plus else "value - 2 res fails"
+        gone = "value - 2 res" if plus else "value + 2 res"
+        v, reason = "partly checked", f"{gone} {NOT_APPLIED}; {done} (not a CI failure: the other half passed)"
+    return row | dict(plus_pass=plus, minus_fail=minus, verdict=v, plus=plus_text,
+                      minus=minus_text, reason=reason)
+
+
+def _row(spot: Spot) -> dict:
+    return dict(cell=None, pin=spot.pin, timing_type=spot.timing_type, table=spot.table, point=spot.point,
+                value=spot.value, res=spot.res, plus_pass=None, minus_fail=None, verdict="fail",
+                plus="not run", minus="not run", reason="")
+
+
+# one cell, one library
+
+@dataclass
+class CellRun:
+    cell: str
+    spots: list[Spot]
+    probes: list[Probe]
+    folder: Path
+    vdd: float
+    log: Path | None = None
+
+
+def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kind: str, models: Path,
+              folder: Path, lib_name: str) -> CellRun:
+    pins = read_pins(cell)
+    ports, subckt = read_subckt(netlist, cell.name)
+    signal = set(pins.inputs) | {pins.out}
+    for port in ports:
+        if port not in signal and port not in pins.supplies:
+            raise ConstraintCheckError(f"{netlist}: port {port} of {cell.name} is neither a signal pin nor a "
+                                       "pg_pin of the Liberty cell")
+    missing = [p for p in list(signal) + list(pins.supplies) if p not in ports]
+    if missing:
+        raise ConstraintCheckError(f"{netlist}: .subckt {cell.name} lacks the Liberty pins {', '.join(missing)}")
+    cload = load_cap(lib, cell, pins, head)
+    found = spots(lib, cell, head)
+    probes: list[Probe] = []
+    relaxed_lines = []
+    for k, spot in enumerate(found):
+        tag = f"{spot.pin}.{spot.timing_type}.{spot.table}"
+        try:
+            states = side_states(spot, pins)
+            for state in states:
+                bench(spot, pins, state, spot.value)
+        except ConstraintCheckError:
+            continue                        # judge_cell reports it: no bench
+        x_plus, x_minus = spot.value + 2 * spot.res, spot.value - 2 * spot.res
+        x_rel = max(RELAXED_MIN, spot.value + RELAXED_OFF)
+        for state in states:
+            suffix = "" if len(states) == 1 else "." + state_name(state)
+            rel = None
+            stims = {"plus": bench(spot, pins, state, x_plus), "minus": bench(spot, pins, state, x_minus)}
+            if stims["plus"].captured is not None and (stims["plus"].applied or stims["minus"].applied):
+                rel = f"drel_{len(relaxed_lines)}"
+                relaxed_lines.append(f"let {rel} = 0")
+                stim = bench(spot, pins, state, x_rel)
+                probes.append(Probe(f"{tag}.relaxed{suffix}", k, "relaxed", state, x_rel, stim,
+                                    place(stim, state, pins, head.vdd), rel))
+            for half in ("plus", "minus"):
+                stim = stims[half]
+                placed = place(stim, state, pins, head.vdd) if stim.applied else None
+                probes.append(Probe(f"{tag}.{half}{suffix}", k, half, state,
+                                    x_plus if half == "plus" else x_minus, stim, placed, rel))
+    out = net(pins.out)
+    body = []
+    for p in probes:
+        if p.placed is None:
+            continue
+        s = found[p.spot]
+        about = (f"{s.pin} {s.timing_type} {s.table} at index {s.index}, "
+                 f"{'relaxed' if p.half == 'relaxed' else 'value ' + ('+' if p.half == 'plus' else '-') + ' 2 res'}")
+        body += probe_lines(p, out, head.vdd, about)
+    level = {1: head.vdd, 0: 0.0}
+    fields = dict(
+        cell=cell.name, corner=head.corner, library=lib_name,
+        netlist=f"{netlist_kind}, {netlist}", models=models, section=head.section, temp=repr(head.temp),
+        subckt=subckt,
+        supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
+        supplies="\n".join(f"v_pg_{net(p)} {net(p)} 0 {level[v]!r}" for p, v in pins.supplies.items()),
+        sources="\n".join(f"v_{net(p)} {net(p)} 0 pwl(0 0 {HOLD_END!r} 0)" for p in pins.inputs),
+        out_pin=pins.out, out=out, clock=pins.clock, cload=repr(cload), degrade=repr(DEGRADE),
+        ports=" ".join(net(p) for p in ports), relaxed="\n".join(relaxed_lines) or "* none",
+        probes="\n".join(body) or "* none")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(render(fields))
+    return CellRun(cell.name, found, probes, folder, head.vdd)
+
+
+def run_ngspice(run: CellRun) -> tuple[int | None, str]:
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=env, capture_output=True,
+                              text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None, f"ngspice did not finish within {TIMEOUT_S} s"
+    text = done.stdout + done.stderr
+    run.log = run.folder / "ngspice.log"
+    run.log.write_text(text)
+    return done.returncode, text
+
+
+def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
+    runnable = [p for p in run.probes if p.placed is not None]
+    try:
+        got = read_session(text, rc, runnable)
+        failure = None
+    except ConstraintCheckError as e:
+        got, failure = None, f"ngspice session failed: {e} (see {run.log or run.folder})"
+    rows = []
+    for k, spot in enumerate(run.spots):
+        probes = [p for p in run.probes if p.spot == k]
+        if not probes:
+            row = _row(spot) | dict(reason=f"no bench for {spot.timing_type} {spot.table} of pin {spot.pin}")
+        elif failure:
+            row = _row(spot) | dict(reason=failure)
+        else:
+            row = verdict(spot, probes, got, run.vdd)
+        rows.append(row | dict(cell=run.cell))
+    return rows
+
+
+def check_library(lib_path, out_dir, root=".") -> list[dict]:
+    """One row a constraint table of every cell of the library at `lib_path`; decks and logs go to
+    out_dir/CELL/. Bad input, a missing netlist, kit or ngspice is ConstraintCheckError."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise ConstraintCheckError(f"library {lib_path} is not there")
+    try:
+        lib = Library(parse_file(lib_path))
+        head = read_header(lib, lib_path)
+        cells = lib.cells()
+        found = {c.name: spots(lib, c, head) for c in cells}
+    except LibertyError as e:
+        raise ConstraintCheckError(f"{lib_path}: {e}") from None
+    cells = [c for c in cells if found[c.name]]
+    if not cells:
+        raise ConstraintCheckError(f"{lib_path} holds no rise_constraint or fall_constraint table: nothing to check")
+    kind, path_of = comment_netlist(lib, lib_path, root)
+    models = _pdk_root() / MODELS
+    if not models.is_file():
+        raise ConstraintCheckError(f"device models {models} are not there")
+    if not re.search(rf"^\.lib\s+{head.section}\s*$", models.read_text(), re.M | re.I):
+        raise ConstraintCheckError(f"device models {models} have no section {head.section} "
+                                   f"(from {head.corner})")
+    if shutil.which("ngspice") is None:
+        raise ConstraintCheckError("ngspice is not on PATH: the check cannot run")
+    try:
+        runs = [plan_cell(lib, c, head, path_of(c.name), kind, models, Path(out_dir) / c.name, lib_path.name)
+                for c in cells]
+    except LibertyError as e:
+        raise ConstraintCheckError(f"{lib_path}: {e}") from None
+    with ThreadPoolExecutor(max_workers=max(1, min(len(runs), os.cpu_count() or 1))) as pool:
+        results = list(pool.map(run_ngspice, runs))
+    rows = []
+    for run, (rc, text) in zip(runs, results):
+        rows += judge_cell(run, rc, text)
+    return rows
+
+
+# report
+
+def _ps(x: float) -> str:
+    return f"{x * 1e12:.2f}"
+
+
+def markdown(lib_path, out_dir, rows: list[dict]) -> str:
+    lines = [f"## Constraint check of {lib_path} (run {out_dir})", "",
+             "| cell | pin | timing_type | table | point (ps) | value (ps) | res (ps) | value + 2 res | "
+             "value - 2 res | verdict | reason |",
+             "| --- | --- | --- | --- | --- | ---: | ---: | --- | --- | --- | --- |"]
+    for r in rows:
+        point = ", ".join(_ps(p) for p in r["point"])
+        lines.append(f"| {r['cell']} | {r['pin']} | {r['timing_type']} | {r['table']} | ({point}) | "
+                     f"{_ps(r['value'])} | {_ps(r['res'])} | {r['plus']} | {r['minus']} | {r['verdict']} | "
+                     f"{r['reason']} |")
+    count = {v: sum(r["verdict"] == v for r in rows) for v in ("pass", "partly checked", "fail")}
+    lines += ["", f"{len(rows)} tables: {count['pass']} pass, {count['partly checked']} partly checked "
+                  "(one half could not be applied and the other passed: not a CI failure), "
+                  f"{count['fail']} fail."]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m cusp.check.constraint",
+                                 description="check the constraint tables of libraries written by cusp char")
+    ap.add_argument("libs", nargs="+", help="Liberty files")
+    ap.add_argument("-o", "--output", required=True, help="output folder (decks and ngspice logs)")
+    ap.add_argument("--root", default=".", help="project root that lib/netlists is under (default: .)")
+    args = ap.parse_args(argv)
+    bad = False
+    used = set()
+    for k, lib in enumerate(args.libs):
+        path = Path(lib)
+        sub = f"{path.parent.name}_{path.stem}".lstrip("_")
+        if sub in used:
+            sub = f"{sub}_{k}"
+        used.add(sub)
+        out = Path(args.output) / sub
+        try:
+            rows = check_library(path, out, args.root)
+        except ConstraintCheckError as e:
+            print(f"## Constraint check of {path}\n\nerror: {e}\n")
+            bad = True
+            continue
+        print(markdown(path, out, rows) + "\n")
+        bad |= any(r["verdict"] == "fail" for r in rows)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,8 +10,8 @@ Built: the Liberty layer (`cusp.liberty`: lark grammar with `file:line:col` erro
 canonical writer, units and conversion, subset, merge with library `default_*` values written onto
 the cells and pins that inherit them, table lookup), `cusp extract` and `cusp char` with `cusp select`
 for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
-transition tables, pin capacitance, area, pg_pins and the ff group, on the plain and the extracted
-netlist. Not built yet: the constraint tables, noise, the other four cells and everything else in
+transition tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area,
+pg_pins and the ff group, on the plain and the extracted netlist. Not built yet: noise, the other four cells and everything else in
 `signoff/pending`.
 
 ## Characterisation
@@ -33,6 +33,23 @@ under the hash of the deck text; `--reuse` re-runs only cells whose deck changed
 fails instead of running one. OUT gets a fragment a cell (OUT/cells), the library of every cell
 (OUT/all), decks.csv, char.json and report.md (transients, CPU-seconds, time steps, winners, added
 points, sessions' max RSS).
+
+Constraints (setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B,
+min_pulse_width of CLK high and low and of RESET_B low) are the smallest passing offset, found by
+bisection to 1 ps or 1% of the value, whichever is larger, on the shipped table's own grid, in every
+side state the cell file allows; the largest is written and the report names the state that won.
+Pass rule, also written in each library's `comment`: setup, hold, recovery and min_pulse_width of CLK
+pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed
+value, with Q past 50% from then on and within 10% of its rail at the end; removal passes when the
+clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and
+min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within
+10% of VGND at the end). Each point's bracket starts at the last value found, moved by the shipped
+table's step between the two points (a placement only: the value is always the project's own
+bisection), plus and minus 4 resolution steps, and widens by doubling toward the full range while an
+end does not hold the limit. A full range whose high end fails is an error; one whose low end passes
+means the state has no limit there (recovery and removal with D=0, where capture and reset leave the
+same state), and the report says so. `python -m cusp.check.constraint LIB -o DIR` is the project's
+own check of the written constraints (its own decks).
 
 `cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
 (|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
@@ -70,6 +87,7 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
                   # tests/cases/ci_sample.txt for both netlists into out/ci, signoff on the two
                   # written libraries (signoff/cusp-plain.toml, cusp-extracted.toml), the deck check
                   # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
+                  # the own constraint check on the sample's and lib/'s constraint tables,
                   # each step printing its wall time and CPU-seconds, then prints signoff/pending
     make char     # the committed run: cells.txt on both netlists into out/, then lib/ and reports/
 
