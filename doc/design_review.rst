@@ -43,8 +43,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - noise groups only in an output arc whose related_pin is the noisy pin; D, SCD, SCE, DE and
        dlclkp_2 GATE keep their tables in the cell's noise file; the verdict refuses two tables for
        one pin and sense
-     - not built yet (``cusp:noise:immunity``): in sdfxtp_2 one timing group with related_pin CLK
-       holds noise_immunity_low
+     - partly: ``cusp char --noise`` places CLK's groups in Q's rising_edge group and RESET_B's in
+       its clear group, once per pin and sense, and D's tables in CELL.noise.csv
+       (tests/test_assemble.py, OpenSTA reads it with no warning); sdfxtp_2 not built yet
+       (``cusp:noise:immunity``)
    * - O4
      - the printed step model is not the typed formula; the factor-1.5 gate misses on strong
        victims
@@ -72,8 +74,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - the grid ends only below the rail (two widths a factor 2 apart within one bisection step),
        never before 3× min_pulse_width; beyond the widest width the static (DC) limit stands
-     - not built yet (``cusp:noise:immunity``, ``cusp:noise:playback``): synthetic curve extends;
-       playback of dfxtp_4 CLK at 0.3 ns
+     - open: widths double from 0.02 ns to 5.12 ns and past 3x min_pulse_width
+       (tests/test_noise_states.py), and the report says whether the limit settled; on dfrtp_1 it
+       had not (last move 38.7 to 73.8 mV); no static limit yet (``cusp:noise:immunity``); playback
+       at widths between grid points and beyond the widest (src/cusp/check/playback.py) is not run
+       on written tables yet (``cusp:noise:playback``)
    * - L2
      - "a failed meas raises SimError" cannot coexist with bisection; the workaround writes
        defaults that playback repeats
@@ -84,8 +89,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        bracket ends first, any surprise there is SimError; the ns-as-ps fault in assemble.py
      - partly: src/cusp/spice/templates/search.sp runs both bracket ends first;
        tests/test_tables.py and tests/test_session.py (each bracket code, a missing or NaN RES line,
-       and ngspice failure lines raise SimError naming cell, table, point); no immunity search yet
-       (``cusp:noise:immunity``)
+       and ngspice failure lines raise SimError naming cell, table, point); the immunity search
+       decides from max, min and end values that always succeed, runs the rail-high and the
+       glitch-free ends first (a failing glitch-free run is SimError), and a misspelled stored node
+       is an error before any run (tests/test_noise_states.py, tests/test_immunity_bench.py,
+       tests/test_tables.py)
    * - L4
      - the shipped templates hold placeholder indices; subset drops a referenced template
      - del_1_7_7 and vio_3_3_1 carry 1 to 7, swept as 1 to 7 ns and 1 to 7 pF; a subset without

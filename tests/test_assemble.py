@@ -140,3 +140,38 @@ def test_fragments_merge_and_sta_reads_them(header, tmp_path):
     text = run.stdout + run.stderr
     assert run.returncode == 0, text
     assert not [l for l in text.splitlines() if "Warning" in l or "Error" in l], text
+
+
+def _noise(pin, sense, start):
+    w, c = [2e-11, 1.6e-10, 6.4e-10], [5e-16, 5e-13]
+    return {"pin": pin, "sense": sense, "index_1": w, "index_2": c,
+            "values": [[start - 0.1 * i - 0.01 * j for j in range(2)] for i in range(3)],
+            "rail": [[False] * 2 for _ in range(3)]}
+
+
+def test_noise_groups_sit_in_the_arc_of_their_pin_and_d_goes_to_the_csv(header, tmp_path):
+    from cusp.char.assemble import noise_rows_csv
+    u = library_units(header["library"])
+    d = _data("dfrtp_1")
+    d["noise"] = [_noise("CLK", "low", 1.7), _noise("CLK", "high", 1.6), _noise("RESET_B", "high", 1.5),
+                  _noise("D", "low", 1.4)]
+    cell = cell_group(load("dfrtp_1"), d, u)
+    timings = Cell(cell).pin("Q").timings()
+    kinds = [[g.kind for g in t.group.groups() if g.kind.startswith("noise")] for t in timings]
+    assert [t.related_pin for t in timings] == ["CLK", "RESET_B"]
+    assert kinds == [["noise_immunity_low", "noise_immunity_high"], ["noise_immunity_high"]]
+    g = timings[0].group.groups("noise_immunity_low")[0]
+    assert g.complex("index_1").args[0].as_str() == "0.02, 0.16, 0.64"          # ns
+    assert g.complex("index_2").args[0].as_str() == "0.0005, 0.5"               # pF
+    assert g.complex("values").args[1].as_str() == "1.6, 1.59"                  # V
+    rows = noise_rows_csv("sky130_fd_sc_hd__dfrtp_1", "extracted", d, ["CLK", "RESET_B"])
+    assert rows[0] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "D", "low", "0.02", "0.0005", "1.4", "no"]
+    lib = library_group("cusp_tt_025C_1v80", header["items"], templates([d], u), [cell])
+    assert any(t.kind == "noise_lut_template" for t in lib.groups())
+    out = tmp_path / "noise.lib"
+    write_file(lib, out)
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {out}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", str(tcl)], capture_output=True, text=True, timeout=120)
+    text = run.stdout + run.stderr
+    assert run.returncode == 0 and not [l for l in text.splitlines() if "Warning" in l or "Error" in l], text

@@ -82,3 +82,25 @@ def test_sweep_check_just_past_limit():
     assert T.sweep_table("c", sec, {(0, 0): {"cell_rise": 2e-10, "qend": 0.18}})["cell_rise"] == [[2e-10]]
     with pytest.raises(SimError, match="qend"):
         T.sweep_table("c", sec, {(0, 0): {"cell_rise": 2e-10, "qend": 0.1800001}})
+
+
+def test_lowest_over_states_in_both_orders():
+    a, b = [[1.2, 0.9]], [[1.1, 1.0]]
+    assert T.lowest_over_states([a, b]) == ([[1.1, 0.9]], [[1, 0]])
+    assert T.lowest_over_states([b, a]) == ([[1.1, 0.9]], [[0, 1]])
+
+
+def _imm(res):
+    sec = SimpleNamespace(table="noise_clk_low_0", shape=(1, 1), names=["value", "rail", "bad", "steps"], meta={})
+    return T.immunity_table("cellx", sec, {(0, 0): res}, 1.8, 9)
+
+
+def test_immunity_rail_bad_and_short_bisection():
+    assert _imm({"value": 1.8, "rail": 1, "bad": 0, "steps": 0}) == {"value": [[1.8]], "rail": [[True]]}
+    assert _imm({"value": 1.2, "rail": 0, "bad": 0, "steps": 9})["value"] == [[1.2]]
+    with pytest.raises(SimError, match="without a glitch"):
+        _imm({"value": 0.0, "rail": 0, "bad": 1, "steps": 0})
+    with pytest.raises(SimError, match="8 halvings"):
+        _imm({"value": 1.2, "rail": 0, "bad": 0, "steps": 8})
+    with pytest.raises(SimError, match="steps missing"):
+        _imm({"value": 1.2, "rail": 0, "bad": 0})

@@ -5,7 +5,7 @@ import math
 from fractions import Fraction
 
 from cusp.liberty.model import Attr, Complex, Group, Value
-from cusp.liberty.units import CAP, TIME
+from cusp.liberty.units import CAP, TIME, VOLT
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -34,6 +34,12 @@ def constraint_template_name(index_1, index_2=None) -> str:
     return f"cusp_mpw_{len(index_1)}_{digest}"
 
 
+def noise_template_name(index_1, index_2) -> str:
+    """cusp_noise_<n1>x<n2>_<hash>: input_noise_width (s) x total_output_net_capacitance (F)."""
+    text = Value.floats(index_1).text + ";" + Value.floats(index_2).text
+    return f"cusp_noise_{len(index_1)}x{len(index_2)}_{hashlib.sha256(text.encode()).hexdigest()[:8]}"
+
+
 def templates(cells_data_list, units) -> list[Group]:
     """One lu_table_template per distinct grid of the arcs and constraints of every cell's data, sorted by name."""
     scale_t, scale_c = _scales(units)
@@ -42,12 +48,22 @@ def templates(cells_data_list, units) -> list[Group]:
         for arc in data.get("arcs", []):
             grid = ("delay", tuple(arc["index_1"]), tuple(arc["index_2"]))
             _keep(grids, template_name(*grid[1:]), grid)
+        for nz in data.get("noise", []):
+            if nz["pin"] in [a["related_pin"] for a in data.get("arcs", [])]:
+                _keep(grids, noise_template_name(nz["index_1"], nz["index_2"]),
+                      ("noise", tuple(nz["index_1"]), tuple(nz["index_2"])))
         for con in data.get("constraints", []):
             i2 = tuple(con["index_2"]) if con.get("index_2") else None
             _keep(grids, constraint_template_name(con["index_1"], i2), ("constraint", tuple(con["index_1"]), i2))
     out = []
     for name in sorted(grids):
         kind, i1, i2 = grids[name]
+        if kind == "noise":
+            out.append(Group.new("noise_lut_template", [name], [
+                Attr.new("variable_1", "input_noise_width"), Attr.new("variable_2", "total_output_net_capacitance"),
+                Complex.new("index_1", [Value.floats(_convert(i1, scale_t))]),
+                Complex.new("index_2", [Value.floats(_convert(i2, scale_c))])]))
+            continue
         if kind == "delay":
             items = [Attr.new("variable_1", "input_net_transition"),
                      Attr.new("variable_2", "total_output_net_capacitance"),
@@ -97,6 +113,16 @@ def cell_group(spec, data, units) -> Group:
     if not data.get("arcs"):
         raise AssembleError(f"cell {cell}: no timing arcs")
     pins[spec.output] = _output_pin(spec, inputs, data["arcs"], scale_t, scale_c)
+    scale_v = _volt(units)
+    placed = set()
+    for timing, arc in zip(pins[spec.output].groups("timing"), data["arcs"]):
+        for nz in data.get("noise", []):
+            if nz["pin"] == arc["related_pin"]:
+                timing.items.append(_noise_group(cell, nz, scale_t, scale_c, scale_v))
+                placed.add((nz["pin"], nz["sense"]))
+    for nz in data.get("noise", []):
+        if nz["pin"] in [a["related_pin"] for a in data["arcs"]] and (nz["pin"], nz["sense"]) not in placed:
+            raise AssembleError(f"cell {cell}: noise of {nz['pin']} {nz['sense']} was not placed")
     items += [pins[p] for p in sorted(pins)]
     return Group.new("cell", [cell], items)
 
@@ -225,6 +251,41 @@ def _finite_rows(rows, n1: int, n2: int, where: str) -> list[list[float]]:
             if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
                 raise AssembleError(f"{where}: {x!r} is not a finite number")
     return [[float(x) for x in r] for r in rows]
+
+
+def _volt(units) -> Fraction:
+    v = units.get(VOLT)
+    if v is None:
+        raise AssembleError("library units lack a voltage_unit")
+    return v.scale
+
+
+def noise_rows_csv(cell: str, netlist: str, data: dict, arcs_pins) -> list[list[str]]:
+    """Rows of CELL.noise.csv for the noisy pins that have no output arc (ns, pF, V)."""
+    rows = []
+    for nz in data.get("noise", []):
+        if nz["pin"] in arcs_pins:
+            continue
+        for i, w in enumerate(nz["index_1"]):
+            for j, c in enumerate(nz["index_2"]):
+                rows.append([cell, netlist, nz["pin"], nz["sense"], f"{w * 1e9:.10g}", f"{c * 1e12:.10g}",
+                             f"{nz['values'][i][j]:.10g}", "yes" if nz["rail"][i][j] else "no"])
+    return rows
+
+
+def _noise_group(cell: str, nz: dict, scale_t: Fraction, scale_c: Fraction, scale_v: Fraction) -> Group:
+    where = f"cell {cell}, pin {nz['pin']}, noise_immunity_{nz['sense']}"
+    i1 = _index(nz["index_1"], f"{where}: index_1")
+    i2 = _index(nz["index_2"], f"{where}: index_2")
+    rows = _finite_rows(nz["values"], len(i1), len(i2), where)
+    for r in rows:
+        for x in r:
+            if x < 0:
+                raise AssembleError(f"{where}: height {x!r} V is negative")
+    return Group.new(f"noise_immunity_{nz['sense']}", [noise_template_name(i1, i2)], [
+        Complex.new("index_1", [Value.floats(_convert(i1, scale_t))]),
+        Complex.new("index_2", [Value.floats(_convert(i2, scale_c))]),
+        Complex.new("values", [Value.floats(_convert(r, scale_v)) for r in rows])])
 
 
 def _index(xs, where: str) -> list[float]:

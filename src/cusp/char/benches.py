@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from cusp.char.cellspec import CellSpec
-from cusp.spice.deck import indent, pwl_lines, render
+from cusp.spice.deck import HOLD_END, TQ, indent, pwl_lines, render
 
 TFAST = "20e-12"       # full-swing time of an edge that only sets a state up
 RES_ABS = 1e-12        # search resolution: 1 ps or 1% of the value, whichever is larger
@@ -477,3 +477,75 @@ def pincap(spec: CellSpec, pin: str, env: Env, table: str) -> Parts:
     return Parts(f"pin capacitance of {pin}, charge over swing, held at {state_name(state)}", f"{EDGE!r} + tf", timeline,
                  _waves(spec, _held(spec, state, waves), env, table), meas, figures + ["out_max", "out_min", "order_bad"],
                  figures, {}, dict(arc="pincap", pin=pin, first=first, state=state))
+
+
+NOISE_STEPS = 9        # halvings of [0, vdd] after both ends: resolution vdd / 512
+IMMUNITY_NAMES = ["value", "rail", "bad", "steps"]
+
+
+def _node_ok(k: int, node: str, env: Env) -> tuple[list[str], str]:
+    """Measures of one monitored node and its pass expression: no 50% crossing from tg on, and within
+    10% of the rail it started at by tz."""
+    half, near = 0.5 * env.vdd, 0.1 * env.vdd
+    lines = [f"meas tran n{k}i find {node} at=$&tg", f"meas tran n{k}x max {node} from=$&tg to=$&tz",
+             f"meas tran n{k}n min {node} from=$&tg to=$&tz", f"meas tran n{k}e find {node} at=$&tz"]
+    low = f"((n{k}i lt {half!r}) and (n{k}x lt {half!r}) and (n{k}e lt {near!r}))"
+    high = f"((n{k}i ge {half!r}) and (n{k}n gt {half!r}) and (n{k}e gt {env.vdd - near!r}))"
+    return lines, f"({low} or {high})"
+
+
+def glitch_lines(net: str, idle: str, sign: str, tag: str, start: str | None = None,
+                 pre: list[tuple[str, str]] = ()) -> list[str]:
+    """The noisy pin's wave: from `start` (default: idle), pre steps first ((time, level): a TFAST ramp to the
+    level from that time on), ending at the idle level, then a triangle of height h from idle (sign + bumps up, - dips down) from tg to tg + 2 w,
+    peak at tg + w; breakpoints on whole multiples of TQ, counted into order_bad when out of order."""
+    vec = f"gl_{tag}"
+    lines, pts = [], ["0", idle if start is None else start]
+    level = pts[1]
+    prev = "0"
+    for k, (t, lv) in enumerate(pre):
+        a, b = f"{vec}_p{k}a", f"{vec}_p{k}b"
+        lines += [f"let {a} = floor(({t}) / {TQ!r} + 0.5) * {TQ!r}", f"let {b} = {a} + floor({TFAST} / {TQ!r}) * {TQ!r}",
+                  f"let order_bad = order_bad + ({a} le {prev})"]
+        pts += [a, level, b, lv]
+        level, prev = lv, b
+    lines += [f"let {vec}_a = floor(tg / {TQ!r} + 0.5) * {TQ!r}",
+              f"let {vec}_b = floor((tg + w) / {TQ!r} + 0.5) * {TQ!r}",
+              f"let {vec}_c = floor((tg + 2 * w) / {TQ!r} + 0.5) * {TQ!r}",
+              f"let order_bad = order_bad + ({vec}_a le {prev})"]
+    pts += [f"{vec}_a", idle, f"{vec}_b", f"{idle} {sign} h", f"{vec}_c", idle, HOLD_END, idle]
+    lines.append(f"let {vec} = vector({len(pts)})")
+    lines += [f"let {vec}[{k}] = {v}" for k, v in enumerate(pts)]
+    return lines + [f"alter @v_{net}[pwl] = {vec}"]
+
+
+def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
+             idx1: list[float], idx2: list[float], env: Env, table: str, rel: str, scale: str,
+             start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None) -> Section:
+    """noise_immunity_low (sense 'low': the pin idles low, the glitch bumps up) or _high (idles high, dips
+    down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F).
+
+    prep: control lines that set every other input's wave (and `order_bad`); t_glitch: when the glitch
+    starts, after the prep has settled; settle: time after the glitch's end to the window's end. The
+    nodes (ngspice vectors such as v(q) or v(xdut.a_891_413#)) must each stay on their side of 50%."""
+    if sense not in ("low", "high"):
+        raise ValueError(f"{table}: sense {sense!r} is not low or high")
+    idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
+    timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
+    meas, oks = [], []
+    for k, node in enumerate(nodes):
+        lines, ok = _node_ok(k, node, env)
+        meas += lines
+        oks.append(ok)
+    last = pre[-1][1] if pre else (idle if start is None else start)
+    if last != idle:
+        raise ValueError(f"{table}: the noisy pin's set-up ends at {last}, not at its idle level {idle}")
+    body = timeline + _run_lines() + prep + glitch_lines(net, idle, sign, table, start, pre)
+    body += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + meas
+    body.append("let ok = " + " and ".join(oks + ["(order_bad eq 0)"]))
+    text = render("immunity", table=table, about=about, sense=f"noise_immunity_{sense}",
+                  idle_text="VGND" if sense == "low" else "VPWR", steps=NOISE_STEPS, nodes_text=", ".join(nodes),
+                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=table, scale=scale, rel=rel,
+                  body=indent(body, 6))
+    return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
+                   dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2))

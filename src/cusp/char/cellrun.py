@@ -9,13 +9,13 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import benches as B
-from cusp.char import cellspec, plan, results
+from cusp.char import cellspec, noise, plan, results
 from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
-from cusp.char.tables import (full_bisection_count, largest_over_states, pincap_value, search_table, sweep_table,
-                               worst_over_states)
+from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
+                               pincap_value, search_table, sweep_table, worst_over_states)
 from cusp.errors import CuspError, SimError
 from cusp.spice import session
 from cusp.spice.kit import Kit
@@ -38,8 +38,20 @@ def env_of(head: dict, corner) -> B.Env:
                  upper=fig["slew_upper_threshold_pct_rise"] / 100, derate=fig["slew_derate_from_library"])
 
 
-def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None) -> dict:
-    """The deck of one cell and what is needed to read its results (no simulation)."""
+def noise_grids(spec, grids: dict, cgrids: dict) -> dict:
+    """pin -> (input_noise_width grid s, loads F): widths up to 3x the pin's shipped min_pulse_width at its
+    fastest slew (D: the clock's), the lightest and heaviest load of the CLK->Q grid."""
+    loads = [grids["clk2q"]["index_2"][0], grids["clk2q"]["index_2"][-1]]
+    mpw = {spec.clock: max(cgrids["mpw_clock"]["kit"][t][0][0] for t in cgrids["mpw_clock"]["kit"])}
+    mpw[spec.data[0]] = mpw[spec.clock]
+    if spec.clear:
+        mpw[spec.clear] = cgrids["mpw_clear"]["kit"]["fall_constraint"][0][0]
+    return {pin: (noise.widths(mpw[pin]), loads) for pin in noise.pins(spec)}
+
+
+def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, with_noise: bool = False) -> dict:
+    """The deck of one cell and what is needed to read its results (no simulation); with_noise adds the
+    immunity sections."""
     kit = kit or Kit()
     corner = parse_corner(corner_name)
     spec = cellspec.load(short)
@@ -48,11 +60,13 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None) ->
     grids = cell_grids(kit, corner, spec, head)
     cgrids = {c: constraint_grid(kit, corner, spec, c, head) for c in CONSTRAINTS
               if CONSTRAINTS[c][0] != "clear" or spec.clear}
-    sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
-                             {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()})
     subckt, ports = kit.subckt(short, netlist)
-    text = deck(spec, corner, subckt, ports, str(kit.models), sections)
-    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids,
+    nodes = noise.monitored(spec, subckt, str(kit.netlist_file(short, netlist)))
+    ngrids = noise_grids(spec, grids, cgrids) if with_noise else None
+    sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
+                             {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes)
+    text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if with_noise else ())
+    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids, "ngrids": ngrids,
             "sections": sections,
             "text": text, "hash": results.deck_hash(text),
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
@@ -144,14 +158,16 @@ def tables(built: dict, sim: dict) -> dict:
                    "step_s": _step_range(steps["rel_pincap"], *map(lambda v: [v], plan.pincap_point(
                        {a: (g["index_1"], g["index_2"]) for a, g in built["grids"].items()})), env)})
     constraints, creport = _constraints(spec, built, sim)
+    noise_tables, nreport = _noise(spec, built, sim)
     search_step = None
     if "rel_delay" in steps:
         c = next(s.meta["cload"] for s in sections if s.kind == "search")
         search_step = {"arc": "searches (delay check)", "tstep": steps["rel_delay"],
                        "step_s": _step_range(steps["rel_delay"], [0.0], [c], env)}
     step_cost = [s.table for s in sections if s.kind == "step"]
-    return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs, "constraints": constraints},
-            "constraints": creport, "search_step": search_step,
+    return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs, "constraints": constraints,
+                     "noise": noise_tables},
+            "constraints": creport, "noise": nreport, "search_step": search_step,
             "report": report,
             "step_cost": {"transients": sum(sim["transients"].get(t, 0) for t in step_cost),
                           "cpu_s": sum(sim["cpu_s"].get(t, 0.0) for t in step_cost)}}
@@ -196,9 +212,41 @@ def _constraints(spec, built: dict, sim: dict) -> tuple[list, list]:
     return list(out.values()), report
 
 
+def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
+    """Immunity tables (lowest over the states per point) of every noisy pin and sense, and their report rows."""
+    env, values = built["env"], sim["values"]
+    step = env.vdd / 2 ** B.NOISE_STEPS
+    groups: dict[tuple, list] = {}
+    for s in built["sections"]:
+        if s.kind == "immunity":
+            groups.setdefault((s.meta["pin"], s.meta["sense"]), []).append(s)
+    out, report = [], []
+    for (pin, sense), secs in groups.items():
+        per = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd, B.NOISE_STEPS) for s in secs]
+        val, win = lowest_over_states([t["value"] for t in per])
+        rail = [[per[win[i][j]]["rail"][i][j] for j in range(len(val[0]))] for i in range(len(val))]
+        idx1, idx2 = secs[0].meta["index_1"], secs[0].meta["index_2"]
+        out.append({"pin": pin, "sense": sense, "index_1": idx1, "index_2": idx2, "values": val, "rail": rail})
+        last = [abs(val[-1][j] - val[-2][j]) for j in range(len(idx2))]
+        loads = [abs(row[0] - row[-1]) for row in val]
+        by_clk = {}
+        for s, t in zip(secs, per):
+            st = s.meta["state"]
+            by_clk.setdefault(st["stored"], {})[st["clk"]] = [row[0] for row in t["value"]]
+        report.append({"pin": pin, "sense": sense, "shape": (len(idx1), len(idx2)), "states": len(secs),
+                       "winners": [noise.state_name(secs[k].meta["state"]) for row in win for k in row],
+                       "rail": sum(r for row in rail for r in row),
+                       "settled": all(d < step for d in last), "last_move_v": max(last),
+                       "load_spread_v": max(loads), "loads_within_step": all(d <= step for d in loads),
+                       "by_clk": by_clk, "widths": idx1,
+                       "transients": sum(sim["transients"].get(s.table, 0) for s in secs),
+                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in secs)})
+    return out, report
+
+
 def run_cell(job: dict) -> dict:
     """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable)."""
-    built = build(job["short"], job["corner"], job["netlist"])
+    built = build(job["short"], job["corner"], job["netlist"], with_noise=job.get("noise", False))
     sim = simulate(built, Path(job["folder"]), job["reuse"], job["no_simulate"],
                    Path(job["results_from"]) if job.get("results_from") else None)
     made = tables(built, sim)

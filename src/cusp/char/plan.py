@@ -7,6 +7,7 @@ sweeps of that bench then run at the step it chose.
 from __future__ import annotations
 
 from cusp.char import benches as B
+from cusp.char import noise
 from cusp.char.cellspec import CellSpec
 
 TIMING = ("clk2q", "clear")
@@ -58,7 +59,8 @@ def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) 
     return out
 
 
-def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None) -> list[B.Section]:
+def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None, ngrids: dict | None = None,
+             nodes: list[str] | None = None) -> list[B.Section]:
     """Step checks first, then every sweep, then the constraint searches, in a fixed order.
     grids: arc -> (index_1 s, index_2 F); cgrids: check -> (index_1 s, index_2 s or None, shipped values).
     The searches run at the step of a check on the CLK->Q bench's delays alone (step_delay): their pass
@@ -75,7 +77,7 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
         for k, st in enumerate(states):
             tag = _tag(arc, k)
             sweeps.append(B.sweep(benches[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
-    if cgrids:
+    if cgrids or ngrids:
         idx1, idx2 = grids["clk2q"]
         parts = B.clk2q(spec, spec.side_states("clk2q")[0], env, "step_delay")
         parts.figures = ["cell_rise", "cell_fall"]
@@ -88,4 +90,5 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
         tag = _tag("pincap", pin)
         sweeps.append(B.sweep(B.pincap(spec, pin, env, tag), tag, [slew], [cload], env, "rel_pincap"))
     searches = constraint_sections(spec, cgrids, env, cload) if cgrids else []
-    return steps + sweeps + searches
+    glitches = noise.sections(spec, nodes, ngrids, env, "rel_delay") if ngrids else []
+    return steps + sweeps + searches + glitches

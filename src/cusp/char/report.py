@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from collections import Counter
 
-from cusp.char.benches import CONVERGED, PASS_RULE
+from cusp.char.benches import CONVERGED, NOISE_STEPS, PASS_RULE
 
 
 def winners(names: list[str]) -> str:
@@ -57,6 +57,34 @@ def markdown(record: dict, cells: list[dict]) -> str:
             out.append(f"| {c['short']} | {t['pin']} | {t['timing_type']} | {t['table']} | {t['shape'][0]}x{t['shape'][1]} | "
                        f"{t['states']} | {t['transients']:.0f} | {t['cpu_s']:.1f} | {t['full_bisection']} | {t['widen']:.0f} | "
                        f"{winners(t['winners'])} | {free} |")
+    if any(c.get("noise") for c in cells):
+        out += ["", "## Noise immunity", "",
+                f"Height by bisection in [0, vdd]: the rail-high glitch first (a pass is written as vdd and counted as "
+                f"rail), then none, then {NOISE_STEPS} halvings (vdd / {2 ** NOISE_STEPS}); the lowest over the pin states "
+                "is written. Failure: Q or a stored node of the cell file crossing 50% of vdd from the glitch on, or not "
+                "back within 10% of its rail at the window's end. CLK at its idle level with the stored value 0 and 1 "
+                "and D opposite; D and RESET_B at both CLK levels and stored 0 and 1. Widths double from 0.02 ns to past "
+                "3x the pin's shipped min_pulse_width (which sets only the extent); loads: the lightest and heaviest of "
+                "the CLK->Q grid. Settled: the last two widths differ by less than one bisection step. Tables of D have "
+                "no output arc to sit in: they are in out/cells/CELL.noise.csv (lib/NETLIST/noise/).", "",
+                "| cell | pin | sense | grid | states | transients | CPU (s) | rail points | settled at the widest (last move, mV) | load spread (mV) | state that won (points) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c in cells:
+            for t in c.get("noise", []):
+                out.append(f"| {c['short']} | {t['pin']} | {t['sense']} | {t['shape'][0]}x{t['shape'][1]} | {t['states']} | "
+                           f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {t['rail']} | "
+                           f"{'yes' if t['settled'] else 'no'} ({1e3 * t['last_move_v']:.1f}) | {1e3 * t['load_spread_v']:.1f} | "
+                           f"{winners(t['winners'])} |")
+        for c in cells:
+            for t in c.get("noise", []):
+                if t["pin"] == "RESET_B" and 1 in t["by_clk"] and len(t["by_clk"][1]) == 2:
+                    low, high = t["by_clk"][1][0], t["by_clk"][1][1]
+                    top = max(low + high)
+                    below = [n for n in range(len(low)) if min(low[n], high[n]) < top]
+                    k = below[0] if below else len(low) - 1
+                    lo, hi = low[k], high[k]
+                    out += ["", f"{c['short']} RESET_B noise_immunity_{t['sense']} with Q=1 at {t['widths'][k] * 1e9:g} ns, "
+                            f"lightest load: CLK low {lo:.3f} V, CLK high {hi:.3f} V."]
     out += ["", "## Grid points added to the kit's own indices", ""]
     added = [(c["short"], t["arc"], why) for c in cells for t in c["report"] for why in t["added"]]
     out += [f"- {cell} {arc}: {why}" for cell, arc, why in added] or ["- none"]

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from cusp.char import cellspec, library, pool, report
+from cusp.char.assemble import noise_rows_csv
 from cusp.char.cellrun import run_cell
 from cusp.char.corner import parse_corner, read_header
 from cusp.errors import CuspError
@@ -61,8 +62,23 @@ def decks_csv(cells: list[dict]) -> str:
     return buf.getvalue()
 
 
+NOISE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
+                 "height_v", "rail"]
+
+
+def noise_csv(cell: dict, netlist: str) -> str:
+    """out/cells/CELL.noise.csv: the immunity tables of the pins with no output arc (D)."""
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(NOISE_COLUMNS)
+    arcs_pins = [a["related_pin"] for a in cell["data"]["arcs"]]
+    for row in noise_rows_csv(cell["cell"], netlist, cell["data"], arcs_pins):
+        w.writerow(row)
+    return buf.getvalue()
+
+
 def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool = False,
-         no_simulate: bool = False, results_from=None, command: str = "cusp char") -> dict:
+         no_simulate: bool = False, results_from=None, command: str = "cusp char", noise: bool = False) -> dict:
     if netlist not in NETLISTS:
         raise CuspError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
     kit = Kit()
@@ -73,7 +89,7 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     t0 = time.monotonic()
     jobs_list = [dict(short=s, corner=corner, netlist=netlist, folder=str(out / "runs" / s), reuse=reuse,
-                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None)
+                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=noise)
                  for s in shorts]
     cells = pool.run_all(run_cell, jobs_list, jobs)
     fragments = []
@@ -81,13 +97,15 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
         spec = cellspec.load(c["short"])
         fragments.append(library.write_fragment(out / "cells" / f"{c['cell']}.lib", spec, c["data"], head,
                                                 corner, netlist))
+        if noise:
+            _write(out / "cells" / f"{c['cell']}.noise.csv", noise_csv(c, netlist))
     lib_file = f"{library.library_name(corner)}.lib"
     library.write_merged(fragments, out / "all" / lib_file, head, corner, netlist)
     _write(out / "decks.csv", decks_csv(cells))
     record = {"command": command, "started": started, "wall_s": time.monotonic() - t0, "jobs": jobs,
               "corner": corner, "netlist": netlist, "cells": [c["cell"] for c in cells],
               "shorts": shorts, "netlist_paths": {c["cell"]: c["netlist_path"] for c in cells},
-              "library": lib_file, "reused": [c["cell"] for c in cells if c["reused"]],
+              "library": lib_file, "noise": noise, "reused": [c["cell"] for c in cells if c["reused"]],
               "transients": sum(c["transients"] for c in cells), "cpu_s": sum(c["cpu_s"] for c in cells)}
     _write(out / "char.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
     _write(out / "report.md", report.markdown(record, cells))

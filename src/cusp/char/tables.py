@@ -141,3 +141,39 @@ def worst_over_states(tables: list[list[list[float]]]) -> tuple[list[list[float]
         for j in range(n2):
             val[i][j], win[i][j] = worst([t[i][j] for t in tables])
     return val, win
+
+
+def immunity_table(cell: str, section, res: dict, vdd: float, steps: int) -> dict:
+    """One immunity section -> {'value': 2-D heights (V), 'rail': 2-D bools}. A point whose glitch-free run
+    already fails, or whose bisection did not run its steps, is SimError."""
+    n1, n2 = section.shape
+    vals = [[0.0] * n2 for _ in range(n1)]
+    rail = [[False] * n2 for _ in range(n1)]
+    for i in range(n1):
+        for j in range(n2):
+            got = _point(cell, section.table, res, i, j, section.names)
+            if got["bad"] != 0:
+                raise SimError(cell, section.table, (i, j), "the run without a glitch already fails the criterion")
+            if got["rail"] == 1:
+                if abs(got["value"] - vdd) > 1e-6 * vdd:
+                    raise SimError(cell, section.table, (i, j), f"rail point with value {got['value']:.6g} V")
+                rail[i][j] = True
+            elif int(round(got["steps"])) != steps:
+                raise SimError(cell, section.table, (i, j), f"{got['steps']:g} halvings, not {steps}")
+            elif not 0 <= got["value"] < vdd:
+                raise SimError(cell, section.table, (i, j), f"height {got['value']:.6g} V outside [0, vdd)")
+            vals[i][j] = got["value"]
+    return {"value": vals, "rail": rail}
+
+
+def lowest_over_states(tables: list) -> tuple[list, list]:
+    """Per point, the lowest value over side states and the position of the first state that holds it."""
+    n1, n2 = len(tables[0]), len(tables[0][0])
+    val = [[0.0] * n2 for _ in range(n1)]
+    win = [[0] * n2 for _ in range(n1)]
+    for i in range(n1):
+        for j in range(n2):
+            col = [t[i][j] for t in tables]
+            k = min(range(len(col)), key=lambda n: (col[n], n))
+            val[i][j], win[i][j] = col[k], k
+    return val, win

@@ -1,0 +1,126 @@
+"""Immunity sections of a flip-flop: which pin states each noisy pin is taken in, the waves that set each
+state up before the glitch, and the monitored nodes (Q and the stored nodes of the cell file, checked
+against the netlist that is simulated).
+
+States: CLK at its idle level (low for noise_immunity_low, high for _high), with the stored value 0 and 1
+and D opposite to it, so that a spurious clock edge would capture the wrong value. D and RESET_B at both
+CLK levels and with the stored value 0 and 1 (D's own idle level is the sense's; a stored value of 1 cannot
+stand under a RESET_B held low, so that state is left out and said so).
+"""
+from __future__ import annotations
+
+import re
+
+from cusp.char import benches as B
+from cusp.char.cellspec import CellSpec
+from cusp.errors import CuspError
+
+SENSES = ("low", "high")
+T_STORE = "0.1e-9"        # CLK's storing pulse rises (50%) here ...
+T_STORE_END = "0.4e-9"    # ... and falls here
+T_CLK_LEVEL = "0.8e-9"    # CLK goes to its level for the glitch (a rising edge here captures D, still the stored value)
+T_DATA = "1.0e-9"         # D goes to its final level (CLK high: the master is closed; CLK low: it follows D)
+T_CLEAR = "1.0e-9"        # RESET_B goes to its final level
+
+
+class StoredNodeError(CuspError):
+    """A stored node of the cell file that the netlist does not have."""
+
+
+def monitored(spec: CellSpec, subckt: str, where: str) -> list[str]:
+    """v(q) and v(xdut.NODE) of every stored node; a name the subckt text does not hold is an error."""
+    nodes = set(re.findall(r"[^\s=()]+", subckt))
+    missing = [n for n in spec.stored_nodes if n not in nodes]
+    if missing:
+        raise StoredNodeError(f"{spec.name}: stored node(s) {', '.join(missing)} of {spec.source} are not in {where}")
+    return [f"v({spec.output.lower()})"] + [f"v(xdut.{n.lower()})" for n in spec.stored_nodes]
+
+
+def states(spec: CellSpec, pin: str, sense: str) -> list[dict]:
+    """The pin states of one noisy pin and sense: {clk: level, stored: value}."""
+    if pin == spec.clock:
+        return [{"clk": 0 if sense == "low" else 1, "stored": s} for s in (0, 1)]
+    out = [{"clk": c, "stored": s} for c in (0, 1) for s in (0, 1)]
+    if pin == spec.clear and sense == "low":
+        out = [st for st in out if st["stored"] == 0]
+    return out
+
+
+def state_name(st: dict) -> str:
+    return f"CLK={st['clk']} stored={st['stored']}"
+
+
+def _lvl(v) -> str:
+    return "vdd" if v == 1 else "0"
+
+
+def waves(spec: CellSpec, pin: str, sense: str, st: dict, tag: str) -> tuple[list[str], str, list]:
+    """(prep lines setting every other input, the noisy pin's start level, its set-up steps ending at its idle
+    level). Levels are control-language expressions (0 or vdd); times are seconds as text."""
+    s, clk = st["stored"], st["clk"]
+    idle = 0 if sense == "low" else 1
+    d = spec.data[0]
+    if pin == spec.clock and clk != idle:
+        raise ValueError(f"{tag}: CLK is taken at its idle level ({idle}), not {clk}")
+    start = {spec.clock: 0, d: s}
+    plan = {spec.clock: [(T_STORE, 1), (T_STORE_END, 0)] + ([(T_CLK_LEVEL, 1)] if clk == 1 else []),
+            d: [(T_DATA, idle if pin == d else 1 - s)]}
+    if spec.clear:
+        start[spec.clear] = 1
+        plan[spec.clear] = [(T_CLEAR, 0)] if (pin == spec.clear and idle == 0) else []
+    prep = ["let order_bad = 0"]
+    pre: list = []
+    for p in B._inputs(spec):
+        steps, level = [], start[p]
+        for t, v in plan[p]:
+            if v != level:
+                steps.append((t, v))
+                level = v
+        if p == pin:
+            if level != idle:
+                steps.append(("1.2e-9", idle))
+            pre = [(t, _lvl(v)) for t, v in steps]
+            continue
+        prep += B.pwl_lines(p.lower(), _lvl(start[p]), [(f"({t}) + {B.TFAST} / 2", _lvl(v), B.TFAST)
+                                                        for t, v in steps], tag)
+    return prep, _lvl(start[pin]), pre
+
+
+def section(spec: CellSpec, pin: str, sense: str, st: dict, nodes: list[str], idx1, idx2, env: B.Env, table: str,
+            rel: str) -> B.Section:
+    prep, start, pre = waves(spec, pin, sense, st, table)
+    k3 = 3 * spec.window_kohm * 1e3
+    about = f"noise_immunity_{sense} of {pin}, {state_name(st)}; monitored Q and the stored nodes"
+    return B.immunity(about, pin.lower(), sense, nodes, prep, f"1.6e-9 + {k3!r} * c", f"0.5e-9 + {k3!r} * c",
+                      idx1, idx2, env, table, rel, B._out_scale(spec), start=start, pre=pre,
+                      meta=dict(pin=pin, state=st))
+
+
+WIDTH0 = 0.02e-9          # s: the narrowest input_noise_width
+WIDTH_END = 5.12e-9       # s: widths double up to here (2^8 x WIDTH0) ...
+WIDTH_SPAN = 3.0          # ... and on until they reach this many times the pin's min_pulse_width
+
+
+def widths(mpw: float) -> list[float]:
+    """input_noise_width grid (s): WIDTH0 doubling until a width reaches both WIDTH_END and WIDTH_SPAN x mpw (s).
+    Whether the limit has settled there (the last two widths within one bisection step) is reported."""
+    out = [WIDTH0]
+    while out[-1] < max(WIDTH_END, WIDTH_SPAN * mpw) * (1 - 1e-9):
+        out.append(2 * out[-1])
+    return out
+
+
+def pins(spec: CellSpec) -> list[str]:
+    return [spec.clock] + list(spec.data[:1]) + ([spec.clear] if spec.clear else [])
+
+
+def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env, rel: str) -> list[B.Section]:
+    """Every noisy pin, sense and state. grids: pin -> (widths s, loads F)."""
+    out = []
+    for pin in pins(spec):
+        idx1, idx2 = grids[pin]
+        for sense in SENSES:
+            for k, st in enumerate(states(spec, pin, sense)):
+                out.append(section(spec, pin, sense, st, nodes, idx1, idx2, env,
+                                   f"noise_{pin.lower()}_{sense}_{k}", rel))
+    return out

@@ -1,0 +1,718 @@
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from collections.abc import Callable
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from cusp.check.constraint import (_EXTRACTED, _PLAIN, MODELS, ConstraintCheckError, Header, Pins, _pdk_root,
+                                   read_header, read_pins, read_subckt)
+from cusp.errors import CuspError
+from cusp.liberty.errors import LibertyError
+from cusp.liberty.model import Cell, Library, Table
+from cusp.liberty.parse import parse_file
+from cusp.liberty.units import VOLT, library_units
+
+BOUND_V = 0.025        # V: the worst |table - direct| a table may have
+POINTS_PER_TABLE = 3   # (a) last width interval at mid load, (b) first width interval at the lightest load, (c) beyond
+BEYOND = 1.5           # point (c): this many times the widest input_noise_width
+SENSES = ("low", "high")
+HALF = 0.5             # share of VPWR: a monitored node must not cross 50%
+RAIL = 0.1             # share of VPWR: within 10% of its rail at the window's end
+HALVINGS = 9           # after VDD and 0: resolution VDD / 2^9
+
+STEP_MAX = 10e-12      # s: a point's maximum time step is min(STEP_MAX, max(STEP_MIN, w / STEP_PER_WIDTH))
+STEP_MIN = 1e-12       # s
+STEP_PER_WIDTH = 40
+TQ = 2.0 ** -50        # s: breakpoints are whole multiples of it
+HOLD_END = 1.0         # s: the closing point of every piecewise-linear wave
+TFAST = 20e-12         # s: full-swing time of a set-up edge
+T_STORE = 0.1e-9       # s: 50% time of the storing CLK pulse's rise
+T_STORE_END = 0.4e-9   # s: and of its fall
+T_CLK_LEVEL = 0.8e-9   # s: CLK rises to a high idle level
+T_FINAL = 1.0e-9       # s: D goes to its final level, a noisy RESET_B idling low falls
+T_SETTLED = 1.6e-9     # s: the glitch starts this + 3 R C after time 0
+T_AFTER = 0.5e-9       # s: the window ends this + 3 R C after the glitch's end
+RC_TIMES = 3
+TIMEOUT_S = 3600       # one ngspice session
+
+CELLS = resources.files("cusp.cells")
+CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
+               "height_v", "rail"]
+_CHK = re.compile(r"^CHK (\S+) (\w+) = (\S+)\s*$")
+_TROUBLE = re.compile(r"error|warning|timestep too small", re.I)
+_AXES = ("input_noise_width", "total_output_net_capacitance")
+
+
+class NoiseCheckError(CuspError):
+    """A library, noise CSV, cell file, netlist or kit the playback cannot use, a missing tool, or ngspice
+    output it cannot read."""
+
+
+@dataclass
+class NoiseTable:
+    cell: str
+    pin: str               # the noisy pin
+    sense: str             # low | high
+    source: str            # liberty | csv
+    widths: list[float]    # s: input_noise_width
+    loads: list[float]     # F: total_output_net_capacitance
+    values: list[list[float]]  # V: [width][load]
+    where: str
+
+
+@dataclass
+class Point:
+    table: NoiseTable
+    label: str             # a | b | c
+    width: float           # s
+    load: float            # F
+    expect: float          # V: the table's own value there
+    tag: str = ""
+
+
+# interpolation
+
+def _bracket(axis: list[float], x: float, what: str) -> tuple[int, float]:
+    if len(axis) == 1:
+        if x != axis[0]:
+            raise ValueError(f"{what} {x!r} is off a one-value axis {axis}")
+        return 0, 0.0
+    if not axis[0] <= x <= axis[-1]:
+        raise ValueError(f"{what} {x!r} is outside the axis {axis[0]!r}..{axis[-1]!r}")
+    i = next(k for k in range(len(axis) - 1) if x <= axis[k + 1])
+    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+
+
+def table_height(widths: list[float], loads: list[float], values: list[list[float]], width: float,
+                 load: float) -> float:
+    """Bilinear interpolation of a noise table (values[width][load]) at (width, load); beyond the widest
+    input_noise_width the widest width's values stand (clamp). A width below the narrowest or a load off the
+    load axis is a ValueError."""
+    i, u = _bracket(widths, min(width, widths[-1]), "input_noise_width")
+    j, v = _bracket(loads, load, "total_output_net_capacitance")
+
+    def at(a: int, b: int) -> float:
+        return values[min(a, len(widths) - 1)][min(b, len(loads) - 1)]
+
+    return ((1 - u) * (1 - v) * at(i, j) + u * (1 - v) * at(i + 1, j)
+            + (1 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1))
+
+
+def points(t: NoiseTable) -> list[Point]:
+    """The off-grid points of a table: (a) the midpoint of the last width interval at the midpoint of the last
+    load interval, (b) the midpoint of the first width interval at the lightest load, (c) BEYOND x the widest
+    width at the lightest load; the first POINTS_PER_TABLE of them."""
+    w, c = t.widths, t.loads
+    if len(w) < 2 or len(c) < 2:
+        raise NoiseCheckError(f"{t.where}: {len(w)} widths and {len(c)} loads; the playback needs at least two "
+                              "of each")
+    spots = [("a", (w[-2] + w[-1]) / 2, (c[-2] + c[-1]) / 2), ("b", (w[0] + w[1]) / 2, c[0]),
+             ("c", BEYOND * w[-1], c[0])]
+    return [Point(t, label, x, y, table_height(w, c, t.values, x, y))
+            for label, x, y in spots[:POINTS_PER_TABLE]]
+
+
+def verdict(error: float) -> str:
+    """'pass' when |table - direct| (V) is at most BOUND_V, else 'fail'."""
+    return "pass" if abs(error) <= BOUND_V else "fail"
+
+
+# tables
+
+def _axis(xs: list[float], what: str, where: str, zero_ok: bool) -> list[float]:
+    if not xs:
+        raise NoiseCheckError(f"{where}: {what} is empty")
+    for x in xs:
+        if not math.isfinite(x) or x < 0 or (x == 0 and not zero_ok):
+            raise NoiseCheckError(f"{where}: {what} holds {x!r}")
+    for a, b in zip(xs, xs[1:]):
+        if not b > a:
+            raise NoiseCheckError(f"{where}: {what} {a!r} then {b!r} does not strictly increase")
+    return xs
+
+
+def _heights(rows: list[list[float]], vdd: float, where: str) -> list[list[float]]:
+    for r in rows:
+        for x in r:
+            if not math.isfinite(x) or x < 0 or x > vdd * (1 + 1e-6):
+                raise NoiseCheckError(f"{where}: height {x!r} V is not within 0..{vdd:g} V")
+    return rows
+
+
+def liberty_tables(lib: Library, head: Header, lib_path) -> list[NoiseTable]:
+    """Every noise_immunity_low/_high of the library, in s, F and V."""
+    volt = library_units(lib.group)[VOLT]
+    out = []
+    for cell in lib.cells():
+        found = [(pin, t, sense, g) for pin in cell.pins() for t in pin.timings() for sense in SENSES
+                 for g in t.group.groups(f"noise_immunity_{sense}")]
+        if not found:
+            continue
+        pins = read_pins(cell)
+        arc = {pins.clock: "rising_edge"} | ({pins.clear: "clear"} if pins.clear else {})
+        for pin, t, sense, g in found:
+            where = f"{lib_path}: cell {cell.name}, pin {pin.name}, noise_immunity_{sense} at line {g.line}"
+            if pin.name != pins.out:
+                raise NoiseCheckError(f"{where}: a noise table outside the output pin {pins.out}")
+            if t.group.get("related_pin") is None:
+                raise NoiseCheckError(f"{where}: its timing group has no related_pin")
+            noisy = t.related_pin
+            if noisy not in pins.inputs:
+                raise NoiseCheckError(f"{where}: related_pin {noisy} is not an input pin of the cell")
+            if noisy in arc and t.timing_type != arc[noisy]:
+                raise NoiseCheckError(f"{where}: related_pin {noisy} in a {t.timing_type} timing group; expected "
+                                      f"timing_type {arc[noisy]}")
+            table = Table(g, lib)
+            try:
+                template = lib.table_template(g)
+                names = [template.get(f"variable_{n}").as_str() for n in (1, 2)
+                         if template.get(f"variable_{n}") is not None]
+                rows = table.values
+                i1, i2 = table.index_1, table.index_2
+            except LibertyError as e:
+                raise NoiseCheckError(f"{where}: {e}") from None
+            if sorted(names) != sorted(_AXES) or i1 is None or i2 is None:
+                raise NoiseCheckError(f"{where}: a table of {names}; expected variable_1 and variable_2 "
+                                      f"{' and '.join(_AXES)} with index_1 and index_2")
+            if names[0] == _AXES[1]:
+                i1, i2 = i2, i1
+                rows = [list(col) for col in zip(*rows)]
+            widths = _axis([x * head.time for x in i1], "input_noise_width", where, False)
+            loads = _axis([x * head.cap for x in i2], "total_output_net_capacitance", where, True)
+            values = _heights([[x * float(volt.scale) for x in r] for r in rows], head.vdd, where)
+            out.append(NoiseTable(cell.name, noisy, sense, "liberty", widths, loads, values, where))
+    return out
+
+
+def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[NoiseTable]:
+    """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V; a missing or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseCheckError(f"noise CSV {path} is not there")
+    with open(path, newline="") as f:
+        rows = list(csv.reader(f))
+    if not rows or rows[0] != CSV_COLUMNS:
+        raise NoiseCheckError(f"noise CSV {path}: the header is {','.join(rows[0]) if rows else 'missing'!r}; "
+                              f"expected {','.join(CSV_COLUMNS)}")
+    if len(rows) == 1:
+        raise NoiseCheckError(f"noise CSV {path} holds no rows")
+    cells = {c.name for c in lib.cells()}
+    grids: dict[tuple[str, str, str], dict[tuple[float, float], float]] = {}
+    for n, row in enumerate(rows[1:], 2):
+        where = f"noise CSV {path} line {n}"
+        if len(row) != len(CSV_COLUMNS):
+            raise NoiseCheckError(f"{where}: {len(row)} fields, expected {len(CSV_COLUMNS)}")
+        cell, netlist, pin, sense, w, c, h, rail = row
+        if cell not in cells:
+            raise NoiseCheckError(f"{where}: cell {cell!r} is not in the library")
+        if netlist != netlist_kind:
+            raise NoiseCheckError(f"{where}: netlist {netlist!r}, but the library's netlist is {netlist_kind}")
+        if sense not in SENSES:
+            raise NoiseCheckError(f"{where}: sense {sense!r} is neither low nor high")
+        if rail not in ("yes", "no"):
+            raise NoiseCheckError(f"{where}: rail {rail!r} is neither yes nor no")
+        try:
+            w, c, h = float(w), float(c), float(h)
+        except ValueError:
+            raise NoiseCheckError(f"{where}: width, load or height is not a number: {row[4:7]}") from None
+        if not (math.isfinite(w) and w > 0 and math.isfinite(c) and c >= 0):
+            raise NoiseCheckError(f"{where}: input_noise_width {w} ns or total_output_net_capacitance {c} pF "
+                                  "is out of range")
+        _heights([[h]], head.vdd, where)
+        if rail == "yes" and abs(h - head.vdd) > 1e-6 * head.vdd:
+            raise NoiseCheckError(f"{where}: rail yes with a height of {h} V, not {head.vdd:g} V")
+        grid = grids.setdefault((cell, pin, sense), {})
+        if (w, c) in grid:
+            raise NoiseCheckError(f"{where}: a second row at {w} ns, {c} pF")
+        grid[w, c] = h
+    out = []
+    for (cell, pin, sense), grid in grids.items():
+        where = f"noise CSV {path}: cell {cell}, pin {pin}, noise_immunity_{sense}"
+        ws = sorted({w for w, _ in grid})
+        cs = sorted({c for _, c in grid})
+        if len(grid) != len(ws) * len(cs):
+            raise NoiseCheckError(f"{where}: {len(grid)} rows do not fill the {len(ws)} x {len(cs)} grid")
+        pins = read_pins(lib.cell(cell))
+        if pin not in pins.inputs:
+            raise NoiseCheckError(f"{where}: pin {pin} is not an input pin of the cell")
+        out.append(NoiseTable(cell, pin, sense, "csv", [w * 1e-9 for w in ws], [c * 1e-12 for c in cs],
+                              [[grid[w, c] for c in cs] for w in ws], where))
+    return out
+
+
+# cell file, netlist and kit
+
+def cell_file(cell: str) -> tuple[list[str], float]:
+    """(stored_nodes, window_kohm) from the cell file of `cell`'s short name."""
+    short = cell.split("__")[-1]
+    path = CELLS / f"{short}.toml"
+    if not path.is_file():
+        raise NoiseCheckError(f"cell {cell}: no cell file {short}.toml in cusp.cells")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise NoiseCheckError(f"cell file {short}.toml: {e}") from None
+    nodes = data.get("stored_nodes")
+    if not isinstance(nodes, list) or not nodes or not all(isinstance(n, str) and n for n in nodes):
+        raise NoiseCheckError(f"cell file {short}.toml: stored_nodes is not a list of node names")
+    kohm = data.get("window_kohm")
+    if isinstance(kohm, bool) or not isinstance(kohm, (int, float)) or not kohm > 0:
+        raise NoiseCheckError(f"cell file {short}.toml: window_kohm is not a positive number")
+    return nodes, float(kohm)
+
+
+def netlist_of(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
+    """('extracted' | 'plain', cell -> netlist path) from the library's comment."""
+    c = lib.get("comment")
+    text = c.as_str() if c is not None else ""
+    if _EXTRACTED.match(text):
+        return "extracted", (lambda cell: Path(root) / "lib" / "netlists" / f"{cell}.spice")
+    if (m := _PLAIN.match(text)):
+        raw = m.group(1)
+        if not raw.startswith("$PDK_ROOT/") or "$" in raw[1:]:
+            raise NoiseCheckError(f"{lib_path}: the comment's netlist {raw} is not under $PDK_ROOT")
+        path = _pdk_root() / raw[len("$PDK_ROOT/"):]
+        return "plain", (lambda cell: path)
+    raise NoiseCheckError(f"{lib_path}: the library comment names no netlist (expected 'cusp char: netlist "
+                          f"extracted, ...' or 'cusp char: netlist plain, ...'); it reads {text[:80]!r}")
+
+
+def models_of(head: Header) -> Path:
+    models = _pdk_root() / MODELS
+    if not models.is_file():
+        raise NoiseCheckError(f"device models {models} are not there")
+    if not re.search(rf"^\.lib\s+{head.section}\s*$", models.read_text(), re.M | re.I):
+        raise NoiseCheckError(f"device models {models} have no section {head.section} (from {head.corner})")
+    return models
+
+
+# stimuli
+
+def states(pins: Pins, noisy: str, sense: str) -> list[dict[str, int]]:
+    """{clk: level, stored: value} of every state a point is judged in."""
+    idle = 0 if sense == "low" else 1
+    if noisy == pins.clock:
+        return [{"clk": idle, "stored": s} for s in (0, 1)]
+    out = [{"clk": c, "stored": s} for c in (0, 1) for s in (0, 1)]
+    if noisy == pins.clear and idle == 0:
+        out = [st for st in out if st["stored"] == 0]
+    return out
+
+
+def state_name(st: dict[str, int]) -> str:
+    return f"CLK={st['clk']} stored={st['stored']}"
+
+
+def _snap(t: float) -> float:
+    return math.floor(t / TQ + 0.5) * TQ
+
+
+def set_up(pins: Pins, noisy: str, sense: str, st: dict[str, int], vdd: float) -> dict[str, list]:
+    """PWL points (s, V) of every input's set-up wave in one state; the glitch is a source of its own."""
+    idle = 0 if sense == "low" else 1
+    s = st["stored"]
+    start = {pins.clock: 0, pins.data: s}
+    edges = {pins.clock: [(T_STORE, 1), (T_STORE_END, 0)] + ([(T_CLK_LEVEL, 1)] if st["clk"] else []),
+             pins.data: [(T_FINAL, idle if noisy == pins.data else 1 - s)]}
+    if pins.clear:
+        start[pins.clear] = 1
+        edges[pins.clear] = [(T_FINAL, 0)] if noisy == pins.clear and idle == 0 else []
+    waves = {}
+    for pin in pins.inputs:
+        level = start[pin]
+        wave = [(0.0, level * vdd)]
+        for t50, lv in edges[pin]:
+            if lv == level:
+                continue
+            wave += [(_snap(t50 - TFAST / 2), level * vdd), (_snap(t50 + TFAST / 2), lv * vdd)]
+            level = lv
+        if pin == noisy and level != idle:
+            raise NoiseCheckError(f"the set-up leaves {pin} at {level}, not at its idle level {idle}")
+        waves[pin] = wave + [(HOLD_END, level * vdd)]
+    return waves
+
+
+def max_step(width: float) -> float:
+    """The fixed maximum time step (s) of every run at input_noise_width `width` (s)."""
+    return min(STEP_MAX, max(STEP_MIN, width / STEP_PER_WIDTH))
+
+
+@dataclass
+class Window:
+    tg: float              # s: the glitch starts
+    tp: float              # s: its peak
+    te: float              # s: its end
+    tz: float              # s: the window's end
+    step: float            # s: the maximum time step
+    tstop: float           # s: half a step or more past tz, off the step grid
+
+
+def window(width: float, load: float, kohm: float) -> Window:
+    rc3 = RC_TIMES * kohm * 1e3 * load
+    tg = _snap(T_SETTLED + rc3)
+    tp, te = _snap(tg + width), _snap(tg + 2 * width)
+    tz = te + T_AFTER + rc3
+    step = max_step(width)
+    return Window(tg, tp, te, tz, step, step * (math.floor(tz / step) + 1.5))
+
+
+# deck
+
+def net(pin: str) -> str:
+    return pin.lower()
+
+
+def _g(x: float) -> str:
+    return repr(float(x))
+
+
+def _pwl(points) -> str:
+    return "[ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]"
+
+
+def point_lines(p: Point, pins: Pins, probes: list[str], kohm: float, vdd: float) -> list[str]:
+    t = p.table
+    sts = states(pins, t.pin, t.sense)
+    win = window(p.width, p.load, kohm)
+    n = len(sts)
+    glitch = f"v_glitch_{net(t.pin)}"
+    sign = "" if t.sense == "low" else "-1 * "
+    lines = [f"* {p.tag}: noise_immunity_{t.sense} of {t.pin} ({t.source}), point ({p.label}), "
+             f"input_noise_width {p.width * 1e12:.4g} ps, total_output_net_capacitance {p.load * 1e15:.4g} fF; "
+             f"tg = {win.tg:.6g} s, window end {win.tz:.6g} s, maximum step {win.step:.4g} s",
+             "* states: " + "; ".join(f"{k} {state_name(st)}" for k, st in enumerate(sts)),
+             f"alter cload = {_g(p.load)}",
+             "let lo = 0", "let hi = vdd", "let phase = 1", "let halvings = 0", "let rail = 0", "let bad = 0",
+             "let worst = 0", "let runs = 0",
+             "while phase lt 4",
+             "  if phase eq 1", "    let h = vdd", "  end",
+             "  if phase eq 2", "    let h = 0", "  end",
+             "  if phase eq 3", "    let h = (lo + hi) / 2", "  end",
+             f"  let g = {sign}h",
+             f"  alter @{glitch}[pwl] = [ 0 0 {_g(win.tg)} 0 {_g(win.tp)} $&g {_g(win.te)} 0 {_g(HOLD_END)} 0 ]",
+             "  let ok = 1", "  let k = 0",
+             f"  while k lt {n}",
+             "    let st = worst + k",
+             f"    if st ge {n}", f"      let st = st - {n}", "    end"]
+    for k, st in enumerate(sts):
+        lines.append(f"    if st eq {k}")
+        for pin, wave in set_up(pins, t.pin, t.sense, st, vdd).items():
+            lines.append(f"      alter @v_{net(pin)}[pwl] = {_pwl(wave)}")
+        lines.append("    end")
+    lines.append(f"    tran {_g(win.step)} {_g(win.tstop)} 0 {_g(win.step)}")
+    lines.append("    let fails = 0")
+    for i, v in enumerate(probes):
+        lines += [f"    meas tran na{i} find {v} at={_g(win.tg)}",
+                  f"    meas tran nx{i} max {v} from={_g(win.tg)} to={_g(win.tz)}",
+                  f"    meas tran nn{i} min {v} from={_g(win.tg)} to={_g(win.tz)}",
+                  f"    meas tran ne{i} find {v} at={_g(win.tz)}",
+                  f"    let fails = fails + (na{i} gt half) * ((nn{i} lt half) + (ne{i} lt near_high))"
+                  f" + (na{i} le half) * ((nx{i} gt half) + (ne{i} gt near_low))"]
+    lines += ["    let runs = runs + 1",
+              "    destroy all",
+              "    if fails gt 0", "      let ok = 0", "      let worst = st", "      break", "    end",
+              "    let k = k + 1",
+              "  end",
+              "  if phase eq 1",
+              "    if ok", "      let rail = 1", "      let lo = vdd", "      let phase = 4",
+              "    else", "      let phase = 2", "    end",
+              "  else",
+              "    if phase eq 2",
+              "      if ok", "        let phase = 3",
+              "      else", "        let bad = 1", "        let phase = 4", "      end",
+              "    else",
+              "      if ok", "        let lo = h", "      else", "        let hi = h", "      end",
+              "      let halvings = halvings + 1",
+              f"      if halvings ge {HALVINGS}", "        let phase = 4", "      end",
+              "    end",
+              "  end",
+              "end",
+              f"alter @{glitch}[pwl] = [ 0 0 {_g(HOLD_END)} 0 ]"]
+    lines += [f'echo "CHK {p.tag} {name} = $&{vec}"'
+              for name, vec in (("height", "lo"), ("rail", "rail"), ("bad", "bad"), ("state", "worst"),
+                                ("runs", "runs"))]
+    return lines
+
+
+def render(fields: dict) -> str:
+    text = resources.files("cusp.check").joinpath("templates", "playback.sp").read_text()
+    named = set(re.findall(r"\$\{(\w+)\}", text))
+    if named != set(fields):
+        raise KeyError(f"template playback.sp: missing fields {sorted(named - set(fields))}, "
+                       f"unknown fields {sorted(set(fields) - named)}")
+    return re.sub(r"\$\{(\w+)\}", lambda m: str(fields[m.group(1)]), text)
+
+
+# ngspice output
+
+def read_chk(text: str) -> dict[str, dict[str, float]]:
+    """CHK lines by point and name; a CHK line that is garbled or holds no finite number is an error."""
+    out: dict[str, dict[str, float]] = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("CHK"):
+            continue
+        if line.strip() == "CHK end":
+            out.setdefault("end", {})
+            continue
+        m = _CHK.match(line)
+        if m is None:
+            raise NoiseCheckError(f"ngspice output line {n}: garbled CHK line {line!r}")
+        try:
+            value = float(m.group(3))
+        except ValueError:
+            raise NoiseCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} is not a number: "
+                                  f"{m.group(3)!r}") from None
+        if not math.isfinite(value):
+            raise NoiseCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} = {value}")
+        out.setdefault(m.group(1), {})[m.group(2)] = value
+    return out
+
+
+def session_trouble(text: str) -> list[str]:
+    """ngspice lines naming an error, a warning or a time step too small."""
+    return [ln.strip() for ln in text.splitlines() if _TROUBLE.search(ln) and not ln.startswith("CHK")]
+
+
+def read_session(text: str, rc: int | None, tags: list[str]) -> dict[str, dict[str, float]]:
+    """The figures of every point; any trouble line, a non-zero exit, or a missing CHK line is an error."""
+    if rc is None:
+        raise NoiseCheckError(text)
+    if rc != 0:
+        raise NoiseCheckError(f"ngspice exited with {rc}")
+    trouble = session_trouble(text)
+    if trouble:
+        raise NoiseCheckError(f"ngspice printed {trouble[0]!r}" +
+                              (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
+    got = read_chk(text)
+    if "end" not in got:
+        raise NoiseCheckError("ngspice output has no 'CHK end' line: the session stopped early")
+    for tag in tags:
+        missing = [n for n in ("height", "rail", "bad", "state", "runs") if n not in got.get(tag, {})]
+        if missing:
+            raise NoiseCheckError(f"ngspice output has no CHK line for {tag} {', '.join(missing)}")
+    return got
+
+
+# one cell
+
+@dataclass
+class CellRun:
+    cell: str
+    pins: Pins
+    points: list[Point]
+    folder: Path
+    vdd: float
+    log: Path | None = None
+
+
+def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], netlist: Path, netlist_kind: str,
+              models: Path, folder: Path, lib_name: str) -> CellRun:
+    pins = read_pins(cell)
+    ports, subckt = read_subckt(netlist, cell.name)
+    signal = set(pins.inputs) | {pins.out}
+    for port in ports:
+        if port not in signal and port not in pins.supplies:
+            raise NoiseCheckError(f"{netlist}: port {port} of {cell.name} is neither a signal pin nor a pg_pin "
+                                  "of the Liberty cell")
+    missing = [p for p in list(signal) + list(pins.supplies) if p not in ports]
+    if missing:
+        raise NoiseCheckError(f"{netlist}: .subckt {cell.name} lacks the Liberty pins {', '.join(missing)}")
+    nodes, kohm = cell_file(cell.name)
+    words = set(subckt.split())
+    absent = [n for n in nodes if n not in words]
+    if absent:
+        raise NoiseCheckError(f"cell {cell.name}: stored node(s) {', '.join(absent)} of its cell file are not in "
+                              f".subckt {cell.name} of {netlist}")
+    probes = [f"v({net(pins.out)})"] + [f"v(xdut.{n.lower()})" for n in nodes]
+    found = [p for t in tables for p in points(t)]
+    body = []
+    for k, p in enumerate(found):
+        p.tag = f"p{k}"
+        body += point_lines(p, pins, probes, kohm, head.vdd)
+    level = {1: head.vdd, 0: 0.0}
+    sources = []
+    for pin in pins.inputs:
+        sources += [f"v_{net(pin)} {net(pin)}_set_up 0 pwl(0 0 {HOLD_END!r} 0)",
+                    f"v_glitch_{net(pin)} {net(pin)} {net(pin)}_set_up pwl(0 0 {HOLD_END!r} 0)"]
+    fields = dict(
+        cell=cell.name, corner=head.corner, library=lib_name, netlist=f"{netlist_kind}, {netlist}",
+        models=models, section=head.section, temp=repr(head.temp), subckt=subckt,
+        step_max=f"{STEP_MAX * 1e12:g} ps", step_min=f"{STEP_MIN * 1e12:g} ps", per_width=STEP_PER_WIDTH,
+        vdd=f"{head.vdd:.10g}", half=f"{HALF * head.vdd:.10g}", near_low=f"{RAIL * head.vdd:.10g}",
+        near_high=f"{(1 - RAIL) * head.vdd:.10g}", halvings=HALVINGS,
+        nodes_note=", ".join([pins.out] + nodes),
+        supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
+        supplies="\n".join(f"v_pg_{net(p)} {net(p)} 0 {level[v]!r}" for p, v in pins.supplies.items()),
+        sources="\n".join(sources), out_pin=pins.out, out=net(pins.out),
+        ports=" ".join(net(p) for p in ports),
+        saved=" ".join([net(pins.out)] + [f"xdut.{n.lower()}" for n in nodes]),
+        points="\n".join(body))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(render(fields))
+    return CellRun(cell.name, pins, found, folder, head.vdd)
+
+
+def run_ngspice(run: CellRun) -> tuple[int | None, str]:
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=env, capture_output=True,
+                              text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None, f"ngspice did not finish within {TIMEOUT_S} s"
+    text = done.stdout + done.stderr
+    run.log = run.folder / "ngspice.log"
+    run.log.write_text(text)
+    return done.returncode, text
+
+
+def _row(p: Point, cell: str) -> dict:
+    t = p.table
+    return dict(cell=cell, pin=t.pin, sense=t.sense, source=t.source, point=p.label, width=p.width,
+                load=p.load, table=p.expect, direct=None, rail=None, error=None, verdict="fail", state=None,
+                reason="")
+
+
+def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
+    try:
+        got = read_session(text, rc, [p.tag for p in run.points])
+        failure = None
+    except NoiseCheckError as e:
+        got, failure = None, f"ngspice session failed: {e} (see {run.log or run.folder})"
+    rows = []
+    for p in run.points:
+        row = _row(p, run.cell)
+        if failure:
+            rows.append(row | dict(reason=failure))
+            continue
+        fig = got[p.tag]
+        sts = states(run.pins, p.table.pin, p.table.sense)
+        k = int(fig["state"])
+        if not 0 <= k < len(sts):
+            rows.append(row | dict(reason=f"ngspice gave state {k} of {len(sts)}"))
+            continue
+        if fig["bad"]:
+            rows.append(row | dict(state=state_name(sts[k]),
+                                   reason=f"with no glitch the bench already fails in {state_name(sts[k])}"))
+            continue
+        rail = bool(fig["rail"])
+        direct = run.vdd if rail else fig["height"]
+        error = p.expect - direct
+        rows.append(row | dict(direct=direct, rail=rail, error=error, verdict=verdict(error),
+                               state=None if rail else state_name(sts[k]),
+                               reason="" if verdict(error) == "pass" else
+                               f"table - direct = {error * 1e3:.1f} mV, beyond {BOUND_V * 1e3:g} mV"))
+    return rows
+
+
+# library
+
+def plan(lib_path, noise_csvs, out_dir, root=".") -> list[CellRun]:
+    """Every cell's deck written to out_dir/CELL/deck.sp, ready to run."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise NoiseCheckError(f"library {lib_path} is not there")
+    try:
+        lib = Library(parse_file(lib_path))
+        head = read_header(lib, lib_path)
+        kind, path_of = netlist_of(lib, lib_path, root)
+        tables = liberty_tables(lib, head, lib_path)
+        for path in noise_csvs:
+            tables += csv_tables(path, lib, head, kind)
+        if not tables:
+            raise NoiseCheckError(f"{lib_path} holds no noise_immunity_low or noise_immunity_high table and no "
+                                  "noise CSV was given: nothing to check")
+        models = models_of(head)
+        if shutil.which("ngspice") is None:
+            raise NoiseCheckError("ngspice is not on PATH: the playback cannot run")
+        names = list(dict.fromkeys(t.cell for t in tables))
+        return [plan_cell(lib, lib.cell(c), head, [t for t in tables if t.cell == c], path_of(c), kind, models,
+                          Path(out_dir) / c, lib_path.name) for c in names]
+    except LibertyError as e:
+        raise NoiseCheckError(f"{lib_path}: {e}") from None
+    except ConstraintCheckError as e:
+        raise NoiseCheckError(str(e)) from None
+
+
+def playback(lib_path, noise_csvs, out_dir, root=".") -> list[dict]:
+    """One row a point of every noise table (noise_immunity_low/_high groups of the library, tables of the
+    noise CSVs): the table's own value against the direct bisection there. Decks and logs go to
+    out_dir/CELL/. Bad input, a missing netlist, kit or ngspice is NoiseCheckError."""
+    runs = plan(lib_path, noise_csvs, out_dir, root)
+    with ThreadPoolExecutor(max_workers=max(1, min(len(runs), os.cpu_count() or 1))) as pool:
+        results = list(pool.map(run_ngspice, runs))
+    rows = []
+    for run, (rc, text) in zip(runs, results):
+        rows += judge_cell(run, rc, text)
+    return rows
+
+
+# report
+
+def _mv(x: float | None) -> str:
+    return "-" if x is None else f"{x * 1e3:.1f}"
+
+
+def _md(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def worst_errors(rows: list[dict]) -> dict[tuple, float | None]:
+    """The worst |table - direct| (V) of each table; None when one of its points did not run."""
+    out: dict[tuple, float | None] = {}
+    for r in rows:
+        key = (r["cell"], r["pin"], r["sense"], r["source"])
+        prev = out.get(key, 0.0)
+        out[key] = None if prev is None or r["error"] is None else max(prev, abs(r["error"]))
+    return out
+
+
+def markdown(lib_path, out_dir, rows: list[dict]) -> str:
+    lines = [f"## Noise immunity playback of {lib_path} (run {out_dir})", "",
+             "| cell | pin | table | source | point | input_noise_width (ps) | total_output_net_capacitance (fF) "
+             "| table (mV) | direct (mV) | rail | error (mV) | limiting state | verdict | reason |",
+             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- | ---: | --- | --- | --- |"]
+    for r in rows:
+        rail = "-" if r["rail"] is None else ("yes" if r["rail"] else "no")
+        lines.append(f"| {r['cell']} | {r['pin']} | noise_immunity_{r['sense']} | {r['source']} | {r['point']} | "
+                     f"{r['width'] * 1e12:.2f} | {r['load'] * 1e15:.3f} | {_mv(r['table'])} | {_mv(r['direct'])} | "
+                     f"{rail} | {_mv(r['error'])} | {r['state'] or '-'} | {r['verdict']} | {_md(r['reason'])} |")
+    lines += ["", f"Worst |table - direct| per table (bound {BOUND_V * 1e3:g} mV):", ""]
+    for (cell, pin, sense, source), worst in worst_errors(rows).items():
+        text = "not run" if worst is None else f"{worst * 1e3:.1f} mV"
+        lines.append(f"- {cell} {pin} noise_immunity_{sense} ({source}): {text}")
+    bad = sum(r["verdict"] != "pass" for r in rows)
+    lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail."]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m cusp.check.playback",
+                                 description="play the noise immunity tables written by cusp char back against "
+                                             "direct runs between their grid points")
+    ap.add_argument("lib", help="Liberty file")
+    ap.add_argument("--noise", nargs="+", action="extend", default=[], metavar="CSV", help="CELL.noise.csv files")
+    ap.add_argument("-o", "--output", required=True, help="output folder (decks and ngspice logs)")
+    ap.add_argument("--root", default=".", help="project root that lib/netlists is under (default: .)")
+    args = ap.parse_args(argv)
+    try:
+        rows = playback(args.lib, args.noise, args.output, args.root)
+    except NoiseCheckError as e:
+        print(f"## Noise immunity playback of {args.lib}\n\nerror: {e}\n")
+        return 1
+    print(markdown(args.lib, args.output, rows) + "\n")
+    return 1 if any(r["verdict"] != "pass" for r in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

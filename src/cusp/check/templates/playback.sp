@@ -1,0 +1,60 @@
+* cusp check: noise immunity playback of ${cell} at ${corner}, library ${library}
+* Written by `python -m cusp.check.playback` from src/cusp/check/templates/playback.sp
+* Runs by hand: ngspice -b deck.sp   (one session: models load once, the .control block walks every point)
+* netlist: ${netlist}
+* time step: each point's fixed maximum step, min(${step_max}, max(${step_min}, w / ${per_width})), in every run of
+* it (tran STEP TSTOP 0 STEP), this check's own choice
+* glitch: a symmetric triangle on the noisy pin from its idle rail, height h, full width at half height w
+* (base 2 w); noise_immunity_low: the pin idles at VGND and the glitch bumps up; noise_immunity_high: the
+* pin idles at VPWR and the glitch dips down. It starts at tg, 1.6 ns + 3 R C after time 0 (R the cell
+* file's window_kohm, C the load), when the set-up has settled; the window ends 0.5 ns + 3 R C after the
+* glitch's end.
+* fail: ${out_pin} or a stored node crossing 50% of ${vdd} V between tg and the window's end, or not within
+* 10% of the rail it started at (its side of 50% at tg) at the window's end; monitored: ${nodes_note}
+* set-up: D starts at the stored value s, RESET_B at 1, CLK pulses high 0.1 ns..0.4 ns (50% times, 20 ps
+* ramps) to store s and rises at 0.8 ns when it idles high; at 1.0 ns D goes to its final level (1 - s, or
+* the idle level when D is the noisy pin) and a noisy RESET_B idling low falls
+* height: bisection in [0, ${vdd} V]: ${vdd} V first (passing: the point is rail), then 0 (must pass, else
+* bad = 1), then ${halvings} halvings; the highest passing height is echoed. A height passes when it passes
+* in every state; the state that failed last is tried first, so a failing height mostly costs one run.
+* each point echoes `CHK <point> <name> = <value>`: height (V), rail (1: ${vdd} V passes), bad (1: no
+* glitch already fails), state (the state that failed last, by its number in the point's comment), runs
+.lib "${models}" ${section}
+.temp ${temp}
+.option noinit
+${subckt}
+* supplies: ${supplies_note}
+${supplies}
+* inputs: the set-up wave of each state (v_PIN, rewritten by `alter @v_PIN[pwl]`) in series with the glitch
+* (v_glitch_PIN, rewritten for each height)
+${sources}
+* load on ${out_pin}: rewritten for each point by `alter cload`
+cload ${out} 0 1e-15
+xdut ${ports} ${cell}
+.control
+set num_threads=1
+set noaskquit
+save ${saved}
+* made here, in the const plot, so `destroy all` keeps them
+let vdd = ${vdd}
+let half = ${half}
+let near_low = ${near_low}
+let near_high = ${near_high}
+let lo = 0
+let hi = 0
+let h = 0
+let g = 0
+let phase = 0
+let halvings = 0
+let rail = 0
+let bad = 0
+let worst = 0
+let runs = 0
+let k = 0
+let st = 0
+let ok = 0
+let fails = 0
+${points}
+echo "CHK end"
+.endc
+.end

@@ -1,0 +1,217 @@
+from pathlib import Path
+
+import pytest
+
+from cusp.check import playback as P
+from cusp.liberty.model import Group, Library, Value
+from cusp.liberty.parse import parse_file
+from cusp.liberty.write import write_file
+
+ROOT = Path(__file__).resolve().parents[1]
+# noise_immunity_low of dfxtp_4 CLK from the check's own bisection at its grid points (see the file's comment)
+LIB = ROOT / "tests/cases/check/noise_dfxtp_4.lib"
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+# noise_immunity_high (V) of dfxtp_4 CLK from the check's own bisection at the same grid (0.96, 1.92, 3.84 ns;
+# 0.0005, 0.0165315 pF)
+HIGH = [[1.29375, 1.29375], [1.18125, 1.18125], [1.1109375, 1.1109375]]
+
+
+def edited(tmp_path, name, edit):
+    group = parse_file(LIB)
+    edit(Library(group))
+    path = tmp_path / name
+    write_file(group, path)
+    return path
+
+
+def q_timing(lib):
+    return lib.cells()[0].pin("Q").timings()[0].group
+
+
+def csv_text(rows):
+    return ",".join(P.CSV_COLUMNS) + "\n" + "".join(",".join(map(str, r)) + "\n" for r in rows)
+
+
+# interpolation and verdict
+
+WIDTHS = [1e-10, 2e-10, 4e-10]
+LOADS = [1e-15, 3e-15]
+VALUES = [[1.0, 0.9], [0.8, 0.6], [0.5, 0.2]]
+
+
+def test_interpolation_off_the_grid_in_both_axes():
+    assert P.table_height(WIDTHS, LOADS, VALUES, 3e-10, 2e-15) == pytest.approx((0.8 + 0.6 + 0.5 + 0.2) / 4)
+    assert P.table_height(WIDTHS, LOADS, VALUES, 3.5e-10, 1.5e-15) == pytest.approx(
+        0.25 * 0.75 * 0.8 + 0.75 * 0.75 * 0.5 + 0.25 * 0.25 * 0.6 + 0.75 * 0.25 * 0.2)
+    assert P.table_height(WIDTHS, LOADS, VALUES, 1.5e-10, 2.5e-15) == pytest.approx(
+        0.5 * 0.25 * 1.0 + 0.5 * 0.25 * 0.8 + 0.5 * 0.75 * 0.9 + 0.5 * 0.75 * 0.6)
+    assert P.table_height(WIDTHS, LOADS, VALUES, 4e-10, 3e-15) == pytest.approx(0.2)
+
+
+def test_beyond_the_widest_width_the_widest_value_stands():
+    assert P.table_height(WIDTHS, LOADS, VALUES, 6e-10, 1e-15) == pytest.approx(0.5)
+    assert P.table_height(WIDTHS, LOADS, VALUES, 6e-9, 2e-15) == pytest.approx(0.35)
+    with pytest.raises(ValueError, match="input_noise_width"):
+        P.table_height(WIDTHS, LOADS, VALUES, 0.5e-10, 1e-15)
+    with pytest.raises(ValueError, match="total_output_net_capacitance"):
+        P.table_height(WIDTHS, LOADS, VALUES, 3e-10, 4e-15)
+
+
+def test_points_between_the_grid_points():
+    t = P.NoiseTable(CELL, "CLK", "low", "liberty", WIDTHS, LOADS, VALUES, "test")
+    got = [(p.label, p.width, p.load, p.expect) for p in P.points(t)]
+    assert [g[0] for g in got] == ["a", "b", "c"][:P.POINTS_PER_TABLE]
+    assert got[0][1:] == pytest.approx((3e-10, 2e-15, 0.525))
+    assert got[1][1:] == pytest.approx((1.5e-10, 1e-15, 0.9))
+    assert got[2][1:] == pytest.approx((6e-10, 1e-15, 0.5))
+
+
+@pytest.mark.parametrize("error, verdict", [(0.0249, "pass"), (0.0251, "fail"), (-0.0249, "pass"),
+                                            (-0.0251, "fail")])
+def test_bound_of_25_mV(error, verdict):
+    assert P.BOUND_V == 0.025
+    assert P.verdict(error) == verdict
+
+
+@pytest.mark.parametrize("errors", [(0.01, -0.02), (-0.02, 0.01)])
+def test_worst_error_of_a_table(errors):
+    rows = [dict(cell=CELL, pin="CLK", sense="low", source="liberty", error=e) for e in errors]
+    assert P.worst_errors(rows) == {(CELL, "CLK", "low", "liberty"): pytest.approx(0.02)}
+    rows[1]["error"] = None
+    assert P.worst_errors(rows) == {(CELL, "CLK", "low", "liberty"): None}
+
+
+# with ngspice
+
+def test_library_from_its_own_runs_passes(tmp_path, capsys):
+    assert P.main([str(LIB), "-o", str(tmp_path), "--root", str(ROOT)]) == 0
+    out = capsys.readouterr().out
+    assert "3 points: 3 pass, 0 fail." in out
+    assert "| sky130_fd_sc_hd__dfxtp_4 | CLK | noise_immunity_low | liberty | c | 5760.00 | 0.500 | 903.5 |" in out
+    deck = (tmp_path / CELL / "deck.sp").read_text()
+    assert "save q xdut.a_475_413# xdut.a_634_183# xdut.a_891_413# xdut.a_1062_300#" in deck
+    assert "set num_threads=1" in deck and "tran 1e-11 " in deck
+
+
+def test_low_and_high_swapped_fail(tmp_path, monkeypatch):
+    def swap(lib):
+        timing = q_timing(lib)
+        low = timing.groups("noise_immunity_low")[0]
+        high = Group("noise_immunity_low", list(low.args), [c.copy() for c in low.items])
+        high.complex("values").args = [Value.floats(r) for r in HIGH]
+        low.kind = "noise_immunity_high"
+        timing.items.append(high)
+
+    # point (a) of each table alone: one miss fails a table
+    monkeypatch.setattr(P, "POINTS_PER_TABLE", 1)
+    rows = P.playback(edited(tmp_path, "swapped.lib", swap), [], tmp_path / "run", ROOT)
+    by_sense = {r["sense"]: r for r in rows}
+    assert len(rows) == 2 and {s: r["verdict"] for s, r in by_sense.items()} == {"low": "fail", "high": "fail"}
+    low = by_sense["low"]
+    assert low["table"] == pytest.approx((1.18125 + 1.1109375) / 2)
+    assert low["direct"] < low["table"] - P.BOUND_V and low["rail"] is False
+
+
+def test_width_index_in_ns_as_if_ps_fails(tmp_path):
+    def shrink(lib):
+        for g in (lib.template("cusp_noise_3x2_test"), q_timing(lib).groups("noise_immunity_low")[0]):
+            g.complex("index_1").args = [Value.floats([0.96e-3, 1.92e-3, 3.84e-3])]
+
+    # a CSV of D at 1-6 ps, all rail (1.8 V), passes in the same session
+    noise = tmp_path / f"{CELL}.noise.csv"
+    noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes"]
+                               for w in (0.001, 0.002, 0.004) for c in (0.0005, 0.0165315)]))
+    rows = P.playback(edited(tmp_path, "ps.lib", shrink), [noise], tmp_path / "run", ROOT)
+    liberty = [r for r in rows if r["source"] == "liberty"]
+    assert [r["verdict"] for r in liberty] == ["fail"] * 3
+    assert all(r["rail"] and r["direct"] == pytest.approx(1.8) for r in liberty)
+    assert liberty[0]["width"] == pytest.approx(2.88e-12)
+    assert [(r["pin"], r["verdict"], r["rail"]) for r in rows if r["source"] == "csv"] == [("D", "pass", True)] * 3
+
+
+# bad input
+
+def test_misspelled_stored_node_is_an_error(tmp_path, monkeypatch):
+    text = (ROOT / "src/cusp/cells/dfxtp_4.toml").read_text()
+    (tmp_path / "dfxtp_4.toml").write_text(text.replace('"a_634_183#"', '"a_634_138#"'))
+    monkeypatch.setattr(P, "CELLS", tmp_path)
+    with pytest.raises(P.NoiseCheckError, match=r"stored node\(s\) a_634_138# .* not in \.subckt"):
+        P.playback(LIB, [], tmp_path / "run", ROOT)
+
+
+def test_missing_netlist_is_an_error(tmp_path):
+    with pytest.raises(P.NoiseCheckError, match=r"netlist .*sky130_fd_sc_hd__dfxtp_4\.spice .* is not there"):
+        P.playback(LIB, [], tmp_path / "run", tmp_path)
+
+
+def test_missing_noise_csv_is_an_error(tmp_path, capsys):
+    with pytest.raises(P.NoiseCheckError, match=r"noise CSV .*nokit_dfxtp_9\.noise\.csv is not there"):
+        P.playback(LIB, [tmp_path / "nokit_dfxtp_9.noise.csv"], tmp_path / "run", ROOT)
+    assert P.main([str(LIB), "--noise", str(tmp_path / "nokit_dfxtp_9.noise.csv"), "-o", str(tmp_path)]) == 1
+    assert "is not there" in capsys.readouterr().out
+
+
+GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell,netlist,pin\n", "the header is"),
+    (csv_text([]), "holds no rows"),
+    (csv_text([GOOD[:7]]), "7 fields"),
+    (csv_text([GOOD[:6] + ["high", "no"]]), "not a number"),
+    (csv_text([GOOD[:3] + ["both"] + GOOD[4:]]), "neither low nor high"),
+    (csv_text([GOOD[:7] + ["maybe"]]), "neither yes nor no"),
+    (csv_text([GOOD[:1] + ["plain"] + GOOD[2:]]), "the library's netlist is extracted"),
+    (csv_text([["nokit_dfxtp_9"] + GOOD[1:]]), "not in the library"),
+    (csv_text([GOOD[:6] + [2.5, "no"]]), "not within 0..1.8 V"),
+    (csv_text([GOOD[:7] + ["yes"]]), "rail yes with a height of 1.5 V"),
+    (csv_text([GOOD, GOOD[:5] + [0.002] + GOOD[6:], GOOD[:4] + [0.2] + GOOD[5:]]), "do not fill"),
+    (csv_text([GOOD, GOOD]), "a second row"),
+])
+def test_garbled_noise_csv_is_an_error(tmp_path, text, message):
+    path = tmp_path / f"{CELL}.noise.csv"
+    path.write_text(text)
+    with pytest.raises(P.NoiseCheckError, match=message):
+        P.playback(LIB, [path], tmp_path / "run", ROOT)
+
+
+def test_noise_csv_read_in_seconds_farads_and_volts(tmp_path):
+    path = tmp_path / f"{CELL}.noise.csv"
+    path.write_text(csv_text([[CELL, "extracted", "D", "high", w, c, h, "no"]
+                              for w, c, h in [(0.2, 0.0005, 1.2), (0.1, 0.0005, 1.5), (0.2, 0.01, 1.1),
+                                              (0.1, 0.01, 1.4)]]))
+    lib = Library(parse_file(LIB))
+    (t,) = P.csv_tables(path, lib, P.read_header(lib, LIB), "extracted")
+    assert (t.cell, t.pin, t.sense, t.source) == (CELL, "D", "high", "csv")
+    assert t.widths == pytest.approx([1e-10, 2e-10])
+    assert t.loads == pytest.approx([5e-16, 1e-14])
+    assert t.values == [[1.5, 1.4], [1.2, 1.1]]
+
+
+def test_library_without_noise_tables_is_an_error(tmp_path):
+    def strip(lib):
+        timing = q_timing(lib)
+        timing.items = [i for i in timing.items if not isinstance(i, Group)]
+
+    with pytest.raises(P.NoiseCheckError, match="nothing to check"):
+        P.playback(edited(tmp_path, "none.lib", strip), [], tmp_path / "run", ROOT)
+
+
+def test_noise_table_in_the_wrong_timing_group_is_an_error(tmp_path):
+    def clear(lib):
+        q_timing(lib).set("timing_type", "falling_edge")
+
+    with pytest.raises(P.NoiseCheckError, match="expected timing_type rising_edge"):
+        P.playback(edited(tmp_path, "edge.lib", clear), [], tmp_path / "run", ROOT)
+
+
+@pytest.mark.parametrize("verdicts, code", [(["pass", "pass"], 0), (["pass", "fail"], 1), (["fail", "pass"], 1)])
+def test_main_exits_1_on_a_miss(tmp_path, monkeypatch, capsys, verdicts, code):
+    row = dict(cell="nokit_dfxtp_9", pin="CLK", sense="low", source="liberty", point="a", width=2.88e-9,
+               load=8.5e-15, table=0.93, direct=0.92, rail=False, error=0.01, state="CLK=0 stored=1", reason="")
+    monkeypatch.setattr(P, "playback", lambda *a: [row | dict(verdict=v) for v in verdicts])
+    assert P.main([str(LIB), "-o", str(tmp_path)]) == code
+    out = capsys.readouterr().out
+    assert "| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | a | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 |" \
+        in out
+    assert "- nokit_dfxtp_9 CLK noise_immunity_low (liberty): 10.0 mV" in out

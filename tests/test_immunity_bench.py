@@ -1,0 +1,39 @@
+"""The immunity bisection on a made-up cell whose monitored node is the noisy pin itself: the glitch fails
+once its peak crosses 50% of vdd, so the written height is within one step (vdd / 512) under vdd / 2."""
+import pytest
+
+from cusp.char import benches as B
+from cusp.spice import session
+
+from fakecell import SPEC, fake_deck
+
+ENV = B.Env(vdd=1.8)
+STEP = 1.8 / 2 ** B.NOISE_STEPS
+
+
+def _run(tmp_path, sense, nodes, prep=None):
+    prep = prep or ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0 1 0 ]"]
+    sec = B.immunity("made-up", "clk", sense, nodes, prep, "0.2e-9", "0.3e-9", [0.1e-9], [1e-15], ENV, "imm",
+                     "0.25", "20e-12")
+    r = session.run(fake_deck(tmp_path, [sec]), tmp_path / "run", SPEC.name, {sec.table: (sec.shape, sec.names)})
+    return r.values["imm"][(0, 0)]
+
+
+@pytest.mark.parametrize("sense", ["low", "high"])
+def test_limit_just_under_the_50pct_crossing_in_both_senses(tmp_path, sense):
+    got = _run(tmp_path, sense, ["v(clk)"])
+    assert got["rail"] == 0 and got["bad"] == 0
+    assert 0.9 - STEP - 1e-6 <= got["value"] < 0.9      # RES text keeps 6 significant digits
+
+
+def test_a_node_that_does_not_react_is_rail(tmp_path):
+    got = _run(tmp_path, "low", ["v(q)"])
+    assert got["rail"] == 1 and got["value"] == pytest.approx(1.8)
+
+
+def test_a_node_already_failing_without_glitch_is_bad(tmp_path):
+    # v(clk) idles low, so in noise_immunity_high (pin idle high) the monitored v(q) held low by a resistor is
+    # fine; a node set away from its rail (v(d) at half supply) is not within 10% of a rail: bad
+    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.9 1 0.9 ]"]
+    got = _run(tmp_path, "high", ["v(d)"], prep)
+    assert got["bad"] == 1

@@ -11,7 +11,8 @@ canonical writer, units and conversion, subset, merge with library `default_*` v
 the cells and pins that inherit them, table lookup), `cusp extract` and `cusp char` with `cusp select`
 for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
 transition tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area,
-pg_pins and the ff group, on the plain and the extracted netlist. Not built yet: noise, the other four cells and everything else in
+pg_pins and the ff group, on the plain and the extracted netlist; noise immunity with `--noise` (not
+yet in the committed run). Not built yet: the noise gate in CI, the other four cells and everything else in
 `signoff/pending`.
 
 ## Characterisation
@@ -50,6 +51,15 @@ end does not hold the limit. A full range whose high end fails is an error; one 
 means the state has no limit there (recovery and removal with D=0, where capture and reset leave the
 same state), and the report says so. `python -m cusp.check.constraint LIB -o DIR` is the project's
 own check of the written constraints (its own decks).
+
+`cusp char --noise` also measures noise_immunity_low and noise_immunity_high of CLK, D and RESET_B:
+a symmetric triangle from the pin's idle rail (height h, full width at half height w), failing when Q
+or a stored node of the cell file crosses 50% of vdd or is not back within 10% of its rail at the
+window's end; h by bisection in [0, vdd] (rail-high glitch first, then none, then 9 halvings), the
+lowest over the pin states written. CLK's tables go in Q's rising_edge group, RESET_B's in its clear
+group, D's in OUT/cells/CELL.noise.csv. It is not part of `make char` yet (signoff/pending,
+cusp:noise:immunity). `python -m cusp.check.playback LIB --noise CSV -o DIR` replays noise tables
+with its own decks at widths and loads between the grid points.
 
 `cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
 (|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
