@@ -39,8 +39,8 @@ def env_of(head: dict, corner) -> B.Env:
 
 
 def noise_grids(spec, grids: dict, cgrids: dict) -> dict:
-    """pin -> (input_noise_width grid s, loads F): widths up to 3x the pin's shipped min_pulse_width at its
-    fastest slew (D: the clock's), the lightest and heaviest load of the CLK->Q grid."""
+    """pin -> (input_noise_width grid s, loads F): noise.widths of the pin's shipped min_pulse_width at its
+    fastest slew (D: the clock's), and the lightest and heaviest load of the CLK->Q grid."""
     loads = [grids["clk2q"]["index_2"][0], grids["clk2q"]["index_2"][-1]]
     mpw = {spec.clock: max(cgrids["mpw_clock"]["kit"][t][0][0] for t in cgrids["mpw_clock"]["kit"])}
     mpw[spec.data[0]] = mpw[spec.clock]
@@ -66,9 +66,8 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, wi
     sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
                              {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes)
     text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if with_noise else ())
-    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids, "ngrids": ngrids,
-            "sections": sections,
-            "text": text, "hash": results.deck_hash(text),
+    return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids,
+            "sections": sections, "text": text, "hash": results.deck_hash(text),
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
 
 

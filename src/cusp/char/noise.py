@@ -21,6 +21,7 @@ T_STORE_END = "0.4e-9"    # ... and falls here
 T_CLK_LEVEL = "0.8e-9"    # CLK goes to its level for the glitch (a rising edge here captures D, still the stored value)
 T_DATA = "1.0e-9"         # D goes to its final level (CLK high: the master is closed; CLK low: it follows D)
 T_CLEAR = "1.0e-9"        # RESET_B goes to its final level
+T_IDLE = "1.2e-9"         # a noisy pin whose set-up left it off its idle level goes there
 
 
 class StoredNodeError(CuspError):
@@ -78,7 +79,7 @@ def waves(spec: CellSpec, pin: str, sense: str, st: dict, tag: str) -> tuple[lis
                 level = v
         if p == pin:
             if level != idle:
-                steps.append(("1.2e-9", idle))
+                steps.append((T_IDLE, idle))
             pre = [(t, _lvl(v)) for t, v in steps]
             continue
         prep += B.pwl_lines(p.lower(), _lvl(start[p]), [(f"({t}) + {B.TFAST} / 2", _lvl(v), B.TFAST)

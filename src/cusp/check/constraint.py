@@ -10,9 +10,9 @@ import sys
 from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from importlib import resources
 from pathlib import Path
 
+from cusp.check import chk
 from cusp.errors import CuspError
 from cusp.liberty.errors import LibertyError
 from cusp.liberty.model import Cell, Library, Table
@@ -47,7 +47,6 @@ TIMEOUT_S = 3600       # one ngspice session
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 _EXTRACTED = re.compile(r"^cusp char: netlist extracted, lib/netlists/CELL\.spice of each cell")
 _PLAIN = re.compile(r"^cusp char: netlist plain, the kit's (\S+?\.spice)\.")
-_CHK = re.compile(r"^CHK (\S+) (\w+) = (\S+)\s*$")
 _TROUBLE = re.compile(r"error|warning|failed|timestep too small", re.I)
 NOT_APPLIED = "cannot be applied: the pulse is narrower than its ramps"
 
@@ -467,39 +466,7 @@ def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
     return lines + ["destroy all"]
 
 
-def render(fields: dict) -> str:
-    text = resources.files("cusp.check").joinpath("templates", "constraint.sp").read_text()
-    named = set(re.findall(r"\$\{(\w+)\}", text))
-    if named != set(fields):
-        raise KeyError(f"template constraint.sp: missing fields {sorted(named - set(fields))}, "
-                       f"unknown fields {sorted(set(fields) - named)}")
-    return re.sub(r"\$\{(\w+)\}", lambda m: str(fields[m.group(1)]), text)
-
-
 # ngspice output
-
-def read_chk(text: str) -> dict[str, dict[str, float]]:
-    """CHK lines by probe and name; a CHK line that is garbled or holds no finite number is an error."""
-    out: dict[str, dict[str, float]] = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("CHK"):
-            continue
-        if line.strip() == "CHK end":
-            out.setdefault("end", {})
-            continue
-        m = _CHK.match(line)
-        if m is None:
-            raise ConstraintCheckError(f"ngspice output line {n}: garbled CHK line {line!r}")
-        try:
-            value = float(m.group(3))
-        except ValueError:
-            raise ConstraintCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} is not a number: "
-                                       f"{m.group(3)!r}") from None
-        if not math.isfinite(value):
-            raise ConstraintCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} = {value}")
-        out.setdefault(m.group(1), {})[m.group(2)] = value
-    return out
-
 
 def session_trouble(text: str) -> list[str]:
     """ngspice lines naming an error, a warning, a failure or a time step too small."""
@@ -514,7 +481,7 @@ def read_session(text: str, rc: int | None, probes: list[Probe]) -> dict[str, di
     if trouble:
         raise ConstraintCheckError(f"ngspice printed {trouble[0]!r}" +
                                    (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
-    got = read_chk(text)
+    got = chk.read_chk(text, ConstraintCheckError)
     if "end" not in got:
         raise ConstraintCheckError("ngspice output has no 'CHK end' line: the session stopped early")
     for p in probes:
@@ -672,7 +639,7 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
         ports=" ".join(net(p) for p in ports), relaxed="\n".join(relaxed_lines) or "* none",
         probes="\n".join(body) or "* none")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(render(fields))
+    (folder / "deck.sp").write_text(chk.render("constraint", fields))
     return CellRun(cell.name, found, probes, folder, head.vdd)
 
 

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from cusp.check import chk
 from cusp.check.constraint import (_EXTRACTED, _PLAIN, MODELS, ConstraintCheckError, Header, Pins, _pdk_root,
                                    read_header, read_pins, read_subckt)
 from cusp.errors import CuspError
@@ -49,7 +50,6 @@ TIMEOUT_S = 3600       # one ngspice session
 CELLS = resources.files("cusp.cells")
 CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
                "height_v", "rail"]
-_CHK = re.compile(r"^CHK (\S+) (\w+) = (\S+)\s*$")
 _TROUBLE = re.compile(r"error|warning|timestep too small", re.I)
 _AXES = ("input_noise_width", "total_output_net_capacitance")
 
@@ -445,39 +445,7 @@ def point_lines(p: Point, pins: Pins, probes: list[str], kohm: float, vdd: float
     return lines
 
 
-def render(fields: dict) -> str:
-    text = resources.files("cusp.check").joinpath("templates", "playback.sp").read_text()
-    named = set(re.findall(r"\$\{(\w+)\}", text))
-    if named != set(fields):
-        raise KeyError(f"template playback.sp: missing fields {sorted(named - set(fields))}, "
-                       f"unknown fields {sorted(set(fields) - named)}")
-    return re.sub(r"\$\{(\w+)\}", lambda m: str(fields[m.group(1)]), text)
-
-
 # ngspice output
-
-def read_chk(text: str) -> dict[str, dict[str, float]]:
-    """CHK lines by point and name; a CHK line that is garbled or holds no finite number is an error."""
-    out: dict[str, dict[str, float]] = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("CHK"):
-            continue
-        if line.strip() == "CHK end":
-            out.setdefault("end", {})
-            continue
-        m = _CHK.match(line)
-        if m is None:
-            raise NoiseCheckError(f"ngspice output line {n}: garbled CHK line {line!r}")
-        try:
-            value = float(m.group(3))
-        except ValueError:
-            raise NoiseCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} is not a number: "
-                                  f"{m.group(3)!r}") from None
-        if not math.isfinite(value):
-            raise NoiseCheckError(f"ngspice output line {n}: {m.group(1)} {m.group(2)} = {value}")
-        out.setdefault(m.group(1), {})[m.group(2)] = value
-    return out
-
 
 def session_trouble(text: str) -> list[str]:
     """ngspice lines naming an error, a warning or a time step too small."""
@@ -494,7 +462,7 @@ def read_session(text: str, rc: int | None, tags: list[str]) -> dict[str, dict[s
     if trouble:
         raise NoiseCheckError(f"ngspice printed {trouble[0]!r}" +
                               (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
-    got = read_chk(text)
+    got = chk.read_chk(text, NoiseCheckError)
     if "end" not in got:
         raise NoiseCheckError("ngspice output has no 'CHK end' line: the session stopped early")
     for tag in tags:
@@ -559,7 +527,7 @@ def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], 
         saved=" ".join([net(pins.out)] + [f"xdut.{n.lower()}" for n in nodes]),
         points="\n".join(body))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(render(fields))
+    (folder / "deck.sp").write_text(chk.render("playback", fields))
     return CellRun(cell.name, pins, found, folder, head.vdd)
 
 
