@@ -149,12 +149,13 @@ def _noise(pin, sense, start):
             "rail": [[False] * 2 for _ in range(3)]}
 
 
-def test_noise_groups_sit_in_the_arc_of_their_pin_and_d_goes_to_the_csv(header, tmp_path):
+def test_noise_groups_sit_in_the_arc_of_their_pin_and_every_table_goes_to_the_csv(header, tmp_path):
     from cusp.char.assemble import noise_rows_csv
     u = library_units(header["library"])
     d = _data("dfrtp_1")
     d["noise"] = [_noise("CLK", "low", 1.7), _noise("CLK", "high", 1.6), _noise("RESET_B", "high", 1.5),
                   _noise("D", "low", 1.4)]
+    d["noise"][2]["rail"][0][1] = True
     cell = cell_group(load("dfrtp_1"), d, u)
     timings = Cell(cell).pin("Q").timings()
     kinds = [[g.kind for g in t.group.groups() if g.kind.startswith("noise")] for t in timings]
@@ -165,7 +166,11 @@ def test_noise_groups_sit_in_the_arc_of_their_pin_and_d_goes_to_the_csv(header, 
     assert g.complex("index_2").args[0].as_str() == "0.0005, 0.5"               # pF
     assert g.complex("values").args[1].as_str() == "1.6, 1.59"                  # V
     rows = noise_rows_csv("sky130_fd_sc_hd__dfrtp_1", "extracted", d, ["CLK", "RESET_B"])
-    assert rows[0] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "D", "low", "0.02", "0.0005", "1.4", "no"]
+    assert len(rows) == 4 * 3 * 2
+    assert rows[0] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "CLK", "low", "0.02", "0.0005", "1.7", "no", "yes"]
+    assert rows[13] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "RESET_B", "high", "0.02", "0.5", "1.49", "yes",
+                        "yes"]
+    assert rows[18] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "D", "low", "0.02", "0.0005", "1.4", "no", "no"]
     lib = library_group("cusp_tt_025C_1v80", header["items"], templates([d], u), [cell])
     assert any(t.kind == "noise_lut_template" for t in lib.groups())
     out = tmp_path / "noise.lib"

@@ -119,7 +119,7 @@ def test_width_index_in_ns_as_if_ps_fails(tmp_path):
 
     # a CSV of D at 1-6 ps, all rail (1.8 V), passes in the same session
     noise = tmp_path / f"{CELL}.noise.csv"
-    noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes"]
+    noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no"]
                                for w in (0.001, 0.002, 0.004) for c in (0.0005, 0.0165315)]))
     rows = P.playback(edited(tmp_path, "ps.lib", shrink), [noise], tmp_path / "run", ROOT)
     liberty = [r for r in rows if r["source"] == "liberty"]
@@ -151,20 +151,22 @@ def test_missing_noise_csv_is_an_error(tmp_path, capsys):
     assert "is not there" in capsys.readouterr().out
 
 
-GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no"]
+GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no", "no"]
 
 
 @pytest.mark.parametrize("text, message", [
     ("cell,netlist,pin\n", "the header is"),
     (csv_text([]), "holds no rows"),
     (csv_text([GOOD[:7]]), "7 fields"),
-    (csv_text([GOOD[:6] + ["high", "no"]]), "not a number"),
+    (csv_text([GOOD[:6] + ["high", "no", "no"]]), "not a number"),
     (csv_text([GOOD[:3] + ["both"] + GOOD[4:]]), "neither low nor high"),
-    (csv_text([GOOD[:7] + ["maybe"]]), "neither yes nor no"),
+    (csv_text([GOOD[:7] + ["maybe", "no"]]), "rail 'maybe' is neither yes nor no"),
+    (csv_text([GOOD[:8] + ["maybe"]]), "also_in_liberty 'maybe' is neither yes nor no"),
+    (csv_text([GOOD, GOOD[:5] + [0.0165315] + GOOD[6:8] + ["yes"]]), "differs from the table's earlier rows"),
     (csv_text([GOOD[:1] + ["plain"] + GOOD[2:]]), "the library's netlist is extracted"),
     (csv_text([["nokit_dfxtp_9"] + GOOD[1:]]), "not in the library"),
-    (csv_text([GOOD[:6] + [2.5, "no"]]), "not within 0..1.8 V"),
-    (csv_text([GOOD[:7] + ["yes"]]), "rail yes with a height of 1.5 V"),
+    (csv_text([GOOD[:6] + [2.5, "no", "no"]]), "not within 0..1.8 V"),
+    (csv_text([GOOD[:7] + ["yes", "no"]]), "rail yes with a height of 1.5 V"),
     (csv_text([GOOD, GOOD[:5] + [0.002] + GOOD[6:], GOOD[:4] + [0.2] + GOOD[5:]]), "do not fill"),
     (csv_text([GOOD, GOOD]), "a second row"),
 ])
@@ -177,7 +179,7 @@ def test_garbled_noise_csv_is_an_error(tmp_path, text, message):
 
 def test_noise_csv_read_in_seconds_farads_and_volts(tmp_path):
     path = tmp_path / f"{CELL}.noise.csv"
-    path.write_text(csv_text([[CELL, "extracted", "D", "high", w, c, h, "no"]
+    path.write_text(csv_text([[CELL, "extracted", "D", "high", w, c, h, "no", "no"]
                               for w, c, h in [(0.2, 0.0005, 1.2), (0.1, 0.0005, 1.5), (0.2, 0.01, 1.1),
                                               (0.1, 0.01, 1.4)]]))
     lib = Library(parse_file(LIB))
@@ -209,9 +211,138 @@ def test_noise_table_in_the_wrong_timing_group_is_an_error(tmp_path):
 def test_main_exits_1_on_a_miss(tmp_path, monkeypatch, capsys, verdicts, code):
     row = dict(cell="nokit_dfxtp_9", pin="CLK", sense="low", source="liberty", point="a", width=2.88e-9,
                load=8.5e-15, table=0.93, direct=0.92, rail=False, error=0.01, state="CLK=0 stored=1", reason="")
-    monkeypatch.setattr(P, "playback", lambda *a: [row | dict(verdict=v) for v in verdicts])
+    monkeypatch.setattr(P, "playback", lambda *a, **k: [row | dict(verdict=v) for v in verdicts])
     assert P.main([str(LIB), "-o", str(tmp_path)]) == code
     out = capsys.readouterr().out
     assert "| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | a | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 |" \
         in out
     assert "- nokit_dfxtp_9 CLK noise_immunity_low (liberty): 10.0 mV" in out
+    assert f"(run {tmp_path})" in out and "Tables: all tables." in out
+    last = out.rstrip().splitlines()[-1]
+    assert last == ("playback: PASS (2 points)" if code == 0 else "playback: FAIL (1 of 2 points)")
+
+
+# table filters
+
+def both_senses(lib):
+    low = q_timing(lib).groups("noise_immunity_low")[0]
+    high = Group("noise_immunity_high", list(low.args), [c.copy() for c in low.items])
+    high.complex("values").args = [Value.floats(r) for r in HIGH]
+    q_timing(lib).items.append(high)
+
+
+def four_tables(tmp_path):
+    """(library, noise CSV): CLK low and high in the library, D low and high in the CSV."""
+    noise = tmp_path / f"{CELL}.noise.csv"
+    noise.write_text(csv_text([[CELL, "extracted", "D", s, w, c, 1.8, "yes", "no"]
+                               for s in P.SENSES for w in (0.1, 0.2) for c in (0.0005, 0.0165315)]))
+    return edited(tmp_path, "both.lib", both_senses), noise
+
+
+def kept(tmp_path, specs):
+    path, noise = four_tables(tmp_path)
+    lib = Library(parse_file(path))
+    head = P.read_header(lib, path)
+    tables = P.liberty_tables(lib, head, path) + P.csv_tables(noise, lib, head, "extracted")
+    assert len(tables) == 4
+    return [(t.pin, t.sense, t.source) for t in P.select_tables(tables, [P.table_filter(s) for s in specs], "test")]
+
+
+@pytest.mark.parametrize("spec, table", [("dfxtp_4:D:high", ("D", "high", "csv")),
+                                         (f"{CELL}:CLK:low", ("CLK", "low", "liberty")),
+                                         ("dfxtp_4:CLK:high", ("CLK", "high", "liberty"))])
+def test_filter_keeps_one_table_of_four(tmp_path, spec, table):
+    path, noise = four_tables(tmp_path)
+    (run,) = P.plan(path, [noise], tmp_path / "run", ROOT, only=[spec])
+    assert {(p.table.pin, p.table.sense, p.table.source) for p in run.points} == {table}
+    assert len(run.points) == P.POINTS_PER_TABLE and (tmp_path / "run" / CELL / "deck.sp").is_file()
+
+
+def test_cell_and_pin_keep_both_senses(tmp_path):
+    assert kept(tmp_path, ["dfxtp_4:CLK"]) == [("CLK", "low", "liberty"), ("CLK", "high", "liberty")]
+    assert kept(tmp_path, [f"{CELL}:D", "dfxtp_4:D:low"]) == [("D", "low", "csv"), ("D", "high", "csv")]
+    assert len(kept(tmp_path, [])) == 4
+
+
+@pytest.mark.parametrize("spec", ["dfxtp_4:CLK:high", "dfxtp_4:D", "nokit_dfxtp_9:CLK", "dfxtp_4:clk"])
+def test_filter_matching_no_table_is_an_error(tmp_path, capsys, spec):
+    with pytest.raises(P.NoiseCheckError, match=f"table filter '{spec}' matches no noise table of .*noise_dfxtp_4"):
+        P.plan(LIB, [], tmp_path / "run", ROOT, only=["dfxtp_4:CLK:low", spec])
+    assert P.main([str(LIB), "-o", str(tmp_path), "--root", str(ROOT), "--only", spec]) == 1
+    assert f"table filter '{spec}' matches no noise table" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spec, message", [("dfxtp_4", "not CELL:PIN or CELL:PIN:SENSE"),
+                                           ("dfxtp_4:CLK:low:x", "not CELL:PIN or CELL:PIN:SENSE"),
+                                           ("dfxtp_4::low", "not CELL:PIN or CELL:PIN:SENSE"),
+                                           ("dfxtp_4:CLK :low", "not CELL:PIN or CELL:PIN:SENSE"),
+                                           ("dfxtp_4:CLK:rise", "sense 'rise' is neither low nor high"),
+                                           ("dfxtp_4:CLK:Low", "sense 'Low' is neither low nor high")])
+def test_garbled_filter_is_an_error(tmp_path, spec, message):
+    with pytest.raises(P.NoiseCheckError, match=f"table filter '{spec}'.*{message}"):
+        P.plan(LIB, [], tmp_path / "run", ROOT, only=[spec])
+
+
+def test_selection_file_with_a_comment(tmp_path, monkeypatch, capsys):
+    select = tmp_path / "select.txt"
+    select.write_text("# the rail side of the clock, then D\n\ndfxtp_4:CLK:high  # 1.8 V at the widest\n"
+                      f"  {CELL}:D:low\n")
+    assert P.read_selection(select) == ["dfxtp_4:CLK:high", f"{CELL}:D:low"]
+    assert kept(tmp_path, P.read_selection(select)) == [("CLK", "high", "liberty"), ("D", "low", "csv")]
+    got = []
+
+    def fake(*a, only):
+        got.append(only)
+        return []
+
+    monkeypatch.setattr(P, "playback", fake)
+    assert P.main([str(LIB), "-o", str(tmp_path), "--only", "dfxtp_4:CLK", "--select", str(select)]) == 1
+    assert got == [["dfxtp_4:CLK", "dfxtp_4:CLK:high", f"{CELL}:D:low"]]
+    out = capsys.readouterr().out
+    assert f"Tables: only dfxtp_4:CLK, dfxtp_4:CLK:high, {CELL}:D:low." in out
+    assert out.rstrip().endswith("playback: FAIL (no point was played back)")
+
+
+@pytest.mark.parametrize("text, message", [(None, "is not there"), ("", "holds no table filter"),
+                                           ("# only a comment\n\n", "holds no table filter"),
+                                           ("dfxtp_4:CLK\ndfxtp_4:CLK:both\n", "line 2: table filter"),
+                                           (b"\xff\xfe", "is not text")])
+def test_missing_or_garbled_selection_file_is_an_error(tmp_path, capsys, text, message):
+    select = tmp_path / "nokit_select.txt"
+    if isinstance(text, str):
+        select.write_text(text)
+    elif text is not None:
+        select.write_bytes(text)
+    with pytest.raises(P.NoiseCheckError, match=f"selection file .*nokit_select.txt.* {message}"):
+        P.read_selection(select)
+    assert P.main([str(LIB), "-o", str(tmp_path), "--select", str(select)]) == 1
+    assert message in capsys.readouterr().out
+
+
+def _liberty_rows(lib_path, sense="low", bump=0.0):
+    lib = Library(parse_file(lib_path))
+    (t,) = [u for u in P.liberty_tables(lib, P.read_header(lib, lib_path), lib_path) if u.sense == sense]
+    return [[CELL, "extracted", t.pin, sense, w * 1e9, c * 1e12, t.values[i][j] + (bump if (i, j) == (0, 0) else 0.0),
+             "no", "yes"] for i, w in enumerate(t.widths) for j, c in enumerate(t.loads)]
+
+
+def test_csv_copy_of_a_liberty_table_is_compared_not_played(tmp_path):
+    path = tmp_path / f"{CELL}.noise.csv"
+    path.write_text(csv_text(_liberty_rows(LIB) + [GOOD, GOOD[:4] + [0.2] + GOOD[5:]]))
+    lib = Library(parse_file(LIB))
+    head = P.read_header(lib, LIB)
+    got = P.csv_tables(path, lib, head, "extracted", P.liberty_tables(lib, head, LIB))
+    assert [(t.pin, t.sense) for t in got] == [("D", "low")]
+
+
+@pytest.mark.parametrize("bump, sense, message", [
+    (0.002, "low", "differs from the library's group"),
+    (0.0, "high", "the library holds 0 such groups"),
+])
+def test_csv_copy_that_disagrees_with_the_liberty_fails(tmp_path, bump, sense, message):
+    rows = _liberty_rows(LIB, "low", bump)
+    rows = [r[:3] + [sense] + r[4:] for r in rows]
+    path = tmp_path / f"{CELL}.noise.csv"
+    path.write_text(csv_text(rows))
+    with pytest.raises(P.NoiseCheckError, match=message):
+        P.playback(LIB, [path], tmp_path / "run", ROOT)

@@ -8,7 +8,7 @@ from cusp.spice import session
 from fakecell import SPEC, fake_deck
 
 ENV = B.Env(vdd=1.8)
-STEP = 1.8 / 2 ** B.NOISE_STEPS
+STEP = 1.8 / B.NOISE_KFULL
 
 
 def _run(tmp_path, sense, nodes, prep=None):
@@ -24,11 +24,12 @@ def test_limit_just_under_the_50pct_crossing_in_both_senses(tmp_path, sense):
     got = _run(tmp_path, sense, ["v(clk)"])
     assert got["rail"] == 0 and got["bad"] == 0
     assert 0.9 - STEP - 1e-6 <= got["value"] < 0.9      # RES text keeps 6 significant digits
+    assert (got["klo"], got["khi"]) == (255, 256)       # 256 steps is 0.9 V, which crosses 50%
 
 
 def test_a_node_that_does_not_react_is_rail(tmp_path):
     got = _run(tmp_path, "low", ["v(q)"])
-    assert got["rail"] == 1 and got["value"] == pytest.approx(1.8)
+    assert got["rail"] == 1 and got["value"] == pytest.approx(1.8) and got["klo"] == B.NOISE_KFULL
 
 
 def test_a_node_already_failing_without_glitch_is_bad(tmp_path):

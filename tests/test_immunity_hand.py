@@ -4,6 +4,8 @@ instead of the full width at half height would move the limit far more than one 
 import re
 import subprocess
 
+import pytest
+
 from cusp.char import benches as B
 from cusp.spice import session
 from cusp.spice.deck import render
@@ -28,7 +30,8 @@ def _bisection(kit, sub, tmp_path) -> float:
                       "save v(y) v(a)", "let vdd = 1.8", sec.text, render("tail")]) + "\n"
     r = session.run(text, tmp_path / "bisect", "sky130_fd_sc_hd__inv_1", {sec.table: (sec.shape, sec.names)})
     got = r.values["imm_a"][(0, 0)]
-    assert got["rail"] == 0 and got["bad"] == 0 and got["steps"] == B.NOISE_STEPS
+    assert got["rail"] == 0 and got["bad"] == 0 and got["steps"] == B.NOISE_STEPS and got["widen"] == 0
+    assert got["khi"] - got["klo"] == 1 and got["value"] == pytest.approx(got["klo"] * 1.8 / B.NOISE_KFULL, abs=1e-5)
     return got["value"]
 
 

@@ -1,5 +1,6 @@
 import pytest
 
+from cusp.char import benches as B
 from cusp.char import noise
 from cusp.char.cellspec import load
 from cusp.spice.kit import Kit
@@ -24,8 +25,38 @@ def test_states_per_pin_and_sense():
 
 
 def test_widths_reach_the_end_and_three_times_the_pulse_width():
-    assert [round(w * 1e9, 2) for w in noise.widths(0.2e-9)] == [0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12]
-    assert noise.widths(2.0e-9)[-1] == pytest.approx(10.24e-9)       # 3 x 2 ns is past 5.12 ns
+    assert [round(w * 1e9, 2) for w in noise.widths(0.2e-9)] == [0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12,
+                                                                  10.24, 20.48]
+    assert len(noise.widths(6.826e-9)) == 11                          # 3 x mpw = 20.478 ns: within 20.48 ns
+    got = noise.widths(6.827e-9)                                      # 20.481 ns: one doubling more
+    assert len(got) == 12 and got[-1] == pytest.approx(40.96e-9)
+
+
+def test_inner_loads_by_position_and_too_short_a_grid():
+    loads = [1e-15, 2e-15, 5e-15, 13e-15, 31e-15, 70e-15, 150e-15]   # F
+    assert noise.inner_loads(loads) == [loads[2], loads[3], loads[4]]
+    assert noise.inner_loads(loads[:5]) == loads[1:4]
+    with pytest.raises(ValueError, match="4 points has no 3 inner loads"):
+        noise.inner_loads(loads[:4])
+
+
+def test_sections_of_one_chosen_table():
+    spec = load("dfrtp_1")
+    loads = [1e-15, 2e-15, 5e-15, 13e-15, 31e-15, 70e-15, 150e-15]
+    grids = {p: (noise.widths(0.2e-9), loads) for p in noise.pins(spec)}
+    secs = noise.sections(spec, ["v(q)"], grids, B.Env(vdd=1.8), [("RESET_B", "low")])
+    assert [s.table for s in secs] == ["step_noise", "noise_reset_b_low_0", "noise_reset_b_low_1",
+                                       "noise_reset_b_low_0_inner", "noise_reset_b_low_1_inner",
+                                       "noise_reset_b_low_0_static", "noise_reset_b_low_1_static"]
+    assert secs[0].kind == "step" and secs[0].meta["noise"] and secs[0].meta["var"] == "rel_noise"
+    outer, inner, static = secs[1], secs[3], secs[5]
+    assert outer.meta["index_2"] == [loads[0], loads[-1]] and inner.meta["index_2"] == loads[2:5]
+    assert static.meta["index_2"] == [loads[0]] and static.meta["static"] and static.shape == (1, 1)
+    assert "let spread_reset_b_low = 0" in outer.text and "let spread_reset_b_low = 0" not in secs[2].text
+    assert "if spread_reset_b_low gt 0" in inner.text and 'echo "SKIP noise_reset_b_low_0_inner"' in inner.text
+    assert inner.meta["guard"] == "spread_reset_b_low" and outer.meta["guard"] is None
+    with pytest.raises(ValueError, match="no noise table D middle"):
+        noise.sections(spec, ["v(q)"], grids, B.Env(vdd=1.8), [("D", "middle")])
 
 
 def test_noisy_pin_ends_its_set_up_at_its_idle_level():

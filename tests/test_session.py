@@ -179,3 +179,51 @@ echo "DONE"
     r = session.run(deck_text, tmp_path / "dff", "sky130_fd_sc_hd__dfxtp_4", {"capture": ((1, 1), ["q_end"])})
     assert r.values["capture"][(0, 0)]["q_end"] == pytest.approx(1.8, abs=0.05)
     assert "Warning: Eta0 = " in r.log.read_text()
+
+
+SKIP_NAMES = ["x"]
+EXPECT_SKIP = dict(EXPECT, t2=((1, 2), SKIP_NAMES))
+T2 = """echo "MARK t2"
+rusage time
+let go = 0
+if go gt 0
+  echo "RES t2 0 0 x = 1"
+  echo "RES t2 0 1 x = 2"
+else
+  echo "SKIP t2"
+  {after}
+end
+"""
+
+
+def skip_deck(after="", t1_tail=""):
+    text = deck().replace('echo "MARK end"', T2.format(after=after) + 'echo "MARK end"')
+    return text.replace("  let i = i + 1\nend\n", "  let i = i + 1\nend\n" + t1_tail, 1)
+
+
+def test_skipped_table_is_exempt_from_the_completeness_check(tmp_path):
+    r = session.run(skip_deck(), tmp_path / "run", CELL, EXPECT_SKIP)
+    assert r.skipped == {"t2"} and r.values["t2"] == {} and r.transients == {"t1": 4, "t2": 0}
+    assert len(r.values["t1"]) == 4 and r.cpu_s["t2"] >= 0
+    r = session.run(deck(), tmp_path / "run2", CELL, EXPECT)
+    assert r.skipped == frozenset()
+
+
+def test_skip_for_an_unexpected_table(tmp_path):
+    text = skip_deck().replace('echo "SKIP t2"', 'echo "SKIP t9"')
+    assert "SKIP for a table that was not expected" in fails(tmp_path, text, "t9", None, EXPECT_SKIP)
+
+
+def test_skip_after_the_tables_res_lines(tmp_path):
+    msg = fails(tmp_path, skip_deck(t1_tail='echo "SKIP t1"\n'), "t1", None, EXPECT_SKIP)
+    assert "SKIP of t1 after" in msg
+
+
+def test_res_line_after_skip(tmp_path):
+    msg = fails(tmp_path, skip_deck(after='echo "RES t2 0 0 x = 1"'), "t2", (0, 0), EXPECT_SKIP)
+    assert "RES line in a skipped table" in msg
+
+
+def test_res_line_of_a_skipped_table_after_the_next_mark(tmp_path):
+    text = skip_deck().replace('rusage time\necho "DONE"', 'rusage time\necho "RES t2 0 0 x = 1"\necho "DONE"')
+    assert "skipped" in fails(tmp_path, text, "t2", (0, 0), EXPECT_SKIP)

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from cusp.char import benches as B
 from cusp.char import tables as T
 from cusp.errors import SimError
 
@@ -91,16 +92,46 @@ def test_lowest_over_states_in_both_orders():
 
 
 def _imm(res):
-    sec = SimpleNamespace(table="noise_clk_low_0", shape=(1, 1), names=["value", "rail", "bad", "steps"], meta={})
-    return T.immunity_table("cellx", sec, {(0, 0): res}, 1.8, 9)
+    sec = SimpleNamespace(table="noise_clk_low_0", shape=(1, 1), names=B.IMMUNITY_NAMES, meta={})
+    return T.immunity_table("cellx", sec, {(0, 0): res}, 1.8)
 
 
-def test_immunity_rail_bad_and_short_bisection():
-    assert _imm({"value": 1.8, "rail": 1, "bad": 0, "steps": 0}) == {"value": [[1.8]], "rail": [[True]]}
-    assert _imm({"value": 1.2, "rail": 0, "bad": 0, "steps": 9})["value"] == [[1.2]]
-    with pytest.raises(SimError, match="without a glitch"):
-        _imm({"value": 0.0, "rail": 0, "bad": 1, "steps": 0})
-    with pytest.raises(SimError, match="8 halvings"):
-        _imm({"value": 1.2, "rail": 0, "bad": 0, "steps": 8})
-    with pytest.raises(SimError, match="steps missing"):
-        _imm({"value": 1.2, "rail": 0, "bad": 0})
+K = 341                 # 341 x 1.8 V / 512 = 1.198828125 V
+GOOD_IMM = {"value": K * 1.8 / 512, "rail": 0, "bad": 0, "steps": 5, "widen": 2, "klo": K, "khi": K + 1}
+RAIL_IMM = {"value": 1.8, "rail": 1, "bad": 0, "steps": 0, "widen": 0, "klo": 512, "khi": 512}
+
+
+def test_immunity_good_and_rail_points():
+    assert _imm(dict(GOOD_IMM)) == {"value": [[K * 1.8 / 512]], "rail": [[False]], "widen": 2}
+    assert _imm(dict(RAIL_IMM)) == {"value": [[1.8]], "rail": [[True]], "widen": 0}
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(GOOD_IMM, bad=1, value=0.0, klo=0, khi=1), "without a glitch"),
+    (dict(GOOD_IMM, khi=K + 2), "bracket ended at k 341..343, not one step"),
+    (dict(GOOD_IMM, klo=K + 1, khi=K), "bracket ended"),
+    (dict(GOOD_IMM, klo=-1, khi=0, value=-1.8 / 512), "bracket ended"),
+    (dict(GOOD_IMM, klo=512, khi=513, value=1.8), "bracket ended"),
+    (dict(RAIL_IMM, value=1.79), "rail point with value 1.79 V"),
+    (dict(RAIL_IMM, klo=511), "rail point"),
+    (dict(GOOD_IMM, value=(K + 1) * 1.8 / 512), "is not the passing end 1.19883 V"),
+    (dict(GOOD_IMM, value=1.2), "is not the passing end"),
+])
+def test_immunity_bad_points_are_simerror(change, words):
+    with pytest.raises(SimError, match=words) as e:
+        _imm(change)
+    assert "noise_clk_low_0" in str(e.value) and "(0, 0)" in str(e.value)
+
+
+def test_immunity_missing_figure_fails():
+    res = dict(GOOD_IMM)
+    del res["khi"]
+    with pytest.raises(SimError, match="khi missing"):
+        _imm(res)
+
+
+def test_immunity_value_as_the_res_text_prints_it_passes():
+    # ngspice's echo keeps 6 significant digits: 1.198828125 V arrives as 1.19883 V; the passing end is written
+    assert _imm(dict(GOOD_IMM, value=float(f"{K * 1.8 / 512:.6g}")))["value"] == [[K * 1.8 / 512]]
+    with pytest.raises(SimError, match="not the passing end"):
+        _imm(dict(GOOD_IMM, value=K * 1.8 / 512 + 0.5 * 1.8 / 512))

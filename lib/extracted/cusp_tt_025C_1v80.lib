@@ -47,6 +47,30 @@ library ("cusp_tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1("0.01, 0.5, 1.5");
     }
+    noise_lut_template ("cusp_noise_11x2_4f94379f") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.54658");
+    }
+    noise_lut_template ("cusp_noise_11x5_3b5900f5") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.00515068, 0.03479525, 0.053059, 0.54658");
+    }
+    noise_lut_template ("cusp_noise_11x2_323db442") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.174876");
+    }
+    noise_lut_template ("cusp_noise_11x5_d82b9f74") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
+    }
     lu_table_template ("cusp_vio_3x3_d3bba55c") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -204,6 +228,36 @@ library ("cusp_tt_025C_1v80") {
                         "0.026996, 0.02903, 0.0344, 0.047561, 0.06587, 0.083431, 0.197823, 0.58889", \
                         "0.027006, 0.029042, 0.034413, 0.047571, 0.06588, 0.08342, 0.19783, 0.58889");
                 }
+                noise_immunity_low ("cusp_noise_11x5_3b5900f5") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.00515068, 0.03479525, 0.053059, 0.54658");
+                    values("1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.59609375, 1.59609375, 1.59609375, 1.59609375, 1.585546875", \
+                        "1.28671875, 1.28671875, 1.28671875, 1.28671875, 1.28671875", \
+                        "1.1109375, 1.1109375, 1.1109375, 1.1109375, 1.1109375", \
+                        "1.001953125, 1.001953125, 1.001953125, 1.001953125, 1.001953125", \
+                        "0.931640625, 0.931640625, 0.931640625, 0.931640625, 0.931640625", \
+                        "0.8859375, 0.8859375, 0.8859375, 0.8859375, 0.8859375", \
+                        "0.8578125, 0.8578125, 0.8578125, 0.8578125, 0.8578125", \
+                        "0.83671875, 0.83671875, 0.83671875, 0.83671875, 0.83671875");
+                }
+                noise_immunity_high ("cusp_noise_11x2_4f94379f") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.54658");
+                    values("1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.6171875, 1.6171875", \
+                        "1.388671875, 1.388671875", \
+                        "1.241015625, 1.241015625", \
+                        "1.149609375, 1.149609375", \
+                        "1.08984375, 1.08984375", \
+                        "1.051171875, 1.051171875", \
+                        "1.0265625, 1.0265625");
+                }
             }
         }
     }
@@ -347,6 +401,36 @@ library ("cusp_tt_025C_1v80") {
                         "0.029881, 0.034785, 0.045451, 0.069632, 0.129229, 0.292905, 0.74866", \
                         "0.029905, 0.034808, 0.045466, 0.069635, 0.12924, 0.2929, 0.74866");
                 }
+                noise_immunity_low ("cusp_noise_11x5_d82b9f74") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
+                    values("1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.63828125, 1.63828125, 1.63828125, 1.63828125, 1.627734375", \
+                        "1.311328125, 1.311328125, 1.311328125, 1.311328125, 1.311328125", \
+                        "1.125, 1.125, 1.125, 1.125, 1.125", \
+                        "1.0125, 1.0125, 1.0125, 1.0125, 1.0125", \
+                        "0.938671875, 0.938671875, 0.938671875, 0.938671875, 0.938671875", \
+                        "0.89296875, 0.89296875, 0.89296875, 0.89296875, 0.89296875", \
+                        "0.861328125, 0.861328125, 0.861328125, 0.861328125, 0.861328125", \
+                        "0.840234375, 0.840234375, 0.840234375, 0.840234375, 0.840234375");
+                }
+                noise_immunity_high ("cusp_noise_11x2_323db442") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.174876");
+                    values("1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.6453125, 1.6453125", \
+                        "1.40625, 1.40625", \
+                        "1.2515625, 1.2515625", \
+                        "1.156640625, 1.156640625", \
+                        "1.093359375, 1.093359375", \
+                        "1.0546875, 1.0546875", \
+                        "1.030078125, 1.030078125");
+                }
             }
             timing () {
                 related_pin : "RESET_B";
@@ -377,6 +461,36 @@ library ("cusp_tt_025C_1v80") {
                         "0.04181, 0.047368, 0.059043, 0.072468, 0.083471, 0.108027, 0.137791, 0.218292, 0.299055, 0.74701", \
                         "0.052737, 0.059224, 0.072439, 0.086608, 0.096623, 0.119362, 0.149249, 0.224404, 0.302573, 0.74705", \
                         "0.061903, 0.069174, 0.083944, 0.099125, 0.108383, 0.13101, 0.159707, 0.230111, 0.305889, 0.74758");
+                }
+                noise_immunity_low ("cusp_noise_11x2_323db442") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.174876");
+                    values("1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8", \
+                        "1.8, 1.8");
+                }
+                noise_immunity_high ("cusp_noise_11x5_d82b9f74") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                    index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
+                    values("1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.705078125, 1.705078125, 1.7015625, 1.698046875, 1.69453125", \
+                        "1.4625, 1.4765625, 1.473046875, 1.46953125, 1.466015625", \
+                        "1.304296875, 1.31484375, 1.31484375, 1.311328125, 1.311328125", \
+                        "1.198828125, 1.205859375, 1.209375, 1.205859375, 1.205859375", \
+                        "1.13203125, 1.135546875, 1.135546875, 1.13203125, 1.13203125", \
+                        "1.086328125, 1.08984375, 1.08984375, 1.086328125, 1.086328125", \
+                        "1.058203125, 1.058203125, 1.058203125, 1.058203125, 1.058203125");
                 }
             }
         }

@@ -32,7 +32,7 @@ def cmd_char(args) -> int:
         raise CuspError("--no-simulate assembles from earlier results: give --reuse too")
     command = "cusp char " + " ".join(sys.argv[2:] if args.argv is None else args.argv[1:])
     got = char(args.cells, args.corner, args.netlist, args.output, jobs=args.jobs, reuse=args.reuse,
-               no_simulate=args.no_simulate, results_from=args.results_from, command=command, noise=args.noise)
+               no_simulate=args.no_simulate, results_from=args.results_from, command=command)
     r = got["record"]
     print(f"cusp char: {len(r['cells'])} cells, {r['netlist']} netlist, {r['transients']:.0f} transients, "
           f"{r['cpu_s']:.1f} CPU-s in ngspice, {r['wall_s']:.0f} s wall; reused: {', '.join(r['reused']) or 'none'}; "
@@ -74,8 +74,6 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--results-from", help="folder of CELL.csv results to reuse (default: each run folder's own)")
     c.add_argument("--no-simulate", action="store_true",
                    help="with --reuse: fail when a deck's hash differs from its results' instead of running it")
-    c.add_argument("--noise", action="store_true",
-                   help="also measure noise_immunity_low/high of CLK, D and RESET_B (not yet judged by playback in make char)")
     c.set_defaults(run=cmd_char)
     s = sub.add_parser("select", help="kit median of a char run; write the library of the cells that meet it")
     s.add_argument("output", help="the output folder of cusp char")

@@ -261,15 +261,15 @@ def _volt(units) -> Fraction:
 
 
 def noise_rows_csv(cell: str, netlist: str, data: dict, arcs_pins) -> list[list[str]]:
-    """Rows of CELL.noise.csv for the noisy pins that have no output arc (ns, pF, V)."""
+    """Rows of CELL.noise.csv for every measured table (ns, pF, V); the last column says whether the pin has an
+    output arc, so that the table also stands in the cell's Liberty."""
     rows = []
     for nz in data.get("noise", []):
-        if nz["pin"] in arcs_pins:
-            continue
+        placed = "yes" if nz["pin"] in arcs_pins else "no"
         for i, w in enumerate(nz["index_1"]):
             for j, c in enumerate(nz["index_2"]):
                 rows.append([cell, netlist, nz["pin"], nz["sense"], f"{w * 1e9:.10g}", f"{c * 1e12:.10g}",
-                             f"{nz['values'][i][j]:.10g}", "yes" if nz["rail"][i][j] else "no"])
+                             f"{nz['values'][i][j]:.10g}", "yes" if nz["rail"][i][j] else "no", placed])
     return rows
 
 

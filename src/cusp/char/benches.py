@@ -479,26 +479,39 @@ def pincap(spec: CellSpec, pin: str, env: Env, table: str) -> Parts:
                  figures, {}, dict(arc="pincap", pin=pin, first=first, state=state))
 
 
-NOISE_STEPS = 9        # halvings of [0, vdd] after both ends: resolution vdd / 512
-IMMUNITY_NAMES = ["value", "rail", "bad", "steps"]
+NOISE_STEPS = 9        # the full range [0, vdd] closes in this many halvings: resolution vdd / 512
+NOISE_KFULL = 2 ** NOISE_STEPS
+NOISE_KUP = 2          # a seeded bracket's failing end: this many resolution steps above the previous width's value
+NOISE_KSPAN = 32       # ... and its passing end this many below that
+NOISE_KSEED = 4        # the noise step check looks for the limit this many steps either side of the last one
+NOISE_H0 = 0.25        # the first relative time step the noise step check tries
+NOISE_HOLD = 40e-9     # s: the static limit's level is held this long after its ramp
+NOISE_RAMP = 1e-9      # s: ... and reached by a ramp this long
+IMMUNITY_NAMES = ["value", "rail", "bad", "steps", "widen", "klo", "khi"]
 
 
-def _node_ok(k: int, node: str, env: Env) -> tuple[list[str], str]:
-    """Measures of one monitored node and its pass expression: no 50% crossing from tg on, and within
-    10% of the rail it started at by tz."""
+def _node_ok(k: int, node: str, env: Env, settle: bool = True) -> tuple[list[str], str]:
+    """Measures of one monitored node and its pass expression: no 50% crossing from tg on and, with settle,
+    within 10% of the rail it started at by tz."""
     half, near = 0.5 * env.vdd, 0.1 * env.vdd
     lines = [f"meas tran n{k}i find {node} at=$&tg", f"meas tran n{k}x max {node} from=$&tg to=$&tz",
-             f"meas tran n{k}n min {node} from=$&tg to=$&tz", f"meas tran n{k}e find {node} at=$&tz"]
-    low = f"((n{k}i lt {half!r}) and (n{k}x lt {half!r}) and (n{k}e lt {near!r}))"
-    high = f"((n{k}i ge {half!r}) and (n{k}n gt {half!r}) and (n{k}e gt {env.vdd - near!r}))"
+             f"meas tran n{k}n min {node} from=$&tg to=$&tz"]
+    if settle:
+        lines.append(f"meas tran n{k}e find {node} at=$&tz")
+        low = f"((n{k}i lt {half!r}) and (n{k}x lt {half!r}) and (n{k}e lt {near!r}))"
+        high = f"((n{k}i ge {half!r}) and (n{k}n gt {half!r}) and (n{k}e gt {env.vdd - near!r}))"
+    else:
+        low = f"((n{k}i lt {half!r}) and (n{k}x lt {half!r}))"
+        high = f"((n{k}i ge {half!r}) and (n{k}n gt {half!r}))"
     return lines, f"({low} or {high})"
 
 
 def glitch_lines(net: str, idle: str, sign: str, tag: str, start: str | None = None,
-                 pre: list[tuple[str, str]] = ()) -> list[str]:
+                 pre: list[tuple[str, str]] = (), static: bool = False) -> list[str]:
     """The noisy pin's wave: from `start` (default: idle), pre steps first ((time, level): a TFAST ramp to the
-    level from that time on), ending at the idle level, then a triangle of height h from idle (sign + bumps up, - dips down) from tg to tg + 2 w,
-    peak at tg + w; breakpoints on whole multiples of TQ, counted into order_bad when out of order."""
+    level from that time on), ending at the idle level, then a triangle of height h from idle (sign + bumps
+    up, - dips down) from tg to tg + 2 w, peak at tg + w; static: a ramp from tg to idle +/- h at tg + w, held.
+    Breakpoints on whole multiples of TQ, counted into order_bad when out of order."""
     vec = f"gl_{tag}"
     lines, pts = [], ["0", idle if start is None else start]
     level = pts[1]
@@ -513,39 +526,96 @@ def glitch_lines(net: str, idle: str, sign: str, tag: str, start: str | None = N
               f"let {vec}_b = floor((tg + w) / {TQ!r} + 0.5) * {TQ!r}",
               f"let {vec}_c = floor((tg + 2 * w) / {TQ!r} + 0.5) * {TQ!r}",
               f"let order_bad = order_bad + ({vec}_a le {prev})"]
-    pts += [f"{vec}_a", idle, f"{vec}_b", f"{idle} {sign} h", f"{vec}_c", idle, HOLD_END, idle]
+    if static:
+        pts += [f"{vec}_a", idle, f"{vec}_b", f"{idle} {sign} h", HOLD_END, f"{idle} {sign} h"]
+    else:
+        pts += [f"{vec}_a", idle, f"{vec}_b", f"{idle} {sign} h", f"{vec}_c", idle, HOLD_END, idle]
     lines.append(f"let {vec} = vector({len(pts)})")
     lines += [f"let {vec}[{k}] = {v}" for k, v in enumerate(pts)]
     return lines + [f"alter @v_{net}[pwl] = {vec}"]
 
 
-def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
-             idx1: list[float], idx2: list[float], env: Env, table: str, rel: str, scale: str,
-             start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None) -> Section:
-    """noise_immunity_low (sense 'low': the pin idles low, the glitch bumps up) or _high (idles high, dips
-    down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F).
-
-    prep: control lines that set every other input's wave (and `order_bad`); t_glitch: when the glitch
-    starts, after the prep has settled; settle: time after the glitch's end to the window's end. The
-    nodes (ngspice vectors such as v(q) or v(xdut.a_891_413#)) must each stay on their side of 50%."""
-    if sense not in ("low", "high"):
-        raise ValueError(f"{table}: sense {sense!r} is not low or high")
-    idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
-    timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
+def _immunity_body(net: str, idle: str, sign: str, nodes: list[str], prep: list[str], timeline: list[str], env: Env,
+                   table: str, start: str | None, pre, static: bool) -> list[str]:
+    """One run at height h: the waves, the transient, the measures and `ok`."""
     meas, oks = [], []
     for k, node in enumerate(nodes):
-        lines, ok = _node_ok(k, node, env)
+        lines, ok = _node_ok(k, node, env, settle=not static)
         meas += lines
         oks.append(ok)
     last = pre[-1][1] if pre else (idle if start is None else start)
     if last != idle:
         raise ValueError(f"{table}: the noisy pin's set-up ends at {last}, not at its idle level {idle}")
-    body = timeline + _run_lines() + prep + glitch_lines(net, idle, sign, table, start, pre)
+    body = timeline + _run_lines() + prep + glitch_lines(net, idle, sign, table, start, pre, static)
     body += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + meas
-    body.append("let ok = " + " and ".join(oks + ["(order_bad eq 0)"]))
+    return body + ["let ok = " + " and ".join(oks + ["(order_bad eq 0)"])]
+
+
+NOISE_STEP_NAMES = ["rel", "conv", "rail", "bad", "passes", "klim"]
+
+
+def immunity_step(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
+                  width: float, load: float, env: Env, table: str, var: str, scale: str,
+                  start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None) -> Section:
+    """The relative time step of the immunity benches (into control variable `var`), from one point of one
+    pin, sense and state: halving the step moves the limit found there by at most one bisection step."""
+    if sense not in ("low", "high"):
+        raise ValueError(f"{table}: sense {sense!r} is not low or high")
+    idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
+    timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
+    body = _immunity_body(net, idle, sign, nodes, prep, timeline, env, table, start, pre, False)
+    text = render("noise_step", table=table, about=about, w=repr(width), c=repr(load), scale=scale,
+                  h0=repr(NOISE_H0), kfull=NOISE_KFULL, kmax=KMAX, kseed=NOISE_KSEED, var=var, body=indent(body, 4))
+    return Section(table, "step", text, NOISE_STEP_NAMES, (1, 1),
+                   dict(meta or {}, var=var, scale=scale, noise=True, width=width, load=load))
+
+
+def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
+             idx1: list[float], idx2: list[float], env: Env, table: str, rel: str, scale: str,
+             start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None,
+             static: bool = False, spread: str | None = None, guard: str | None = None) -> Section:
+    """noise_immunity_low (sense 'low': the pin idles low, the glitch bumps up) or _high (idles high, dips
+    down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F).
+
+    prep: control lines that set every other input's wave (and `order_bad`); t_glitch: when the glitch
+    starts, after the prep has settled; settle: time after the glitch's end to the window's end. The
+    nodes (ngspice vectors such as v(q) or v(xdut.a_891_413#)) must each stay on their side of 50%.
+    static: in place of the triangle, the pin ramps over idx1's time to idle +/- h and holds NOISE_HOLD;
+    only the 50% crossing fails (a held level need not let a node back to its rail). spread: a control
+    variable set to 1 when the first and last loads of one width differ by more than one step (set to 0
+    first); guard: a control variable that must be above 0 for the section to run, else it prints SKIP."""
+    if sense not in ("low", "high"):
+        raise ValueError(f"{table}: sense {sense!r} is not low or high")
+    idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
+    if static:
+        timeline = [f"let tg = {t_glitch}", f"let tstop = tg + w + {NOISE_HOLD!r}"]
+    else:
+        timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
+    body = _immunity_body(net, idle, sign, nodes, prep, timeline, env, table, start, pre, static)
+    if static:
+        shape = (f"the pin ramps to a level h from that rail over the time index_1 and holds it "
+                 f"{NOISE_HOLD * 1e9:g} ns (the static limit)")
+        fail = "a monitored node crossing 50% of vdd from tg to the window's end"
+    else:
+        shape = "a symmetric triangle of height h from that rail, full width at half height w (base 2 w), from tg"
+        fail = ("a monitored node crossing 50% of vdd between tg and the window's end, or not within 10% of its "
+                "rail at the end (tz)")
+    tag = table
+    open_, close = "", ""
+    spread_lines = ""
+    if spread:
+        open_ = f"let {spread} = 0" if (meta or {}).get("first") else ""
+        spread_lines = indent([f"if j eq length({tag}_x2) - 2", f"  if abs({tag}_pk[0] - {tag}_pk[j]) gt 1",
+                               f"    let {spread} = 1", "  end", "end"], 4)
+    if guard:
+        open_ = f"if {guard} gt 0"
+        close = "\n".join(["else", f'  echo "SKIP {table}"', "end"])
     text = render("immunity", table=table, about=about, sense=f"noise_immunity_{sense}",
-                  idle_text="VGND" if sense == "low" else "VPWR", steps=NOISE_STEPS, nodes_text=", ".join(nodes),
-                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=table, scale=scale, rel=rel,
-                  body=indent(body, 6))
+                  idle_text="VGND" if sense == "low" else "VPWR", shape_text=shape, fail_text=fail,
+                  kfull=NOISE_KFULL, kup=NOISE_KUP, kspan=NOISE_KSPAN, nodes_text=", ".join(nodes),
+                  var1="ramp time" if static else "input_noise_width",
+                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=tag, scale=scale, rel=rel,
+                  body=indent(body, 6), open=open_, close=close, spread=spread_lines)
     return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
-                   dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2))
+                   dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2,
+                        static=static, guard=guard))

@@ -40,8 +40,8 @@ def env_of(head: dict, corner) -> B.Env:
 
 def noise_grids(spec, grids: dict, cgrids: dict) -> dict:
     """pin -> (input_noise_width grid s, loads F): noise.widths of the pin's shipped min_pulse_width at its
-    fastest slew (D: the clock's), and the lightest and heaviest load of the CLK->Q grid."""
-    loads = [grids["clk2q"]["index_2"][0], grids["clk2q"]["index_2"][-1]]
+    fastest slew (D: the clock's), and the load grid of the CLK->Q arc (the lightest and heaviest run first)."""
+    loads = list(grids["clk2q"]["index_2"])
     mpw = {spec.clock: max(cgrids["mpw_clock"]["kit"][t][0][0] for t in cgrids["mpw_clock"]["kit"])}
     mpw[spec.data[0]] = mpw[spec.clock]
     if spec.clear:
@@ -49,9 +49,9 @@ def noise_grids(spec, grids: dict, cgrids: dict) -> dict:
     return {pin: (noise.widths(mpw[pin]), loads) for pin in noise.pins(spec)}
 
 
-def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, with_noise: bool = False) -> dict:
-    """The deck of one cell and what is needed to read its results (no simulation); with_noise adds the
-    immunity sections."""
+def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, noise_tables=None) -> dict:
+    """The deck of one cell and what is needed to read its results (no simulation); noise_tables: None (no
+    immunity sections), "all", or a list of (pin, sense)."""
     kit = kit or Kit()
     corner = parse_corner(corner_name)
     spec = cellspec.load(short)
@@ -62,10 +62,13 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, wi
               if CONSTRAINTS[c][0] != "clear" or spec.clear}
     subckt, ports = kit.subckt(short, netlist)
     nodes = noise.monitored(spec, subckt, str(kit.netlist_file(short, netlist)))
-    ngrids = noise_grids(spec, grids, cgrids) if with_noise else None
+    ngrids = None
+    if noise_tables:
+        chosen = None if noise_tables == "all" else [tuple(t) for t in noise_tables]
+        ngrids = {"grids": noise_grids(spec, grids, cgrids), "chosen": chosen}
     sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
                              {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes)
-    text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if with_noise else ())
+    text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if noise_tables else ())
     return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids,
             "sections": sections, "text": text, "hash": results.deck_hash(text),
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
@@ -93,9 +96,9 @@ def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_
     expect = {s.table: (s.shape, s.names) for s in built["sections"]}
     r = session.run(built["text"], folder, spec.name, expect)
     sess = {"max_rss_mb": r.max_rss_mb, "wall_s": r.wall_s, "total_cpu_s": r.total_cpu_s}
-    results.write(keep, built["hash"], r.values, r.transients, r.cpu_s, sess)
+    results.write(keep, built["hash"], r.values, r.transients, r.cpu_s, sess, r.skipped)
     return {"deck_sha256": built["hash"], "values": r.values, "transients": r.transients, "cpu_s": r.cpu_s,
-            "session": sess, "reused": False}
+            "session": sess, "reused": False, "skipped": set(r.skipped)}
 
 
 def _steps(spec, sections, values) -> dict:
@@ -106,6 +109,17 @@ def _steps(spec, sections, values) -> dict:
         got = values.get(s.table, {}).get((0, 0))
         if got is None or any(n not in got for n in s.names):
             raise SimError(spec.name, s.table, (0, 0), "step check printed no complete RES set")
+        if s.meta.get("noise"):
+            if got["rail"] != 0 or got["bad"] != 0:
+                raise SimError(spec.name, s.table, (0, 0), f"the noise step check's point at {s.meta['width'] * 1e9:g} ns "
+                               + ("survives the rail-high glitch" if got["rail"] else "fails without a glitch")
+                               + ", so it cannot judge a time step")
+            if got["conv"] != 1:
+                raise SimError(spec.name, s.table, (0, 0), f"halving the step {int(got['passes'])} times did not keep "
+                               "both sides of the limit's verdicts")
+            out[s.meta["var"]] = {"rel": got["rel"], "dev": 0.0, "passes": int(got["passes"]), "table": s.table,
+                                  "scale": s.meta["scale"], "klim": int(got["klim"])}
+            continue
         if got["conv"] != 1:
             raise SimError(spec.name, s.table, (0, 0), f"halving the step {int(got['passes'])} times did not bring "
                            f"the figures within {100 * B.CONVERGED:g}% (last move {100 * got['dev']:.3g}%)")
@@ -163,10 +177,20 @@ def tables(built: dict, sim: dict) -> dict:
         c = next(s.meta["cload"] for s in sections if s.kind == "search")
         search_step = {"arc": "searches (delay check)", "tstep": steps["rel_delay"],
                        "step_s": _step_range(steps["rel_delay"], [0.0], [c], env)}
+    noise_step = None
+    if "rel_noise" in steps:
+        st = steps["rel_noise"]
+        grid = [(w, c) for t in noise_tables for w in t["index_1"] for c in t["index_2"]]
+        sc = [st["rel"] * min(w, eval(st["scale"], {"__builtins__": {}}, {"c": c})) for w, c in grid]
+        sec = next(s for s in sections if s.table == st["table"])
+        noise_step = {"rel": st["rel"], "passes": st["passes"], "klim": st["klim"], "width": sec.meta["width"],
+                      "load": sec.meta["load"], "pin": sec.meta["pin"], "sense": sec.meta["sense"],
+                      "step_s": (min(sc), max(sc)), "transients": sim["transients"].get(st["table"], 0),
+                      "cpu_s": sim["cpu_s"].get(st["table"], 0.0)}
     step_cost = [s.table for s in sections if s.kind == "step"]
     return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs, "constraints": constraints,
                      "noise": noise_tables},
-            "constraints": creport, "noise": nreport, "search_step": search_step,
+            "constraints": creport, "noise": nreport, "search_step": search_step, "noise_step": noise_step,
             "report": report,
             "step_cost": {"transients": sum(sim["transients"].get(t, 0) for t in step_cost),
                           "cpu_s": sum(sim["cpu_s"].get(t, 0.0) for t in step_cost)}}
@@ -212,40 +236,74 @@ def _constraints(spec, built: dict, sim: dict) -> tuple[list, list]:
 
 
 def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
-    """Immunity tables (lowest over the states per point) of every noisy pin and sense, and their report rows."""
+    """Immunity tables (lowest over the states per point; the inner loads where they ran) of every noisy pin
+    and sense, the static limit, and their report rows."""
     env, values = built["env"], sim["values"]
-    step = env.vdd / 2 ** B.NOISE_STEPS
-    groups: dict[tuple, list] = {}
+    skipped = sim.get("skipped", set())
+    step = env.vdd / B.NOISE_KFULL
+    groups: dict[tuple, dict] = {}
     for s in built["sections"]:
         if s.kind == "immunity":
-            groups.setdefault((s.meta["pin"], s.meta["sense"]), []).append(s)
+            part = "static" if s.meta["static"] else ("inner" if s.meta["guard"] else "outer")
+            groups.setdefault((s.meta["pin"], s.meta["sense"]), {"outer": [], "inner": [], "static": []})[part].append(s)
     out, report = [], []
-    for (pin, sense), secs in groups.items():
-        per = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd, B.NOISE_STEPS) for s in secs]
+    for (pin, sense), g in groups.items():
+        secs = g["outer"]
+        ran = [s for s in g["inner"] if s.table not in skipped]
+        if ran and len(ran) != len(g["inner"]):
+            raise SimError(spec.name, g["inner"][0].table, None, "the inner loads ran in some states and not others")
+        per = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in secs]
+        idx1, idx2 = secs[0].meta["index_1"], list(secs[0].meta["index_2"])
+        if ran:
+            inner = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in ran]
+            loads = sorted(idx2 + list(ran[0].meta["index_2"]))
+            per = [_merge_loads(t, idx2, u, list(ran[0].meta["index_2"]), loads) for t, u in zip(per, inner)]
+            idx2 = loads
         val, win = lowest_over_states([t["value"] for t in per])
         rail = [[per[win[i][j]]["rail"][i][j] for j in range(len(val[0]))] for i in range(len(val))]
-        idx1, idx2 = secs[0].meta["index_1"], secs[0].meta["index_2"]
-        out.append({"pin": pin, "sense": sense, "index_1": idx1, "index_2": idx2, "values": val, "rail": rail})
+        static = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in g["static"]]
+        sval, swin = lowest_over_states([t["value"] for t in static])
+        out.append({"pin": pin, "sense": sense, "index_1": idx1, "index_2": idx2, "values": val, "rail": rail,
+                    "static": sval[0][0]})
         last = [abs(val[-1][j] - val[-2][j]) for j in range(len(idx2))]
-        loads = [abs(row[0] - row[-1]) for row in val]
+        spread = [abs(row[0] - row[-1]) for row in val]
         by_clk = {}
         for s, t in zip(secs, per):
             st = s.meta["state"]
             by_clk.setdefault(st["stored"], {})[st["clk"]] = [row[0] for row in t["value"]]
+        every = secs + g["inner"] + g["static"]
         report.append({"pin": pin, "sense": sense, "shape": (len(idx1), len(idx2)), "states": len(secs),
                        "winners": [noise.state_name(secs[k].meta["state"]) for row in win for k in row],
                        "rail": sum(r for row in rail for r in row),
                        "settled": all(d < step for d in last), "last_move_v": max(last),
-                       "load_spread_v": max(loads), "loads_within_step": all(d <= step for d in loads),
-                       "by_clk": by_clk, "widths": idx1,
-                       "transients": sum(sim["transients"].get(s.table, 0) for s in secs),
-                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in secs)})
+                       "static_v": sval[0][0], "static_state": noise.state_name(g["static"][swin[0][0]].meta["state"]),
+                       "static_rail": static[swin[0][0]]["rail"][0][0],
+                       "widest_above_static_v": min(row for row in val[-1]) - sval[0][0],
+                       "load_spread_v": max(spread), "inner": bool(ran),
+                       "widen": sum(t["widen"] for t in per),
+                       "by_clk": by_clk, "widths": idx1, "loads": idx2,
+                       "transients": sum(sim["transients"].get(s.table, 0) for s in every),
+                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in every),
+                       "static_transients": sum(sim["transients"].get(s.table, 0) for s in g["static"]),
+                       "full_bisection": (B.NOISE_STEPS + 2) * (len(idx1) * len(idx2) + 1) * len(secs)})
     return out, report
+
+
+def _merge_loads(outer: dict, outer_loads: list, inner: dict, inner_loads: list, loads: list) -> dict:
+    """One state's table over the outer and inner loads, columns in the order of `loads`."""
+    col = {c: ("o", j) for j, c in enumerate(outer_loads)}
+    col.update({c: ("i", j) for j, c in enumerate(inner_loads)})
+    src = {"o": outer, "i": inner}
+    out = {"value": [], "rail": [], "widen": outer["widen"] + inner["widen"]}
+    for i in range(len(outer["value"])):
+        out["value"].append([src[col[c][0]]["value"][i][col[c][1]] for c in loads])
+        out["rail"].append([src[col[c][0]]["rail"][i][col[c][1]] for c in loads])
+    return out
 
 
 def run_cell(job: dict) -> dict:
     """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable)."""
-    built = build(job["short"], job["corner"], job["netlist"], with_noise=job.get("noise", False))
+    built = build(job["short"], job["corner"], job["netlist"], noise_tables=job.get("noise"))
     sim = simulate(built, Path(job["folder"]), job["reuse"], job["no_simulate"],
                    Path(job["results_from"]) if job.get("results_from") else None)
     made = tables(built, sim)

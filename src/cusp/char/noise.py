@@ -87,41 +87,93 @@ def waves(spec: CellSpec, pin: str, sense: str, st: dict, tag: str) -> tuple[lis
     return prep, _lvl(start[pin]), pre
 
 
-def section(spec: CellSpec, pin: str, sense: str, st: dict, nodes: list[str], idx1, idx2, env: B.Env, table: str,
-            rel: str) -> B.Section:
+T_GLITCH = "1.6e-9"       # the glitch starts here, plus 3 R C of the output
+T_AFTER = "0.5e-9"        # the window ends this, plus 3 R C, after the glitch's end
+
+
+def _bench(spec: CellSpec, pin: str, sense: str, st: dict, table: str) -> dict:
     prep, start, pre = waves(spec, pin, sense, st, table)
     k3 = 3 * spec.window_kohm * 1e3
-    about = f"noise_immunity_{sense} of {pin}, {state_name(st)}; monitored Q and the stored nodes"
-    return B.immunity(about, pin.lower(), sense, nodes, prep, f"1.6e-9 + {k3!r} * c", f"0.5e-9 + {k3!r} * c",
-                      idx1, idx2, env, table, rel, B._out_scale(spec), start=start, pre=pre,
-                      meta=dict(pin=pin, state=st))
+    return dict(net=pin.lower(), sense=sense, prep=prep, t_glitch=f"{T_GLITCH} + {k3!r} * c",
+                settle=f"{T_AFTER} + {k3!r} * c", start=start, pre=pre)
+
+
+def section(spec: CellSpec, pin: str, sense: str, st: dict, nodes: list[str], idx1, idx2, env: B.Env, table: str,
+            rel: str, static: bool = False, spread: str | None = None, guard: str | None = None,
+            first: bool = False) -> B.Section:
+    b = _bench(spec, pin, sense, st, table)
+    what = "static limit" if static else f"noise_immunity_{sense}"
+    about = f"{what} of {pin}, {state_name(st)}; monitored Q and the stored nodes"
+    return B.immunity(about, b["net"], sense, nodes, b["prep"], b["t_glitch"], b["settle"], idx1, idx2, env, table,
+                      rel, B._out_scale(spec), start=b["start"], pre=b["pre"],
+                      meta=dict(pin=pin, state=st, first=first), static=static, spread=spread, guard=guard)
 
 
 WIDTH0 = 0.02e-9          # s: the narrowest input_noise_width
-WIDTH_END = 5.12e-9       # s: widths double up to here (2^8 x WIDTH0) ...
-WIDTH_SPAN = 3.0          # ... and on until they reach this many times the pin's min_pulse_width
+WIDTH_COUNT = 11          # widths double from WIDTH0 this many times at most (to 20.48 ns) ...
+WIDTH_SPAN = 3.0          # ... and at least until they reach this many times the pin's min_pulse_width
+STEP_WIDTH = 1.28e-9      # s: the width of the noise step check's point (the first chosen table, its first state)
+INNER = 3                 # inner loads, spread evenly over the delay grid, where the outer two differ
 
 
 def widths(mpw: float) -> list[float]:
-    """input_noise_width grid (s): WIDTH0 doubling until a width reaches both WIDTH_END and WIDTH_SPAN x mpw (s).
-    Whether the limit has settled there (the last two widths within one bisection step) is reported."""
+    """input_noise_width grid (s): WIDTH0 doubling WIDTH_COUNT widths, longer where needed to reach
+    WIDTH_SPAN x mpw (s). Whether the limit has settled at the widest (the last two widths within one
+    bisection step) is reported, with the static limit beside it."""
     out = [WIDTH0]
-    while out[-1] < max(WIDTH_END, WIDTH_SPAN * mpw) * (1 - 1e-9):
+    while len(out) < WIDTH_COUNT or out[-1] < WIDTH_SPAN * mpw * (1 - 1e-9):
         out.append(2 * out[-1])
     return out
+
+
+def inner_loads(loads: list[float]) -> list[float]:
+    """INNER loads of a delay grid between its first and last, evenly by position."""
+    n = len(loads) - 1
+    if n < INNER + 1:
+        raise ValueError(f"a load grid of {len(loads)} points has no {INNER} inner loads")
+    return [loads[round(k * n / (INNER + 1))] for k in range(1, INNER + 1)]
 
 
 def pins(spec: CellSpec) -> list[str]:
     return [spec.clock] + list(spec.data[:1]) + ([spec.clear] if spec.clear else [])
 
 
-def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env, rel: str) -> list[B.Section]:
-    """Every noisy pin, sense and state. grids: pin -> (widths s, loads F)."""
-    out = []
-    for pin in pins(spec):
-        idx1, idx2 = grids[pin]
-        for sense in SENSES:
-            for k, st in enumerate(states(spec, pin, sense)):
-                out.append(section(spec, pin, sense, st, nodes, idx1, idx2, env,
-                                   f"noise_{pin.lower()}_{sense}_{k}", rel))
+def _var(pin: str, sense: str) -> str:
+    return f"spread_{pin.lower()}_{sense}"
+
+
+REL = "rel_noise"         # the control variable of the noise step check
+
+
+def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
+             chosen: list[tuple[str, str]] | None = None) -> list[B.Section]:
+    """The noise step check, then per chosen (pin, sense) (default: every pin and sense): every state at the
+    lightest and heaviest load, every state at the inner loads (run only where the outer two differ by more
+    than one step at some width and state) and every state's static limit at the lightest load.
+    grids: pin -> (widths s, delay-grid loads F)."""
+    chosen = chosen or [(p, sn) for p in pins(spec) for sn in SENSES]
+    for pin, sense in chosen:
+        if pin not in pins(spec) or sense not in SENSES:
+            raise ValueError(f"{spec.name}: no noise table {pin} {sense}")
+    pin0, sense0 = chosen[0]
+    idx1, loads = grids[pin0]
+    b = _bench(spec, pin0, sense0, states(spec, pin0, sense0)[0], "step_noise")
+    out = [B.immunity_step(f"noise_immunity_{sense0} of {pin0}, {state_name(states(spec, pin0, sense0)[0])}",
+                           b["net"], sense0, nodes, b["prep"], b["t_glitch"], b["settle"], STEP_WIDTH, loads[0], env,
+                           "step_noise", REL, B._out_scale(spec), start=b["start"], pre=b["pre"],
+                           meta=dict(pin=pin0, sense=sense0))]
+    for pin, sense in chosen:
+        idx1, loads = grids[pin]
+        sts = states(spec, pin, sense)
+        outer, inner = [loads[0], loads[-1]], inner_loads(loads)
+        base = f"noise_{pin.lower()}_{sense}"
+        for k, st in enumerate(sts):
+            out.append(section(spec, pin, sense, st, nodes, idx1, outer, env, f"{base}_{k}", REL,
+                               spread=_var(pin, sense), first=k == 0))
+        for k, st in enumerate(sts):
+            out.append(section(spec, pin, sense, st, nodes, idx1, inner, env, f"{base}_{k}_inner", REL,
+                               guard=_var(pin, sense)))
+        for k, st in enumerate(sts):
+            out.append(section(spec, pin, sense, st, nodes, [B.NOISE_RAMP], [loads[0]], env, f"{base}_{k}_static",
+                               REL, static=True))
     return out

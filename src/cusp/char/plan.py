@@ -90,5 +90,5 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
         tag = _tag("pincap", pin)
         sweeps.append(B.sweep(B.pincap(spec, pin, env, tag), tag, [slew], [cload], env, "rel_pincap"))
     searches = constraint_sections(spec, cgrids, env, cload) if cgrids else []
-    glitches = noise.sections(spec, nodes, ngrids, env, "rel_delay") if ngrids else []
+    glitches = noise.sections(spec, nodes, ngrids["grids"], env, ngrids["chosen"]) if ngrids else []
     return steps + sweeps + searches + glitches

@@ -23,7 +23,8 @@ def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
     missing = [n for n in names if not (out / n).is_file()]
     missing += [f"runs/{s}/results.csv" for s in record["shorts"] if not (out / "runs" / s / "results.csv").is_file()]
     if record.get("noise"):
-        missing += [f"cells/{c}.noise.csv" for c in record["cells"] if not (out / "cells" / f"{c}.noise.csv").is_file()]
+        missing += [f"cells/{c}.noise.csv" for c, sh in zip(record["cells"], record["shorts"])
+                    if sh in record["noise"] and not (out / "cells" / f"{c}.noise.csv").is_file()]
     if missing:
         raise CuspError(f"{out}: {', '.join(missing)} missing; run cusp char and cusp select first")
     if dest.exists():
@@ -36,7 +37,7 @@ def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
         written.append(Path(shutil.copyfile(out / n, dest / n)))
     for cell, short in zip(record["cells"], record["shorts"]):
         written.append(Path(shutil.copyfile(out / "runs" / short / "results.csv", dest / "results" / f"{cell}.csv")))
-        if record.get("noise"):
+        if short in (record.get("noise") or {}):
             written.append(Path(shutil.copyfile(out / "cells" / f"{cell}.noise.csv", dest / "noise" / f"{cell}.noise.csv")))
     written.append(Path(shutil.copyfile(cells_file, dest / "cells.txt")))
     return written

@@ -4,7 +4,9 @@ from __future__ import annotations
 
 from collections import Counter
 
-from cusp.char.benches import CONVERGED, NOISE_STEPS, PASS_RULE
+from cusp.char import noise as N
+from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_STEPS,
+                                PASS_RULE)
 
 
 def winners(names: list[str]) -> str:
@@ -58,33 +60,7 @@ def markdown(record: dict, cells: list[dict]) -> str:
                        f"{t['states']} | {t['transients']:.0f} | {t['cpu_s']:.1f} | {t['full_bisection']} | {t['widen']:.0f} | "
                        f"{winners(t['winners'])} | {free} |")
     if any(c.get("noise") for c in cells):
-        out += ["", "## Noise immunity", "",
-                f"Height by bisection in [0, vdd]: the rail-high glitch first (a pass is written as vdd and counted as "
-                f"rail), then none, then {NOISE_STEPS} halvings (vdd / {2 ** NOISE_STEPS}); the lowest over the pin states "
-                "is written. Failure: Q or a stored node of the cell file crossing 50% of vdd from the glitch on, or not "
-                "back within 10% of its rail at the window's end. CLK at its idle level with the stored value 0 and 1 "
-                "and D opposite; D and RESET_B at both CLK levels and stored 0 and 1. Widths double from 0.02 ns to past "
-                "3x the pin's shipped min_pulse_width (which sets only the extent); loads: the lightest and heaviest of "
-                "the CLK->Q grid. Settled: the last two widths differ by less than one bisection step. Tables of D have "
-                "no output arc to sit in: they are in out/cells/CELL.noise.csv (lib/NETLIST/noise/).", "",
-                "| cell | pin | sense | grid | states | transients | CPU (s) | rail points | settled at the widest (last move, mV) | load spread (mV) | state that won (points) |",
-                "|---|---|---|---|---|---|---|---|---|---|---|"]
-        for c in cells:
-            for t in c.get("noise", []):
-                out.append(f"| {c['short']} | {t['pin']} | {t['sense']} | {t['shape'][0]}x{t['shape'][1]} | {t['states']} | "
-                           f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {t['rail']} | "
-                           f"{'yes' if t['settled'] else 'no'} ({1e3 * t['last_move_v']:.1f}) | {1e3 * t['load_spread_v']:.1f} | "
-                           f"{winners(t['winners'])} |")
-        for c in cells:
-            for t in c.get("noise", []):
-                if t["pin"] == "RESET_B" and 1 in t["by_clk"] and len(t["by_clk"][1]) == 2:
-                    low, high = t["by_clk"][1][0], t["by_clk"][1][1]
-                    top = max(low + high)
-                    below = [n for n in range(len(low)) if min(low[n], high[n]) < top]
-                    k = below[0] if below else len(low) - 1
-                    lo, hi = low[k], high[k]
-                    out += ["", f"{c['short']} RESET_B noise_immunity_{t['sense']} with Q=1 at {t['widths'][k] * 1e9:g} ns, "
-                            f"lightest load: CLK low {lo:.3f} V, CLK high {hi:.3f} V."]
+        out += noise_section(cells)
     out += ["", "## Grid points added to the kit's own indices", ""]
     added = [(c["short"], t["arc"], why) for c in cells for t in c["report"] for why in t["added"]]
     out += [f"- {cell} {arc}: {why}" for cell, arc, why in added] or ["- none"]
@@ -103,3 +79,60 @@ def markdown(record: dict, cells: list[dict]) -> str:
                    f"{s.get('wall_s', 0):.1f} | {s.get('max_rss_mb', 0):.0f} | {'yes' if c['reused'] else 'no'} | "
                    f"{c['deck_sha256'][:16]} |")
     return "\n".join(out) + "\n"
+
+
+def noise_section(cells: list[dict]) -> list[str]:
+    step_mv = 1e3 * 1.8 / 2 ** NOISE_STEPS
+    out = ["", "## Noise immunity", "",
+           f"Height h = k vdd / {2 ** NOISE_STEPS} for a whole k ({step_mv:.2f} mV at 1.8 V), the highest passing k. At the "
+           "narrowest width both ends of [0, vdd] run first (a rail-high pass is written as vdd and counted as rail; a "
+           f"glitch-free failure is an error), then {NOISE_STEPS} halvings. Each wider width starts from the one before "
+           f"at the same load: {NOISE_KUP} steps above its value and {NOISE_KSPAN} below (or twice the last drop), both "
+           "ends first, widening by doubling where an end does not hold its side (counted). The lowest over the pin "
+           "states is written. Failure: Q or a stored node of the cell file crossing 50% of vdd from the glitch on, or "
+           "not back within 10% of its rail at the window's end. CLK at its idle level with the stored value 0 and 1 "
+           "and D opposite; D and RESET_B at both CLK levels and stored 0 and 1. Widths double from 0.02 ns to "
+           f"{N.WIDTH0 * 2 ** (N.WIDTH_COUNT - 1) * 1e9:g} ns ({N.WIDTH_COUNT} widths), longer where 3x the pin's shipped "
+           "min_pulse_width needs it. Loads: the lightest and heaviest of the CLK->Q grid; 3 inner loads of that grid "
+           "are run where those two differ by more than one step at some width and state. Settled: the last two widths "
+           "differ by less than one step at every load. Static limit: the pin ramps to the level over "
+           f"{NOISE_RAMP * 1e9:g} ns and holds it {NOISE_HOLD * 1e9:g} ns, the same 50% criterion, lowest over the states, "
+           "at the lightest load. Tables of D have no output arc to sit in: they are in out/cells/CELL.noise.csv "
+           "(lib/NETLIST/noise/), with every other measured table (marked also_in_liberty).", ""]
+    for c in cells:
+        ns = c.get("noise_step")
+        if ns:
+            lo, hi = ns["step_s"]
+            out.append(f"- {c['short']} noise step check: {ns['pin']} noise_immunity_{ns['sense']} at "
+                       f"{ns['width'] * 1e9:g} ns, {ns['load'] * 1e12:g} pF; relative step {ns['rel']:g} "
+                       f"(limit k = {ns['klim']}; halvings {ns['passes']}), time step {lo * 1e12:.3g} to "
+                       f"{hi * 1e12:.3g} ps over the noise grids; {ns['transients']:.0f} transients, "
+                       f"{ns['cpu_s']:.1f} CPU-s.")
+    out += ["", "| cell | pin | sense | grid | states | transients | CPU (s) | CPU per state (s) | full 9-step count "
+            "| widenings | rail points | settled at the widest (last move, mV) | static limit (V) | widest above static "
+            "(mV) | load spread (mV) | inner loads | state that won (points) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        for t in c.get("noise", []):
+            static = "rail" if t["static_rail"] else f"{t['static_v']:.4f} ({t['static_state']})"
+            out.append(f"| {c['short']} | {t['pin']} | {t['sense']} | {t['shape'][0]}x{t['shape'][1]} | {t['states']} | "
+                       f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {t['cpu_s'] / t['states']:.1f} | "
+                       f"{t['full_bisection']} | {t['widen']} | {t['rail']} | "
+                       f"{'yes' if t['settled'] else 'no'} ({1e3 * t['last_move_v']:.1f}) | {static} | "
+                       f"{1e3 * t['widest_above_static_v']:.1f} | {1e3 * t['load_spread_v']:.1f} | "
+                       f"{'yes' if t['inner'] else 'no'} | {winners(t['winners'])} |")
+    for c in cells:
+        for t in c.get("noise", []):
+            if t["pin"] == "RESET_B" and 1 in t["by_clk"] and len(t["by_clk"][1]) == 2:
+                low, high = t["by_clk"][1][0], t["by_clk"][1][1]
+                top = max(low + high)
+                below = [n for n in range(len(low)) if min(low[n], high[n]) < top]
+                k = below[0] if below else len(low) - 1
+                out += ["", f"{c['short']} RESET_B noise_immunity_{t['sense']} with Q=1, lightest load, CLK low and "
+                        "CLK high side by side (V):", "",
+                        "| input_noise_width (ns) | CLK low | CLK high | high - low (mV) |", "|---|---|---|---|"]
+                for n in range(len(low)):
+                    mark = " (first below the rail)" if n == k else ""
+                    out.append(f"| {t['widths'][n] * 1e9:g}{mark} | {low[n]:.4f} | {high[n]:.4f} | "
+                               f"{1e3 * (high[n] - low[n]):.1f} |")
+    return out

@@ -2,7 +2,7 @@
 
 results.csv: a first line `# deck_sha256 HASH`, then the columns table,i,j,name,value, one row per RES figure
 (value as Python writes a float), and rows with i and j '-' for the session's cost: transients and cpu_s per
-table, and the session's max_rss_mb, wall_s and total_cpu_s under table '-'. A file whose hash differs
+table (and skipped = 1 for a table that printed SKIP), and the session's max_rss_mb, wall_s and total_cpu_s under table '-'. A file whose hash differs
 from the deck's is not reused.
 """
 from __future__ import annotations
@@ -29,8 +29,10 @@ def deck_hash(text: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def write(path, digest: str, values: dict, transients: dict, cpu_s: dict, session: dict) -> None:
-    """values: {table: {(i, j): {name: value}}}; transients, cpu_s: per table; session: {name: value}."""
+def write(path, digest: str, values: dict, transients: dict, cpu_s: dict, session: dict,
+          skipped=frozenset()) -> None:
+    """values: {table: {(i, j): {name: value}}}; transients, cpu_s: per table; session: {name: value};
+    skipped: tables that printed SKIP."""
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
     buf.write(HASH_LINE + digest + "\n")
@@ -42,6 +44,8 @@ def write(path, digest: str, values: dict, transients: dict, cpu_s: dict, sessio
     for table in sorted(transients):
         w.writerow([table, "-", "-", "transients", repr(float(transients[table]))])
         w.writerow([table, "-", "-", "cpu_s", repr(float(cpu_s.get(table, 0.0)))])
+        if table in skipped:
+            w.writerow([table, "-", "-", "skipped", repr(1.0)])
     for name, v in sorted(session.items()):
         w.writerow(["-", "-", "-", name, repr(float(v))])
     path = Path(path)
@@ -69,7 +73,8 @@ def read(path) -> dict:
     rows = list(csv.reader(lines[1:]))
     if not rows or rows[0] != COLUMNS:
         raise ResultsError(f"{path} line 2: header is not {','.join(COLUMNS)}")
-    out = {"deck_sha256": lines[0].split()[2], "values": {}, "transients": {}, "cpu_s": {}, "session": {}}
+    out = {"deck_sha256": lines[0].split()[2], "values": {}, "transients": {}, "cpu_s": {}, "session": {},
+           "skipped": set()}
     for n, row in enumerate(rows[1:], start=3):
         if len(row) != len(COLUMNS):
             raise ResultsError(f"{path} line {n}: {len(row)} fields, not {len(COLUMNS)}")
@@ -83,6 +88,9 @@ def read(path) -> dict:
         if table == "-":
             out["session"][name] = v
         elif i == "-" and j == "-":
+            if name == "skipped" and v == 1.0:
+                out["skipped"].add(table)
+                continue
             if name not in ("transients", "cpu_s"):
                 raise ResultsError(f"{path} line {n}: unknown cost row {name!r}")
             out[name][table] = v

@@ -9,7 +9,7 @@ import json
 import time
 from pathlib import Path
 
-from cusp.char import cellspec, library, pool, report
+from cusp.char import cellspec, library, noise, pool, report
 from cusp.char.assemble import noise_rows_csv
 from cusp.char.cellrun import run_cell
 from cusp.char.corner import parse_corner, read_header
@@ -21,8 +21,37 @@ class CellListError(CuspError):
     """A cell list that is missing, empty or names a cell twice."""
 
 
-def read_cells(path, kit: Kit) -> list[str]:
-    """Short names of the cells a list names, one a line (# starts a comment), in its order."""
+def read_cells(path, kit: Kit, netlist: str | None = None) -> list[str]:
+    """Short names of the cells a list names, in its order."""
+    return [short for short, _ in read_cell_list(path, kit, netlist)]
+
+
+def _noise_choice(word: str, where: str, spec) -> str | list[tuple[str, str]]:
+    """noise=all, or noise=PIN[:SENSE],... (a PIN alone: both senses)."""
+    text = word.split("=", 1)[1]
+    if text == "all":
+        return "all"
+    out = []
+    for item in text.split(","):
+        parts = item.split(":")
+        pin = parts[0]
+        if not pin or len(parts) > 2 or pin not in noise.pins(spec):
+            raise CellListError(f"{where}: {item!r} is not PIN or PIN:SENSE with PIN one of "
+                                f"{', '.join(noise.pins(spec))}")
+        senses = noise.SENSES if len(parts) == 1 else [parts[1]]
+        if senses[0] not in noise.SENSES:
+            raise CellListError(f"{where}: sense {parts[1]!r} is not low or high")
+        for sn in senses:
+            if (pin, sn) in out:
+                raise CellListError(f"{where}: {pin} {sn} is named twice")
+            out.append((pin, sn))
+    return out
+
+
+def read_cell_list(path, kit: Kit, netlist: str | None = None) -> list[tuple[str, object]]:
+    """(short name, noise tables) of every cell a list names, one a line, in its order (# starts a comment).
+    After the name: noise=all or noise=PIN[:SENSE],... measures those immunity tables on every netlist, and
+    noise.NETLIST=... on that netlist only; the noise tables are None where none is named for `netlist`."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -33,14 +62,24 @@ def read_cells(path, kit: Kit) -> list[str]:
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) > 1:
-            raise CellListError(f"{path} line {n}: one cell a line, not {' '.join(words)!r}")
+        where = f"{path} line {n}"
         full = kit.resolve(words[0])
         short = full.split("__", 1)[-1]
-        cellspec.load(short)
-        if short in out:
-            raise CellListError(f"{path} line {n}: {short} is listed twice")
-        out.append(short)
+        spec = cellspec.load(short)
+        if short in [o[0] for o in out]:
+            raise CellListError(f"{where}: {short} is listed twice")
+        choice = None
+        for w in words[1:]:
+            key = w.split("=", 1)[0]
+            if "=" not in w or key not in ["noise"] + [f"noise.{k}" for k in NETLISTS]:
+                raise CellListError(f"{where}: {w!r} is not noise=... or noise.NETLIST=... "
+                                    f"(NETLIST one of {', '.join(NETLISTS)})")
+            got = _noise_choice(w, where, spec)
+            if key == "noise" or key == f"noise.{netlist}":
+                if choice is not None:
+                    raise CellListError(f"{where}: noise tables named twice for the {netlist} netlist")
+                choice = got
+        out.append((short, choice))
     if not out:
         raise CellListError(f"{path}: names no cell")
     return out
@@ -63,11 +102,12 @@ def decks_csv(cells: list[dict]) -> str:
 
 
 NOISE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
-                 "height_v", "rail"]
+                 "height_v", "rail", "also_in_liberty"]
 
 
 def noise_csv(cell: dict, netlist: str) -> str:
-    """out/cells/CELL.noise.csv: the immunity tables of the pins with no output arc (D)."""
+    """out/cells/CELL.noise.csv: every measured immunity table; also_in_liberty says whether the table also
+    stands in the cell's Liberty (the pins with an output arc, CLK and RESET_B), where it is played back."""
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(NOISE_COLUMNS)
@@ -78,26 +118,27 @@ def noise_csv(cell: dict, netlist: str) -> str:
 
 
 def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool = False,
-         no_simulate: bool = False, results_from=None, command: str = "cusp char", noise: bool = False) -> dict:
+         no_simulate: bool = False, results_from=None, command: str = "cusp char") -> dict:
     if netlist not in NETLISTS:
         raise CuspError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
     kit = Kit()
     corner_obj = parse_corner(corner)
     head = read_header(kit, corner_obj)
-    shorts = read_cells(cells_file, kit)
+    listed = read_cell_list(cells_file, kit, netlist)
+    shorts = [short for short, _ in listed]
     out = Path(out)
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     t0 = time.monotonic()
     jobs_list = [dict(short=s, corner=corner, netlist=netlist, folder=str(out / "runs" / s), reuse=reuse,
-                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=noise)
-                 for s in shorts]
+                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=chosen)
+                 for s, chosen in listed]
     cells = pool.run_all(run_cell, jobs_list, jobs)
     fragments = []
     for c in cells:
         spec = cellspec.load(c["short"])
         fragments.append(library.write_fragment(out / "cells" / f"{c['cell']}.lib", spec, c["data"], head,
                                                 corner, netlist))
-        if noise:
+        if c["data"]["noise"]:
             _write(out / "cells" / f"{c['cell']}.noise.csv", noise_csv(c, netlist))
     lib_file = f"{library.library_name(corner)}.lib"
     library.write_merged(fragments, out / "all" / lib_file, head, corner, netlist)
@@ -105,7 +146,8 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
     record = {"command": command, "started": started, "wall_s": time.monotonic() - t0, "jobs": jobs,
               "corner": corner, "netlist": netlist, "cells": [c["cell"] for c in cells],
               "shorts": shorts, "netlist_paths": {c["cell"]: c["netlist_path"] for c in cells},
-              "library": lib_file, "noise": noise, "reused": [c["cell"] for c in cells if c["reused"]],
+              "library": lib_file,
+              "noise": {short: ("all" if ch == "all" else [list(t) for t in ch]) for short, ch in listed if ch}, "reused": [c["cell"] for c in cells if c["reused"]],
               "transients": sum(c["transients"] for c in cells), "cpu_s": sum(c["cpu_s"] for c in cells)}
     _write(out / "char.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
     _write(out / "report.md", report.markdown(record, cells))

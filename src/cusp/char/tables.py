@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import math
 
-from cusp.char.benches import RES_ABS, RES_REL
+from cusp.char.benches import NOISE_KFULL, RES_ABS, RES_REL
 from cusp.errors import SimError
 
 
@@ -143,27 +143,33 @@ def worst_over_states(tables: list[list[list[float]]]) -> tuple[list[list[float]
     return val, win
 
 
-def immunity_table(cell: str, section, res: dict, vdd: float, steps: int) -> dict:
-    """One immunity section -> {'value': 2-D heights (V), 'rail': 2-D bools}. A point whose glitch-free run
-    already fails, or whose bisection did not run its steps, is SimError."""
+def immunity_table(cell: str, section, res: dict, vdd: float) -> dict:
+    """One immunity section -> {'value': 2-D heights (V), 'rail': 2-D bools, 'widen': count}. A point whose
+    glitch-free run already fails, whose bracket did not close to one step, or whose printed value (6
+    digits) is not its passing end is SimError; the height written is the passing end klo vdd / 512."""
     n1, n2 = section.shape
+    kfull = NOISE_KFULL
     vals = [[0.0] * n2 for _ in range(n1)]
     rail = [[False] * n2 for _ in range(n1)]
+    widen = 0
     for i in range(n1):
         for j in range(n2):
             got = _point(cell, section.table, res, i, j, section.names)
             if got["bad"] != 0:
                 raise SimError(cell, section.table, (i, j), "the run without a glitch already fails the criterion")
+            klo, khi = got["klo"], got["khi"]
             if got["rail"] == 1:
-                if abs(got["value"] - vdd) > 1e-6 * vdd:
+                if abs(got["value"] - vdd) > 1e-6 * vdd or klo != kfull:
                     raise SimError(cell, section.table, (i, j), f"rail point with value {got['value']:.6g} V")
                 rail[i][j] = True
-            elif int(round(got["steps"])) != steps:
-                raise SimError(cell, section.table, (i, j), f"{got['steps']:g} halvings, not {steps}")
-            elif not 0 <= got["value"] < vdd:
-                raise SimError(cell, section.table, (i, j), f"height {got['value']:.6g} V outside [0, vdd)")
-            vals[i][j] = got["value"]
-    return {"value": vals, "rail": rail}
+            elif not (0 <= klo < khi <= kfull and khi - klo == 1):
+                raise SimError(cell, section.table, (i, j), f"the bracket ended at k {klo:g}..{khi:g}, not one step")
+            elif abs(got["value"] - klo * vdd / kfull) > 1e-5 * vdd:
+                raise SimError(cell, section.table, (i, j), f"height {got['value']:.6g} V is not the passing end "
+                               f"{klo * vdd / kfull:.6g} V")
+            vals[i][j] = vdd if got["rail"] == 1 else klo * vdd / kfull
+            widen += int(got["widen"])
+    return {"value": vals, "rail": rail, "widen": widen}
 
 
 def lowest_over_states(tables: list) -> tuple[list, list]:

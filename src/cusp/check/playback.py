@@ -49,7 +49,7 @@ TIMEOUT_S = 3600       # one ngspice session
 
 CELLS = resources.files("cusp.cells")
 CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
-               "height_v", "rail"]
+               "height_v", "rail", "also_in_liberty"]
 _TROUBLE = re.compile(r"error|warning|timestep too small", re.I)
 _AXES = ("input_noise_width", "total_output_net_capacitance")
 
@@ -195,8 +195,11 @@ def liberty_tables(lib: Library, head: Header, lib_path) -> list[NoiseTable]:
     return out
 
 
-def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[NoiseTable]:
-    """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V; a missing or garbled file is an error."""
+def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
+               lib_tables: list[NoiseTable] = ()) -> list[NoiseTable]:
+    """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V; a missing or garbled file is an error.
+    A table marked also_in_liberty must equal the library's own group (lib_tables), and is not returned: it
+    is played back from the library."""
     path = Path(path)
     if not path.is_file():
         raise NoiseCheckError(f"noise CSV {path} is not there")
@@ -209,11 +212,12 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[Nois
         raise NoiseCheckError(f"noise CSV {path} holds no rows")
     cells = {c.name for c in lib.cells()}
     grids: dict[tuple[str, str, str], dict[tuple[float, float], float]] = {}
+    placed_of: dict[tuple[str, str, str], str] = {}
     for n, row in enumerate(rows[1:], 2):
         where = f"noise CSV {path} line {n}"
         if len(row) != len(CSV_COLUMNS):
             raise NoiseCheckError(f"{where}: {len(row)} fields, expected {len(CSV_COLUMNS)}")
-        cell, netlist, pin, sense, w, c, h, rail = row
+        cell, netlist, pin, sense, w, c, h, rail, placed = row
         if cell not in cells:
             raise NoiseCheckError(f"{where}: cell {cell!r} is not in the library")
         if netlist != netlist_kind:
@@ -222,6 +226,8 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[Nois
             raise NoiseCheckError(f"{where}: sense {sense!r} is neither low nor high")
         if rail not in ("yes", "no"):
             raise NoiseCheckError(f"{where}: rail {rail!r} is neither yes nor no")
+        if placed not in ("yes", "no"):
+            raise NoiseCheckError(f"{where}: also_in_liberty {placed!r} is neither yes nor no")
         try:
             w, c, h = float(w), float(c), float(h)
         except ValueError:
@@ -232,6 +238,8 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[Nois
         _heights([[h]], head.vdd, where)
         if rail == "yes" and abs(h - head.vdd) > 1e-6 * head.vdd:
             raise NoiseCheckError(f"{where}: rail yes with a height of {h} V, not {head.vdd:g} V")
+        if placed_of.setdefault((cell, pin, sense), placed) != placed:
+            raise NoiseCheckError(f"{where}: also_in_liberty {placed} differs from the table's earlier rows")
         grid = grids.setdefault((cell, pin, sense), {})
         if (w, c) in grid:
             raise NoiseCheckError(f"{where}: a second row at {w} ns, {c} pF")
@@ -246,9 +254,84 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str) -> list[Nois
         pins = read_pins(lib.cell(cell))
         if pin not in pins.inputs:
             raise NoiseCheckError(f"{where}: pin {pin} is not an input pin of the cell")
-        out.append(NoiseTable(cell, pin, sense, "csv", [w * 1e-9 for w in ws], [c * 1e-12 for c in cs],
-                              [[grid[w, c] for c in cs] for w in ws], where))
+        table = NoiseTable(cell, pin, sense, "csv", [w * 1e-9 for w in ws], [c * 1e-12 for c in cs],
+                           [[grid[w, c] for c in cs] for w in ws], where)
+        if placed_of[(cell, pin, sense)] == "yes":
+            _same_as_liberty(table, lib_tables)
+            continue
+        out.append(table)
     return out
+
+
+def _same_as_liberty(t: NoiseTable, lib_tables) -> None:
+    """A CSV table marked also_in_liberty against the library's group of the same cell, pin and sense."""
+    got = [u for u in lib_tables if (u.cell, u.pin, u.sense) == (t.cell, t.pin, t.sense)]
+    if len(got) != 1:
+        raise NoiseCheckError(f"{t.where}: marked also_in_liberty, but the library holds {len(got)} such groups")
+    u = got[0]
+    close = (len(u.widths) == len(t.widths) and len(u.loads) == len(t.loads)
+             and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(u.widths + u.loads, t.widths + t.loads))
+             and all(abs(a - b) <= 1e-6 for ra, rb in zip(u.values, t.values) for a, b in zip(ra, rb)))
+    if not close:
+        raise NoiseCheckError(f"{t.where}: differs from the library's group ({u.where})")
+
+
+# table filters
+
+@dataclass(frozen=True)
+class TableFilter:
+    spec: str              # as given: CELL:PIN or CELL:PIN:SENSE
+    cell: str              # short (dfxtp_4) or full (sky130_fd_sc_hd__dfxtp_4)
+    pin: str
+    sense: str | None      # low | high; None: both
+
+    def matches(self, t: NoiseTable) -> bool:
+        return (self.cell in (t.cell, t.cell.split("__")[-1]) and self.pin == t.pin
+                and self.sense in (None, t.sense))
+
+
+def table_filter(spec: str, where: str = "") -> TableFilter:
+    """CELL:PIN or CELL:PIN:SENSE as a TableFilter; any other number of fields, an empty field, a field with
+    blanks or a sense other than low or high is an error."""
+    at = f"{where}: " if where else ""
+    fields = spec.split(":")
+    if len(fields) not in (2, 3) or any(not f or f.split() != [f] for f in fields):
+        raise NoiseCheckError(f"{at}table filter {spec!r} is not CELL:PIN or CELL:PIN:SENSE")
+    if len(fields) == 3 and fields[2] not in SENSES:
+        raise NoiseCheckError(f"{at}table filter {spec!r}: sense {fields[2]!r} is neither low nor high")
+    return TableFilter(spec, fields[0], fields[1], fields[2] if len(fields) == 3 else None)
+
+
+def read_selection(path) -> list[str]:
+    """The table filters of a selection file, one CELL:PIN or CELL:PIN:SENSE a line; '#' starts a comment,
+    blank lines are skipped. A missing file, one with no filter or a garbled line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseCheckError(f"selection file {path} is not there")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as e:
+        raise NoiseCheckError(f"selection file {path} is not text: {e}") from None
+    specs = []
+    for n, line in enumerate(text.splitlines(), 1):
+        spec = line.split("#", 1)[0].strip()
+        if spec:
+            table_filter(spec, f"selection file {path} line {n}")
+            specs.append(spec)
+    if not specs:
+        raise NoiseCheckError(f"selection file {path} holds no table filter")
+    return specs
+
+
+def select_tables(tables: list[NoiseTable], filters: list[TableFilter], source: str) -> list[NoiseTable]:
+    """The tables that any filter matches, in their order; every table when there is no filter. A filter that
+    matches no table is an error."""
+    if not filters:
+        return tables
+    for f in filters:
+        if not any(f.matches(t) for t in tables):
+            raise NoiseCheckError(f"table filter {f.spec!r} matches no noise table of {source}")
+    return [t for t in tables if any(f.matches(t) for f in filters)]
 
 
 # cell file, netlist and kit
@@ -585,9 +668,11 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
 
 # library
 
-def plan(lib_path, noise_csvs, out_dir, root=".") -> list[CellRun]:
-    """Every cell's deck written to out_dir/CELL/deck.sp, ready to run."""
+def plan(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[CellRun]:
+    """The deck of every cell with a selected table written to out_dir/CELL/deck.sp, ready to run. `only`
+    holds table filters (CELL:PIN or CELL:PIN:SENSE); with none, every table is selected."""
     lib_path = Path(lib_path)
+    filters = [table_filter(spec) for spec in only]
     if not lib_path.is_file():
         raise NoiseCheckError(f"library {lib_path} is not there")
     try:
@@ -596,10 +681,12 @@ def plan(lib_path, noise_csvs, out_dir, root=".") -> list[CellRun]:
         kind, path_of = netlist_of(lib, lib_path, root)
         tables = liberty_tables(lib, head, lib_path)
         for path in noise_csvs:
-            tables += csv_tables(path, lib, head, kind)
+            tables += csv_tables(path, lib, head, kind, [t for t in tables if t.source == "liberty"])
         if not tables:
             raise NoiseCheckError(f"{lib_path} holds no noise_immunity_low or noise_immunity_high table and no "
                                   "noise CSV was given: nothing to check")
+        given = f"{lib_path}" + (f" or of {', '.join(map(str, noise_csvs))}" if noise_csvs else "")
+        tables = select_tables(tables, filters, given)
         models = models_of(head)
         if shutil.which("ngspice") is None:
             raise NoiseCheckError("ngspice is not on PATH: the playback cannot run")
@@ -612,11 +699,12 @@ def plan(lib_path, noise_csvs, out_dir, root=".") -> list[CellRun]:
         raise NoiseCheckError(str(e)) from None
 
 
-def playback(lib_path, noise_csvs, out_dir, root=".") -> list[dict]:
-    """One row a point of every noise table (noise_immunity_low/_high groups of the library, tables of the
-    noise CSVs): the table's own value against the direct bisection there. Decks and logs go to
-    out_dir/CELL/. Bad input, a missing netlist, kit or ngspice is NoiseCheckError."""
-    runs = plan(lib_path, noise_csvs, out_dir, root)
+def playback(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[dict]:
+    """One row a point of every selected noise table (noise_immunity_low/_high groups of the library, tables
+    of the noise CSVs; `only` as in plan): the table's own value against the direct bisection there. Decks and
+    logs go to out_dir/CELL/. Bad input, a filter that matches no table, a missing netlist, kit or ngspice is
+    NoiseCheckError."""
+    runs = plan(lib_path, noise_csvs, out_dir, root, only)
     with ThreadPoolExecutor(max_workers=max(1, min(len(runs), os.cpu_count() or 1))) as pool:
         results = list(pool.map(run_ngspice, runs))
     rows = []
@@ -645,7 +733,11 @@ def worst_errors(rows: list[dict]) -> dict[tuple, float | None]:
     return out
 
 
-def markdown(lib_path, out_dir, rows: list[dict]) -> str:
+def tables_line(only) -> str:
+    return "Tables: " + (f"only {', '.join(dict.fromkeys(only))}." if only else "all tables.")
+
+
+def markdown(lib_path, out_dir, rows: list[dict], only=()) -> str:
     lines = [f"## Noise immunity playback of {lib_path} (run {out_dir})", "",
              "| cell | pin | table | source | point | input_noise_width (ps) | total_output_net_capacitance (fF) "
              "| table (mV) | direct (mV) | rail | error (mV) | limiting state | verdict | reason |",
@@ -660,7 +752,7 @@ def markdown(lib_path, out_dir, rows: list[dict]) -> str:
         text = "not run" if worst is None else f"{worst * 1e3:.1f} mV"
         lines.append(f"- {cell} {pin} noise_immunity_{sense} ({source}): {text}")
     bad = sum(r["verdict"] != "pass" for r in rows)
-    lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail."]
+    lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail.", "", tables_line(only)]
     return "\n".join(lines)
 
 
@@ -672,14 +764,25 @@ def main(argv=None) -> int:
     ap.add_argument("--noise", nargs="+", action="extend", default=[], metavar="CSV", help="CELL.noise.csv files")
     ap.add_argument("-o", "--output", required=True, help="output folder (decks and ngspice logs)")
     ap.add_argument("--root", default=".", help="project root that lib/netlists is under (default: .)")
+    ap.add_argument("--only", action="append", default=[], metavar="SPEC",
+                    help="play back only the tables of CELL:PIN or CELL:PIN:SENSE (CELL short or full, SENSE low "
+                         "or high); repeatable")
+    ap.add_argument("--select", action="append", default=[], metavar="FILE",
+                    help="a file of SPECs as for --only, one a line, '#' starts a comment")
     args = ap.parse_args(argv)
     try:
-        rows = playback(args.lib, args.noise, args.output, args.root)
+        only = args.only + [spec for path in args.select for spec in read_selection(path)]
+        rows = playback(args.lib, args.noise, args.output, args.root, only=only)
     except NoiseCheckError as e:
-        print(f"## Noise immunity playback of {args.lib}\n\nerror: {e}\n")
+        print(f"## Noise immunity playback of {args.lib}\n\nerror: {e}\n\nplayback: FAIL (the check could not run)")
         return 1
-    print(markdown(args.lib, args.output, rows) + "\n")
-    return 1 if any(r["verdict"] != "pass" for r in rows) else 0
+    bad = sum(r["verdict"] != "pass" for r in rows)
+    print(markdown(args.lib, args.output, rows, only) + "\n")
+    if not rows:
+        print("playback: FAIL (no point was played back)")
+        return 1
+    print(f"playback: FAIL ({bad} of {len(rows)} points)" if bad else f"playback: PASS ({len(rows)} points)")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

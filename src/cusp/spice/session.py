@@ -4,6 +4,7 @@ The deck protocol (src/cusp/spice/templates):
   MARK <table>   then the output of `rusage time`, at the start of each table, and `MARK end` last
   TRAN <table>   after each transient
   RES <table> <i> <j> <name> = <value>   one measured figure of point (i, j)
+  SKIP <table>   a table whose guard did not hold: it prints no TRAN and no RES line
   DONE           at the end
 `rusage time` prints ngspice's "Total analysis time (seconds) = X": the wall-clock time spent in
 analyses since the circuit was loaded (a `reset` sets it back to 0). The difference between two
@@ -74,6 +75,7 @@ HARMLESS: list[tuple[re.Pattern, str]] = [
 _RES = re.compile(r"^RES\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*=\s*(.*?)\s*$")
 _MARK = re.compile(r"^MARK\s+(\S+)\s*$")
 _TRAN = re.compile(r"^TRAN\s+(\S+)\s*$")
+_SKIP = re.compile(r"^SKIP\s+(\S+)\s*$")
 _CLOCK = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _INDEX = re.compile(r"\d+")
@@ -85,7 +87,8 @@ END = "end"              # the table name of the last MARK
 class Result:
     """What one session measured and what it cost.
 
-    values: {table: {(i, j): {name: value}}}; transients, elapsed_s, cpu_s: per table;
+    values: {table: {(i, j): {name: value}}}; transients, elapsed_s, cpu_s: per table; skipped: the tables
+    that printed SKIP;
     total_cpu_s: user + system CPU of the ngspice process; wall_s: its wall-clock time;
     max_rss_mb: its peak resident set (MB); log: folder/ngspice.log.
     """
@@ -97,6 +100,7 @@ class Result:
     wall_s: float
     max_rss_mb: float
     log: Path
+    skipped: frozenset = frozenset()
 
 
 def error_line(line: str) -> bool:
@@ -171,6 +175,7 @@ class _Reader:
         self.marks: list[tuple[str, float | None]] = []
         self.table: str | None = None
         self.done = False
+        self.skipped: set[str] = set()
         self.problem: SimError | None = None      # the first one, in log order
 
     def point(self, table: str | None) -> tuple[int, int] | None:
@@ -227,10 +232,31 @@ class _Reader:
         if m:
             if m.group(1) not in self.expect:
                 self.fail(f"TRAN line for a table that was not expected: {where}", table=m.group(1), point=None)
+            elif m.group(1) in self.skipped:
+                self.fail(f"TRAN line in a skipped table: {where}", table=m.group(1), point=None)
             else:
                 self.transients[m.group(1)] += 1
             return
+        m = _SKIP.match(text)
+        if m:
+            name = m.group(1)
+            if name not in self.expect:
+                self.fail(f"SKIP for a table that was not expected: {where}", table=name, point=None)
+            elif name != self.table or self.values[name] or self.transients[name] or name in self.skipped:
+                self.fail(f"SKIP of {name} after its MARK was left, after its runs, or twice: {where}",
+                          table=name, point=None)
+            else:
+                self.skipped.add(name)
+            return
         if text.startswith("RES"):
+            m = _RES.match(text)
+            if m and m.group(1) in self.skipped:
+                ij = (int(m.group(2)), int(m.group(3))) if _INDEX.fullmatch(m.group(2) + m.group(3)) else None
+                self.fail(f"RES line of a skipped table: {where}", table=m.group(1), point=ij)
+                return
+            if self.table in self.skipped:
+                self.fail(f"RES line in a skipped table: {where}")
+                return
             self.res(text, where)
             return
         if text == "DONE":
@@ -288,6 +314,8 @@ def parse(text: str, cell: str, expect: dict, rc: int, cpu: float, wall: float, 
     if not r.done:
         raise SimError(cell, r.table, r.point(r.table), f"no DONE line: the deck did not run to its end (log {log})")
     for table, ((n1, n2), names) in expect.items():
+        if table in r.skipped:
+            continue
         got = r.values[table]
         for i in range(n1):
             for j in range(n2):
@@ -298,7 +326,7 @@ def parse(text: str, cell: str, expect: dict, rc: int, cpu: float, wall: float, 
     ratio = cpu / wall if wall > 0 else 1.0
     return Result(values=r.values, transients=r.transients, elapsed_s=elapsed,
                   cpu_s={t: e * ratio for t, e in elapsed.items()}, total_cpu_s=cpu, wall_s=wall,
-                  max_rss_mb=rss, log=log)
+                  max_rss_mb=rss, log=log, skipped=frozenset(r.skipped))
 
 
 def _elapsed(r: _Reader, cell: str, expect: dict, log: Path) -> dict[str, float]:

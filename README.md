@@ -11,13 +11,15 @@ canonical writer, units and conversion, subset, merge with library `default_*` v
 the cells and pins that inherit them, table lookup), `cusp extract` and `cusp char` with `cusp select`
 for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
 transition tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area,
-pg_pins and the ff group, on the plain and the extracted netlist; noise immunity with `--noise` (not
-yet in the committed run). Not built yet: the noise gate in CI, the other four cells and everything else in
-`signoff/pending`.
+pg_pins and the ff group, on the plain and the extracted netlist; noise_immunity_low and _high of CLK,
+D and RESET_B with the own playback check in CI and two planted faults. Not built yet: propagated noise,
+the other four cells and everything else in `signoff/pending`.
 
 ## Characterisation
 
     cusp char CELLS.txt --corner tt_025C_1v80 --netlist plain|extracted -o OUT [-j N] [--reuse]
+        # CELLS.txt: one cell a line, then optionally noise=all, noise=PIN[:SENSE],... (every netlist)
+        # or noise.NETLIST=... (that netlist only): the immunity tables to measure
     signoff run signoff/measure-NETLIST.toml -D out=...     # measuring run on OUT/all (verdict recorded only)
     cusp select OUT --reference build/signoff/measure-NETLIST/models/reference.tt.csv
 
@@ -52,14 +54,28 @@ means the state has no limit there (recovery and removal with D=0, where capture
 same state), and the report says so. `python -m cusp.check.constraint LIB -o DIR` is the project's
 own check of the written constraints (its own decks).
 
-`cusp char --noise` also measures noise_immunity_low and noise_immunity_high of CLK, D and RESET_B:
-a symmetric triangle from the pin's idle rail (height h, full width at half height w), failing when Q
-or a stored node of the cell file crosses 50% of vdd or is not back within 10% of its rail at the
-window's end; h by bisection in [0, vdd] (rail-high glitch first, then none, then 9 halvings), the
-lowest over the pin states written. CLK's tables go in Q's rising_edge group, RESET_B's in its clear
-group, D's in OUT/cells/CELL.noise.csv. It is not part of `make char` yet (signoff/pending,
-cusp:noise:immunity). `python -m cusp.check.playback LIB --noise CSV -o DIR` replays noise tables
-with its own decks at widths and loads between the grid points.
+Noise immunity (the cells file's noise=...): noise_immunity_low (pin idle low, a bump up) and
+noise_immunity_high (idle high, a dip down) of CLK, D and RESET_B over input_noise_width x
+total_output_net_capacitance. The glitch is a symmetric triangle from the idle rail, height h, full
+width at half height w; a run fails when Q or a stored node of the cell file crosses 50% of vdd after
+the glitch starts, or is not back within 10% of its rail at the window's end. h = k vdd / 512 for a
+whole k: at the narrowest width the rail-high glitch and the glitch-free run go first (a rail-high pass
+is written as vdd and reported as rail; a glitch-free failure is an error), then 9 halvings; each wider
+width starts from the previous width's k at the same load (2 steps above, 32 or twice the last drop
+below), both ends first, widening by doubling where an end does not hold its side. The highest passing
+height is written, the lowest over the pin states: CLK at its idle level with stored 0 and 1 and D
+opposite; D and RESET_B at both CLK levels, stored 0 and 1. Widths double from 0.02 ns to 20.48 ns (11
+widths; longer where 3x the pin's shipped min_pulse_width needs it); loads are the lightest and
+heaviest of the CLK->Q grid, and 3 inner loads of that grid run where those two differ by more than
+one step. The static limit (the pin ramped over 1 ns to a level held 40 ns, the same 50% criterion) is
+reported beside the widest width, with whether the limit has settled there (last two widths within one
+step). A noise step check picks the relative time step: the limit at one point must move by at most
+one step when the step halves. CLK's tables go in Q's rising_edge group and RESET_B's in its clear
+group; OUT/cells/CELL.noise.csv holds every measured table (ns, pF, V; its last column says which
+also stand in the Liberty), which is where D's tables live. `python -m cusp.check.playback LIB --noise
+CSV... -o DIR [--only CELL:PIN[:SENSE]] [--select FILE]` is the project's own check: for each table a
+direct bisection with its own decks in the last width interval, in the first, and at 1.5x the widest
+width (the table clamped there); |table - direct| must be at most 25 mV.
 
 `cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
 (|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
@@ -70,7 +86,8 @@ library names its netlist in its `comment`.
 
 `make char` runs all of this for cells.txt on both netlists and commits the result to lib/plain and
 lib/extracted (the written library, the cell list, char.json with the command, report.md, decks.csv,
-kit_median.csv/.md and each cell's results CSV) and reports/kit-median-tt.md.
+kit_median.csv/.md, each cell's results CSV and noise CSV), reports/kit-median-tt.md,
+reports/constraints-tt.md and reports/noise-tt.md (with the playback of every noise table of lib/extracted).
 
 ## Extracted netlists
 
@@ -97,7 +114,9 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
                   # tests/cases/ci_sample.txt for both netlists into out/ci, signoff on the two
                   # written libraries (signoff/cusp-plain.toml, cusp-extracted.toml), the deck check
                   # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
-                  # the own constraint check on the sample's and lib/'s constraint tables,
+                  # the own constraint check on the sample's and lib/'s constraint tables, the
+                  # own noise playback on the sample and on tests/cases/playback_lib.txt of lib/,
+                  # the [[fault]] entries of committed.toml (tests/faults/*.patch) inside signoff,
                   # each step printing its wall time and CPU-seconds, then prints signoff/pending
     make char     # the committed run: cells.txt on both netlists into out/, then lib/ and reports/
 
