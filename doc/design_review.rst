@@ -43,10 +43,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - noise groups only in an output arc whose related_pin is the noisy pin; D, SCD, SCE, DE and
        dlclkp_2 GATE keep their tables in the cell's noise file; the verdict refuses two tables for
        one pin and sense
-     - partly: ``cusp char --noise`` places CLK's groups in Q's rising_edge group and RESET_B's in
-       its clear group, once per pin and sense, and D's tables in CELL.noise.csv
-       (tests/test_assemble.py, OpenSTA reads it with no warning); sdfxtp_2 not built yet
-       (``cusp:noise:immunity``)
+     - partly: ``cusp char`` places CLK's groups in Q's rising_edge group and RESET_B's in its
+       clear group, once per pin and sense, and keeps D's tables in CELL.noise.csv
+       (tests/test_assemble.py); lib/extracted of make char (2026-12-23) carries them and signoff's
+       liberty check (OpenSTA and Yosys) reads it with no warning in CI (signoff/committed.toml);
+       sdfxtp_2 not built yet (``cusp:liberty:sky130_fd_sc_hd__sdfxtp_2/tt/present``)
    * - O4
      - the printed step model is not the typed formula; the factor-1.5 gate misses on strong
        victims
@@ -74,11 +75,15 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - the grid ends only below the rail (two widths a factor 2 apart within one bisection step),
        never before 3× min_pulse_width; beyond the widest width the static (DC) limit stands
-     - open: widths double from 0.02 ns to 5.12 ns and past 3x min_pulse_width
-       (tests/test_noise_states.py), and the report says whether the limit settled; on dfrtp_1 it
-       had not (last move 38.7 to 73.8 mV); no static limit yet (``cusp:noise:immunity``); playback
-       at widths between grid points and beyond the widest (src/cusp/check/playback.py) is not run
-       on written tables yet (``cusp:noise:playback``)
+     - partly: widths double from 0.02 ns to 20.48 ns (11, a count) and past 3x min_pulse_width
+       (tests/test_noise_states.py: 6.826 ns gives 11 widths, 6.827 ns gives 12); a rail point never
+       ends the grid. The settle rule is not met: last moves 17.6 to 31.6 mV on lib/extracted
+       (reports/noise-tt.md, ``cusp:noise:settle``). The static limit stands beside the widest width
+       as a held level, not a DC sweep (``cusp:noise:static_dc``); the widest value is 17.6 to
+       45.7 mV above it. Playback at 1.5x the widest width, the table clamped, is within 10.5 mV on
+       every table of lib/extracted (make char 2026-12-23) and runs in CI on the sample and on
+       tests/cases/playback_lib.txt; playback of dfxtp_4 CLK at 0.30 ns itself was not run (its
+       points are the last interval, the first interval and beyond the widest)
    * - L2
      - "a failed meas raises SimError" cannot coexist with bisection; the workaround writes
        defaults that playback repeats
@@ -93,7 +98,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        decides from max, min and end values that always succeed, runs the rail-high and the
        glitch-free ends first (a failing glitch-free run is SimError), and a misspelled stored node
        is an error before any run (tests/test_noise_states.py, tests/test_immunity_bench.py,
-       tests/test_tables.py)
+       tests/test_tables.py); the ns-as-ps fault is planted in assemble.py
+       (tests/faults/noise_width_ns_as_ps.patch) and caught by the playback, which reads units
+       through its own code (signoff/committed.toml, faults 2 of 2 caught)
    * - L4
      - the shipped templates hold placeholder indices; subset drops a referenced template
      - del_1_7_7 and vio_3_3_1 carry 1 to 7, swept as 1 to 7 ns and 1 to 7 pF; a subset without
@@ -116,8 +123,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        CPU-s
      - partly: ``make test`` runs ``cusp char`` on tests/cases/ci_sample.txt for both netlists,
        signoff on the sample and on lib/, each step timed (wall and CPU); the clean-clone time on
-       2 cores is in the closing note of the session that ran it; unseen points, the recipe and
-       faults not built yet
+       2 cores is in the closing note of the session that ran it; the sample now holds dfxtp_4's
+       CLK (both senses) and D low immunity tables on the extracted netlist, played back in CI with
+       a fixed selection of lib/, and the two noise faults run inside signoff (about 1 min); unseen
+       points and the recipe not built yet
    * - B2
      - ngspice keeps every transient in memory
      - 2.7 MB per dfxtp_4 transient; sdfxtp_2's 4,000 transients about 15 GB, six cells at once
@@ -135,8 +144,13 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        few steps; time step from a convergence check; a budget per table
      - partly: the time step of each bench comes from a step check (src/cusp/spice/templates/step.sp,
        tests/test_step_check.py); the delay and capacitance tables of both cells cost 202.1 CPU-s
-       (plain) and 141.6 CPU-s (extracted), against 2 CPU-min expected (lib/*/report.md);
-       constraints and immunity not built (``cusp:char:cost``, ``cusp:char:constraints``)
+       (plain) and 141.6 CPU-s (extracted), against 2 CPU-min expected (lib/*/report.md of
+       2026-12-22); immunity at the lightest and heaviest load first, inner loads only where those
+       differ by more than one step (tests/test_immunity_bracket.py), the time step from a noise step
+       check of its own (src/cusp/spice/templates/noise_step.sp), a bracket seeded from the last
+       width; per table the transients, CPU-s, CPU-s a state and the count a fixed 9-step bisection
+       would have spent are in reports/noise-tt.md; one table misses 90 CPU-s a state (extracted
+       dfxtp_4 CLK low, 90.4; ``cusp:char:cost``)
    * - B4
      - three of four faults can be rebuilt only by recharacterising
      - the clock-inverter fault touches every deck; the two assembly faults re-simulate the cell
@@ -145,7 +159,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        ``cusp char --reuse`` re-runs only decks whose text changed
      - partly: results kept keyed by the deck hash (src/cusp/char/results.py); ``cusp char --reuse``
        re-runs only cells whose deck changed (the second ``make char`` of 2026-12-22 reused the
-       plain run's two cells in 1 s); faults not built yet (``cusp:fault:*``)
+       plain run's two cells in 1 s); the two noise faults rebuild lib/extracted from its committed
+       results with ``--reuse --no-simulate`` in seconds inside signoff's copy (``make fault-NAME``);
+       the merge and clock-inverter faults not built yet (``cusp:fault:*``)
    * - B5
      - the first work item was several items
      - item 1 needed parse, write, merge, session, four templates, two searches, noise placement
@@ -181,8 +197,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        --reuse --no-simulate`` (fails on a hash that differs from lib/NETLIST/results), re-assembles
        lib/ from the committed results and runs signoff/committed.toml and committed-plain.toml
        with ``[[rebuilt]]``; tests/test_deck_hash.py (a changed sweep template fails, an unchanged
-       tree passes); the own constraint check runs on lib/extracted in CI (``make ci-constraint``);
-       unseen points and playback on lib/ not built yet (``cusp:check:committed_lib``)
+       tree passes); the own constraint check runs on lib/extracted in CI (``make ci-constraint``),
+       and the own noise playback on tests/cases/playback_lib.txt, which covers both cells of
+       lib/extracted (``make ci-playback``); unseen points not built yet (``cusp:check:committed_lib``)
    * - U4
      - constraints and immunity not taken at the worst side state
      - sdfxtp_2 SCE setup differs for D=0/SCD=1 and D=1/SCD=0; dfrtp_1 RESET_B dip differs with
@@ -193,7 +210,11 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - partly: constraints over every side state of the cell file (src/cusp/char/plan.py; dfrtp_1
        recovery and removal with D at both levels), largest per point over the states that have a
        limit (tests/test_tables.py, both orders), the winning state per table in reports/constraints-tt.md;
-       immunity not built yet (``cusp:noise:side_states_and_clk_levels``)
+       immunity at CLK's idle level with stored 0 and 1, D and RESET_B at both CLK levels and stored
+       0 and 1, the lowest written and the winner per table in reports/noise-tt.md
+       (tests/test_noise_states.py, tests/test_tables.py, both orders); dfrtp_1 RESET_B dip with Q=1:
+       CLK low and high agree within 3.5 mV at every width on lib/extracted (reports/noise-tt.md),
+       so the two CLK levels did not differ here
    * - U5
      - pooling transitions with delays hides a missed clock-to-Q
      - dfxtp_4 CLK→Q rise: delay 30.7%, transition 16.0%, pooled 26.1%; a 30% delay median can pass
@@ -234,7 +255,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        signoff/cusp-extracted.toml and committed.toml simulate lib/netlists/{cell}.spice, the
        file char simulated; the own constraint check (src/cusp/check/constraint.py, its own template)
        reads the netlist the library's comment names by path (tests/test_check_constraint.py; in CI on
-       the sample and lib/); the unseen-point check not built yet (``cusp:check:unseen``)
+       the sample and lib/), and so does the noise playback (src/cusp/check/playback.py, its own
+       template; tests/test_check_playback.py; in CI on the sample and lib/); the unseen-point check
+       not built yet (``cusp:check:unseen``)
    * - R2
      - the plain library holds no flip-flop, yet mapping, paths and bump run on every written
        library
@@ -258,7 +281,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        doubling, count the runs (reports/constraints-tt.md) and leave a full range whose low end passes
        as "no limit" in that state; tests/test_search_bracket.py (a seeded start that must widen, one
        that need not, a full-range high end that fails: SimError, a low end that passes: no limit);
-       the rail pass of immunity not built yet (``cusp:noise:immunity``)
+       the immunity bisection returns vdd flagged rail on a rail-high pass and seeds each width
+       from the last, widening by doubling with the widenings counted (reports/noise-tt.md);
+       tests/test_immunity_bracket.py (a seeded start that must widen and equals a full-range run, a
+       rail pass, a glitch-free failure: SimError)
    * - R4
      - the GATE offset grid reads the limit up to 14% high and hides it from checks that share it
      - capture window about 5 ps; a triangle w/8 off its peak is at 7/8 height: about 100 mV at a
@@ -266,8 +292,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - golden-section refinement of the offset to 1 ps; playback also at offsets between the
        grid's (the plan, section 6.4)
-     - not built yet (``cusp:noise:gate_immunity``, ``cusp:noise:playback``): playback of dlclkp_2
-       GATE at an off-grid offset
+     - not built yet (``cusp:noise:gate_immunity``): playback of dlclkp_2 GATE at an off-grid
+       offset (the playback of flip-flop tables runs in CI)
    * - R5
      - the deck-hash check cannot see a change in assembly code
      - the high/low swap lands in assemble.py; deck texts unchanged, hashes match, lib/ stale
@@ -277,7 +303,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - handled for changes over signoff's ``[[rebuilt]]`` tolerance (1% or 0.5 ps): a run on a
        copy with pin capacitance written as rise + fall in assemble.py (2x) failed ``rebuilt`` on
        all five pins (2026-12-22); the same copy with max(rise, fall) in place of the mean (under
-       1%) passed it, so an assembly change below 1% is not caught
+       1%) passed it, so an assembly change below 1% is not caught; the high/low swap in
+       assemble.py is a ``[[fault]]`` of signoff/committed.toml, caught by the own playback on the
+       re-assembled library (dfxtp_4 CLK low: 196.9 mV off at 1.5x the widest width)
 
 Held on reading
 ---------------

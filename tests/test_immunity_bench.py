@@ -38,3 +38,12 @@ def test_a_node_already_failing_without_glitch_is_bad(tmp_path):
     prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.9 1 0.9 ]"]
     got = _run(tmp_path, "high", ["v(d)"], prep)
     assert got["bad"] == 1
+
+
+@pytest.mark.parametrize("level, ok", [(0.17, True), (0.19, False), (1.63, True), (1.61, False)])
+def test_settle_rule_just_inside_and_just_past_10pct_of_a_rail(tmp_path, level, ok):
+    # v(d) held at a level: within 10% of its rail (0.18 V, 1.62 V) it passes every height (rail), past it the
+    # glitch-free run already fails (bad)
+    prep = ["let order_bad = 0", f"alter @v_d[pwl] = [ 0 {level} 1 {level} ]"]
+    got = _run(tmp_path, "low", ["v(d)"], prep)
+    assert (got["rail"], got["bad"]) == ((1, 0) if ok else (0, 1))

@@ -221,7 +221,7 @@ def test_skip_after_the_tables_res_lines(tmp_path):
 
 def test_res_line_after_skip(tmp_path):
     msg = fails(tmp_path, skip_deck(after='echo "RES t2 0 0 x = 1"'), "t2", (0, 0), EXPECT_SKIP)
-    assert "RES line in a skipped table" in msg
+    assert "RES line of a skipped table" in msg
 
 
 def test_res_line_of_a_skipped_table_after_the_next_mark(tmp_path):
