@@ -7,6 +7,8 @@ from cusp.liberty.model import Complex, Library, Value
 from cusp.liberty.parse import parse_file
 from cusp.liberty.write import write_file
 
+import libedit
+
 ROOT = Path(__file__).resolve().parents[1]
 # written by `cusp char` (dfxtp_4, extracted netlist, tt_025C_1v80); Q keeps only its CLK->Q cell_rise (the load)
 LIB = ROOT / "tests/cases/check/constraint_dfxtp_4.lib"
@@ -14,11 +16,7 @@ VDD = 1.8
 
 
 def edited(tmp_path, name, edit):
-    group = parse_file(LIB)
-    edit(Library(group))
-    path = tmp_path / name
-    write_file(group, path)
-    return path
+    return libedit.edited(LIB, tmp_path, name, edit)
 
 
 def timing(lib, pin, timing_type):

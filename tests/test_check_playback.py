@@ -5,7 +5,8 @@ import pytest
 from cusp.check import playback as P
 from cusp.liberty.model import Group, Library, Value
 from cusp.liberty.parse import parse_file
-from cusp.liberty.write import write_file
+
+import libedit
 
 ROOT = Path(__file__).resolve().parents[1]
 # noise_immunity_low of dfxtp_4 CLK from the check's own bisection at its grid points (see the file's comment)
@@ -17,11 +18,7 @@ HIGH = [[1.29375, 1.29375], [1.18125, 1.18125], [1.1109375, 1.1109375]]
 
 
 def edited(tmp_path, name, edit):
-    group = parse_file(LIB)
-    edit(Library(group))
-    path = tmp_path / name
-    write_file(group, path)
-    return path
+    return libedit.edited(LIB, tmp_path, name, edit)
 
 
 def q_timing(lib):

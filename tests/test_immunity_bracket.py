@@ -100,7 +100,7 @@ def test_glitch_free_failure_at_every_width_is_bad(tmp_path):
 def test_inner_loads_run_only_where_the_outer_loads_differ(tmp_path, subckt, node, runs):
     # v(q) through R-C: the limit moves with the load; v(clk) is the pin itself: the same at every load
     outer = _imm([0.5e-9], loads=[0.5e-12, 0.05e-12], nodes=[node], table="outer", spread="spread_x",
-                 meta={"first": True})
+                 reset_spread=True)
     inner = _imm([0.5e-9], loads=[0.2e-12], nodes=[node], table="inner", guard="spread_x")
     r = _run(tmp_path, [outer, inner], subckt=subckt)
     ks = [r.values["outer"][(0, j)]["klo"] for j in range(2)]

@@ -573,7 +573,8 @@ def immunity_step(about: str, net: str, sense: str, nodes: list[str], prep: list
 def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
              idx1: list[float], idx2: list[float], env: Env, table: str, rel: str, scale: str,
              start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None,
-             static: bool = False, spread: str | None = None, guard: str | None = None) -> Section:
+             static: bool = False, spread: str | None = None, guard: str | None = None,
+             reset_spread: bool = False) -> Section:
     """noise_immunity_low (sense 'low': the pin idles low, the glitch bumps up) or _high (idles high, dips
     down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F).
 
@@ -583,7 +584,7 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
     static: in place of the triangle, the pin ramps over idx1's time to idle +/- h and holds NOISE_HOLD;
     only the 50% crossing fails (a held level need not let a node back to its rail). spread: a control
     variable set to 1 when the first and last loads of one width differ by more than one step (set to 0
-    first); guard: a control variable that must be above 0 for the section to run, else it prints SKIP."""
+    first where reset_spread); guard: a control variable that must be above 0 for the section to run, else it prints SKIP."""
     if sense not in ("low", "high"):
         raise ValueError(f"{table}: sense {sense!r} is not low or high")
     idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
@@ -600,12 +601,11 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
         shape = "a symmetric triangle of height h from that rail, full width at half height w (base 2 w), from tg"
         fail = ("a monitored node crossing 50% of vdd between tg and the window's end, or not within 10% of its "
                 "rail at the end (tz)")
-    tag = table
     open_, close = "", ""
     spread_lines = ""
     if spread:
-        open_ = f"let {spread} = 0" if (meta or {}).get("first") else ""
-        spread_lines = indent([f"if j eq length({tag}_x2) - 2", f"  if abs({tag}_pk[0] - {tag}_pk[j]) gt 1",
+        open_ = f"let {spread} = 0" if reset_spread else ""
+        spread_lines = indent([f"if j eq length({table}_x2) - 2", f"  if abs({table}_pk[0] - {table}_pk[j]) gt 1",
                                f"    let {spread} = 1", "  end", "end"], 4)
     if guard:
         open_ = f"if {guard} gt 0"
@@ -614,7 +614,7 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
                   idle_text="VGND" if sense == "low" else "VPWR", shape_text=shape, fail_text=fail,
                   kfull=NOISE_KFULL, kup=NOISE_KUP, kspan=NOISE_KSPAN, nodes_text=", ".join(nodes),
                   var1="ramp time" if static else "input_noise_width",
-                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=tag, scale=scale, rel=rel,
+                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=table, scale=scale, rel=rel,
                   body=indent(body, 6), open=open_, close=close, spread=spread_lines)
     return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
                    dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2,

@@ -100,13 +100,14 @@ def _bench(spec: CellSpec, pin: str, sense: str, st: dict, table: str) -> dict:
 
 def section(spec: CellSpec, pin: str, sense: str, st: dict, nodes: list[str], idx1, idx2, env: B.Env, table: str,
             rel: str, static: bool = False, spread: str | None = None, guard: str | None = None,
-            first: bool = False) -> B.Section:
+            reset_spread: bool = False) -> B.Section:
     b = _bench(spec, pin, sense, st, table)
     what = "static limit" if static else f"noise_immunity_{sense}"
     about = f"{what} of {pin}, {state_name(st)}; monitored Q and the stored nodes"
     return B.immunity(about, b["net"], sense, nodes, b["prep"], b["t_glitch"], b["settle"], idx1, idx2, env, table,
                       rel, B._out_scale(spec), start=b["start"], pre=b["pre"],
-                      meta=dict(pin=pin, state=st, first=first), static=static, spread=spread, guard=guard)
+                      meta=dict(pin=pin, state=st), static=static, spread=spread, guard=guard,
+                      reset_spread=reset_spread)
 
 
 WIDTH0 = 0.02e-9          # s: the narrowest input_noise_width
@@ -156,7 +157,7 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
         if pin not in pins(spec) or sense not in SENSES:
             raise ValueError(f"{spec.name}: no noise table {pin} {sense}")
     pin0, sense0 = chosen[0]
-    idx1, loads = grids[pin0]
+    loads = grids[pin0][1]
     b = _bench(spec, pin0, sense0, states(spec, pin0, sense0)[0], "step_noise")
     out = [B.immunity_step(f"noise_immunity_{sense0} of {pin0}, {state_name(states(spec, pin0, sense0)[0])}",
                            b["net"], sense0, nodes, b["prep"], b["t_glitch"], b["settle"], STEP_WIDTH, loads[0], env,
@@ -169,7 +170,7 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
         base = f"noise_{pin.lower()}_{sense}"
         for k, st in enumerate(sts):
             out.append(section(spec, pin, sense, st, nodes, idx1, outer, env, f"{base}_{k}", REL,
-                               spread=_var(pin, sense), first=k == 0))
+                               spread=_var(pin, sense), reset_spread=k == 0))
         for k, st in enumerate(sts):
             out.append(section(spec, pin, sense, st, nodes, idx1, inner, env, f"{base}_{k}_inner", REL,
                                guard=_var(pin, sense)))

@@ -5,10 +5,8 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections.abc import Callable
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,7 +45,6 @@ TIMEOUT_S = 3600       # one ngspice session
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 _EXTRACTED = re.compile(r"^cusp char: netlist extracted, lib/netlists/CELL\.spice of each cell")
 _PLAIN = re.compile(r"^cusp char: netlist plain, the kit's (\S+?\.spice)\.")
-_TROUBLE = re.compile(r"error|warning|failed|timestep too small", re.I)
 NOT_APPLIED = "cannot be applied: the pulse is narrower than its ramps"
 
 
@@ -259,23 +256,37 @@ def _pdk_root() -> Path:
     return Path(root)
 
 
-def comment_netlist(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
-    """('extracted' | 'plain', cell -> netlist path) from the library's comment; also checks that the
-    comment states the pass rule this check implements."""
+def netlist_of(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
+    """('extracted' | 'plain', cell -> netlist path) from the library's comment."""
     c = lib.get("comment")
     text = c.as_str() if c is not None else ""
     if _EXTRACTED.match(text):
-        kind, path_of = "extracted", (lambda cell: Path(root) / "lib" / "netlists" / f"{cell}.spice")
-    elif (m := _PLAIN.match(text)):
+        return "extracted", (lambda cell: Path(root) / "lib" / "netlists" / f"{cell}.spice")
+    if (m := _PLAIN.match(text)):
         raw = m.group(1)
         if not raw.startswith("$PDK_ROOT/") or "$" in raw[1:]:
             raise ConstraintCheckError(f"{lib_path}: the comment's netlist {raw} is not under $PDK_ROOT")
         path = _pdk_root() / raw[len("$PDK_ROOT/"):]
-        kind, path_of = "plain", (lambda cell: path)
-    else:
-        raise ConstraintCheckError(f"{lib_path}: the library comment names no netlist (expected 'cusp char: "
-                                   f"netlist extracted, ...' or 'cusp char: netlist plain, ...'); it reads "
-                                   f"{text[:80]!r}")
+        return "plain", (lambda cell: path)
+    raise ConstraintCheckError(f"{lib_path}: the library comment names no netlist (expected 'cusp char: netlist "
+                               f"extracted, ...' or 'cusp char: netlist plain, ...'); it reads {text[:80]!r}")
+
+
+def models_of(head: Header) -> Path:
+    """The kit's device models, which must hold the corner's section."""
+    models = _pdk_root() / MODELS
+    if not models.is_file():
+        raise ConstraintCheckError(f"device models {models} are not there")
+    if not re.search(rf"^\.lib\s+{head.section}\s*$", models.read_text(), re.M | re.I):
+        raise ConstraintCheckError(f"device models {models} have no section {head.section} (from {head.corner})")
+    return models
+
+
+def comment_netlist(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
+    """netlist_of the library; also checks that the comment states the pass rule this check implements."""
+    kind, path_of = netlist_of(lib, lib_path, root)
+    c = lib.get("comment")
+    text = c.as_str() if c is not None else ""
     _, sep, rule = text.partition(" Constraints: ")
     if not sep or " ".join(rule.split()) != " ".join(PASS_RULE.split()):
         raise ConstraintCheckError(f"{lib_path}: the library comment does not state the pass rule this check "
@@ -468,27 +479,10 @@ def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
 
 # ngspice output
 
-def session_trouble(text: str) -> list[str]:
-    """ngspice lines naming an error, a warning, a failure or a time step too small."""
-    return [ln.strip() for ln in text.splitlines() if _TROUBLE.search(ln) and not ln.startswith("CHK")]
-
-
 def read_session(text: str, rc: int | None, probes: list[Probe]) -> dict[str, dict[str, float]]:
-    """The figures of every probe; any trouble line, a non-zero exit, or a missing CHK line is an error."""
-    if rc != 0:
-        raise ConstraintCheckError(f"ngspice exited with {rc}")
-    trouble = session_trouble(text)
-    if trouble:
-        raise ConstraintCheckError(f"ngspice printed {trouble[0]!r}" +
-                                   (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
-    got = chk.read_chk(text, ConstraintCheckError)
-    if "end" not in got:
-        raise ConstraintCheckError("ngspice output has no 'CHK end' line: the session stopped early")
-    for p in probes:
-        missing = [n for n in p.names if n not in got.get(p.name, {})]
-        if missing:
-            raise ConstraintCheckError(f"ngspice output has no CHK line for {p.name} {', '.join(missing)}")
-    return got
+    """The figures of every probe; a time-out, any trouble line, a non-zero exit, or a missing CHK line is an
+    error."""
+    return chk.read_session(text, rc, {p.name: p.names for p in probes}, ConstraintCheckError)
 
 
 # verdicts
@@ -577,18 +571,24 @@ class CellRun:
     log: Path | None = None
 
 
-def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kind: str, models: Path,
-              folder: Path, lib_name: str) -> CellRun:
-    pins = read_pins(cell)
-    ports, subckt = read_subckt(netlist, cell.name)
+def matched_subckt(netlist: Path, cell: str, pins: Pins) -> tuple[list[str], str]:
+    """read_subckt of the cell, whose ports must be exactly the Liberty cell's signal pins and pg_pins."""
+    ports, subckt = read_subckt(netlist, cell)
     signal = set(pins.inputs) | {pins.out}
     for port in ports:
         if port not in signal and port not in pins.supplies:
-            raise ConstraintCheckError(f"{netlist}: port {port} of {cell.name} is neither a signal pin nor a "
+            raise ConstraintCheckError(f"{netlist}: port {port} of {cell} is neither a signal pin nor a "
                                        "pg_pin of the Liberty cell")
     missing = [p for p in list(signal) + list(pins.supplies) if p not in ports]
     if missing:
-        raise ConstraintCheckError(f"{netlist}: .subckt {cell.name} lacks the Liberty pins {', '.join(missing)}")
+        raise ConstraintCheckError(f"{netlist}: .subckt {cell} lacks the Liberty pins {', '.join(missing)}")
+    return ports, subckt
+
+
+def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kind: str, models: Path,
+              folder: Path, lib_name: str) -> CellRun:
+    pins = read_pins(cell)
+    ports, subckt = matched_subckt(netlist, cell.name, pins)
     cload = load_cap(lib, cell, pins, head)
     found = spots(lib, cell, head)
     probes: list[Probe] = []
@@ -643,19 +643,6 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
     return CellRun(cell.name, found, probes, folder, head.vdd)
 
 
-def run_ngspice(run: CellRun) -> tuple[int | None, str]:
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=env, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        return None, f"ngspice did not finish within {TIMEOUT_S} s"
-    text = done.stdout + done.stderr
-    run.log = run.folder / "ngspice.log"
-    run.log.write_text(text)
-    return done.returncode, text
-
-
 def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
     runnable = [p for p in run.probes if p.placed is not None]
     try:
@@ -693,12 +680,7 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
     if not cells:
         raise ConstraintCheckError(f"{lib_path} holds no rise_constraint or fall_constraint table: nothing to check")
     kind, path_of = comment_netlist(lib, lib_path, root)
-    models = _pdk_root() / MODELS
-    if not models.is_file():
-        raise ConstraintCheckError(f"device models {models} are not there")
-    if not re.search(rf"^\.lib\s+{head.section}\s*$", models.read_text(), re.M | re.I):
-        raise ConstraintCheckError(f"device models {models} have no section {head.section} "
-                                   f"(from {head.corner})")
+    models = models_of(head)
     if shutil.which("ngspice") is None:
         raise ConstraintCheckError("ngspice is not on PATH: the check cannot run")
     try:
@@ -706,10 +688,10 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
                 for c in cells]
     except LibertyError as e:
         raise ConstraintCheckError(f"{lib_path}: {e}") from None
-    with ThreadPoolExecutor(max_workers=max(1, min(len(runs), os.cpu_count() or 1))) as pool:
-        results = list(pool.map(run_ngspice, runs))
+    results = chk.run_decks([run.folder for run in runs], TIMEOUT_S)
     rows = []
     for run, (rc, text) in zip(runs, results):
+        run.log = run.folder / "ngspice.log"
         rows += judge_cell(run, rc, text)
     return rows
 

@@ -3,21 +3,16 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tomllib
-from collections.abc import Callable
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
 from cusp.check import chk
-from cusp.check.constraint import (_EXTRACTED, _PLAIN, MODELS, ConstraintCheckError, Header, Pins, _pdk_root,
-                                   read_header, read_pins, read_subckt)
+from cusp.check.constraint import (ConstraintCheckError, Header, Pins, matched_subckt, models_of, netlist_of,
+                                   read_header, read_pins)
 from cusp.errors import CuspError
 from cusp.liberty.errors import LibertyError
 from cusp.liberty.model import Cell, Library, Table
@@ -50,7 +45,6 @@ TIMEOUT_S = 3600       # one ngspice session
 CELLS = resources.files("cusp.cells")
 CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
                "height_v", "rail", "also_in_liberty"]
-_TROUBLE = re.compile(r"error|warning|timestep too small", re.I)
 _AXES = ("input_noise_width", "total_output_net_capacitance")
 
 
@@ -355,31 +349,6 @@ def cell_file(cell: str) -> tuple[list[str], float]:
     return nodes, float(kohm)
 
 
-def netlist_of(lib: Library, lib_path, root) -> tuple[str, Callable[[str], Path]]:
-    """('extracted' | 'plain', cell -> netlist path) from the library's comment."""
-    c = lib.get("comment")
-    text = c.as_str() if c is not None else ""
-    if _EXTRACTED.match(text):
-        return "extracted", (lambda cell: Path(root) / "lib" / "netlists" / f"{cell}.spice")
-    if (m := _PLAIN.match(text)):
-        raw = m.group(1)
-        if not raw.startswith("$PDK_ROOT/") or "$" in raw[1:]:
-            raise NoiseCheckError(f"{lib_path}: the comment's netlist {raw} is not under $PDK_ROOT")
-        path = _pdk_root() / raw[len("$PDK_ROOT/"):]
-        return "plain", (lambda cell: path)
-    raise NoiseCheckError(f"{lib_path}: the library comment names no netlist (expected 'cusp char: netlist "
-                          f"extracted, ...' or 'cusp char: netlist plain, ...'); it reads {text[:80]!r}")
-
-
-def models_of(head: Header) -> Path:
-    models = _pdk_root() / MODELS
-    if not models.is_file():
-        raise NoiseCheckError(f"device models {models} are not there")
-    if not re.search(rf"^\.lib\s+{head.section}\s*$", models.read_text(), re.M | re.I):
-        raise NoiseCheckError(f"device models {models} have no section {head.section} (from {head.corner})")
-    return models
-
-
 # stimuli
 
 def states(pins: Pins, noisy: str, sense: str) -> list[dict[str, int]]:
@@ -530,29 +499,13 @@ def point_lines(p: Point, pins: Pins, probes: list[str], kohm: float, vdd: float
 
 # ngspice output
 
-def session_trouble(text: str) -> list[str]:
-    """ngspice lines naming an error, a warning or a time step too small."""
-    return [ln.strip() for ln in text.splitlines() if _TROUBLE.search(ln) and not ln.startswith("CHK")]
+CHK_NAMES = ["height", "rail", "bad", "state", "runs"]
 
 
 def read_session(text: str, rc: int | None, tags: list[str]) -> dict[str, dict[str, float]]:
-    """The figures of every point; any trouble line, a non-zero exit, or a missing CHK line is an error."""
-    if rc is None:
-        raise NoiseCheckError(text)
-    if rc != 0:
-        raise NoiseCheckError(f"ngspice exited with {rc}")
-    trouble = session_trouble(text)
-    if trouble:
-        raise NoiseCheckError(f"ngspice printed {trouble[0]!r}" +
-                              (f" and {len(trouble) - 1} more such lines" if len(trouble) > 1 else ""))
-    got = chk.read_chk(text, NoiseCheckError)
-    if "end" not in got:
-        raise NoiseCheckError("ngspice output has no 'CHK end' line: the session stopped early")
-    for tag in tags:
-        missing = [n for n in ("height", "rail", "bad", "state", "runs") if n not in got.get(tag, {})]
-        if missing:
-            raise NoiseCheckError(f"ngspice output has no CHK line for {tag} {', '.join(missing)}")
-    return got
+    """The figures of every point; a time-out, any trouble line, a non-zero exit, or a missing CHK line is an
+    error."""
+    return chk.read_session(text, rc, {tag: CHK_NAMES for tag in tags}, NoiseCheckError)
 
 
 # one cell
@@ -570,15 +523,7 @@ class CellRun:
 def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], netlist: Path, netlist_kind: str,
               models: Path, folder: Path, lib_name: str) -> CellRun:
     pins = read_pins(cell)
-    ports, subckt = read_subckt(netlist, cell.name)
-    signal = set(pins.inputs) | {pins.out}
-    for port in ports:
-        if port not in signal and port not in pins.supplies:
-            raise NoiseCheckError(f"{netlist}: port {port} of {cell.name} is neither a signal pin nor a pg_pin "
-                                  "of the Liberty cell")
-    missing = [p for p in list(signal) + list(pins.supplies) if p not in ports]
-    if missing:
-        raise NoiseCheckError(f"{netlist}: .subckt {cell.name} lacks the Liberty pins {', '.join(missing)}")
+    ports, subckt = matched_subckt(netlist, cell.name, pins)
     nodes, kohm = cell_file(cell.name)
     words = set(subckt.split())
     absent = [n for n in nodes if n not in words]
@@ -612,19 +557,6 @@ def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(chk.render("playback", fields))
     return CellRun(cell.name, pins, found, folder, head.vdd)
-
-
-def run_ngspice(run: CellRun) -> tuple[int | None, str]:
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=env, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        return None, f"ngspice did not finish within {TIMEOUT_S} s"
-    text = done.stdout + done.stderr
-    run.log = run.folder / "ngspice.log"
-    run.log.write_text(text)
-    return done.returncode, text
 
 
 def _row(p: Point, cell: str) -> dict:
@@ -705,10 +637,10 @@ def playback(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[dict]:
     logs go to out_dir/CELL/. Bad input, a filter that matches no table, a missing netlist, kit or ngspice is
     NoiseCheckError."""
     runs = plan(lib_path, noise_csvs, out_dir, root, only)
-    with ThreadPoolExecutor(max_workers=max(1, min(len(runs), os.cpu_count() or 1))) as pool:
-        results = list(pool.map(run_ngspice, runs))
+    results = chk.run_decks([run.folder for run in runs], TIMEOUT_S)
     rows = []
     for run, (rc, text) in zip(runs, results):
+        run.log = run.folder / "ngspice.log"
         rows += judge_cell(run, rc, text)
     return rows
 
