@@ -25,8 +25,29 @@ def q_timing(lib):
     return lib.cells()[0].pin("Q").timings()[0].group
 
 
-def csv_text(rows):
-    return ",".join(P.CSV_COLUMNS) + "\n" + "".join(",".join(map(str, r)) + "\n" for r in rows)
+def csv_text(rows, columns=P.CSV_COLUMNS):
+    return ",".join(columns) + "\n" + "".join(",".join(map(str, r)) + "\n" for r in rows)
+
+
+def probe_rows(pin, sense, widths_ns):
+    """Level-1 refinement probes of the char run at the log midpoint of every width interval, none added."""
+    return [[CELL, "extracted", pin, sense, round((a * b) ** 0.5, 6), 1, "no", 4.2, 40]
+            for a, b in zip(widths_ns, widths_ns[1:])]
+
+
+def probes_file(path, tables):
+    """A CELL.noise_probes.csv at path with probes of tables [(pin, sense, widths_ns)]."""
+    path.write_text(csv_text([r for pin, sense, ws in tables for r in probe_rows(pin, sense, ws)],
+                             P.PROBE_COLUMNS))
+    return path
+
+
+LIB_WIDTHS = [0.96, 1.92, 3.84]
+
+
+def lib_probes(tmp_path, senses=("low",)):
+    """The probes CSV of the test library's CLK tables."""
+    return probes_file(tmp_path / f"{CELL}.lib.noise_probes.csv", [("CLK", s, LIB_WIDTHS) for s in senses])
 
 
 # interpolation and verdict
@@ -57,9 +78,10 @@ def test_beyond_the_widest_width_the_widest_value_stands():
 def test_points_between_the_grid_points():
     t = P.NoiseTable(CELL, "CLK", "low", "liberty", WIDTHS, LOADS, VALUES, "test")
     got = [(p.label, p.width, p.load, p.expect) for p in P.points(t)]
-    assert [g[0] for g in got] == ["a", "b", "c"][:P.POINTS_PER_TABLE]
-    assert got[0][1:] == pytest.approx((3e-10, 2e-15, 0.525))
-    assert got[1][1:] == pytest.approx((1.5e-10, 1e-15, 0.9))
+    assert [g[0] for g in got] == ["i0", "i1", "beyond"]
+    u = 2 ** (1 / 3) - 1   # both intervals double
+    assert got[0][1:] == pytest.approx((1e-10 * 2 ** (1 / 3), 2e-15, (1 - u) * 0.95 + u * 0.7))
+    assert got[1][1:] == pytest.approx((2e-10 * 2 ** (1 / 3), 2e-15, (1 - u) * 0.7 + u * 0.35))
     assert got[2][1:] == pytest.approx((6e-10, 1e-15, 0.5))
 
 
@@ -72,20 +94,30 @@ def test_bound_of_25_mV(error, verdict):
 
 @pytest.mark.parametrize("errors", [(0.01, -0.02), (-0.02, 0.01)])
 def test_worst_error_of_a_table(errors):
-    rows = [dict(cell=CELL, pin="CLK", sense="low", source="liberty", error=e) for e in errors]
-    assert P.worst_errors(rows) == {(CELL, "CLK", "low", "liberty"): pytest.approx(0.02)}
-    rows[1]["error"] = None
-    assert P.worst_errors(rows) == {(CELL, "CLK", "low", "liberty"): None}
+    rows = [dict(cell=CELL, netlist="extracted", pin="CLK", sense="low", source="liberty", error=e,
+                 verdict=P.verdict(e)) for e in errors]
+    (v,) = P.table_verdicts(rows, None)
+    assert (v["points"], v["worst"], v["verdict"]) == (2, pytest.approx(0.02), "pass")
+    rows[1] |= dict(error=None, verdict="fail")
+    (v,) = P.table_verdicts(rows, None)
+    assert (v["points"], v["worst"], v["verdict"]) == (2, None, "fail")
 
 
 # with ngspice
 
 def test_library_from_its_own_runs_passes(tmp_path, capsys):
-    assert P.main([str(LIB), "-o", str(tmp_path), "--root", str(ROOT)]) == 0
+    verdicts = tmp_path / "verdicts.csv"
+    assert P.main([str(LIB), "-o", str(tmp_path), "--root", str(ROOT), "--probes", str(lib_probes(tmp_path)),
+                   "--verdicts", str(verdicts)]) == 0
     out = capsys.readouterr().out
     assert "3 points: 3 pass, 0 fail." in out
-    assert "| sky130_fd_sc_hd__dfxtp_4 | CLK | noise_immunity_low | liberty | c | 5760.00 | 0.500 | 903.5 |" in out
-    deck = (tmp_path / CELL / "deck.sp").read_text()
+    assert ("| sky130_fd_sc_hd__dfxtp_4 | CLK | noise_immunity_low | liberty | beyond | 5760.00 | 0.500 | 903.5 |"
+            in out)
+    assert out.rstrip().endswith("playback: PASS (3 points)")
+    (head, row) = verdicts.read_text().splitlines()
+    assert head == ",".join(P.VERDICT_COLUMNS) and row.startswith(f"{CELL},extracted,CLK,low,liberty,3,")
+    assert row.endswith(",pass,")
+    deck = (tmp_path / CELL / "CLK_low" / "deck.sp").read_text()
     assert "save q xdut.a_475_413# xdut.a_634_183# xdut.a_891_413# xdut.a_1062_300#" in deck
     assert "set num_threads=1" in deck and "tran 1e-11 " in deck
 
@@ -99,13 +131,17 @@ def test_low_and_high_swapped_fail(tmp_path, monkeypatch):
         low.kind = "noise_immunity_high"
         timing.items.append(high)
 
-    # point (a) of each table alone: one miss fails a table
-    monkeypatch.setattr(P, "POINTS_PER_TABLE", 1)
-    rows = P.playback(edited(tmp_path, "swapped.lib", swap), [], tmp_path / "run", ROOT)
+    # the point of the last width interval of each table alone: one miss fails a table
+    own = P.points
+    monkeypatch.setattr(P, "points", lambda t: own(t)[-2:-1])
+    rows = P.playback(edited(tmp_path, "swapped.lib", swap), [], tmp_path / "run", ROOT,
+                      probes=[lib_probes(tmp_path, P.SENSES)])
     by_sense = {r["sense"]: r for r in rows}
     assert len(rows) == 2 and {s: r["verdict"] for s, r in by_sense.items()} == {"low": "fail", "high": "fail"}
     low = by_sense["low"]
-    assert low["table"] == pytest.approx((1.18125 + 1.1109375) / 2)
+    assert low["point"] == "i1"
+    u = (1.92 * 2 ** (1 / 3) - 1.92) / 1.92
+    assert low["table"] == pytest.approx((1 - u) * 1.18125 + u * 1.1109375)
     assert low["direct"] < low["table"] - P.BOUND_V and low["rail"] is False
 
 
@@ -114,15 +150,17 @@ def test_width_index_in_ns_as_if_ps_fails(tmp_path):
         for g in (lib.template("cusp_noise_3x2_test"), q_timing(lib).groups("noise_immunity_low")[0]):
             g.complex("index_1").args = [Value.floats([0.96e-3, 1.92e-3, 3.84e-3])]
 
-    # a CSV of D at 1-6 ps, all rail (1.8 V), passes in the same session
+    # a CSV of D at 1-6 ps, all rail (1.8 V), passes in the same run
     noise = tmp_path / f"{CELL}.noise.csv"
     noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no"]
                                for w in (0.001, 0.002, 0.004) for c in (0.0005, 0.0165315)]))
+    probes_file(tmp_path / f"{CELL}.noise_probes.csv", [("D", "low", [0.001, 0.002, 0.004]),
+                                                         ("CLK", "low", [0.96e-3, 1.92e-3, 3.84e-3])])
     rows = P.playback(edited(tmp_path, "ps.lib", shrink), [noise], tmp_path / "run", ROOT)
     liberty = [r for r in rows if r["source"] == "liberty"]
     assert [r["verdict"] for r in liberty] == ["fail"] * 3
     assert all(r["rail"] and r["direct"] == pytest.approx(1.8) for r in liberty)
-    assert liberty[0]["width"] == pytest.approx(2.88e-12)
+    assert liberty[-1]["width"] == pytest.approx(5.76e-12)
     assert [(r["pin"], r["verdict"], r["rail"]) for r in rows if r["source"] == "csv"] == [("D", "pass", True)] * 3
 
 
@@ -133,12 +171,12 @@ def test_misspelled_stored_node_is_an_error(tmp_path, monkeypatch):
     (tmp_path / "dfxtp_4.toml").write_text(text.replace('"a_634_183#"', '"a_634_138#"'))
     monkeypatch.setattr(P, "CELLS", tmp_path)
     with pytest.raises(P.NoiseCheckError, match=r"stored node\(s\) a_634_138# .* not in \.subckt"):
-        P.playback(LIB, [], tmp_path / "run", ROOT)
+        P.playback(LIB, [], tmp_path / "run", ROOT, probes=[lib_probes(tmp_path)])
 
 
 def test_missing_netlist_is_an_error(tmp_path):
     with pytest.raises(P.NoiseCheckError, match=r"netlist .*sky130_fd_sc_hd__dfxtp_4\.spice .* is not there"):
-        P.playback(LIB, [], tmp_path / "run", tmp_path)
+        P.playback(LIB, [], tmp_path / "run", tmp_path, probes=[lib_probes(tmp_path)])
 
 
 def test_missing_noise_csv_is_an_error(tmp_path, capsys):
@@ -158,7 +196,7 @@ GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no", "no"]
     (csv_text([GOOD[:6] + ["high", "no", "no"]]), "not a number"),
     (csv_text([GOOD[:3] + ["both"] + GOOD[4:]]), "neither low nor high"),
     (csv_text([GOOD[:7] + ["maybe", "no"]]), "rail 'maybe' is neither yes nor no"),
-    (csv_text([GOOD[:8] + ["maybe"]]), "also_in_liberty 'maybe' is neither yes nor no"),
+    (csv_text([GOOD[:8] + ["maybe"]]), "also_in_liberty 'maybe' is not one of yes, no, left_out"),
     (csv_text([GOOD, GOOD[:5] + [0.0165315] + GOOD[6:8] + ["yes"]]), "differs from the table's earlier rows"),
     (csv_text([GOOD[:1] + ["plain"] + GOOD[2:]]), "the library's netlist is extracted"),
     (csv_text([["nokit_dfxtp_9"] + GOOD[1:]]), "not in the library"),
@@ -206,17 +244,20 @@ def test_noise_table_in_the_wrong_timing_group_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("verdicts, code", [(["pass", "pass"], 0), (["pass", "fail"], 1), (["fail", "pass"], 1)])
 def test_main_exits_1_on_a_miss(tmp_path, monkeypatch, capsys, verdicts, code):
-    row = dict(cell="nokit_dfxtp_9", pin="CLK", sense="low", source="liberty", point="a", width=2.88e-9,
-               load=8.5e-15, table=0.93, direct=0.92, rail=False, error=0.01, state="CLK=0 stored=1", reason="")
+    row = dict(cell="nokit_dfxtp_9", netlist="extracted", pin="CLK", sense="low", source="liberty", point="i9",
+               width=2.88e-9, load=8.5e-15, table=0.93, direct=0.92, rail=False, error=0.01, state="CLK=0 stored=1",
+               reason="")
     monkeypatch.setattr(P, "playback", lambda *a, **k: [row | dict(verdict=v) for v in verdicts])
     assert P.main([str(LIB), "-o", str(tmp_path)]) == code
     out = capsys.readouterr().out
-    assert "| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | a | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 |" \
+    assert "| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | i9 | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 |" \
         in out
-    assert "- nokit_dfxtp_9 CLK noise_immunity_low (liberty): 10.0 mV" in out
+    assert "- nokit_dfxtp_9 CLK noise_immunity_low (liberty): 10.0 mV over 2 points: " + \
+        ("pass" if code == 0 else "fail") in out
     assert f"(run {tmp_path})" in out and "Tables: all tables." in out
     last = out.rstrip().splitlines()[-1]
-    assert last == ("playback: PASS (2 points)" if code == 0 else "playback: FAIL (1 of 2 points)")
+    assert last == ("playback: PASS (2 points)" if code == 0 else
+                    "playback: FAIL (1 of 1 tables; 1 of 2 points beyond 25 mV or not run)")
 
 
 # table filters
@@ -229,10 +270,14 @@ def both_senses(lib):
 
 
 def four_tables(tmp_path):
-    """(library, noise CSV): CLK low and high in the library, D low and high in the CSV."""
+    """(library, noise CSV): CLK low and high in the library, D low and high in the CSV; the probes CSV of all
+    four beside the noise CSV."""
     noise = tmp_path / f"{CELL}.noise.csv"
     noise.write_text(csv_text([[CELL, "extracted", "D", s, w, c, 1.8, "yes", "no"]
                                for s in P.SENSES for w in (0.1, 0.2) for c in (0.0005, 0.0165315)]))
+    probes_file(tmp_path / f"{CELL}.noise_probes.csv", [(pin, s, ws) for pin, ws in (("CLK", LIB_WIDTHS),
+                                                                                    ("D", [0.1, 0.2]))
+                                                        for s in P.SENSES])
     return edited(tmp_path, "both.lib", both_senses), noise
 
 
@@ -252,7 +297,8 @@ def test_filter_keeps_one_table_of_four(tmp_path, spec, table):
     path, noise = four_tables(tmp_path)
     (run,) = P.plan(path, [noise], tmp_path / "run", ROOT, only=[spec])
     assert {(p.table.pin, p.table.sense, p.table.source) for p in run.points} == {table}
-    assert len(run.points) == P.POINTS_PER_TABLE and (tmp_path / "run" / CELL / "deck.sp").is_file()
+    assert len(run.points) == len(P.points(run.table))
+    assert (tmp_path / "run" / CELL / f"{table[0]}_{table[1]}" / "deck.sp").is_file()
 
 
 def test_cell_and_pin_keep_both_senses(tmp_path):
@@ -288,7 +334,7 @@ def test_selection_file_with_a_comment(tmp_path, monkeypatch, capsys):
     assert kept(tmp_path, P.read_selection(select)) == [("CLK", "high", "liberty"), ("D", "low", "csv")]
     got = []
 
-    def fake(*a, only):
+    def fake(*a, only, **k):
         got.append(only)
         return []
 

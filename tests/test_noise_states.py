@@ -47,7 +47,14 @@ def test_sections_of_one_chosen_table():
     secs = noise.sections(spec, ["v(q)"], grids, B.Env(vdd=1.8), [("RESET_B", "low")])
     assert [s.table for s in secs] == ["step_noise", "noise_reset_b_low_0", "noise_reset_b_low_1",
                                        "noise_reset_b_low_0_inner", "noise_reset_b_low_1_inner",
-                                       "noise_reset_b_low_0_static", "noise_reset_b_low_1_static"]
+                                       "noise_reset_b_low_0_static", "noise_reset_b_low_1_static",
+                                       "noise_reset_b_low_refine"]
+    refine = secs[-1]
+    assert refine.kind == "refine" and refine.meta["open_rows"] and refine.meta["spread"] == "spread_reset_b_low"
+    assert refine.meta["loads"] == [loads[0]] + loads[2:5] + [loads[-1]]
+    assert refine.meta["state_tags"] == ["noise_reset_b_low_0", "noise_reset_b_low_1"]
+    assert refine.shape == (7 * (len(noise.widths(0.2e-9)) - 1), 5)
+    assert "noise_reset_b_low_1_kv[ix]" in refine.text and "let noise_reset_b_low_0_kv[" in secs[1].text
     assert secs[0].kind == "step" and secs[0].meta["noise"] and secs[0].meta["var"] == "rel_noise"
     outer, inner, static = secs[1], secs[3], secs[5]
     assert outer.meta["index_2"] == [loads[0], loads[-1]] and inner.meta["index_2"] == loads[2:5]

@@ -45,9 +45,12 @@ def cmd_select(args) -> int:
 
     if args.measure_log and not args.reference:
         raise CuspError("--measure-log goes with --reference")
-    got = select(args.output, reference=args.reference, recorded=args.recorded, measure_log=args.measure_log)
+    got = select(args.output, reference=args.reference, recorded=args.recorded, measure_log=args.measure_log,
+                 noise_verdicts=args.noise_verdicts)
     for d in got["decisions"]:
         print(f"{d['cell']}: {'in' if d['kept'] else 'left out'}: {d['reason']}")
+    for line in got["left_out"]:
+        print(line)
     for row in got["pending"]:
         print(f"pending: {row}")
     print(f"written library: {got['library']} ({sum(d['kept'] for d in got['decisions'])} cells)")
@@ -81,6 +84,11 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--reference", help="signoff's models/reference.CORNER.csv of a measuring run on OUTPUT/all")
     g.add_argument("--recorded", help="kit_median.csv of an earlier select (re-assembly of a committed library)")
     s.add_argument("--measure-log", help="the measuring run's signoff log: its verdict is recorded")
+    s.add_argument("--noise-verdicts", metavar="CSV",
+                   help="the noise playback's verdicts of OUTPUT/all with every OUTPUT/cells/CELL.noise.csv "
+                        "(python -m cusp.check.playback ... --verdicts CSV), or lib/NETLIST/noise_verdicts.csv with "
+                        "--recorded; a table whose verdict is not pass is left out of the written library; required "
+                        "when the run has noise tables")
     s.set_defaults(run=cmd_select)
     return p
 

@@ -619,3 +619,119 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
     return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
                    dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2,
                         static=static, guard=guard))
+
+
+REFINE_TOL = 0.010     # V: a midpoint whose direct value the chord misses by more than this becomes a grid width
+REFINE_DEPTH = 3       # levels of midpoints at most: the doubling grid's intervals, their halves, their quarters
+REFINE_KR = 2          # a probe's first state is bracketed this many steps either side of the chord at the lightest load,
+REFINE_KR_HEAVY = 1    # ... this many at the heaviest (seeded from the lightest load's value and the chords' difference)
+REFINE_KR_INNER = 0    # ... and this many at an inner load (seeded from the lightest load's value)
+REFINE_KDOWN = 4       # a state failing at the lowest k so far is bracketed this many steps below it
+REFINE_NAMES = ["k", "value", "rail", "bad", "win", "chord", "width", "level", "added", "miss", "runs", "widen"]
+
+
+def refine_rows(n_widths: int) -> int:
+    """The most probe rows a grid of n_widths widths can print: each level at most doubles the one before."""
+    return (n_widths - 1) * (2 ** REFINE_DEPTH - 1)
+
+
+def _lowest_lines(state_tags: list[str]) -> list[str]:
+    """m, win: the lowest k over the states' TAG_kv at index ix, and the first state that holds it."""
+    lines = [f"let m = {NOISE_KFULL + 1}", "let win = 0"]
+    for n, tag in enumerate(state_tags):
+        lines += [f"if {tag}_kv[ix] lt m", f"  let m = {tag}_kv[ix]", f"  let win = {n}", "end"]
+    return lines
+
+
+def _probe_lines(bodies: list[list[str]], scale: str, rel: str) -> list[str]:
+    """One probe at (w, c), seeded at `seed` with a bracket of kr steps either side: kmin, kwin (the lowest k
+    over the states and its state), runs, widen, bad."""
+    kfull, n = NOISE_KFULL, len(bodies)
+    lines = ["alter cload = $&c", f"let sc = {scale}", "if w lt sc", "  let sc = w", "end", f"let tstep = {rel} * sc",
+             f"let kmin = {kfull}", "let kwin = first", "let t = 0", "let so = first",
+             "let kh = floor(seed) + 1 + kr", "let kl = floor(seed) - kr",
+             f"if kh gt {kfull}", f"  let kh = {kfull}", "end", "if kl lt 0", "  let kl = 0", "end",
+             "if kl ge kh", "  let kl = kh - 1", "end",
+             "* phases: 1 first state's failing end, 2 a passing end, 3 halvings, 5 another state at kmin",
+             "let ph = 1", "let busy = 1",
+             "while busy gt 0",
+             "  let ph0 = ph",
+             "  if ph0 eq 1", "    let k = kh", "  end",
+             "  if ph0 eq 2", "    let k = kl", "  end",
+             "  if ph0 eq 3", "    let k = floor((kl + kh) / 2)", "  end",
+             "  if ph0 eq 5", "    let k = kmin", "  end",
+             f"  let h = k * vdd / {kfull}"]
+    for s, body in enumerate(bodies):
+        lines += [f"  if so eq {s}"] + ["    " + b for b in body] + ["  end"]
+    lines += ["  let runs = runs + 1",
+              "* next: 6 glitch-free failure, 7 rail, 8 no lower than kmin, 9 closed at kl",
+              "  if ph0 eq 1",
+              "    if ok",
+              f"      if kh ge {kfull}", "        let ph = 7",
+              "      else", "        let span = kh - kl", "        let kl = kh", "        let kh = kh + 2 * span",
+              f"        if kh gt {kfull}", f"          let kh = {kfull}", "        end",
+              "        let widen = widen + 1", "      end",
+              "    else", "      let ph = 2", "    end",
+              "  end",
+              "  if ph0 eq 2",
+              "    if ok", "      let ph = 3",
+              "    else",
+              "      if kl le 0", "        let bad = 1", "        let ph = 6",
+              "      else", "        let span = kh - kl", "        let kh = kl", "        let kl = kl - 2 * span",
+              "        if kl lt 0", "          let kl = 0", "        end", "        let widen = widen + 1", "      end",
+              "    end",
+              "  end",
+              "  if ph0 eq 3",
+              "    if ok", "      let kl = k", "    else", "      let kh = k", "    end",
+              "  end",
+              "  if ph0 eq 5",
+              "    if ok", "      let ph = 8",
+              "    else", "      let kh = kmin", f"      let kl = kmin - {REFINE_KDOWN}", "      if kl lt 0",
+              "        let kl = 0", "      end", "      let ph = 2", "    end",
+              "  end",
+              "  if ph eq 3", "    if kh - kl le 1", "      let ph = 9", "    end", "  end",
+              "  destroy all",
+              "  if ph eq 6", "    let kmin = 0", "    let busy = 0", "  end",
+              "  if ph eq 7", f"    let kmin = {kfull}", "    let kwin = so", "  end",
+              "  if ph eq 9", "    let kmin = kl", "    let kwin = so", "  end",
+              "  if ph ge 7",
+              "    let t = t + 1",
+              f"    if t ge {n}", "      let busy = 0",
+              "    else", "      let so = first + t", f"      if so ge {n}", f"        let so = so - {n}", "      end",
+              "      let ph = 5", "    end",
+              "  end",
+              "end"]
+    return lines
+
+
+def immunity_refine(about: str, net: str, sense: str, nodes: list[str], states: list[dict], t_glitch: str,
+                    settle: str, idx1: list[float], loads: list[float], env: Env, table: str, rel: str, scale: str,
+                    state_tags: list[str], spread: str, meta: dict | None = None) -> Section:
+    """The width grid's refinement of one pin and sense (template refine.sp), after the state tables
+    state_tags (outer loads loads[0] and loads[-1]) and their inner loads. states: per pin state, dict(prep,
+    start, pre) as for immunity(); loads: every load of the table (F), the inner ones run on added widths where
+    the control variable `spread` is above 0. An open table: one row a probe, points (row, load index)."""
+    if sense not in ("low", "high"):
+        raise ValueError(f"{table}: sense {sense!r} is not low or high")
+    if len(states) != len(state_tags) or not states:
+        raise ValueError(f"{table}: {len(states)} pin states for {len(state_tags)} state tables")
+    idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
+    timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
+    bodies = [_immunity_body(net, idle, sign, nodes, st["prep"], timeline, env, table, st["start"], st["pre"], False)
+              for st in states]
+    text = refine_text(about, bodies, idx1, loads, table, rel, scale, state_tags, spread, ", ".join(nodes))
+    return Section(table, "refine", text, REFINE_NAMES, (refine_rows(len(idx1)), len(loads)),
+                   dict(meta or {}, sense=sense, index_1=list(idx1), loads=list(loads), state_tags=list(state_tags),
+                        spread=spread, open_rows=True))
+
+
+def refine_text(about: str, bodies: list[list[str]], idx1: list[float], loads: list[float], table: str, rel: str,
+                scale: str, state_tags: list[str], spread: str, nodes_text: str) -> str:
+    """refine.sp filled: bodies are the control lines of one run of each pin state at (w, c, h), setting `ok`."""
+    return render("refine", table=table, about=about, index_1=" ".join(repr(float(x)) for x in idx1),
+                  loads=" ".join(repr(float(x)) for x in loads), nstates=len(bodies),
+                  state_tags=", ".join(state_tags), tol_text=f"{REFINE_TOL * 1e3:g} mV", tol=repr(REFINE_TOL),
+                  depth=REFINE_DEPTH, spread=spread, kfull=NOISE_KFULL, kr=REFINE_KR, kr_heavy=REFINE_KR_HEAVY,
+                  kr_inner=REFINE_KR_INNER, kdown=REFINE_KDOWN, nodes_text=nodes_text,
+                  tag=table, qmax=refine_rows(len(idx1)), lowest=indent(_lowest_lines(state_tags), 4),
+                  probe=indent(_probe_lines(bodies, scale, rel), 4))

@@ -14,8 +14,9 @@ from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
+from cusp.char.benches import NOISE_KFULL
 from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
-                               pincap_value, search_table, sweep_table, worst_over_states)
+                               pincap_value, refine_table, search_table, sweep_table, worst_over_states)
 from cusp.errors import CuspError, SimError
 from cusp.spice import session
 from cusp.spice.kit import Kit
@@ -93,7 +94,8 @@ def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_
                                   f"recorded in {source}; the deck text changed since those results were made")
         elif no_simulate:
             raise DeckChanged(f"{spec.name}: no results file {source} to assemble from")
-    expect = {s.table: (s.shape, s.names) for s in built["sections"]}
+    expect = {s.table: (s.shape, s.names) + ((session.OPEN,) if s.meta.get("open_rows") else ())
+              for s in built["sections"]}
     r = session.run(built["text"], folder, spec.name, expect)
     sess = {"max_rss_mb": r.max_rss_mb, "wall_s": r.wall_s, "total_cpu_s": r.total_cpu_s}
     results.write(keep, built["hash"], r.values, r.transients, r.cpu_s, sess, r.skipped)
@@ -243,9 +245,13 @@ def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
     step = env.vdd / B.NOISE_KFULL
     groups: dict[tuple, dict] = {}
     for s in built["sections"]:
-        if s.kind == "immunity":
-            part = "static" if s.meta["static"] else ("inner" if s.meta["guard"] else "outer")
-            groups.setdefault((s.meta["pin"], s.meta["sense"]), {"outer": [], "inner": [], "static": []})[part].append(s)
+        if s.kind in ("immunity", "refine"):
+            if s.kind == "refine":
+                part = "refine"
+            else:
+                part = "static" if s.meta["static"] else ("inner" if s.meta["guard"] else "outer")
+            groups.setdefault((s.meta["pin"], s.meta["sense"]),
+                              {"outer": [], "inner": [], "static": [], "refine": []})[part].append(s)
     out, report = [], []
     for (pin, sense), g in groups.items():
         secs = g["outer"]
@@ -261,17 +267,20 @@ def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
             idx2 = loads
         val, win = lowest_over_states([t["value"] for t in per])
         rail = [[per[win[i][j]]["rail"][i][j] for j in range(len(val[0]))] for i in range(len(val))]
+        grid = idx1
+        refine = _refine(spec, g["refine"], values, env.vdd, idx1, idx2, val, bool(ran), len(secs))
+        idx1, val, rail, win = _with_added(idx1, idx2, val, rail, win, refine["added"])
         static = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in g["static"]]
         sval, swin = lowest_over_states([t["value"] for t in static])
         out.append({"pin": pin, "sense": sense, "index_1": idx1, "index_2": idx2, "values": val, "rail": rail,
-                    "static": sval[0][0]})
+                    "static": sval[0][0], "probes": [dict(r) for r in refine["rows"]]})
         last = [abs(val[-1][j] - val[-2][j]) for j in range(len(idx2))]
         spread = [abs(row[0] - row[-1]) for row in val]
         by_clk = {}
         for s, t in zip(secs, per):
             st = s.meta["state"]
             by_clk.setdefault(st["stored"], {})[st["clk"]] = [row[0] for row in t["value"]]
-        every = secs + g["inner"] + g["static"]
+        every = secs + g["inner"] + g["static"] + g["refine"]
         report.append({"pin": pin, "sense": sense, "shape": (len(idx1), len(idx2)), "states": len(secs),
                        "winners": [noise.state_name(secs[k].meta["state"]) for row in win for k in row],
                        "rail": sum(r for row in rail for r in row),
@@ -281,12 +290,41 @@ def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
                        "widest_above_static_v": min(row for row in val[-1]) - sval[0][0],
                        "load_spread_v": max(spread), "inner": bool(ran),
                        "widen": sum(t["widen"] for t in per),
-                       "by_clk": by_clk, "widths": idx1, "loads": idx2,
+                       "by_clk": by_clk, "widths": grid, "loads": idx2,
                        "transients": sum(sim["transients"].get(s.table, 0) for s in every),
                        "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in every),
                        "static_transients": sum(sim["transients"].get(s.table, 0) for s in g["static"]),
+                       "probes": refine["rows"],
+                       "refine_transients": sum(sim["transients"].get(s.table, 0) for s in g["refine"]),
+                       "refine_cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in g["refine"]),
                        "full_bisection": (B.NOISE_STEPS + 2) * (len(idx1) * len(idx2) + 1) * len(secs)})
     return out, report
+
+
+def _refine(spec, secs: list, values: dict, vdd: float, idx1: list, idx2: list, val: list, inner: bool,
+            nstates: int) -> dict:
+    """The refinement section's probes and added widths (tables.refine_table) against the grid's lowest values."""
+    if len(secs) != 1:
+        raise SimError(spec.name, secs[0].table if secs else None, None,
+                       f"{len(secs)} refinement sections for one pin and sense, not one")
+    s = secs[0]
+    if list(s.meta["index_1"]) != list(idx1):
+        raise SimError(spec.name, s.table, None, "the refinement's width grid is not the table's")
+    base = [(round(row[0] * NOISE_KFULL / vdd), round(row[-1] * NOISE_KFULL / vdd)) for row in val]
+    got = refine_table(spec.name, s, values.get(s.table, {}), vdd, base, inner, nstates)
+    for w, a in got["added"].items():
+        if a["loads"] != list(idx2):
+            raise SimError(spec.name, s.table, None, f"the added width {w:.6g} s has loads {a['loads']}, the table "
+                           f"{idx2}")
+    return got
+
+
+def _with_added(idx1: list, idx2: list, val: list, rail: list, win: list, added: dict) -> tuple:
+    """The table's widths, values, rail flags and winners with the added widths in width order."""
+    rows = [(w, val[i], rail[i], win[i]) for i, w in enumerate(idx1)]
+    rows += [(w, a["values"], a["rail"], a["win"]) for w, a in added.items()]
+    rows.sort(key=lambda r: r[0])
+    return [r[0] for r in rows], [list(r[1]) for r in rows], [list(r[2]) for r in rows], [list(r[3]) for r in rows]
 
 
 def _merge_loads(outer: dict, outer_loads: list, inner: dict, inner_loads: list, loads: list) -> dict:

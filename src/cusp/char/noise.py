@@ -150,7 +150,8 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
              chosen: list[tuple[str, str]] | None = None) -> list[B.Section]:
     """The noise step check, then per chosen (pin, sense) (default: every pin and sense): every state at the
     lightest and heaviest load, every state at the inner loads (run only where the outer two differ by more
-    than one step at some width and state) and every state's static limit at the lightest load.
+    than one step at some width and state), every state's static limit at the lightest load, and the
+    refinement of the width grid (benches.immunity_refine).
     grids: pin -> (widths s, delay-grid loads F)."""
     chosen = chosen or [(p, sn) for p in pins(spec) for sn in SENSES]
     for pin, sense in chosen:
@@ -177,4 +178,16 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
         for k, st in enumerate(sts):
             out.append(section(spec, pin, sense, st, nodes, [B.NOISE_RAMP], [loads[0]], env, f"{base}_{k}_static",
                                REL, static=True))
+        out.append(refine_section(spec, pin, sense, sts, nodes, idx1, sorted(outer + inner), env, f"{base}_refine",
+                                  [f"{base}_{k}" for k in range(len(sts))], _var(pin, sense)))
     return out
+
+
+def refine_section(spec: CellSpec, pin: str, sense: str, sts: list[dict], nodes: list[str], idx1, loads, env: B.Env,
+                   table: str, state_tags: list[str], spread: str) -> B.Section:
+    benches = [_bench(spec, pin, sense, st, table) for st in sts]
+    b = benches[0]
+    about = f"noise_immunity_{sense} of {pin}, lowest over {'; '.join(state_name(st) for st in sts)}"
+    return B.immunity_refine(about, b["net"], sense, nodes, benches, b["t_glitch"], b["settle"], idx1, loads, env,
+                             table, REL, B._out_scale(spec), state_tags, spread,
+                             meta=dict(pin=pin, states=sts))

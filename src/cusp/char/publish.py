@@ -1,6 +1,8 @@
 """Copy a `cusp char` + `cusp select` output folder into a committed library folder (lib/NETLIST):
 the written library, the cell list, the run record, the report, the deck hashes, the kit medians and
-each cell's results CSV (named by the cell's full name), so that CI can compare decks and re-assemble."""
+each cell's results CSV (named by the cell's full name), so that CI can compare decks and re-assemble. A run
+with noise tables adds the noise playback's verdicts and each such cell's noise tables and width-grid probes
+(lib/NETLIST/noise/CELL.noise.csv and CELL.noise_probes.csv)."""
 from __future__ import annotations
 
 import argparse
@@ -12,6 +14,8 @@ from pathlib import Path
 from cusp.errors import CuspError
 
 FILES = ("char.json", "report.md", "decks.csv", "kit_median.csv", "kit_median.md")
+VERDICTS = "noise_verdicts.csv"
+NOISE_FILES = (".noise.csv", ".noise_probes.csv")
 
 
 def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
@@ -19,26 +23,29 @@ def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
         record = json.loads((out / "char.json").read_text())
     except OSError as e:
         raise CuspError(f"{out / 'char.json'}: cannot read the run record ({e.strerror})") from None
-    names = list(FILES) + [record["library"]]
+    noisy = [c for c, sh in zip(record["cells"], record["shorts"]) if sh in (record.get("noise") or {})]
+    names = list(FILES) + [record["library"]] + ([VERDICTS] if noisy else [])
     missing = [n for n in names if not (out / n).is_file()]
     missing += [f"runs/{s}/results.csv" for s in record["shorts"] if not (out / "runs" / s / "results.csv").is_file()]
-    if record.get("noise"):
-        missing += [f"cells/{c}.noise.csv" for c, sh in zip(record["cells"], record["shorts"])
-                    if sh in record["noise"] and not (out / "cells" / f"{c}.noise.csv").is_file()]
+    missing += [f"cells/{c}{ext}" for c in noisy for ext in NOISE_FILES if not (out / "cells" / f"{c}{ext}").is_file()]
     if missing:
-        raise CuspError(f"{out}: {', '.join(missing)} missing; run cusp char and cusp select first")
+        steps = "cusp char, the noise playback and cusp select" if noisy else "cusp char and cusp select"
+        raise CuspError(f"{out}: {', '.join(missing)} missing; run {steps} first")
+    if not cells_file.is_file():
+        raise CuspError(f"{cells_file}: the cell list is not there")
     if dest.exists():
         shutil.rmtree(dest)
     (dest / "results").mkdir(parents=True)
-    if record.get("noise"):
+    if noisy:
         (dest / "noise").mkdir()
     written = []
     for n in names:
         written.append(Path(shutil.copyfile(out / n, dest / n)))
     for cell, short in zip(record["cells"], record["shorts"]):
         written.append(Path(shutil.copyfile(out / "runs" / short / "results.csv", dest / "results" / f"{cell}.csv")))
-        if short in (record.get("noise") or {}):
-            written.append(Path(shutil.copyfile(out / "cells" / f"{cell}.noise.csv", dest / "noise" / f"{cell}.noise.csv")))
+        if cell in noisy:
+            for ext in NOISE_FILES:
+                written.append(Path(shutil.copyfile(out / "cells" / f"{cell}{ext}", dest / "noise" / f"{cell}{ext}")))
     written.append(Path(shutil.copyfile(cells_file, dest / "cells.txt")))
     return written
 

@@ -6,7 +6,7 @@ from collections import Counter
 
 from cusp.char import noise as N
 from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_STEPS,
-                                PASS_RULE)
+                                PASS_RULE, REFINE_DEPTH, REFINE_KR, REFINE_KR_HEAVY, REFINE_TOL)
 
 
 def winners(names: list[str]) -> str:
@@ -121,6 +121,7 @@ def noise_section(cells: list[dict]) -> list[str]:
                        f"{'yes' if t['settled'] else 'no'} ({1e3 * t['last_move_v']:.1f}) | {static} | "
                        f"{1e3 * t['widest_above_static_v']:.1f} | {1e3 * t['load_spread_v']:.1f} | "
                        f"{'yes' if t['inner'] else 'no'} | {winners(t['winners'])} |")
+    out += refine_section(cells)
     for c in cells:
         for t in c.get("noise", []):
             if t["pin"] == "RESET_B" and 1 in t["by_clk"] and len(t["by_clk"][1]) == 2:
@@ -135,4 +136,42 @@ def noise_section(cells: list[dict]) -> list[str]:
                     mark = " (first below the rail)" if n == k else ""
                     out.append(f"| {t['widths'][n] * 1e9:g}{mark} | {low[n]:.4f} | {high[n]:.4f} | "
                                f"{1e3 * (high[n] - low[n]):.1f} |")
+    return out
+
+
+def refine_section(cells: list[dict]) -> list[str]:
+    """The width grid's refinement: per table its probes and cost, then each added width with the miss that
+    added it and the transients it cost."""
+    out = ["", "### Width grid refinement", "",
+           "After the doubling grid, the geometric midpoint of each width interval is bisected directly at the "
+           "lightest and heaviest load, lowest over the pin states (the state that held the lowest value at the "
+           f"interval's wider end first, {REFINE_KR} steps either side of the chord at the lightest load and "
+           f"{REFINE_KR_HEAVY} either side of the lightest load's value moved by the chords' difference at the "
+           "heaviest, widening by doubling; each other state is run at that limit and bisected below it only where "
+           "it fails there; every probe closes to one step). Where linear "
+           f"interpolation between the interval's ends misses the direct value by more than {REFINE_TOL * 1e3:g} mV "
+           "at either load, the midpoint becomes a grid width (bisected at the inner loads too where the table has "
+           f"them) and its halves are tested the same way, to level {REFINE_DEPTH}. Miss: the larger over the two "
+           "loads of |direct - chord|.", "",
+           "| cell | pin | sense | probes | added | largest miss not added (mV) | refinement transients | "
+           "refinement CPU (s) | widths at the depth limit, halves not probed |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        for t in c.get("noise", []):
+            probes = t["probes"]
+            kept = [r["miss_v"] for r in probes if not r["added"]]
+            limit = "; ".join(f"{r['width'] * 1e9:.5g} ns (miss {r['miss_v'] * 1e3:.1f} mV)"
+                              for r in probes if r["depth_limit"]) or "none"
+            out.append(f"| {c['short']} | {t['pin']} | {t['sense']} | {len(probes)} | "
+                       f"{sum(r['added'] for r in probes)} | {1e3 * max(kept, default=0.0):.1f} | "
+                       f"{t['refine_transients']:.0f} | {t['refine_cpu_s']:.1f} | {limit} |")
+    out += ["", "| cell | pin | sense | added input_noise_width (ns) | interval (ns) | level | miss that added it (mV) "
+            "| transients |", "|---|---|---|---|---|---|---|---|"]
+    rows = [(c["short"], t, r) for c in cells for t in c.get("noise", []) for r in t["probes"] if r["added"]]
+    for short, t, r in rows:
+        a, b = r["interval"]
+        out.append(f"| {short} | {t['pin']} | {t['sense']} | {r['width'] * 1e9:.6g} | {a * 1e9:.5g} to "
+                   f"{b * 1e9:.5g} | {r['level']} | {r['miss_v'] * 1e3:.1f} | {r['runs']} |")
+    if not rows:
+        out.append("| - | - | - | none | - | - | - | - |")
     return out

@@ -117,6 +117,23 @@ def noise_csv(cell: dict, netlist: str) -> str:
     return buf.getvalue()
 
 
+PROBE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "level", "added", "miss_mv", "transients"]
+
+
+def probes_csv(cell: dict, netlist: str) -> str:
+    """out/cells/CELL.noise_probes.csv: every width the refinement of each immunity table simulated (ns), added to
+    the grid or not, with its level, the larger miss of the chord over the two outer loads (mV) and its
+    transients; the playback refuses these widths."""
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(PROBE_COLUMNS)
+    for nz in cell["data"]["noise"]:
+        for r in nz["probes"]:
+            w.writerow([cell["cell"], netlist, nz["pin"], nz["sense"], f"{r['width'] * 1e9:.10g}", r["level"],
+                        "yes" if r["added"] else "no", f"{r['miss_v'] * 1e3:.4f}", r["runs"]])
+    return buf.getvalue()
+
+
 def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool = False,
          no_simulate: bool = False, results_from=None, command: str = "cusp char") -> dict:
     if netlist not in NETLISTS:
@@ -140,6 +157,7 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
                                                 corner, netlist))
         if c["data"]["noise"]:
             _write(out / "cells" / f"{c['cell']}.noise.csv", noise_csv(c, netlist))
+            _write(out / "cells" / f"{c['cell']}.noise_probes.csv", probes_csv(c, netlist))
     lib_file = f"{library.library_name(corner)}.lib"
     library.write_merged(fragments, out / "all" / lib_file, head, corner, netlist)
     _write(out / "decks.csv", decks_csv(cells))

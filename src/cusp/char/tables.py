@@ -183,3 +183,89 @@ def lowest_over_states(tables: list) -> tuple[list, list]:
             k = min(range(len(col)), key=lambda n: (col[n], n))
             val[i][j], win[i][j] = col[k], k
     return val, win
+
+
+ROW_NAMES = ("width", "level", "added", "miss", "runs", "widen")
+POINT_NAMES = ("k", "value", "rail", "bad", "win")
+
+
+def _probe_point(cell, table, res, ij, names, vdd, nstates) -> dict:
+    got = _point(cell, table, res, ij[0], ij[1], names)
+    if got["bad"] != 0:
+        raise SimError(cell, table, ij, "the run without a glitch already fails the criterion")
+    k = got["k"]
+    if k != int(k) or not 0 <= k <= NOISE_KFULL:
+        raise SimError(cell, table, ij, f"k = {k:g} is not a whole step within 0..{NOISE_KFULL}")
+    if abs(got["value"] - k * vdd / NOISE_KFULL) > 1e-5 * vdd:
+        raise SimError(cell, table, ij, f"height {got['value']:.6g} V is not k vdd / {NOISE_KFULL} for k = {k:g}")
+    if bool(got["rail"]) != (k == NOISE_KFULL):
+        raise SimError(cell, table, ij, f"rail = {got['rail']:g} with k = {k:g}")
+    if got["win"] != int(got["win"]) or not 0 <= got["win"] < nstates:
+        raise SimError(cell, table, ij, f"state {got['win']:g} is not one of the {nstates} pin states")
+    return got
+
+
+def refine_table(cell: str, section, res: dict, vdd: float, base_k: list[tuple[int, int]], inner: bool,
+                 nstates: int) -> dict:
+    """The width grid's refinement (benches.immunity_refine) replayed from its RES points: the queue is rebuilt
+    from the grid and each probe's own values, and every printed width, level, chord, miss and decision must
+    agree with it. base_k: per grid width, the lowest k over the states at the lightest and heaviest load;
+    inner: whether the inner loads ran (then every added width must have them). Returns
+    {'rows': [probe dict], 'added': {width s: {'values', 'rail', 'win'} over every load of the section}}."""
+    from cusp.char.benches import REFINE_DEPTH, REFINE_TOL
+    widths, loads = section.meta["index_1"], section.meta["loads"]
+    table, last = section.table, len(loads) - 1
+    if len(base_k) != len(widths):
+        raise ValueError(f"{table}: {len(base_k)} grid values for {len(widths)} widths")
+    queue = [(widths[i], widths[i + 1], 1, base_k[i], base_k[i + 1]) for i in range(len(widths) - 1)]
+    rows, added = [], {}
+    p = 0
+    while p < len(queue):
+        wa, wb, level, ka, kb = queue[p]
+        w = math.sqrt(wa * wb)
+        ends = [_probe_point(cell, table, res, (p, j), POINT_NAMES + ("chord",), vdd, nstates) for j in (0, last)]
+        row = _point(cell, table, res, p, 0, ROW_NAMES)
+        chord = [ka[n] + (kb[n] - ka[n]) * (w - wa) / (wb - wa) for n in (0, 1)]
+        k = [int(e["k"]) for e in ends]
+        miss = max(abs(k[n] - chord[n]) for n in (0, 1)) * vdd / NOISE_KFULL
+        decided = miss > REFINE_TOL
+        if abs(row["width"] - w) > 1e-5 * w or row["level"] != level:
+            raise SimError(cell, table, (p, 0), f"probe at {row['width']:.6g} s, level {row['level']:g}; the replayed "
+                           f"queue has {w:.6g} s, level {level}")
+        for n, e in enumerate(ends):
+            if abs(e["chord"] - chord[n]) > 2e-3:
+                raise SimError(cell, table, (p, n * last), f"chord k {e['chord']:.6g}, replayed {chord[n]:.6g}")
+        if abs(row["miss"] - miss) > 1e-5 * vdd or (bool(row["added"]) != decided
+                                                     and abs(miss - REFINE_TOL) > 1e-9):
+            raise SimError(cell, table, (p, 0), f"miss {row['miss']:.6g} V, added {row['added']:g}; replayed "
+                           f"{miss:.6g} V against {REFINE_TOL:g} V")
+        decided = bool(row["added"])
+        runs, widen = int(row["runs"]), int(row["widen"])
+        if decided:
+            vals = {0: ends[0], last: ends[1]}
+            for j in range(1, last):
+                if inner:
+                    got = _probe_point(cell, table, res, (p, j), POINT_NAMES + ("runs", "widen"), vdd, nstates)
+                    runs += int(got["runs"])
+                    widen += int(got["widen"])
+                    vals[j] = got
+                elif (p, j) in res:
+                    raise SimError(cell, table, (p, j), "an inner load was run although the outer loads agree")
+            cols = sorted(vals)
+            added[w] = {"values": [vals[j]["k"] * vdd / NOISE_KFULL for j in cols],
+                        "rail": [vals[j]["k"] == NOISE_KFULL for j in cols],
+                        "win": [int(vals[j]["win"]) for j in cols], "loads": [loads[j] for j in cols]}
+            if level < REFINE_DEPTH:
+                queue.append((wa, w, level + 1, ka, tuple(k)))
+                queue.append((w, wb, level + 1, tuple(k), kb))
+        else:
+            extra = [ij for ij in res if ij[0] == p and ij[1] not in (0, last)]
+            if extra:
+                raise SimError(cell, table, extra[0], "an inner load was run at a width that was not added")
+        rows.append({"width": w, "level": level, "added": decided, "miss_v": miss, "runs": runs, "widen": widen,
+                     "interval": (wa, wb), "depth_limit": decided and level == REFINE_DEPTH})
+        p += 1
+    beyond = sorted(ij for ij in res if ij[0] >= len(queue))
+    if beyond:
+        raise SimError(cell, table, beyond[0], f"a probe row beyond the {len(queue)} the replayed queue holds")
+    return {"rows": rows, "added": added}

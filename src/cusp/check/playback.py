@@ -2,7 +2,9 @@ from __future__ import annotations
 
 import argparse
 import csv
+import io
 import math
+import re
 import shutil
 import sys
 import tomllib
@@ -20,8 +22,10 @@ from cusp.liberty.parse import parse_file
 from cusp.liberty.units import VOLT, library_units
 
 BOUND_V = 0.025        # V: the worst |table - direct| a table may have
-POINTS_PER_TABLE = 3   # (a) last width interval at mid load, (b) first width interval at the lightest load, (c) beyond
-BEYOND = 1.5           # point (c): this many times the widest input_noise_width
+AT = 1 / 3             # a width interval's point: this share of the interval in log width from its narrow end
+BEYOND = 1.5           # point beyond: this many times the widest input_noise_width, at the lightest load
+SAME_WIDTH = 1e-6      # relative: a point this close to a simulated width is refused
+LISTED_V = 0.0035      # V: a pending row's worst stands for the measured one within one bisection step
 SENSES = ("low", "high")
 HALF = 0.5             # share of VPWR: a monitored node must not cross 50%
 RAIL = 0.1             # share of VPWR: within 10% of its rail at the window's end
@@ -45,6 +49,12 @@ TIMEOUT_S = 3600       # one ngspice session
 CELLS = resources.files("cusp.cells")
 CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
                "height_v", "rail", "also_in_liberty"]
+PLACED = ("yes", "no", "left_out")
+PROBE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "level", "added", "miss_mv", "transients"]
+LEVELS = (1, 2, 3)
+PENDING_PREFIX = "cusp:playback:"
+NETLISTS = ("plain", "extracted")
+VERDICT_COLUMNS = ["cell", "netlist", "pin", "sense", "source", "points", "worst_mv", "verdict", "pending_row"]
 _AXES = ("input_noise_width", "total_output_net_capacitance")
 
 
@@ -68,11 +78,12 @@ class NoiseTable:
 @dataclass
 class Point:
     table: NoiseTable
-    label: str             # a | b | c
+    label: str             # i0, i1, ...: the width interval | beyond | fixed
     width: float           # s
     load: float            # F
     expect: float          # V: the table's own value there
     tag: str = ""
+    origin: str = ""       # a fixed point: its points file and line
 
 
 # interpolation
@@ -104,17 +115,21 @@ def table_height(widths: list[float], loads: list[float], values: list[list[floa
 
 
 def points(t: NoiseTable) -> list[Point]:
-    """The off-grid points of a table: (a) the midpoint of the last width interval at the midpoint of the last
-    load interval, (b) the midpoint of the first width interval at the lightest load, (c) BEYOND x the widest
-    width at the lightest load; the first POINTS_PER_TABLE of them."""
+    """The fixed off-grid points of a table: one in every width interval [w_lo, w_hi], at
+    w_lo * (w_hi / w_lo) ** AT, at the midpoint of a load interval, the load intervals taken in turn from the
+    end (the last width interval takes the last load interval, the one before it the one before, cycling);
+    then BEYOND x the widest width at the lightest load (the table clamps there)."""
     w, c = t.widths, t.loads
     if len(w) < 2 or len(c) < 2:
         raise NoiseCheckError(f"{t.where}: {len(w)} widths and {len(c)} loads; the playback needs at least two "
                               "of each")
-    spots = [("a", (w[-2] + w[-1]) / 2, (c[-2] + c[-1]) / 2), ("b", (w[0] + w[1]) / 2, c[0]),
-             ("c", BEYOND * w[-1], c[0])]
-    return [Point(t, label, x, y, table_height(w, c, t.values, x, y))
-            for label, x, y in spots[:POINTS_PER_TABLE]]
+    nw, nc = len(w) - 1, len(c) - 1
+    spots = []
+    for i in range(nw):
+        j = (nc - 1 - (nw - 1 - i)) % nc
+        spots.append((f"i{i}", w[i] * (w[i + 1] / w[i]) ** AT, (c[j] + c[j + 1]) / 2))
+    spots.append(("beyond", BEYOND * w[-1], c[0]))
+    return [Point(t, label, x, y, table_height(w, c, t.values, x, y)) for label, x, y in spots]
 
 
 def verdict(error: float) -> str:
@@ -192,8 +207,9 @@ def liberty_tables(lib: Library, head: Header, lib_path) -> list[NoiseTable]:
 def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
                lib_tables: list[NoiseTable] = ()) -> list[NoiseTable]:
     """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V; a missing or garbled file is an error.
-    A table marked also_in_liberty must equal the library's own group (lib_tables), and is not returned: it
-    is played back from the library."""
+    A table marked also_in_liberty yes must equal the library's own group (lib_tables), and is not returned: it
+    is played back from the library. One marked no or left_out (measured, but left out of the library after it
+    missed the playback) is returned, and the library must not hold its group."""
     path = Path(path)
     if not path.is_file():
         raise NoiseCheckError(f"noise CSV {path} is not there")
@@ -220,8 +236,8 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
             raise NoiseCheckError(f"{where}: sense {sense!r} is neither low nor high")
         if rail not in ("yes", "no"):
             raise NoiseCheckError(f"{where}: rail {rail!r} is neither yes nor no")
-        if placed not in ("yes", "no"):
-            raise NoiseCheckError(f"{where}: also_in_liberty {placed!r} is neither yes nor no")
+        if placed not in PLACED:
+            raise NoiseCheckError(f"{where}: also_in_liberty {placed!r} is not one of {', '.join(PLACED)}")
         try:
             w, c, h = float(w), float(c), float(h)
         except ValueError:
@@ -250,9 +266,14 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
             raise NoiseCheckError(f"{where}: pin {pin} is not an input pin of the cell")
         table = NoiseTable(cell, pin, sense, "csv", [w * 1e-9 for w in ws], [c * 1e-12 for c in cs],
                            [[grid[w, c] for c in cs] for w in ws], where)
-        if placed_of[(cell, pin, sense)] == "yes":
+        placed = placed_of[(cell, pin, sense)]
+        if placed == "yes":
             _same_as_liberty(table, lib_tables)
             continue
+        held = [u for u in lib_tables if (u.cell, u.pin, u.sense) == (cell, pin, sense)]
+        if held:
+            raise NoiseCheckError(f"{where}: marked also_in_liberty {placed}, but the library holds its group "
+                                  f"({held[0].where})")
         out.append(table)
     return out
 
@@ -326,6 +347,256 @@ def select_tables(tables: list[NoiseTable], filters: list[TableFilter], source: 
         if not any(f.matches(t) for t in tables):
             raise NoiseCheckError(f"table filter {f.spec!r} matches no noise table of {source}")
     return [t for t in tables if any(f.matches(t) for f in filters)]
+
+
+# refinement probes of the char run
+
+@dataclass(frozen=True)
+class Probe:
+    cell: str
+    pin: str
+    sense: str
+    width: float           # s: an input_noise_width the char run simulated
+    level: int             # 1..3: the width-grid refinement level
+    added: bool            # whether the width went into the grid
+    where: str
+
+
+def probes_path(noise_csv) -> Path:
+    """CELL.noise_probes.csv beside CELL.noise.csv."""
+    path = Path(noise_csv)
+    if not path.name.endswith(".noise.csv"):
+        raise NoiseCheckError(f"noise CSV {path}: the name does not end in .noise.csv, so its probes CSV "
+                              "(CELL.noise_probes.csv) cannot be found beside it")
+    return path.with_name(path.name[:-len(".noise.csv")] + ".noise_probes.csv")
+
+
+def read_probes(path, lib: Library, netlist_kind: str) -> list[Probe]:
+    """The refinement probes of one CELL.noise_probes.csv: every input_noise_width the char run simulated for
+    a table, whether added to its grid or not. A missing or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseCheckError(f"probes CSV {path} is not there")
+    with open(path, newline="") as f:
+        rows = list(csv.reader(f))
+    if not rows or rows[0] != PROBE_COLUMNS:
+        raise NoiseCheckError(f"probes CSV {path}: the header is {','.join(rows[0]) if rows else 'missing'!r}; "
+                              f"expected {','.join(PROBE_COLUMNS)}")
+    if len(rows) == 1:
+        raise NoiseCheckError(f"probes CSV {path} holds no rows")
+    cells = {c.name for c in lib.cells()}
+    out = []
+    for n, row in enumerate(rows[1:], 2):
+        where = f"probes CSV {path} line {n}"
+        if len(row) != len(PROBE_COLUMNS):
+            raise NoiseCheckError(f"{where}: {len(row)} fields, expected {len(PROBE_COLUMNS)}")
+        cell, netlist, pin, sense, w, level, added, miss, runs = row
+        if cell not in cells:
+            raise NoiseCheckError(f"{where}: cell {cell!r} is not in the library")
+        if netlist != netlist_kind:
+            raise NoiseCheckError(f"{where}: netlist {netlist!r}, but the library's netlist is {netlist_kind}")
+        if pin not in read_pins(lib.cell(cell)).inputs:
+            raise NoiseCheckError(f"{where}: pin {pin!r} is not an input pin of the cell")
+        if sense not in SENSES:
+            raise NoiseCheckError(f"{where}: sense {sense!r} is neither low nor high")
+        if added not in ("yes", "no"):
+            raise NoiseCheckError(f"{where}: added {added!r} is neither yes nor no")
+        try:
+            w, miss = float(w), float(miss)
+            level, runs = int(level), int(runs)
+        except ValueError:
+            raise NoiseCheckError(f"{where}: width, level, miss_mv or transients is not a number: "
+                                  f"{row[4:6] + row[7:]}") from None
+        if not (math.isfinite(w) and w > 0):
+            raise NoiseCheckError(f"{where}: input_noise_width {w} ns is out of range")
+        if level not in LEVELS:
+            raise NoiseCheckError(f"{where}: level {level} is not one of {', '.join(map(str, LEVELS))}")
+        if not (math.isfinite(miss) and miss >= 0):
+            raise NoiseCheckError(f"{where}: miss_mv {miss} is not a finite figure of 0 mV or more")
+        if runs < 0:
+            raise NoiseCheckError(f"{where}: transients {runs} is negative")
+        out.append(Probe(cell, pin, sense, w * 1e-9, level, added == "yes", where))
+    return out
+
+
+def table_name(t: NoiseTable) -> str:
+    return f"cell {t.cell}, pin {t.pin}, noise_immunity_{t.sense}"
+
+
+def recorded(tables: list[NoiseTable], probes: list[Probe], given: str) -> None:
+    """Every table must have a probe row: the char run refines every table at level 1 on every interval."""
+    for t in tables:
+        if not any((p.cell, p.pin, p.sense) == (t.cell, t.pin, t.sense) for p in probes):
+            raise NoiseCheckError(f"the char run's refinement of {table_name(t)} is not recorded: no row of "
+                                  f"{given}")
+
+
+def refuse_simulated(found: list[Point], probes: list[Probe]) -> None:
+    """A point at an input_noise_width the char run simulated (a grid width of its table, or a refinement
+    probe of the same cell, pin and sense, at any load) is an error: it would not be an unseen point."""
+    for p in found:
+        t = p.table
+        at = f"{table_name(t)}: point {p.label}{p.origin} at input_noise_width {p.width * 1e9:.6g} ns"
+        for g in t.widths:
+            if math.isclose(p.width, g, rel_tol=SAME_WIDTH):
+                raise NoiseCheckError(f"{at} is the table's grid width {g * 1e9:.6g} ns, simulated by the char run")
+        for q in probes:
+            if (q.cell, q.pin, q.sense) == (t.cell, t.pin, t.sense) and math.isclose(p.width, q.width,
+                                                                                       rel_tol=SAME_WIDTH):
+                raise NoiseCheckError(f"{at} is the width {q.width * 1e9:.6g} ns of a refinement probe at level "
+                                      f"{q.level} (added {'yes' if q.added else 'no'}; {q.where}), simulated by "
+                                      "the char run")
+
+
+# fixed extra points
+
+@dataclass(frozen=True)
+class FixedPoint:
+    table: TableFilter     # CELL:PIN:SENSE
+    width: float           # s
+    load: float            # F
+    where: str             # its file and line
+
+
+def read_points(path) -> list[FixedPoint]:
+    """The fixed points of a points file, one `CELL:PIN:SENSE WIDTH_NS LOAD_PF` a line; '#' starts a comment,
+    blank lines are skipped. A missing file, one with no point or a garbled line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseCheckError(f"points file {path} is not there")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as e:
+        raise NoiseCheckError(f"points file {path} is not text: {e}") from None
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"points file {path} line {n}"
+        if len(fields) != 3:
+            raise NoiseCheckError(f"{where}: {line.strip()!r} is not CELL:PIN:SENSE WIDTH_NS LOAD_PF")
+        spec = table_filter(fields[0], where)
+        if spec.sense is None:
+            raise NoiseCheckError(f"{where}: {fields[0]!r} names no sense; expected CELL:PIN:SENSE")
+        try:
+            w, c = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise NoiseCheckError(f"{where}: width or load is not a number: {fields[1:]}") from None
+        if not (math.isfinite(w) and w > 0 and math.isfinite(c) and c >= 0):
+            raise NoiseCheckError(f"{where}: input_noise_width {w} ns or total_output_net_capacitance {c} pF "
+                                  "is out of range")
+        out.append(FixedPoint(spec, w * 1e-9, c * 1e-12, where))
+    if not out:
+        raise NoiseCheckError(f"points file {path} holds no point")
+    return out
+
+
+def fixed_points(fixed: list[FixedPoint], tables: list[NoiseTable]) -> list[Point]:
+    """Each fixed point on its table among those played; one naming no such table, or off its table's
+    width or load axis (below the narrowest width, off the loads), is an error."""
+    out = []
+    for f in fixed:
+        got = [t for t in tables if f.table.matches(t)]
+        if not got:
+            raise NoiseCheckError(f"{f.where}: {f.table.spec} names no table among those played")
+        if len(got) > 1:
+            raise NoiseCheckError(f"{f.where}: {f.table.spec} names {len(got)} tables played, not one")
+        t = got[0]
+        if f.width < t.widths[0] or not t.loads[0] <= f.load <= t.loads[-1]:
+            raise NoiseCheckError(
+                f"{f.where}: {f.width * 1e9:g} ns, {f.load * 1e12:g} pF is off the table ({t.where}): below its "
+                f"narrowest input_noise_width {t.widths[0] * 1e9:g} ns or outside its total_output_net_capacitance "
+                f"{t.loads[0] * 1e12:g}..{t.loads[-1] * 1e12:g} pF")
+        expect = table_height(t.widths, t.loads, t.values, f.width, f.load)
+        out.append(Point(t, "fixed", f.width, f.load, expect, origin=f" ({f.where})"))
+    return out
+
+
+# pending list and verdicts
+
+_LISTED = re.compile(r"worst \|table - direct\| (\d+(?:\.\d*)?) mV")
+
+
+def pending_key(netlist: str, cell: str, pin: str, sense: str) -> str:
+    return f"{PENDING_PREFIX}{netlist}/{cell}/{pin}/{sense}"
+
+
+def read_pending(path) -> dict[str, float]:
+    """The playback rows of a pending list (lines `KEY  reason`, '#' comments): key -> the worst
+    |table - direct| (mV) its reason names. A missing file, a line with no reason, a key that is not
+    NAME:CHECK[:ITEM], or a playback row that is garbled, given twice or names no single worst figure is an
+    error; other rows are not this check's."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseCheckError(f"pending list {path} is not there")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as e:
+        raise NoiseCheckError(f"pending list {path} is not text: {e}") from None
+    out: dict[str, float] = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        where = f"pending list {path} line {n}"
+        key, *rest = line.split(None, 1)
+        reason = rest[0].strip() if rest else ""
+        if ":" not in key or not reason:
+            raise NoiseCheckError(f"{where}: {line.strip()!r} is not `KEY  reason` with KEY NAME:CHECK[:ITEM]")
+        if not key.startswith(PENDING_PREFIX):
+            continue
+        item = key[len(PENDING_PREFIX):].split("/")
+        if len(item) != 4 or item[0] not in NETLISTS or item[3] not in SENSES or not all(item):
+            raise NoiseCheckError(f"{where}: {key} is not {PENDING_PREFIX}NETLIST/CELL/PIN/SENSE (NETLIST "
+                                  f"{' or '.join(NETLISTS)}, SENSE low or high)")
+        figures = _LISTED.findall(reason)
+        if len(figures) != 1:
+            raise NoiseCheckError(f"{where}: the reason of {key} names {len(figures)} figures "
+                                  "`worst |table - direct| X mV`, not one")
+        if key in out:
+            raise NoiseCheckError(f"{where}: a second row {key}")
+        out[key] = float(figures[0])
+    return out
+
+
+def table_verdicts(rows: list[dict], pending: dict[str, float] | None) -> list[dict]:
+    """One verdict a table from its point rows: pass when every point is within BOUND_V; a table that missed
+    is left_out only when every point ran and `pending` (read_pending) lists it with a worst within LISTED_V
+    of the measured worst; else fail."""
+    out: dict[tuple, dict] = {}
+    for r in rows:
+        key = (r["cell"], r["netlist"], r["pin"], r["sense"], r["source"])
+        v = out.setdefault(key, dict(zip(VERDICT_COLUMNS, key)) | dict(points=0, worst=0.0, missed=False))
+        v["points"] += 1
+        v["worst"] = None if v["worst"] is None or r["error"] is None else max(v["worst"], abs(r["error"]))
+        v["missed"] = v["missed"] or r["verdict"] != "pass"
+    for v in out.values():
+        row = pending_key(v["netlist"], v["cell"], v["pin"], v["sense"])
+        listed = None if pending is None else pending.get(row)
+        v["pending_row"] = ""
+        if not v.pop("missed"):
+            v["verdict"] = "pass"
+            v["note"] = "" if listed is None else f"the pending row {row} lists a miss that did not occur"
+        elif v["worst"] is None:
+            v["verdict"], v["note"] = "fail", "a point did not run"
+        elif listed is None:
+            v["verdict"], v["note"] = "fail", "" if pending is None else "not on the pending list"
+        elif abs(listed - v["worst"] * 1e3) <= LISTED_V * 1e3 + 1e-9:
+            v["verdict"], v["pending_row"], v["note"] = "left_out", row, f"listed as {row} at {listed:g} mV"
+        else:
+            v["verdict"], v["note"] = "fail", (f"listed as {row} at {listed:g} mV, more than "
+                                               f"{LISTED_V * 1e3:g} mV from the measured worst")
+    return list(out.values())
+
+
+def verdicts_csv(verdicts: list[dict]) -> str:
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(VERDICT_COLUMNS)
+    for v in verdicts:
+        w.writerow([v["cell"], v["netlist"], v["pin"], v["sense"], v["source"], v["points"],
+                    "" if v["worst"] is None else f"{v['worst'] * 1e3:.2f}", v["verdict"], v["pending_row"]])
+    return buf.getvalue()
 
 
 # cell file, netlist and kit
@@ -433,7 +704,7 @@ def _pwl(points) -> str:
     return "[ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]"
 
 
-def point_lines(p: Point, pins: Pins, probes: list[str], kohm: float, vdd: float) -> list[str]:
+def point_lines(p: Point, pins: Pins, watched: list[str], kohm: float, vdd: float) -> list[str]:
     t = p.table
     sts = states(pins, t.pin, t.sense)
     win = window(p.width, p.load, kohm)
@@ -464,7 +735,7 @@ def point_lines(p: Point, pins: Pins, probes: list[str], kohm: float, vdd: float
         lines.append("    end")
     lines.append(f"    tran {_g(win.step)} {_g(win.tstop)} 0 {_g(win.step)}")
     lines.append("    let fails = 0")
-    for i, v in enumerate(probes):
+    for i, v in enumerate(watched):
         lines += [f"    meas tran na{i} find {v} at={_g(win.tg)}",
                   f"    meas tran nx{i} max {v} from={_g(win.tg)} to={_g(win.tz)}",
                   f"    meas tran nn{i} min {v} from={_g(win.tg)} to={_g(win.tz)}",
@@ -508,11 +779,12 @@ def read_session(text: str, rc: int | None, tags: list[str]) -> dict[str, dict[s
     return chk.read_session(text, rc, {tag: CHK_NAMES for tag in tags}, NoiseCheckError)
 
 
-# one cell
+# one table
 
 @dataclass
-class CellRun:
-    cell: str
+class TableRun:
+    table: NoiseTable
+    netlist: str           # plain | extracted
     pins: Pins
     points: list[Point]
     folder: Path
@@ -520,8 +792,17 @@ class CellRun:
     log: Path | None = None
 
 
-def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], netlist: Path, netlist_kind: str,
-              models: Path, folder: Path, lib_name: str) -> CellRun:
+@dataclass
+class CellBench:
+    cell: Cell
+    netlist: Path
+    ports: list[str]
+    subckt: str
+    nodes: list[str]       # stored nodes of the cell file
+    kohm: float            # the cell file's window_kohm
+
+
+def cell_bench(cell: Cell, netlist: Path) -> CellBench:
     pins = read_pins(cell)
     ports, subckt = matched_subckt(netlist, cell.name, pins)
     nodes, kohm = cell_file(cell.name)
@@ -530,43 +811,51 @@ def plan_cell(lib: Library, cell: Cell, head: Header, tables: list[NoiseTable], 
     if absent:
         raise NoiseCheckError(f"cell {cell.name}: stored node(s) {', '.join(absent)} of its cell file are not in "
                               f".subckt {cell.name} of {netlist}")
-    probes = [f"v({net(pins.out)})"] + [f"v(xdut.{n.lower()})" for n in nodes]
-    found = [p for t in tables for p in points(t)]
+    return CellBench(cell, netlist, ports, subckt, nodes, kohm)
+
+
+def plan_table(bench: CellBench, head: Header, found: list[Point], netlist_kind: str, models: Path,
+               folder: Path, lib_name: str) -> TableRun:
+    """The deck of one table's points in folder/deck.sp: one ngspice session."""
+    t = found[0].table
+    pins = read_pins(bench.cell)
+    watched = [f"v({net(pins.out)})"] + [f"v(xdut.{n.lower()})" for n in bench.nodes]
     body = []
     for k, p in enumerate(found):
         p.tag = f"p{k}"
-        body += point_lines(p, pins, probes, kohm, head.vdd)
+        body += point_lines(p, pins, watched, bench.kohm, head.vdd)
     level = {1: head.vdd, 0: 0.0}
     sources = []
     for pin in pins.inputs:
         sources += [f"v_{net(pin)} {net(pin)}_set_up 0 pwl(0 0 {HOLD_END!r} 0)",
                     f"v_glitch_{net(pin)} {net(pin)} {net(pin)}_set_up pwl(0 0 {HOLD_END!r} 0)"]
     fields = dict(
-        cell=cell.name, corner=head.corner, library=lib_name, netlist=f"{netlist_kind}, {netlist}",
-        models=models, section=head.section, temp=repr(head.temp), subckt=subckt,
+        cell=t.cell, table=f"noise_immunity_{t.sense} of {t.pin} ({t.source})", corner=head.corner,
+        library=lib_name, netlist=f"{netlist_kind}, {bench.netlist}",
+        models=models, section=head.section, temp=repr(head.temp), subckt=bench.subckt,
         step_max=f"{STEP_MAX * 1e12:g} ps", step_min=f"{STEP_MIN * 1e12:g} ps", per_width=STEP_PER_WIDTH,
         vdd=f"{head.vdd:.10g}", half=f"{HALF * head.vdd:.10g}", near_low=f"{RAIL * head.vdd:.10g}",
         near_high=f"{(1 - RAIL) * head.vdd:.10g}", halvings=HALVINGS,
-        nodes_note=", ".join([pins.out] + nodes),
+        nodes_note=", ".join([pins.out] + bench.nodes),
         supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
         supplies="\n".join(f"v_pg_{net(p)} {net(p)} 0 {level[v]!r}" for p, v in pins.supplies.items()),
         sources="\n".join(sources), out_pin=pins.out, out=net(pins.out),
-        ports=" ".join(net(p) for p in ports),
-        saved=" ".join([net(pins.out)] + [f"xdut.{n.lower()}" for n in nodes]),
+        ports=" ".join(net(p) for p in bench.ports),
+        saved=" ".join([net(pins.out)] + [f"xdut.{n.lower()}" for n in bench.nodes]),
         points="\n".join(body))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(chk.render("playback", fields))
-    return CellRun(cell.name, pins, found, folder, head.vdd)
+    return TableRun(t, netlist_kind, pins, found, folder, head.vdd)
 
 
-def _row(p: Point, cell: str) -> dict:
+def _row(p: Point, netlist: str) -> dict:
     t = p.table
-    return dict(cell=cell, pin=t.pin, sense=t.sense, source=t.source, point=p.label, width=p.width,
-                load=p.load, table=p.expect, direct=None, rail=None, error=None, verdict="fail", state=None,
-                reason="")
+    return dict(cell=t.cell, netlist=netlist, pin=t.pin, sense=t.sense, source=t.source, point=p.label,
+                width=p.width, load=p.load, table=p.expect, direct=None, rail=None, error=None, verdict="fail",
+                state=None, reason="")
 
 
-def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
+def judge_table(run: TableRun, rc: int | None, text: str) -> list[dict]:
     try:
         got = read_session(text, rc, [p.tag for p in run.points])
         failure = None
@@ -574,7 +863,7 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
         got, failure = None, f"ngspice session failed: {e} (see {run.log or run.folder})"
     rows = []
     for p in run.points:
-        row = _row(p, run.cell)
+        row = _row(p, run.netlist)
         if failure:
             rows.append(row | dict(reason=failure))
             continue
@@ -600,9 +889,19 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
 
 # library
 
-def plan(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[CellRun]:
-    """The deck of every cell with a selected table written to out_dir/CELL/deck.sp, ready to run. `only`
-    holds table filters (CELL:PIN or CELL:PIN:SENSE); with none, every table is selected."""
+def _unique(tables: list[NoiseTable]) -> None:
+    seen: dict[tuple, NoiseTable] = {}
+    for t in tables:
+        u = seen.setdefault((t.cell, t.pin, t.sense), t)
+        if u is not t:
+            raise NoiseCheckError(f"{t.where}: the same table as {u.where}")
+
+
+def plan(lib_path, noise_csvs, out_dir, root=".", only=(), probes=(), fixed=()) -> list[TableRun]:
+    """The deck of every selected table written to out_dir/CELL/PIN_SENSE/deck.sp, ready to run. `only` holds
+    table filters (CELL:PIN or CELL:PIN:SENSE); with none, every table is selected. The char run's probes
+    CSVs are read beside every noise CSV, and from `probes` (paths); `fixed` holds FixedPoints (read_points)
+    played on their tables besides the points of each table."""
     lib_path = Path(lib_path)
     filters = [table_filter(spec) for spec in only]
     if not lib_path.is_file():
@@ -617,31 +916,47 @@ def plan(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[CellRun]:
         if not tables:
             raise NoiseCheckError(f"{lib_path} holds no noise_immunity_low or noise_immunity_high table and no "
                                   "noise CSV was given: nothing to check")
+        _unique(tables)
         given = f"{lib_path}" + (f" or of {', '.join(map(str, noise_csvs))}" if noise_csvs else "")
         tables = select_tables(tables, filters, given)
+        probe_files = [probes_path(path) for path in noise_csvs] + [Path(path) for path in probes]
+        if not probe_files:
+            raise NoiseCheckError("no probes CSV: give the char run's CELL.noise_probes.csv files with --probes "
+                                  "(or their noise CSVs with --noise), so that the playback knows which widths "
+                                  "the char run simulated")
+        seen = [q for path in probe_files for q in read_probes(path, lib, kind)]
+        recorded(tables, seen, f"the probes CSVs {', '.join(map(str, probe_files))}")
+        found = [p for t in tables for p in points(t)] + fixed_points(list(fixed), tables)
+        refuse_simulated(found, seen)
         models = models_of(head)
         if shutil.which("ngspice") is None:
             raise NoiseCheckError("ngspice is not on PATH: the playback cannot run")
-        names = list(dict.fromkeys(t.cell for t in tables))
-        return [plan_cell(lib, lib.cell(c), head, [t for t in tables if t.cell == c], path_of(c), kind, models,
-                          Path(out_dir) / c, lib_path.name) for c in names]
+        benches: dict[str, CellBench] = {}
+        runs = []
+        for t in tables:
+            if t.cell not in benches:
+                benches[t.cell] = cell_bench(lib.cell(t.cell), path_of(t.cell))
+            runs.append(plan_table(benches[t.cell], head, [p for p in found if p.table is t], kind, models,
+                                   Path(out_dir) / t.cell / f"{t.pin}_{t.sense}", lib_path.name))
+        return runs
     except LibertyError as e:
         raise NoiseCheckError(f"{lib_path}: {e}") from None
     except ConstraintCheckError as e:
         raise NoiseCheckError(str(e)) from None
 
 
-def playback(lib_path, noise_csvs, out_dir, root=".", only=()) -> list[dict]:
+def playback(lib_path, noise_csvs, out_dir, root=".", only=(), probes=(), fixed=()) -> list[dict]:
     """One row a point of every selected noise table (noise_immunity_low/_high groups of the library, tables
-    of the noise CSVs; `only` as in plan): the table's own value against the direct bisection there. Decks and
-    logs go to out_dir/CELL/. Bad input, a filter that matches no table, a missing netlist, kit or ngspice is
-    NoiseCheckError."""
-    runs = plan(lib_path, noise_csvs, out_dir, root, only)
+    of the noise CSVs; `only`, `probes` and `fixed` as in plan): the table's own value against the direct
+    bisection there. One ngspice session a table, as many at once as there are cores; decks and logs go to
+    out_dir/CELL/PIN_SENSE/. Bad input, a filter that matches no table, a point at a width the char run
+    simulated, a missing probes CSV, netlist, kit or ngspice is NoiseCheckError."""
+    runs = plan(lib_path, noise_csvs, out_dir, root, only, probes, fixed)
     results = chk.run_decks([run.folder for run in runs], TIMEOUT_S)
     rows = []
     for run, (rc, text) in zip(runs, results):
         run.log = run.folder / "ngspice.log"
-        rows += judge_cell(run, rc, text)
+        rows += judge_table(run, rc, text)
     return rows
 
 
@@ -655,21 +970,13 @@ def _md(text: str) -> str:
     return text.replace("|", "\\|")
 
 
-def worst_errors(rows: list[dict]) -> dict[tuple, float | None]:
-    """The worst |table - direct| (V) of each table; None when one of its points did not run."""
-    out: dict[tuple, float | None] = {}
-    for r in rows:
-        key = (r["cell"], r["pin"], r["sense"], r["source"])
-        prev = out.get(key, 0.0)
-        out[key] = None if prev is None or r["error"] is None else max(prev, abs(r["error"]))
-    return out
-
-
 def tables_line(only) -> str:
     return "Tables: " + (f"only {', '.join(dict.fromkeys(only))}." if only else "all tables.")
 
 
-def markdown(lib_path, out_dir, rows: list[dict], only=()) -> str:
+def markdown(lib_path, out_dir, rows: list[dict], verdicts: list[dict], only=(), pending=None,
+             fixed_files=()) -> str:
+    """The report of a playback: a row a point, then a verdict a table (table_verdicts)."""
     lines = [f"## Noise immunity playback of {lib_path} (run {out_dir})", "",
              "| cell | pin | table | source | point | input_noise_width (ps) | total_output_net_capacitance (fF) "
              "| table (mV) | direct (mV) | rail | error (mV) | limiting state | verdict | reason |",
@@ -679,13 +986,34 @@ def markdown(lib_path, out_dir, rows: list[dict], only=()) -> str:
         lines.append(f"| {r['cell']} | {r['pin']} | noise_immunity_{r['sense']} | {r['source']} | {r['point']} | "
                      f"{r['width'] * 1e12:.2f} | {r['load'] * 1e15:.3f} | {_mv(r['table'])} | {_mv(r['direct'])} | "
                      f"{rail} | {_mv(r['error'])} | {r['state'] or '-'} | {r['verdict']} | {_md(r['reason'])} |")
-    lines += ["", f"Worst |table - direct| per table (bound {BOUND_V * 1e3:g} mV):", ""]
-    for (cell, pin, sense, source), worst in worst_errors(rows).items():
-        text = "not run" if worst is None else f"{worst * 1e3:.1f} mV"
-        lines.append(f"- {cell} {pin} noise_immunity_{sense} ({source}): {text}")
+    lines += ["", f"Worst |table - direct| per table (bound {BOUND_V * 1e3:g} mV) and the table's verdict:", ""]
+    for v in verdicts:
+        worst = "not run" if v["worst"] is None else f"{v['worst'] * 1e3:.1f} mV"
+        note = f" ({v['note']})" if v["note"] else ""
+        lines.append(f"- {v['cell']} {v['pin']} noise_immunity_{v['sense']} ({v['source']}): {worst} over "
+                     f"{v['points']} points: {v['verdict']}{note}")
     bad = sum(r["verdict"] != "pass" for r in rows)
     lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail.", "", tables_line(only)]
+    if fixed_files:
+        lines.append(f"Fixed points besides each table's own: {', '.join(map(str, fixed_files))}.")
+    lines.append(f"Pending list: {pending}." if pending else "Pending list: none (every miss fails).")
     return "\n".join(lines)
+
+
+def last_line(rows: list[dict], verdicts: list[dict], pending=None) -> str:
+    """`playback: PASS (...)` when no table fails, else `playback: FAIL (...)`."""
+    if not rows:
+        return "playback: FAIL (no point was played back)"
+    failed = sum(v["verdict"] == "fail" for v in verdicts)
+    left = sum(v["verdict"] == "left_out" for v in verdicts)
+    bad = sum(r["verdict"] != "pass" for r in rows)
+    if failed:
+        return (f"playback: FAIL ({failed} of {len(verdicts)} tables; {bad} of {len(rows)} points beyond "
+                f"{BOUND_V * 1e3:g} mV or not run)")
+    if left:
+        return (f"playback: PASS ({len(rows)} points; {left} table{'s' if left > 1 else ''} left out and listed "
+                f"in {pending})")
+    return f"playback: PASS ({len(rows)} points)"
 
 
 def main(argv=None) -> int:
@@ -693,7 +1021,10 @@ def main(argv=None) -> int:
                                  description="play the noise immunity tables written by cusp char back against "
                                              "direct runs between their grid points")
     ap.add_argument("lib", help="Liberty file")
-    ap.add_argument("--noise", nargs="+", action="extend", default=[], metavar="CSV", help="CELL.noise.csv files")
+    ap.add_argument("--noise", nargs="+", action="extend", default=[], metavar="CSV",
+                    help="CELL.noise.csv files; the CELL.noise_probes.csv beside each is read too")
+    ap.add_argument("--probes", nargs="+", action="extend", default=[], metavar="CSV",
+                    help="CELL.noise_probes.csv files of the char run, for tables with no --noise CSV")
     ap.add_argument("-o", "--output", required=True, help="output folder (decks and ngspice logs)")
     ap.add_argument("--root", default=".", help="project root that lib/netlists is under (default: .)")
     ap.add_argument("--only", action="append", default=[], metavar="SPEC",
@@ -701,20 +1032,31 @@ def main(argv=None) -> int:
                          "or high); repeatable")
     ap.add_argument("--select", action="append", default=[], metavar="FILE",
                     help="a file of SPECs as for --only, one a line, '#' starts a comment")
+    ap.add_argument("--points", action="append", default=[], metavar="FILE",
+                    help="fixed points played besides each table's own, one `CELL:PIN:SENSE WIDTH_NS LOAD_PF` a "
+                         "line; repeatable")
+    ap.add_argument("--pending", metavar="FILE",
+                    help="pending list (signoff/pending): a missed table listed as "
+                         f"{PENDING_PREFIX}NETLIST/CELL/PIN/SENSE with its worst is left_out, not fail")
+    ap.add_argument("--verdicts", metavar="CSV", help="write a verdict a table here")
     args = ap.parse_args(argv)
     try:
+        if args.verdicts:
+            Path(args.verdicts).unlink(missing_ok=True)
         only = args.only + [spec for path in args.select for spec in read_selection(path)]
-        rows = playback(args.lib, args.noise, args.output, args.root, only=only)
-    except NoiseCheckError as e:
+        fixed = [f for path in args.points for f in read_points(path)]
+        pending = read_pending(args.pending) if args.pending else None
+        rows = playback(args.lib, args.noise, args.output, args.root, only=only, probes=args.probes, fixed=fixed)
+        verdicts = table_verdicts(rows, pending)
+        if args.verdicts:
+            Path(args.verdicts).write_text(verdicts_csv(verdicts))
+    except (NoiseCheckError, OSError) as e:
         print(f"## Noise immunity playback of {args.lib}\n\nerror: {e}\n\nplayback: FAIL (the check could not run)")
         return 1
-    bad = sum(r["verdict"] != "pass" for r in rows)
-    print(markdown(args.lib, args.output, rows, only) + "\n")
-    if not rows:
-        print("playback: FAIL (no point was played back)")
-        return 1
-    print(f"playback: FAIL ({bad} of {len(rows)} points)" if bad else f"playback: PASS ({len(rows)} points)")
-    return 1 if bad else 0
+    print(markdown(args.lib, args.output, rows, verdicts, only, args.pending, args.points) + "\n")
+    line = last_line(rows, verdicts, args.pending)
+    print(line)
+    return 0 if line.startswith("playback: PASS") else 1
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ The deck protocol (src/cusp/spice/templates):
   TRAN <table>   after each transient
   RES <table> <i> <j> <name> = <value>   one measured figure of point (i, j)
   SKIP <table>   a table whose guard did not hold: it prints no TRAN and no RES line
+  ROWS <table> <n>   the number of rows an open table printed (its points are (i, j) with i < n)
   DONE           at the end
 `rusage time` prints ngspice's "Total analysis time (seconds) = X": the wall-clock time spent in
 analyses since the circuit was loaded (a `reset` sets it back to 0). The difference between two
@@ -76,6 +77,7 @@ _RES = re.compile(r"^RES\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*=\s*(.*?)\s*$")
 _MARK = re.compile(r"^MARK\s+(\S+)\s*$")
 _TRAN = re.compile(r"^TRAN\s+(\S+)\s*$")
 _SKIP = re.compile(r"^SKIP\s+(\S+)\s*$")
+_ROWS = re.compile(r"^ROWS\s+(\S+)\s+(\S+)\s*$")
 _CLOCK = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _INDEX = re.compile(r"\d+")
@@ -114,7 +116,9 @@ def error_line(line: str) -> bool:
 def run(deck_text: str, folder, cell: str, expect: dict) -> Result:
     """Write folder/deck.sp, run `ngspice -b deck.sp` in folder, parse folder/ngspice.log.
 
-    expect: {table: ((n1, n2), [names])}: every point of every table must print every name.
+    expect: {table: ((n1, n2), [names])}: every point of every table must print every name; or
+    {table: ((n1, n2), [names], OPEN)}: an open table, whose row count (at most n1) the deck prints on a ROWS
+    line and whose points may each print any of the names (the caller checks which it needs).
     stdout is made line-buffered (coreutils stdbuf) so that ngspice's stdout and stderr lines
     reach the log in the order they were printed.
     """
@@ -156,8 +160,19 @@ def _write(path: Path, text: str) -> None:
         raise
 
 
+OPEN = "open"
+
+
+def _entry(expect: dict, table: str) -> tuple[tuple[int, int], list[str], bool]:
+    e = expect[table]
+    return e[0], e[1], len(e) > 2 and e[2] == OPEN
+
+
 def _check_expect(cell: str, expect: dict) -> None:
-    for table, (shape, names) in expect.items():
+    for table, e in expect.items():
+        if len(e) not in (2, 3) or (len(e) == 3 and e[2] != OPEN):
+            raise SimError(cell, table, None, f"bad expectation: {e}")
+        shape, names = e[0], e[1]
         n1, n2 = shape
         if table == END or n1 < 1 or n2 < 1 or not names or len(set(names)) != len(names):
             raise SimError(cell, table, None, f"bad expectation: shape {shape}, names {names}")
@@ -176,13 +191,14 @@ class _Reader:
         self.table: str | None = None
         self.done = False
         self.skipped: set[str] = set()
+        self.rows: dict[str, int] = {}
         self.problem: SimError | None = None      # the first one, in log order
 
     def point(self, table: str | None) -> tuple[int, int] | None:
         """The point after the last complete RES set of `table` ((0, 0) before any)."""
         if table not in self.expect:
             return None
-        (n1, n2), names = self.expect[table]
+        (n1, n2), names, _ = _entry(self.expect, table)
         got = self.values[table]
         last = None
         for ij, figs in got.items():
@@ -248,6 +264,19 @@ class _Reader:
             else:
                 self.skipped.add(name)
             return
+        m = _ROWS.match(text)
+        if m:
+            name = m.group(1)
+            if name not in self.expect or not _entry(self.expect, name)[2]:
+                self.fail(f"ROWS line for a table that is not an expected open table: {where}", table=name, point=None)
+            elif name in self.rows:
+                self.fail(f"second ROWS line: {where}", table=name, point=None)
+            elif not _INDEX.fullmatch(m.group(2)) or int(m.group(2)) > _entry(self.expect, name)[0][0]:
+                self.fail(f"ROWS count {m.group(2)!r} is not a whole number within the table's "
+                          f"{_entry(self.expect, name)[0][0]} rows: {where}", table=name, point=None)
+            else:
+                self.rows[name] = int(m.group(2))
+            return
         if text.startswith("RES"):
             m = _RES.match(text)
             if m and m.group(1) in self.skipped:
@@ -271,7 +300,7 @@ class _Reader:
         if table not in self.expect:
             self.fail(f"RES line for a table that was not expected: {where}", table=table, point=(i, j))
             return
-        (n1, n2), names = self.expect[table]
+        (n1, n2), names, _ = _entry(self.expect, table)
         if not (i < n1 and j < n2):
             self.fail(f"RES point ({i}, {j}) is outside the table's {n1}x{n2} grid: {where}",
                       table=table, point=(i, j))
@@ -313,10 +342,19 @@ def parse(text: str, cell: str, expect: dict, rc: int, cpu: float, wall: float, 
         raise r.problem
     if not r.done:
         raise SimError(cell, r.table, r.point(r.table), f"no DONE line: the deck did not run to its end (log {log})")
-    for table, ((n1, n2), names) in expect.items():
+    for table in expect:
+        (n1, n2), names, is_open = _entry(expect, table)
         if table in r.skipped:
             continue
         got = r.values[table]
+        if is_open:
+            if table not in r.rows:
+                raise SimError(cell, table, None, f"no ROWS line for this open table (log {log})")
+            beyond = sorted(ij for ij in got if ij[0] >= r.rows[table])
+            if beyond:
+                raise SimError(cell, table, beyond[0], f"RES point beyond the {r.rows[table]} rows the deck "
+                               f"counted (log {log})")
+            continue
         for i in range(n1):
             for j in range(n2):
                 missing = [n for n in names if n not in got.get((i, j), {})]

@@ -1,6 +1,6 @@
-* cusp check: noise immunity playback of ${cell} at ${corner}, library ${library}
+* cusp check: noise immunity playback of ${cell}, ${table}, at ${corner}, library ${library}
 * Written by `python -m cusp.check.playback` from src/cusp/check/templates/playback.sp
-* Runs by hand: ngspice -b deck.sp   (one session: models load once, the .control block walks every point)
+* Runs by hand: ngspice -b deck.sp   (one session a table: models load once, the .control block walks its points)
 * netlist: ${netlist}
 * time step: each point's fixed maximum step, min(${step_max}, max(${step_min}, w / ${per_width})), in every run of
 * it (tran STEP TSTOP 0 STEP), this check's own choice

@@ -19,6 +19,8 @@ compose ${tag}_x1 values ${index_1} 0
 compose ${tag}_x2 values ${index_2} 0
 let ${tag}_pk = vector(length(${tag}_x2))
 let ${tag}_pd = vector(length(${tag}_x2)) * 0
+* every point's k, at i * (the load count) + j: the width grid's refinement reads the outer loads' from here
+let ${tag}_kv = vector((length(${tag}_x1) - 1) * (length(${tag}_x2) - 1)) * 0
 let i = 0
 while i < length(${tag}_x1) - 1
   let j = 0
@@ -125,6 +127,7 @@ ${body}
       let ${tag}_pd[j] = ${tag}_pk[j] - kl
     end
     let ${tag}_pk[j] = kl
+    let ${tag}_kv[i * (length(${tag}_x2) - 1) + j] = kl
 ${spread}
     let value = kl * vdd / ${kfull}
     echo "RES ${table} $&i $&j value = $&value"

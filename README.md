@@ -12,7 +12,8 @@ the cells and pins that inherit them, table lookup), `cusp extract` and `cusp ch
 for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
 transition tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area,
 pg_pins and the ff group, on the plain and the extracted netlist; noise_immunity_low and _high of CLK,
-D and RESET_B with the own playback check in CI and two planted faults. Not built yet: propagated noise,
+D and RESET_B on a width grid refined where the limit bends, with the own playback check of every width
+interval in CI and two planted faults. Not built yet: propagated noise,
 the other four cells and everything else in `signoff/pending`.
 
 ## Characterisation
@@ -70,12 +71,37 @@ heaviest of the CLK->Q grid, and 3 inner loads of that grid run where those two 
 one step. The static limit (the pin ramped over 1 ns to a level held 40 ns, the same 50% criterion) is
 reported beside the widest width, with whether the limit has settled there (last two widths within one
 step). A noise step check picks the relative time step: the limit at one point must move by at most
-one step when the step halves. CLK's tables go in Q's rising_edge group and RESET_B's in its clear
-group; OUT/cells/CELL.noise.csv holds every measured table (ns, pF, V; its last column says which
-also stand in the Liberty), which is where D's tables live. `python -m cusp.check.playback LIB --noise
-CSV... -o DIR [--only CELL:PIN[:SENSE]] [--select FILE]` is the project's own check: for each table a
-direct bisection with its own decks in the last width interval, in the first, and at 1.5x the widest
-width (the table clamped there); |table - direct| must be at most 25 mV.
+one step when the step halves.
+
+The width grid is then refined where the limit bends (between about 0.08 and 1.28 ns it falls from the
+rail to about 1.1 V, and a chord between widths a factor 2 apart misses it by up to 50 mV): the geometric
+midpoint of each interval is bisected directly at the lightest and heaviest load, lowest over the pin
+states (the state that held the lowest value at the interval's wider end first, seeded at the chord;
+each other state is run at that limit and bisected below it only where it fails there). Where linear
+interpolation between the interval's ends misses the direct value by more than 10 mV at either load, the
+midpoint becomes a grid width (bisected at the inner loads too where the table has them) and its halves
+are tested the same way, at most 3 levels deep. The deck does this in its own `.control` loop
+(src/cusp/spice/templates/refine.sp); Python replays the queue from the printed values and refuses any
+width, chord, miss or decision that disagrees. Each table carries its own index_1 in the Liberty (the
+table's index_1 overrides its template's), and the report lists every added width with the miss that
+added it and the transients it cost. OUT/cells/CELL.noise_probes.csv lists every width a refinement
+simulated, added or not.
+
+CLK's tables go in Q's rising_edge group and RESET_B's in its clear group; OUT/cells/CELL.noise.csv holds
+every measured table (ns, pF, V; its last column says which also stand in the Liberty, and `left_out`
+marks a table that missed its playback), which is where D's tables live.
+
+`python -m cusp.check.playback LIB --noise CSV... -o DIR [--only CELL:PIN[:SENSE]] [--select FILE]
+[--points FILE] [--probes CSV...] [--pending FILE] [--verdicts CSV]` is the project's own check: for each
+table a direct bisection with its own decks at one fixed point in every width interval of the table, a
+third of the way in log width (w_lo (w_hi / w_lo)^(1/3), which no halving reaches), at the midpoint of a
+load interval (taken in turn from the last), and at 1.5x the widest width (the table clamped there), plus
+the fixed points of a points file; a width the char run simulated (a grid width or a refinement probe, at
+any load) is refused. |table - direct| must be at most 25 mV. It judges every table a run measured, before
+selection (OUT/all and the noise CSVs); a table that misses fails the gate unless signoff/pending already
+names it (`cusp:playback:NETLIST/CELL/PIN/SENSE`) with its worst error within one step (3.5 mV), and
+`cusp select --noise-verdicts` then leaves it out of the written library and marks its CSV rows. `cusp
+char` never writes signoff/pending.
 
 `cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
 (|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
@@ -86,8 +112,9 @@ library names its netlist in its `comment`.
 
 `make char` runs all of this for cells.txt on both netlists and commits the result to lib/plain and
 lib/extracted (the written library, the cell list, char.json with the command, report.md, decks.csv,
-kit_median.csv/.md, each cell's results CSV and noise CSV), reports/kit-median-tt.md,
-reports/constraints-tt.md and reports/noise-tt.md (with the playback of every noise table of lib/extracted).
+kit_median.csv/.md, each cell's results CSV, noise CSV and probes CSV, the playback's noise_verdicts.csv),
+reports/kit-median-tt.md, reports/constraints-tt.md and reports/noise-tt.md (with the playback of every
+noise table each run measured).
 
 ## Extracted netlists
 
