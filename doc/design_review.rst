@@ -1,9 +1,11 @@
 Design review table
 ===================
 
-One row per finding of the project's design review of the plan (first and second round), with the
-failing case, its severity, the fix or the reason for none, and the test or run that shows it
-handled, or the work and the ``signoff/pending`` row that will. Severity is high where a wrong table
+One row per finding of the project's design review of the plan (first and second round), of the
+review of 2026-12-23 (K rows: decks run on the committed lib/extracted) and of the third round (T
+rows: read only, on the changes made for the K rows), with the failing case, its severity, the fix
+or the reason for none, and the test or run that shows it handled, or the work and the
+``signoff/pending`` row that will. Severity is high where a wrong table
 or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and are kept once.
 
 .. list-table::
@@ -305,7 +307,105 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        all five pins (2026-12-22); the same copy with max(rise, fall) in place of the mean (under
        1%) passed it, so an assembly change below 1% is not caught; the high/low swap in
        assemble.py is a ``[[fault]]`` of signoff/committed.toml, caught by the own playback on the
-       re-assembled library (dfxtp_4 CLK low: 196.9 mV off at 1.5x the widest width)
+       re-assembled library of every table, before selection (dfxtp_4 CLK low: 364.4 mV worst over
+       the 17 points of every width interval, signoff run signoff/committed.toml on 2026-12-23)
+   * - K1
+     - noise tables miss the 25 mV bound between grid widths where the limit bends, and the
+       playback judged only three points a table
+     - dfxtp_4 CLK noise_immunity_low at 0.2026 ns, 0.3628 pF: table 39 mV above a direct bisection
+       (the chord over 0.16 to 0.32 ns above a convex limit); at 0.0951 ns, 0.1216 pF: 37 mV below
+       it, between the rail at 0.08 ns and the next width
+     - high
+     - ``cusp char`` refines the width grid: the geometric midpoint of every interval bisected at
+       the lightest and heaviest load, added where the chord misses it by more than 10 mV, its
+       halves tested the same way, 3 levels deep (src/cusp/spice/templates/refine.sp); the playback
+       takes one point in every final interval at a third of it in log width, and a table that
+       misses is left out of the written library
+     - tests/test_refine_grid.py (just under and just past 10 mV, both state orders, a straight
+       limit, the rail at every width, the depth limit), tests/test_refine_assembly.py; the playback
+       of every interval on every table of each make char run (reports/noise-tt.md) and in CI on
+       the sample and on every table of lib/extracted (tests/cases/playback_lib.txt), with the two
+       points as fixed cases (tests/cases/playback_points.txt): worst |table - direct| 12.6 mV on
+       lib/extracted (171 points, every table within it) and 14.8 mV on lib/plain (184 points) in the
+       playback of make char (runs started 2026-12-23 04:17 UTC, reports/noise-tt.md); the fixed
+       points on lib/extracted (make ci-playback, 2026-12-23): 0.2026 ns, 0.3628 pF table 1.4694 V,
+       direct 1.4695 V (-0.2 mV), and 0.0898 ns, 0.1216 pF both at the rail (0.0 mV); a playback of
+       every interval of lib/extracted as committed at 9578e1d, before the refinement, found 9 of its
+       10 tables 26.7 to 53.0 mV off and the same two points +39.3 and -25.2 mV off
+   * - K2
+     - the plain library can hold no flip-flop, whatever diffusion estimate is added
+     - dfxtp_4 with junction areas but no capacitors: CLK→Q cell_fall 28 to 37% faster than the kit
+     - low
+     - none needed: the plain rows stay listed with their measured medians
+     - reports/kit-median-tt.md (make char); signoff/pending rows ``committed-plain:*`` and
+       ``cusp-plain:*`` give each cell's median
+   * - K3
+     - the typed ``cusp char cells.txt --corner tt_025C_1v80 -o out/`` stops: ``--netlist`` is
+       required
+     - the command as typed exits 2
+     - medium
+     - ``--netlist`` defaults to extracted, said in ``--help`` and the README
+     - not built yet: the next work item (the Liberty toolkit as typed) builds it with a test of the
+       typed command's argument parsing; listed as ``cusp:cli:char_typed``
+   * - K4
+     - constraint tables miss 5% or 2 ps between the shipped 3x3 grid's slews, on the safe side
+     - dfxtp_4 setup_rising fall_constraint at 0.25/0.25 ns: table 167.8 ps, direct 154.8 ps
+       (+8.4%); rise_constraint at 0.25/1.0 ns: 174.5 against 160.8 ps
+     - medium
+     - a measured midpoint test adds constraint slews where the chord misses by more than half the
+       bound, with the unseen-point check
+     - not built yet: comes with the unseen-point check (``cusp:check:unseen`` names it)
+   * - T1
+     - leaving out a table that misses playback lets the two noise faults pass
+     - swap fault: both dfxtp_4 CLK tables miss, are left out, and the gate judges nothing;
+       ns-as-ps: every table left out
+     - high
+     - the playback judges every table the run measured (the library of every table, before
+       selection); a miss passes only where signoff/pending already names the table with its error
+       within 3.5 mV; ``cusp char`` never writes signoff/pending
+     - tests/test_noise_fault_gate.py: each fault's patch applied to a copy of assemble.py, the
+       gate fails with the committed signoff/pending and passes on the clean copy;
+       tests/test_playback_verdicts.py (a listed miss within and just past 3.5 mV); the two
+       ``[[fault]]`` entries of signoff/committed.toml (make fault-NAME plays the library of every
+       table): on lib/extracted of the runs started
+       2026-12-23 04:17 UTC, the swap fault fails the gate on dfxtp_4 CLK noise_immunity_low (364.4 mV
+       worst over 17 points, on no pending row) and ns-as-ps on dfxtp_4 CLK noise_immunity_high
+       (773.4 mV), in ``signoff run signoff/committed.toml`` (faults: 2 of 2 caught)
+   * - T2
+     - playback points coincide with refinement probes
+     - 0.0951 ns = sqrt(0.08 x 0.1131), a level-2 probe, so the fixed case would pass by
+       construction
+     - high
+     - playback at a third of each final interval in log width; a width the run simulated (grid
+       width or probe, added or not) is refused at any load; the fixed case moved to 0.0898 ns
+     - tests/test_playback_probes.py (a point on a probe refused at another load; CELL.noise_probes.csv
+       missing or garbled fails); tests/test_playback_points.py; the fixed points of
+       tests/cases/playback_points.txt judged in CI (ci-playback)
+   * - T3
+     - a thinned CI sample breaks noise tables and moves kit medians
+     - three widths for dfxtp_4 CLK give a chord from the rail to 1.1 V
+     - medium
+     - the sample names whole tables on lib/'s grids and decks, compared row for row with lib/'s
+       results; membership from lib/'s decision
+     - partly: the sample's noise tables (tests/cases/ci_sample.txt) are made by the same decks on
+       the same width grid and refinement as lib/ and are played back in full in CI; the sample by
+       CELL:arc and the row-for-row comparison with lib/'s results are not built
+       (``cusp:ci:sample_tables``)
+   * - T4
+     - the width grid never ends on a pin that holds at the rail
+     - dlclkp_2 CLK with GATE low reads 1.8 V at every width and at DC
+     - medium
+     - static limit first; the grid ends where two widths a factor 2 apart are within one step of
+       it, the rail included
+     - partly: the refinement adds nothing and ends on a table at the rail at every width
+       (tests/test_refine_grid.py); the width grid itself still stops at a count (11 widths,
+       ``cusp:noise:settle``); dlclkp_2 is not built (its ``present`` row)
+   * - T5
+     - ``cusp scale`` can half-write to standard output
+     - scale of a ccsnoise corner fails at a ccsn value after megabytes are printed
+     - medium
+     - convert and render all before the first byte; ccsn values in the unit map
+     - not built yet: the next work item builds ``cusp scale`` (``cusp:ops:scale``)
 
 Held on reading
 ---------------

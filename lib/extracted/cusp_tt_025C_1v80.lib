@@ -47,16 +47,16 @@ library ("cusp_tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1("0.01, 0.5, 1.5");
     }
-    noise_lut_template ("cusp_noise_11x2_4f94379f") {
+    noise_lut_template ("cusp_noise_17x2_1010245d") {
         variable_1 : "input_noise_width";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 3.62038672, 5.12, 10.24, 20.48");
         index_2("0.0005, 0.54658");
     }
-    noise_lut_template ("cusp_noise_11x5_3b5900f5") {
+    noise_lut_template ("cusp_noise_17x5_c1f9fb5d") {
         variable_1 : "input_noise_width";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_1("0.02, 0.04, 0.08, 0.113137085, 0.16, 0.1902731384, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 2.56, 5.12, 10.24, 20.48");
         index_2("0.0005, 0.00515068, 0.03479525, 0.053059, 0.54658");
     }
     noise_lut_template ("cusp_noise_11x2_323db442") {
@@ -65,10 +65,22 @@ library ("cusp_tt_025C_1v80") {
         index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
         index_2("0.0005, 0.174876");
     }
-    noise_lut_template ("cusp_noise_11x5_d82b9f74") {
+    noise_lut_template ("cusp_noise_16x2_663d2f3e") {
         variable_1 : "input_noise_width";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+        index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.32, 0.3805462768, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.174876");
+    }
+    noise_lut_template ("cusp_noise_18x5_bc75da37") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.2467537321, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 3.62038672, 5.12, 10.24, 20.48");
+        index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
+    }
+    noise_lut_template ("cusp_noise_19x5_202215b2") {
+        variable_1 : "input_noise_width";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.02, 0.04, 0.08, 0.113137085, 0.123376866, 0.1345434264, 0.16, 0.1902731384, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 2.56, 5.12, 10.24, 20.48");
         index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
     }
     lu_table_template ("cusp_vio_3x3_d3bba55c") {
@@ -228,32 +240,44 @@ library ("cusp_tt_025C_1v80") {
                         "0.026996, 0.02903, 0.0344, 0.047561, 0.06587, 0.083431, 0.197823, 0.58889", \
                         "0.027006, 0.029042, 0.034413, 0.047571, 0.06588, 0.08342, 0.19783, 0.58889");
                 }
-                noise_immunity_low ("cusp_noise_11x5_3b5900f5") {
-                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                noise_immunity_low ("cusp_noise_17x5_c1f9fb5d") {
+                    index_1("0.02, 0.04, 0.08, 0.113137085, 0.16, 0.1902731384, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 2.56, 5.12, 10.24, 20.48");
                     index_2("0.0005, 0.00515068, 0.03479525, 0.053059, 0.54658");
                     values("1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.59609375, 1.59609375, 1.59609375, 1.59609375, 1.585546875", \
+                        "1.501171875, 1.501171875, 1.501171875, 1.501171875, 1.494140625", \
+                        "1.416796875, 1.416796875, 1.416796875, 1.416796875, 1.416796875", \
+                        "1.35, 1.35, 1.35, 1.35, 1.346484375", \
                         "1.28671875, 1.28671875, 1.28671875, 1.28671875, 1.28671875", \
+                        "1.18828125, 1.18828125, 1.18828125, 1.18828125, 1.18828125", \
                         "1.1109375, 1.1109375, 1.1109375, 1.1109375, 1.1109375", \
+                        "1.051171875, 1.051171875, 1.051171875, 1.051171875, 1.051171875", \
                         "1.001953125, 1.001953125, 1.001953125, 1.001953125, 1.001953125", \
                         "0.931640625, 0.931640625, 0.931640625, 0.931640625, 0.931640625", \
                         "0.8859375, 0.8859375, 0.8859375, 0.8859375, 0.8859375", \
                         "0.8578125, 0.8578125, 0.8578125, 0.8578125, 0.8578125", \
                         "0.83671875, 0.83671875, 0.83671875, 0.83671875, 0.83671875");
                 }
-                noise_immunity_high ("cusp_noise_11x2_4f94379f") {
-                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                noise_immunity_high ("cusp_noise_17x2_1010245d") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 3.62038672, 5.12, 10.24, 20.48");
                     index_2("0.0005, 0.54658");
                     values("1.8, 1.8", \
                         "1.8, 1.8", \
                         "1.8, 1.8", \
                         "1.8, 1.8", \
+                        "1.782421875, 1.7859375", \
+                        "1.69453125, 1.698046875", \
                         "1.6171875, 1.6171875", \
+                        "1.490625, 1.490625", \
                         "1.388671875, 1.388671875", \
+                        "1.3078125, 1.3078125", \
                         "1.241015625, 1.241015625", \
+                        "1.191796875, 1.191796875", \
                         "1.149609375, 1.149609375", \
+                        "1.114453125, 1.114453125", \
                         "1.08984375, 1.08984375", \
                         "1.051171875, 1.051171875", \
                         "1.0265625, 1.0265625");
@@ -401,31 +425,44 @@ library ("cusp_tt_025C_1v80") {
                         "0.029881, 0.034785, 0.045451, 0.069632, 0.129229, 0.292905, 0.74866", \
                         "0.029905, 0.034808, 0.045466, 0.069635, 0.12924, 0.2929, 0.74866");
                 }
-                noise_immunity_low ("cusp_noise_11x5_d82b9f74") {
-                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                noise_immunity_low ("cusp_noise_19x5_202215b2") {
+                    index_1("0.02, 0.04, 0.08, 0.113137085, 0.123376866, 0.1345434264, 0.16, 0.1902731384, 0.22627417, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 2.56, 5.12, 10.24, 20.48");
                     index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
                     values("1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.761328125, 1.761328125, 1.761328125, 1.761328125, 1.75078125", \
                         "1.63828125, 1.63828125, 1.63828125, 1.63828125, 1.627734375", \
+                        "1.536328125, 1.536328125, 1.536328125, 1.536328125, 1.529296875", \
+                        "1.4484375, 1.4484375, 1.4484375, 1.4484375, 1.4484375", \
+                        "1.374609375, 1.374609375, 1.374609375, 1.374609375, 1.374609375", \
                         "1.311328125, 1.311328125, 1.311328125, 1.311328125, 1.311328125", \
+                        "1.205859375, 1.205859375, 1.205859375, 1.205859375, 1.205859375", \
                         "1.125, 1.125, 1.125, 1.125, 1.125", \
+                        "1.06171875, 1.06171875, 1.06171875, 1.06171875, 1.06171875", \
                         "1.0125, 1.0125, 1.0125, 1.0125, 1.0125", \
                         "0.938671875, 0.938671875, 0.938671875, 0.938671875, 0.938671875", \
                         "0.89296875, 0.89296875, 0.89296875, 0.89296875, 0.89296875", \
                         "0.861328125, 0.861328125, 0.861328125, 0.861328125, 0.861328125", \
                         "0.840234375, 0.840234375, 0.840234375, 0.840234375, 0.840234375");
                 }
-                noise_immunity_high ("cusp_noise_11x2_323db442") {
-                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                noise_immunity_high ("cusp_noise_16x2_663d2f3e") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.32, 0.3805462768, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 5.12, 10.24, 20.48");
                     index_2("0.0005, 0.174876");
                     values("1.8, 1.8", \
                         "1.8, 1.8", \
                         "1.8, 1.8", \
                         "1.8, 1.8", \
+                        "1.8, 1.8", \
                         "1.6453125, 1.6453125", \
+                        "1.571484375, 1.575", \
+                        "1.51171875, 1.51171875", \
                         "1.40625, 1.40625", \
+                        "1.321875, 1.321875", \
                         "1.2515625, 1.2515625", \
+                        "1.198828125, 1.198828125", \
                         "1.156640625, 1.156640625", \
                         "1.093359375, 1.093359375", \
                         "1.0546875, 1.0546875", \
@@ -477,17 +514,24 @@ library ("cusp_tt_025C_1v80") {
                         "1.8, 1.8", \
                         "1.8, 1.8");
                 }
-                noise_immunity_high ("cusp_noise_11x5_d82b9f74") {
-                    index_1("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5.12, 10.24, 20.48");
+                noise_immunity_high ("cusp_noise_18x5_bc75da37") {
+                    index_1("0.02, 0.04, 0.08, 0.16, 0.22627417, 0.2467537321, 0.2690868529, 0.32, 0.45254834, 0.64, 0.9050966799, 1.28, 1.81019336, 2.56, 3.62038672, 5.12, 10.24, 20.48");
                     index_2("0.0005, 0.00352281, 0.00935082, 0.0248204, 0.174876");
                     values("1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.7859375, 1.77890625, 1.775390625, 1.771875, 1.771875", \
                         "1.705078125, 1.705078125, 1.7015625, 1.698046875, 1.69453125", \
+                        "1.571484375, 1.578515625, 1.575, 1.571484375, 1.571484375", \
                         "1.4625, 1.4765625, 1.473046875, 1.46953125, 1.466015625", \
+                        "1.374609375, 1.388671875, 1.38515625, 1.381640625, 1.381640625", \
                         "1.304296875, 1.31484375, 1.31484375, 1.311328125, 1.311328125", \
+                        "1.248046875, 1.255078125, 1.25859375, 1.255078125, 1.2515625", \
                         "1.198828125, 1.205859375, 1.209375, 1.205859375, 1.205859375", \
+                        "1.16015625, 1.1671875, 1.1671875, 1.1671875, 1.163671875", \
                         "1.13203125, 1.135546875, 1.135546875, 1.13203125, 1.13203125", \
                         "1.086328125, 1.08984375, 1.08984375, 1.086328125, 1.086328125", \
                         "1.058203125, 1.058203125, 1.058203125, 1.058203125, 1.058203125");

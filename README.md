@@ -74,7 +74,8 @@ step). A noise step check picks the relative time step: the limit at one point m
 one step when the step halves.
 
 The width grid is then refined where the limit bends (between about 0.08 and 1.28 ns it falls from the
-rail to about 1.1 V, and a chord between widths a factor 2 apart misses it by up to 50 mV): the geometric
+rail to about 1.1 V; a playback of every width interval of lib/extracted as committed at 9578e1d, run on
+2026-12-23 before the refinement, found 9 of its 10 tables 26.7 to 53.0 mV off a direct bisection): the geometric
 midpoint of each interval is bisected directly at the lightest and heaviest load, lowest over the pin
 states (the state that held the lowest value at the interval's wider end first, seeded at the chord;
 each other state is run at that limit and bisected below it only where it fails there). Where linear
