@@ -2,7 +2,6 @@
 `ok = k <= LIMIT(w)` in place of a transient, so the limit of every state is known exactly at every width, and
 the replay of tables.refine_table must agree with what the deck decided."""
 import math
-import shutil
 import subprocess
 
 import pytest
@@ -15,7 +14,6 @@ from cusp.spice import session
 VDD = 1.8
 STEP = VDD / B.NOISE_KFULL          # V: one bisection step, 3.52 mV
 LOADS = [1e-15, 5e-15, 50e-15]       # F
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def limit_expr(pieces: list[tuple[float, int]]) -> str:

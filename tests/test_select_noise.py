@@ -1,6 +1,5 @@
 import csv
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -142,7 +141,6 @@ def test_one_table_left_out_of_two_the_other_stays(tmp_path):
     assert noise_marks(out, DFX) == {("CLK", "low"): "yes", ("CLK", "high"): "yes"}
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
 def test_opensta_reads_the_written_library_with_the_template_left_unused(tmp_path):
     out = make_run(tmp_path / "out", [DFX])
     run_select(out, verdicts(tmp_path / "v.csv", all_pass([DFX]) | {(DFX, "CLK", "high"): ("27.0", "left_out")}))

@@ -14,7 +14,6 @@ from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
-from cusp.char.benches import NOISE_KFULL
 from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
                                pincap_value, refine_table, search_table, sweep_table, worst_over_states)
 from cusp.errors import CuspError, SimError
@@ -310,7 +309,7 @@ def _refine(spec, secs: list, values: dict, vdd: float, idx1: list, idx2: list, 
     s = secs[0]
     if list(s.meta["index_1"]) != list(idx1):
         raise SimError(spec.name, s.table, None, "the refinement's width grid is not the table's")
-    base = [(round(row[0] * NOISE_KFULL / vdd), round(row[-1] * NOISE_KFULL / vdd)) for row in val]
+    base = [(round(row[0] * B.NOISE_KFULL / vdd), round(row[-1] * B.NOISE_KFULL / vdd)) for row in val]
     got = refine_table(spec.name, s, values.get(s.table, {}), vdd, base, inner, nstates)
     for w, a in got["added"].items():
         if a["loads"] != list(idx2):

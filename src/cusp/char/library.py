@@ -8,7 +8,8 @@ from pathlib import Path
 from cusp.char import assemble
 from cusp.char.benches import PASS_RULE
 from cusp.liberty.model import Attr, Group
-from cusp.liberty.ops import merge_files
+from cusp.liberty.ops import merge
+from cusp.liberty.parse import parse_file
 from cusp.liberty.units import library_units
 from cusp.liberty.write import write_file
 
@@ -43,11 +44,16 @@ def write_fragment(path, spec, data, head, corner, netlist) -> Path:
     return path
 
 
+def merged(paths: list[Path], head: dict, corner: str, netlist: str) -> Group:
+    """The fragments merged; with no fragment, a library holding the header alone."""
+    if not paths:
+        return assemble.library_group(library_name(corner), header_items(head, netlist), [], [])
+    return merge([parse_file(p) for p in paths], [str(p) for p in paths])
+
+
 def write_merged(paths: list[Path], out: Path, head: dict, corner: str, netlist: str) -> Path:
-    """The fragments merged into `out`; with no fragment, a library holding the header alone."""
+    """The fragments merged into `out` (nothing is written when reading or merging fails)."""
+    lib = merged(paths, head, corner, netlist)
     out.parent.mkdir(parents=True, exist_ok=True)
-    if paths:
-        merge_files(paths, out)
-    else:
-        write_file(assemble.library_group(library_name(corner), header_items(head, netlist), [], []), out)
+    write_file(lib, out)
     return out

@@ -20,14 +20,13 @@ import json
 import math
 from pathlib import Path
 
-from cusp.char import assemble, cellspec, library, median, noise
+from cusp.char import cellspec, library, median, noise
 from cusp.char.corner import parse_corner, read_header
 from cusp.char.grids import shipped_tables
 from cusp.char.run import NOISE_COLUMNS
-from cusp.check.playback import BOUND_V
+from cusp.check.playback import BOUND_V, PLACED, VERDICT_COLUMNS
 from cusp.errors import CuspError, MedianError
 from cusp.liberty.model import Group, Library
-from cusp.liberty.ops import merge
 from cusp.liberty.parse import parse_file
 from cusp.liberty.units import CAP, TIME, library_units
 from cusp.liberty.write import write_file
@@ -35,9 +34,7 @@ from cusp.spice.kit import Kit
 
 BOUND = {"plain": 25.0, "extracted": 10.0}
 COLUMNS = ["cell", "netlist", "pooled_pct", "delay_pct", "bound_pct", "kept"]
-VERDICT_COLUMNS = ["cell", "netlist", "pin", "sense", "source", "points", "worst_mv", "verdict", "pending_row"]
 VERDICTS = ("pass", "left_out", "fail")
-PLACED = ("yes", "no", "left_out")
 VERDICTS_FILE = "noise_verdicts.csv"
 
 
@@ -309,9 +306,7 @@ def marked_noise_csv(rows: list[list[str]], tables: list[dict]) -> str:
 
 def written_library(kept: list[Path], head: dict, corner: str, netlist: str, left: list[dict]) -> Group:
     """The kept fragments merged, less the left-out noise groups; with no fragment, the header alone."""
-    if not kept:
-        return assemble.library_group(library.library_name(corner), library.header_items(head, netlist), [], [])
-    lib = merge([parse_file(p) for p in kept], [str(p) for p in kept])
+    lib = library.merged(kept, head, corner, netlist)
     leave_out_noise(lib, left)
     return lib
 

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import math
 
-from cusp.char.benches import NOISE_KFULL, RES_ABS, RES_REL
+from cusp.char.benches import NOISE_KFULL, REFINE_DEPTH, REFINE_TOL, RES_ABS, RES_REL
 from cusp.errors import SimError
 
 
@@ -212,7 +212,6 @@ def refine_table(cell: str, section, res: dict, vdd: float, base_k: list[tuple[i
     agree with it. base_k: per grid width, the lowest k over the states at the lightest and heaviest load;
     inner: whether the inner loads ran (then every added width must have them). Returns
     {'rows': [probe dict], 'added': {width s: {'values', 'rail', 'win'} over every load of the section}}."""
-    from cusp.char.benches import REFINE_DEPTH, REFINE_TOL
     widths, loads = section.meta["index_1"], section.meta["loads"]
     table, last = section.table, len(loads) - 1
     if len(base_k) != len(widths):

@@ -317,16 +317,21 @@ def table_filter(spec: str, where: str = "") -> TableFilter:
     return TableFilter(spec, fields[0], fields[1], fields[2] if len(fields) == 3 else None)
 
 
+def read_text(path: Path, kind: str) -> str:
+    """The text of an input file; a missing file or one that is not text is an error naming its kind."""
+    if not path.is_file():
+        raise NoiseCheckError(f"{kind} {path} is not there")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as e:
+        raise NoiseCheckError(f"{kind} {path} is not text: {e}") from None
+
+
 def read_selection(path) -> list[str]:
     """The table filters of a selection file, one CELL:PIN or CELL:PIN:SENSE a line; '#' starts a comment,
     blank lines are skipped. A missing file, one with no filter or a garbled line is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise NoiseCheckError(f"selection file {path} is not there")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as e:
-        raise NoiseCheckError(f"selection file {path} is not text: {e}") from None
+    text = read_text(path, "selection file")
     specs = []
     for n, line in enumerate(text.splitlines(), 1):
         spec = line.split("#", 1)[0].strip()
@@ -462,12 +467,7 @@ def read_points(path) -> list[FixedPoint]:
     """The fixed points of a points file, one `CELL:PIN:SENSE WIDTH_NS LOAD_PF` a line; '#' starts a comment,
     blank lines are skipped. A missing file, one with no point or a garbled line is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise NoiseCheckError(f"points file {path} is not there")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as e:
-        raise NoiseCheckError(f"points file {path} is not text: {e}") from None
+    text = read_text(path, "points file")
     out = []
     for n, line in enumerate(text.splitlines(), 1):
         fields = line.split("#", 1)[0].split()
@@ -528,12 +528,7 @@ def read_pending(path) -> dict[str, float]:
     NAME:CHECK[:ITEM], or a playback row that is garbled, given twice or names no single worst figure is an
     error; other rows are not this check's."""
     path = Path(path)
-    if not path.is_file():
-        raise NoiseCheckError(f"pending list {path} is not there")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as e:
-        raise NoiseCheckError(f"pending list {path} is not text: {e}") from None
+    text = read_text(path, "pending list")
     out: dict[str, float] = {}
     for n, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
