@@ -15,8 +15,9 @@ $(PY):
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
 
-.PHONY: test unit char netlists check-netlists report-extraction ci-char ci-signoff ci-committed ci-constraint ci-playback
-test: unit check-netlists ci-char ci-signoff ci-committed ci-constraint ci-playback
+.PHONY: test unit char netlists check-netlists report-extraction ci-char ci-signoff ci-committed ci-constraint ci-playback \
+	roundtrip arrivals merged ci-merged bench-read
+test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-playback
 	@echo "== signoff/pending: what is not built or not met yet"
 	@cat signoff/pending
 
@@ -122,3 +123,39 @@ fault-%: $(PY)
 ci-constraint: $(PY)
 	$(call TIMED,own constraint check) $(PY) -m cusp.check.constraint out/ci/plain/all/$(LIBNAME) \
 	  out/ci/extracted/all/$(LIBNAME) lib/extracted/$(LIBNAME) -o build/check-constraint
+
+# every shipped hd corner read, written to build/roundtrip/<same name>, re-read and compared on exact decimals, one child process a
+# file, as many at once as there are cores; any difference fails (the copies stay for the arrivals). make roundtrip
+# ROUNDTRIP_REPORT=reports/roundtrip.md rewrites the committed report
+HD_LIBS = $(sort $(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib))
+ROUNDTRIP_REPORT ?= build/roundtrip.md
+roundtrip: $(PY)
+	@test $(words $(HD_LIBS)) -eq 18 || { echo "roundtrip: $(words $(HD_LIBS)) of the 18 sky130_fd_sc_hd Liberty files found under \$$PDK_ROOT" >&2; exit 2; }
+	$(call TIMED,round trip of the 18 shipped hd corners) $(PY) -m cusp.check.roundtrip $(HD_LIBS) -o build/roundtrip \
+	  -j $$(nproc) --report $(ROUNDTRIP_REPORT)
+
+# OpenSTA arrivals of tests/cases/sta/arrivals.v (tests/sta/arrivals.tcl) with each of three shipped corners and its round-tripped copy:
+# every endpoint's arrival, required time and slack equal in the printed digits
+ARRIVAL_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
+arrivals: roundtrip
+	$(call TIMED,arrivals shipped against round-tripped) $(PY) -m cusp.check.arrivals --copy build/roundtrip \
+	  $(addprefix --corner ,$(ARRIVAL_CORNERS))
+
+# lib/extracted cut into one file a cell by cusp subset and put back together by cusp merge (build/merged/); the [[fault]] of
+# signoff/merged.toml rebuilds it with the merge fault's patch
+merged: $(PY)
+	rm -rf build/merged && mkdir -p build/merged
+	cells=$$($(CUSP) read lib/extracted/$(LIBNAME) --dump cells | awk '$$1 == "cell" {print $$2}') && [ -n "$$cells" ] && \
+	  for c in $$cells; do $(CUSP) subset lib/extracted/$(LIBNAME) -c $$c -o build/merged/$$c.lib || exit 1; done && \
+	  $(CUSP) merge $$(for c in $$cells; do echo build/merged/$$c.lib; done) -o build/merged/$(LIBNAME)
+
+# CI: the merged library equals lib/extracted (the own comparer), then signoff judges it and plants merge_cap_x1000
+ci-merged: merged
+	$(PY) -m cusp.liberty.compare lib/extracted/$(LIBNAME) build/merged/$(LIBNAME)
+	$(call TIMED,signoff merged) signoff run signoff/merged.toml
+
+# the reader benchmark: cusp.liberty.parse against liberty-parser (the peer extra) on the tt corner, each reader in a fresh
+# process; prints CPU-s, grammar build, peak RSS and the ratio, and gates nothing (not part of make test)
+bench-read: $(PY)
+	$(PY) -m pip install -q -e '.[peer]'
+	$(call TIMED,reader benchmark) $(PY) tests/bench_read.py --corner $(CORNER)

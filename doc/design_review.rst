@@ -345,8 +345,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - the command as typed exits 2
      - medium
      - ``--netlist`` defaults to extracted, said in ``--help`` and the README
-     - not built yet: the next work item (the Liberty toolkit as typed) builds it with a test of the
-       typed command's argument parsing; listed as ``cusp:cli:char_typed``
+     - tests/test_char_typed.py: the typed command's argument parsing gives the extracted netlist,
+       ``--netlist plain`` is taken, a wrong value exits 2, ``--help`` says extracted is the default;
+       a run typed without ``--netlist`` (dfrtp_1, 921 transients, 2026-12-23) ran on the extracted
+       netlist
    * - K4
      - constraint tables miss 5% or 2 ps between the shipped 3x3 grid's slews, on the safe side
      - dfxtp_4 setup_rising fall_constraint at 0.25/0.25 ns: table 167.8 ps, direct 154.8 ps
@@ -405,7 +407,13 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - scale of a ccsnoise corner fails at a ccsn value after megabytes are printed
      - medium
      - convert and render all before the first byte; ccsn values in the unit map
-     - not built yet: the next work item builds ``cusp scale`` (``cusp:ops:scale``)
+     - tests/test_cli_scale.py, test_cli_subset.py, test_cli_merge.py, test_cli_read.py: every
+       refusal of each command in standard-output form leaves standard output empty (a refusal in the
+       second cell of a file included) and an existing output file as it was; the ccsnoise corner
+       ff_n40C_1v95 scaled to ff and 10 ps and back, equal on exact decimals (3,474,576 numbers), with
+       hand points on miller_cap, dc_current and every vector index; tests/probe_scale_corners.py
+       (run of 2026-12-23 07:45 UTC) scaled all 18 shipped corners to each of six unit kinds and back:
+       108 conversions, none refused, every round trip equal
 
 Held on reading
 ---------------

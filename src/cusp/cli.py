@@ -57,6 +57,79 @@ def cmd_select(args) -> int:
     return 0
 
 
+def cmd_read(args) -> int:
+    from cusp.liberty import dump
+    from cusp.liberty.parse import parse_file
+
+    if args.cell is not None and args.dump is None:
+        raise CuspError("--cell narrows a --dump listing: give --dump too")
+    lib = parse_file(args.library)
+    got = [dump.summary(lib)] if args.dump is None else dump.lines(lib, args.dump, args.cell)
+    sys.stdout.write("".join(line + "\n" for line in got))
+    return 0
+
+
+def cmd_subset(args) -> int:
+    from cusp.liberty.ops import subset_file
+    from cusp.liberty.write import write_output
+
+    write_output(subset_file(args.library, _cells(args.cells)), args.output)
+    return 0
+
+
+def cmd_merge(args) -> int:
+    from cusp.liberty.ops import merged_files
+    from cusp.liberty.write import write_output
+
+    if len(args.libraries) < 2:
+        raise CuspError("merge needs at least two Liberty files")
+    write_output(merged_files(args.libraries), args.output)
+    return 0
+
+
+_UNIT_OPTIONS = {"--time-unit": ("time", "1ps"), "--cap-unit": ("capacitance", "1ff"),
+                 "--voltage-unit": ("voltage", "1mV"), "--resistance-unit": ("resistance", "1ohm"),
+                 "--current-unit": ("current", "1uA"), "--leakage-power-unit": ("leakage_power", "1pW")}
+
+
+def cmd_scale(args) -> int:
+    from cusp.liberty.ops import scale_file
+    from cusp.liberty.write import write_output
+
+    units = {dim: getattr(args, f"unit_{dim}") for dim, _ in _UNIT_OPTIONS.values()
+             if getattr(args, f"unit_{dim}") is not None}
+    if not units:
+        raise CuspError("give at least one of " + ", ".join(_UNIT_OPTIONS))
+    write_output(scale_file(args.library, units), args.output)
+    return 0
+
+
+def _unit_of(dimension: str):
+    def read(text: str) -> str:
+        from cusp.liberty.units import parse_unit
+
+        try:
+            return parse_unit(text, dimension).text
+        except LibertyError as e:
+            raise argparse.ArgumentTypeError(str(e)) from None
+    return read
+
+
+def _one_line_errors(p: argparse.ArgumentParser) -> argparse.ArgumentParser:
+    def error(message):
+        p.exit(2, f"{p.prog}: error: {message}\n")
+    p.error = error
+    return p
+
+
+def _os_error(e: OSError) -> str:
+    if isinstance(e, BrokenPipeError):
+        return "standard output was closed before all was written"
+    if e.filename is not None and e.strerror:
+        return f"{e.filename}: {e.strerror}"
+    return str(e)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="cusp", description="Liberty toolkit and ngspice characteriser "
                                 "for the sky130_fd_sc_hd sequential cells")
@@ -70,7 +143,9 @@ def parser() -> argparse.ArgumentParser:
     c = sub.add_parser("char", help="characterise the cells of a list with ngspice")
     c.add_argument("cells", help="cell list: one cell a line, # starts a comment")
     c.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
-    c.add_argument("--netlist", required=True, choices=["plain", "extracted"])
+    c.add_argument("--netlist", default="extracted", choices=["plain", "extracted"],
+                   help="extracted (default): the C-only extraction in lib/netlists, the view the kit's tables "
+                        "were made from; plain: the kit's netlist without parasitics")
     c.add_argument("-o", "--output", required=True, help="output folder")
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cells at once (default: cores)")
     c.add_argument("--reuse", action="store_true", help="re-run only cells whose deck text changed")
@@ -90,6 +165,32 @@ def parser() -> argparse.ArgumentParser:
                         "--recorded; a table whose verdict is not pass is left out of the written library; required "
                         "when the run has noise tables")
     s.set_defaults(run=cmd_select)
+    rd = _one_line_errors(sub.add_parser("read", help="parse a Liberty file with the project's grammar; "
+                                         "print a summary line, or one line an item"))
+    rd.add_argument("library", help="Liberty file")
+    rd.add_argument("--dump", choices=["cells", "pins", "arcs", "tables", "header"],
+                    help="one line an item: kind, path (cell/pin/...), key=value words; '-' for an absent attribute")
+    rd.add_argument("--cell", help="with --dump: only this cell (short or full name)")
+    rd.set_defaults(run=cmd_read)
+    sb = _one_line_errors(sub.add_parser("subset", help="the named cells with the library's header and the "
+                                         "templates they use"))
+    sb.add_argument("library", help="Liberty file")
+    sb.add_argument("-c", "--cells", action="append", required=True,
+                    help="cell names, short (dfxtp_4) or full, comma-separated; may be given more than once")
+    sb.add_argument("-o", "--output", help="Liberty file to write (default: standard output)")
+    sb.set_defaults(run=cmd_subset)
+    mg = _one_line_errors(sub.add_parser("merge", help="one library from several: the first one's header and "
+                                         "units, the others' values converted into them"))
+    mg.add_argument("libraries", nargs="+", metavar="LIB", help="two or more Liberty files")
+    mg.add_argument("-o", "--output", help="Liberty file to write (default: standard output)")
+    mg.set_defaults(run=cmd_merge)
+    sc = _one_line_errors(sub.add_parser("scale", help="convert a library's values into other units"))
+    sc.add_argument("library", help="Liberty file (never changed unless it is also -o)")
+    for option, (dim, example) in _UNIT_OPTIONS.items():
+        sc.add_argument(option, dest=f"unit_{dim}", metavar="UNIT", type=_unit_of(dim),
+                        help=f"{dim.replace('_', ' ')} unit, e.g. {example}")
+    sc.add_argument("-o", "--output", help="Liberty file to write (default: standard output)")
+    sc.set_defaults(run=cmd_scale)
     return p
 
 
@@ -103,6 +204,11 @@ def main(argv=None) -> int:
         return args.run(args)
     except (CuspError, LibertyError) as e:
         print(f"cusp {args.command}: error: {e}", file=sys.stderr)
+        return 2
+    except OSError as e:
+        if isinstance(e, BrokenPipeError):
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        print(f"cusp {args.command}: error: {_os_error(e)}", file=sys.stderr)
         return 2
 
 

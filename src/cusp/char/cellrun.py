@@ -74,8 +74,12 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, no
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
 
 
-def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_from: Path | None) -> dict:
-    """The session's values and cost: from results of an equal deck where allowed, else from ngspice."""
+def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_from: Path | None,
+             send=None) -> dict:
+    """The session's values and cost: from results of an equal deck where allowed, else from ngspice.
+    send(event), where given, gets plain data as tables finish: {cell, table, transients, cpu_s, tables: 1} for
+    each simulated table (cpu_s at ngspice's CPU / wall-clock ratio so far), or {cell, reused: results file,
+    tables: the plan's count} once for reused results."""
     spec = built["spec"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(built["text"])
@@ -87,6 +91,8 @@ def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_
             if old["deck_sha256"] == built["hash"]:
                 if source != keep:
                     keep.write_text(source.read_text())
+                if send:
+                    send({"cell": spec.short, "reused": str(source), "tables": len(built["sections"])})
                 return dict(old, reused=True)
             if no_simulate:
                 raise DeckChanged(f"{spec.name}: deck hash {built['hash'][:12]} differs from {old['deck_sha256'][:12]} "
@@ -95,7 +101,9 @@ def simulate(built: dict, folder: Path, reuse: bool, no_simulate: bool, results_
             raise DeckChanged(f"{spec.name}: no results file {source} to assemble from")
     expect = {s.table: (s.shape, s.names) + ((session.OPEN,) if s.meta.get("open_rows") else ())
               for s in built["sections"]}
-    r = session.run(built["text"], folder, spec.name, expect)
+    def done(table, transients, cpu_s):
+        send({"cell": spec.short, "table": table, "transients": transients, "cpu_s": cpu_s, "tables": 1})
+    r = session.run(built["text"], folder, spec.name, expect, progress=done if send else None)
     sess = {"max_rss_mb": r.max_rss_mb, "wall_s": r.wall_s, "total_cpu_s": r.total_cpu_s}
     results.write(keep, built["hash"], r.values, r.transients, r.cpu_s, sess, r.skipped)
     return {"deck_sha256": built["hash"], "values": r.values, "transients": r.transients, "cpu_s": r.cpu_s,
@@ -338,11 +346,12 @@ def _merge_loads(outer: dict, outer_loads: list, inner: dict, inner_loads: list,
     return out
 
 
-def run_cell(job: dict) -> dict:
-    """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable)."""
+def run_cell(job: dict, send=None) -> dict:
+    """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable);
+    send: see simulate."""
     built = build(job["short"], job["corner"], job["netlist"], noise_tables=job.get("noise"))
     sim = simulate(built, Path(job["folder"]), job["reuse"], job["no_simulate"],
-                   Path(job["results_from"]) if job.get("results_from") else None)
+                   Path(job["results_from"]) if job.get("results_from") else None, send)
     made = tables(built, sim)
     spec = built["spec"]
     return {"cell": spec.name, "short": spec.short, "netlist": job["netlist"], "netlist_path": built["netlist_path"],

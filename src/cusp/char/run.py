@@ -6,12 +6,13 @@ from __future__ import annotations
 import csv
 import io
 import json
+import sys
 import time
 from pathlib import Path
 
 from cusp.char import cellspec, library, noise, pool, report
 from cusp.char.assemble import noise_rows_csv
-from cusp.char.cellrun import run_cell
+from cusp.char.cellrun import build, run_cell
 from cusp.char.corner import parse_corner, read_header
 from cusp.errors import CuspError
 from cusp.spice.kit import NETLISTS, Kit
@@ -134,8 +135,30 @@ def probes_csv(cell: dict, netlist: str) -> str:
     return buf.getvalue()
 
 
+def progress_line(event: dict, done: int, total: int) -> str:
+    """A progress line of `cusp char` (standard error): a table finished, or a cell's reused tables."""
+    if "reused" in event:
+        what = f"{event['tables']} tables reused from {event['reused']} (deck unchanged)"
+    else:
+        what = (f"table {event['table']}: {event['transients']} transients, {event['cpu_s']:.1f} CPU-s "
+                f"at ngspice's CPU/wall so far")
+    return f"cusp char: {event['cell']} {what}; {done} of {total} tables"
+
+
+def progress_printer(total: int, stream=None):
+    """The progress callback of a run whose plan has `total` tables: a progress_line as each event comes."""
+    done = 0
+
+    def progress(event: dict) -> None:
+        nonlocal done
+        done += event["tables"]
+        print(progress_line(event, done, total), file=stream or sys.stderr, flush=True)
+    return progress
+
+
 def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool = False,
-         no_simulate: bool = False, results_from=None, command: str = "cusp char") -> dict:
+         no_simulate: bool = False, results_from=None, command: str = "cusp char", stream=None) -> dict:
+    """stream: where the progress lines go (default standard error)."""
     if netlist not in NETLISTS:
         raise CuspError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
     kit = Kit()
@@ -149,7 +172,8 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
     jobs_list = [dict(short=s, corner=corner, netlist=netlist, folder=str(out / "runs" / s), reuse=reuse,
                       no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=chosen)
                  for s, chosen in listed]
-    cells = pool.run_all(run_cell, jobs_list, jobs)
+    total = sum(len(build(s, corner, netlist, kit, noise_tables=chosen)["sections"]) for s, chosen in listed)
+    cells = pool.run_all(run_cell, jobs_list, jobs, progress_printer(total, stream))
     fragments = []
     for c in cells:
         spec = cellspec.load(c["short"])

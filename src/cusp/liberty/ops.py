@@ -1,4 +1,4 @@
-"""Library operations: subset (named cells and what they use) and merge.
+"""Library operations: subset (named cells and what they use), merge and scale.
 
 merge takes the first library's header and units, converts the others' values into
 them, writes each library-level default that differs into the cells and pins that
@@ -8,19 +8,20 @@ files) whatever it cannot reconcile without changing what a cell means.
 
 from __future__ import annotations
 
+import difflib
 import math
 from pathlib import Path
 
 from .errors import LibertyLookupError, LibertyValueError, MergeError, UnitError
-from .model import Attr, Complex, Group, Library, Value, is_template
+from .model import Attr, Cell, Complex, Group, Library, Value, is_template
 from .parse import parse_file
-from .units import UNIT_ATTRS, convert, library_units
+from .units import UNIT_ATTRS, convert, library_units, unit_of_kind
 from .write import write_file
 
 # Header attributes that must be equal in every merged library.
 MATCHED_ATTRS = tuple(f"{kind}_pct_{edge}" for kind in
                       ("input_threshold", "output_threshold", "slew_lower_threshold",
-                       "slew_upper_threshold") for edge in ("rise", "fall")) + ("slew_derate_from_library",)
+                       "slew_upper_threshold") for edge in ("rise", "fall")) + ("slew_derate_from_library", "delay_model")
 
 # Library defaults that can be written on the cell or pin that inherits them:
 # default -> (attribute, "cell" or "pin", pin directions it applies to; None: every pin).
@@ -46,7 +47,7 @@ def subset(lib: Group, cells: list[str]) -> Group:
     view = Library(lib)
     if not cells:
         raise LibertyValueError("subset needs at least one cell name")
-    keep = {view.cell(name).name for name in cells}
+    keep = {find_cell(view, name).name for name in cells}
     kept = [it for it in lib.items
             if not (isinstance(it, Group) and (it.kind == "cell" and it.name not in keep or is_template(it)))]
     used = {id(it) for it in kept}
@@ -55,6 +56,31 @@ def subset(lib: Group, cells: list[str]) -> Group:
             _templates_used(view, it, used)
     items = [it.copy() for it in lib.items if id(it) in used]
     return Group(lib.kind, list(lib.args), items, lib.line)
+
+
+def subset_file(path, cells: list[str]) -> Group:
+    """subset() of the Liberty file `path`; a lookup error names the file."""
+    lib = parse_file(path)
+    try:
+        return subset(lib, cells)
+    except LibertyLookupError as e:
+        raise LibertyLookupError(f"{path}: {e}") from None
+
+
+def find_cell(view: Library, name: str) -> Cell:
+    """The cell `name` (full or short) as Library.cell finds it; an absent name is a
+    LibertyLookupError naming the nearest cells by name (difflib), short names compared
+    with a short name."""
+    names = [c.name for c in view.cells()]
+    if any(n == name or n.endswith("__" + name) for n in names):
+        return view.cell(name)
+    if not names:
+        raise LibertyLookupError(f"library {view.name} has no cell {name!r}: it holds no cells")
+    short = "__" not in name
+    keys = {(n.split("__", 1)[-1] if short else n): n for n in reversed(names)}
+    near = difflib.get_close_matches(name, list(keys), n=5, cutoff=0.0)
+    raise LibertyLookupError(f"library {view.name} has no cell {name!r}; nearest: "
+                             + ", ".join(keys[k] for k in near))
 
 
 def _templates_used(view: Library, g: Group, used: set[int]) -> None:
@@ -87,12 +113,16 @@ def merge(libs: list[Group], files: list[str]) -> Group:
     return out
 
 
+def merged_files(paths) -> Group:
+    """merge() of the Liberty files `paths`, named in messages as given."""
+    paths = [Path(p) for p in paths]
+    return merge([parse_file(p) for p in paths], [str(p) for p in paths])
+
+
 def merge_files(paths, out_path) -> Group:
     """Read the Liberty files `paths`, merge them, write `out_path` (through a
     temporary file; nothing is written when reading or merging fails)."""
-    paths = [Path(p) for p in paths]
-    libs = [parse_file(p) for p in paths]
-    merged = merge(libs, [str(p) for p in paths])
+    merged = merged_files(paths)
     write_file(merged, out_path)
     return merged
 
@@ -334,3 +364,30 @@ def _label(item) -> str:
     if isinstance(item, Group):
         return item.label()
     return f"{item.name}({_show_args(item.args)})"
+
+
+# ----------------------------------------------------------------- scale
+
+def scale(lib: Group, units: dict[str, str]) -> Group:
+    """A copy of `lib` in `units` (dimension or unit attribute name -> unit text, at
+    least one), every value of a changed dimension converted (units.convert)."""
+    _read_units(units)
+    return convert(lib, units)
+
+
+def scale_file(path, units: dict[str, str]) -> Group:
+    """scale() of the Liberty file `path`; the units are read before the file, and a
+    value that cannot be converted is a UnitError naming the file."""
+    _read_units(units)
+    lib = parse_file(path)
+    try:
+        return convert(lib, units)
+    except UnitError as e:
+        raise UnitError(f"{path}: {e}") from None
+
+
+def _read_units(units: dict[str, str]) -> None:
+    if not units:
+        raise UnitError("scale needs at least one unit to convert to")
+    for key, text in units.items():
+        unit_of_kind(key, text)

@@ -1,17 +1,25 @@
 """Liberty text -> Group tree, with the lark LALR grammar in liberty.lark.
 
-The tree is built while parsing (a transformer run inside the LALR parser), so no
-parse tree is kept. Errors are LibertySyntaxError with `file:line:col: what was expected`.
+lark's LALR parser, fed by lex.OneStepLexer, builds the tree while parsing: each rule's
+reduction calls the function _REDUCE gives it, on the rule's children as parsed (every
+token kept), so no parse tree is kept. Errors are LibertySyntaxError with
+`file:line:col: what was expected`.
 """
 
 from __future__ import annotations
 
+import gc
 from functools import lru_cache
 from pathlib import Path
 
-from lark import Lark, Transformer, UnexpectedCharacters, UnexpectedInput, UnexpectedToken
+from lark import Lark, UnexpectedCharacters, UnexpectedInput, UnexpectedToken
+from lark.common import ParserConf
+from lark.grammar import NonTerminal, Rule
+from lark.lexer import LexerThread
+from lark.parsers.lalr_parser import LALR_Parser
 
 from .errors import LibertySyntaxError
+from .lex import OneStepLexer
 from .model import Attr, Complex, Group, Value
 
 _GRAMMAR = Path(__file__).with_name("liberty.lark")
@@ -21,52 +29,99 @@ _NAMES = {"LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'", "COLON
           "OP": "an operator", "$END": "end of file"}
 
 
-class _Build(Transformer):
-    """Makes Group/Attr/Complex/Value objects as the parser reduces each rule."""
+def _expr(c):
+    # tokens joined as written: a space where the source had any whitespace
+    parts = [c[0].value]
+    prev = c[0]
+    for tok in c[1]:
+        if tok.start_pos != prev.end_pos:
+            parts.append(" ")
+        parts.append(tok.value)
+        prev = tok
+    return Value("".join(parts), False)
 
-    def start(self, c):
-        return c[0]
 
-    def group(self, c):
-        name, args = c[0], c[1]
-        return Group(str(name), args or [], c[2:], name.line)
+def _append(c):
+    c[0].append(c[-1])
+    return c[0]
 
-    def simple(self, c):
-        return Attr(str(c[0]), c[1], c[0].line)
 
-    def complex(self, c):
-        return Complex(str(c[0]), c[1] or [], c[0].line)
+def _append_two(c):
+    c[0] += c[1:]
+    return c[0]
 
-    def args(self, c):
-        return c
 
-    def string(self, c):
-        return Value(c[0][1:-1], True)
+# (rule, its expansion) -> what the reduction makes; lark's repetition rules
+# (__NAME_star_N) are written __NAME_star
+_REDUCE = {
+    ("start", ("group",)): lambda c: c[0],
+    ("group", ("BARE", "LPAR", "args", "RPAR", "LBRACE", "__group_star", "RBRACE")):
+        lambda c: Group(c[0].value, c[2], c[5], c[0].line),
+    ("group", ("BARE", "LPAR", "args", "RPAR", "LBRACE", "RBRACE")):
+        lambda c: Group(c[0].value, c[2], [], c[0].line),
+    ("group", ("BARE", "LPAR", "RPAR", "LBRACE", "__group_star", "RBRACE")):
+        lambda c: Group(c[0].value, [], c[4], c[0].line),
+    ("group", ("BARE", "LPAR", "RPAR", "LBRACE", "RBRACE")):
+        lambda c: Group(c[0].value, [], [], c[0].line),
+    ("_item", ("group",)): lambda c: c[0],
+    ("_item", ("simple",)): lambda c: c[0],
+    ("_item", ("complex",)): lambda c: c[0],
+    ("simple", ("BARE", "COLON", "value", "SEMICOLON")): lambda c: Attr(c[0].value, c[2], c[0].line),
+    ("complex", ("BARE", "LPAR", "args", "RPAR", "SEMICOLON")): lambda c: Complex(c[0].value, c[2], c[0].line),
+    ("complex", ("BARE", "LPAR", "RPAR", "SEMICOLON")): lambda c: Complex(c[0].value, [], c[0].line),
+    ("args", ("value", "__args_star")): lambda c: [c[0]] + c[1],
+    ("args", ("value",)): lambda c: [c[0]],
+    ("value", ("STRING",)): lambda c: Value(c[0].value[1:-1], True),
+    ("value", ("expr",)): lambda c: c[0],
+    ("expr", ("BARE", "__expr_star")): _expr,
+    ("expr", ("BARE",)): lambda c: Value(c[0].value, False),
+    ("__group_star", ("_item",)): lambda c: [c[0]],
+    ("__group_star", ("__group_star", "_item")): _append,
+    ("__args_star", ("COMMA", "value")): lambda c: [c[1]],
+    ("__args_star", ("__args_star", "COMMA", "value")): _append,
+    ("__expr_star", ("OP", "BARE")): lambda c: [c[0], c[1]],
+    ("__expr_star", ("__expr_star", "OP", "BARE")): _append_two,
+}
 
-    def expr(self, c):
-        if len(c) == 1:
-            return Value(str(c[0]), False)
-        # Tokens joined as written: a space where the source had any whitespace.
-        parts = [str(c[0])]
-        for prev, tok in zip(c, c[1:]):
-            if tok.start_pos != prev.end_pos:
-                parts.append(" ")
-            parts.append(str(tok))
-        return Value("".join(parts), False)
+
+def _short(name: str) -> str:
+    return name[:name.index("_star_") + 5] if name.startswith("__") and "_star_" in name else name
 
 
 @lru_cache(maxsize=1)
-def _parser() -> Lark:
-    return Lark(_GRAMMAR.read_text(), parser="lalr", lexer="contextual",
-                transformer=_Build(), propagate_positions=False, maybe_placeholders=True)
+def _parser():
+    return _build(_GRAMMAR.read_text())
+
+
+def _build(grammar_text: str):
+    """lark's LALR parser of the grammar, with _REDUCE's functions, and its lexer."""
+    grammar = Lark(grammar_text, parser="lalr", lexer=OneStepLexer)
+    # origins named by plain str: the parser's goto look-up then compares no lark Token
+    rules = [Rule(NonTerminal(str(r.origin.name)), r.expansion, r.order, r.alias, r.options)
+             for r in grammar.rules]
+    callbacks = {}
+    for rule in rules:
+        key = (_short(rule.origin.name), tuple(_short(s.name) for s in rule.expansion))
+        if key not in _REDUCE:
+            raise RuntimeError(f"liberty.lark has a rule parse.py does not build: {key}")
+        callbacks[rule] = _REDUCE[key]
+    conf = ParserConf(rules, callbacks, ["start"])
+    conf.parser_type = "lalr"
+    return LALR_Parser(conf), OneStepLexer(grammar.lexer_conf)
 
 
 def parse_text(text: str, filename: str = "<text>") -> Group:
     """Parse Liberty text holding one top-level group; returns that group."""
+    parser, lexer = _parser()
+    collecting = gc.isenabled()
+    gc.disable()    # the tree holds no cycles; collections while it grows only cost time
     try:
-        return _parser().parse(text)
+        return parser.parse(LexerThread.from_text(lexer, text), "start")
     except UnexpectedInput as e:
         raise _syntax_error(e, text, filename) from None
+    finally:
+        if collecting:
+            gc.enable()
 
 
 def parse_file(path) -> Group:

@@ -106,7 +106,7 @@ ATTR_DIMENSIONS: dict[str, str | None] = {
     "default_intrinsic_rise": TIME, "default_intrinsic_fall": TIME,
     # capacitance
     "capacitance": CAP, "rise_capacitance": CAP, "fall_capacitance": CAP,
-    "max_capacitance": CAP, "min_capacitance": CAP,
+    "max_capacitance": CAP, "min_capacitance": CAP, "miller_cap_rise": CAP, "miller_cap_fall": CAP,
     "default_input_pin_cap": CAP, "default_output_pin_cap": CAP, "default_inout_pin_cap": CAP,
     "default_max_capacitance": CAP, "default_wire_load_capacitance": CAP,
     # voltage
@@ -129,6 +129,9 @@ ATTR_DIMENSIONS: dict[str, str | None] = {
     "output_threshold_pct_rise": _PLAIN, "output_threshold_pct_fall": _PLAIN,
     "slew_lower_threshold_pct_rise": _PLAIN, "slew_lower_threshold_pct_fall": _PLAIN,
     "slew_upper_threshold_pct_rise": _PLAIN, "slew_upper_threshold_pct_fall": _PLAIN,
+    # a string the ss corners define (clk_width : "0.0000000400"): 40 ns in seconds, as a
+    # simulator setting is written, so no library unit scales it
+    "clk_width": _PLAIN,
 }
 
 # Simple attributes whose dimension depends on the group they stand in.
@@ -148,7 +151,7 @@ NOT_QUANTITY = frozenset({
     "related_pin", "related_output_pin", "related_power_pin", "related_ground_pin",
     "related_bias_pin", "voltage_name", "internal_node", "table", "variable_1",
     "variable_2", "variable_3", "driver_waveform_name", "driver_waveform_rise",
-    "driver_waveform_fall", "cell_footprint",
+    "driver_waveform_fall", "cell_footprint", "is_needed", "is_inverting", "stage_type",
 })
 
 # Complex attributes: dimension of each argument (None: not a quantity).
@@ -183,6 +186,14 @@ TABLE_DIMENSIONS: dict[str, str | None] = {
     "propagated_noise_peak_time_ratio_high": _PLAIN, "propagated_noise_peak_time_ratio_low": _PLAIN,
     "steady_state_current_high": CUR, "steady_state_current_low": CUR,
     "steady_state_current_tristate": CUR,
+    "dc_current": CUR,
+}
+
+# `vector` groups: dimension of `values`, by the kind of the group that holds them
+# (ccsn_first_stage and ccsn_last_stage of the ccsnoise corners).
+VECTOR_DIMENSIONS: dict[str, str | None] = {
+    "output_voltage_rise": VOLT, "output_voltage_fall": VOLT,
+    "propagated_noise_high": VOLT, "propagated_noise_low": VOLT,
 }
 
 # Template variables: dimension of the index that a variable_N names.
@@ -217,15 +228,22 @@ def scale_factors(old: dict[str, Unit | None], new: dict[str, Unit | None]) -> d
 def target_units(lib: Group, to_units: dict[str, str]) -> dict[str, Unit | None]:
     """The library's units with those of `to_units` replaced. Keys are dimensions
     (time, capacitance, ...) or unit attribute names (time_unit, ...)."""
-    by_attr = {a: d for d, a in UNIT_ATTRS.items()}
     new = dict(library_units(lib))
     for key, text in to_units.items():
-        dim = by_attr.get(key, key)
-        if dim not in UNIT_ATTRS:
-            raise UnitError(f"unknown unit kind {key!r}; expected one of "
-                            + ", ".join(list(UNIT_ATTRS) + list(UNIT_ATTRS.values())))
-        new[dim] = parse_unit(text, dim)
+        unit = unit_of_kind(key, text)
+        new[unit.dimension] = unit
     return new
+
+
+def unit_of_kind(key: str, text: str) -> Unit:
+    """Unit `text` read as one of kind `key`, a dimension (time, capacitance, ...) or a
+    unit attribute name (time_unit, ...); a unit of another dimension is a UnitError."""
+    by_attr = {a: d for d, a in UNIT_ATTRS.items()}
+    dim = by_attr.get(key, key)
+    if dim not in UNIT_ATTRS:
+        raise UnitError(f"unknown unit kind {key!r}; expected one of "
+                        + ", ".join(list(UNIT_ATTRS) + list(UNIT_ATTRS.values())))
+    return parse_unit(text, dim)
 
 
 def convert(lib: Group, to_units: dict[str, str]) -> Group:
@@ -254,7 +272,7 @@ def _write_unit_attrs(lib: Group, old, new) -> None:
             continue
         if dim == CAP:      # present: convert() refuses a capacitance change without it
             c = lib.complex(name)
-            c.args = [Value.number(float(new[dim].multiplier)), Value(new[dim].symbol, c.args[1].quoted)]
+            c.args = [Value.number(float(new[dim].multiplier)), Value(new[dim].symbol.lower(), c.args[1].quoted)]
         elif lib.attr(name) is None:
             lib.items.insert(_unit_position(lib), Attr(name, Value.string(new[dim].text)))
         else:
@@ -269,16 +287,26 @@ def _unit_position(lib: Group) -> int:
     return last[-1] + 1 if last else 0
 
 
+class CachedLibrary(Library):
+    """A Library view whose templates are gathered once, for code that looks one up for
+    every table it meets; the library must not gain or lose templates meanwhile."""
+
+    def __init__(self, group: Group):
+        super().__init__(group)
+        self._templates = Library.templates(self)
+
+    def templates(self) -> dict[str, list[Group]]:
+        return self._templates
+
+
 class _Converter:
     """Walks a library tree and returns a converted copy."""
 
     def __init__(self, lib: Group, factors: dict[str, Fraction]):
-        self.lib = Library(lib)
+        self.lib = CachedLibrary(lib)
         self.factors = factors
-        self.changing = any(f != 1 for f in factors.values())
-        self.string_defines = {c.args[0].as_str() for c in lib.items
-                               if isinstance(c, Complex) and c.name == "define" and len(c.args) == 3
-                               and c.args[2].as_str() == "string"}
+        self.ratios = {d: (f.numerator, f.denominator) for d, f in factors.items() if f != 1}
+        self.changing = bool(self.ratios)
 
     def group(self, g: Group, parent: Group | None) -> Group:
         items = []
@@ -288,12 +316,12 @@ class _Converter:
             elif isinstance(it, Attr):
                 items.append(self.attr(it, g))
             else:
-                items.append(self.complex(it, g))
+                items.append(self.complex(it, g, parent))
         return Group(g.kind, list(g.args), items, g.line)
 
-    # -- simple attributes
+    # simple attributes
     def attr(self, a: Attr, g: Group) -> Attr:
-        if a.name in UNIT_ATTRS.values() or a.name in NOT_QUANTITY or a.name in self.string_defines:
+        if a.name in UNIT_ATTRS.values() or a.name in NOT_QUANTITY:
             return a.copy()
         key = (g.kind, a.name)
         if key in CONTEXT_ATTR_DIMENSIONS:
@@ -307,15 +335,16 @@ class _Converter:
             return a.copy()
         return Attr(a.name, self.scaled(a.value, dim, f"{a.name} at line {a.line}"), a.line)
 
-    # -- complex attributes
-    def complex(self, c: Complex, g: Group) -> Complex:
+    # complex attributes
+    def complex(self, c: Complex, g: Group, parent: Group | None) -> Complex:
         if c.name in NOT_QUANTITY_COMPLEX:
             return c.copy()
         where = f"{c.name} at line {c.line} in {g.label()}"
+        index = re.fullmatch(r"index_([1-9])", c.name)
         if c.name == "values":
-            dims = [self.table_dimension(g, where)] * len(c.args)
-        elif re.fullmatch(r"index_[1-3]", c.name):
-            dims = [self.index_dimension(g, int(c.name[-1]), where)] * len(c.args)
+            dims = [self.table_dimension(g, parent, where)] * len(c.args)
+        elif index:
+            dims = [self.index_dimension(g, int(index.group(1)), where)] * len(c.args)
         elif c.name in COMPLEX_DIMENSIONS:
             dims = COMPLEX_DIMENSIONS[c.name]
             if len(dims) != len(c.args):
@@ -324,10 +353,20 @@ class _Converter:
             if self.changing and any(_is_number(v) for v in c.args):
                 raise UnitError(f"{where} has no known dimension; a unit change might alter it")
             return c.copy()
+        if not self.changing:
+            return c.copy()
         args = [v if d is None else self.scaled(v, d, where) for v, d in zip(c.args, dims)]
         return Complex(c.name, args, c.line)
 
-    def table_dimension(self, g: Group, where: str):
+    def table_dimension(self, g: Group, parent: Group | None, where: str):
+        if g.kind == "vector":
+            holder = parent.kind if parent is not None else None
+            if holder in VECTOR_DIMENSIONS:
+                return VECTOR_DIMENSIONS[holder]
+            if self.changing:
+                raise UnitError(f"{where}: a vector in {holder or 'no group'} has no known dimension; "
+                                "a unit change might alter it")
+            return None
         if g.kind in TABLE_DIMENSIONS:
             return TABLE_DIMENSIONS[g.kind]
         if self.changing:
@@ -336,48 +375,44 @@ class _Converter:
         return None
 
     def index_dimension(self, g: Group, n: int, where: str):
+        if not self.changing:
+            return None
         if is_template(g):
             template = g
         else:
             try:
                 template = self.lib.table_template(g)
             except LibertyError as e:
-                if not self.changing:
-                    return None
                 raise UnitError(f"{where}: cannot tell the index dimension: {e}") from None
         var = template.get(f"variable_{n}")
         if var is None:
-            if not self.changing:
-                return None
             raise UnitError(f"{where}: template {template.label()} has no variable_{n}")
         name = var.as_str()
         if name in VARIABLE_DIMENSIONS:
             return VARIABLE_DIMENSIONS[name]
-        if self.changing:
-            raise UnitError(f"{where}: template variable {name} has no known dimension; "
-                            "a unit change might alter it")
-        return None
+        raise UnitError(f"{where}: template variable {name} has no known dimension; "
+                        "a unit change might alter it")
 
-    # -- values
+    # values
     def scaled(self, v: Value, dim: str | None, where: str) -> Value:
         if dim is None:
             return v
-        f = self.factors.get(dim)
-        if f is None and dim == ENERGY and self.factors.get(VOLT, 1) != 1:
+        ratio = self.ratios.get(dim)
+        if ratio is None and dim == ENERGY and ENERGY not in self.factors and VOLT in self.ratios:
             raise UnitError(f"{where}: an internal energy value (capacitive_load_unit x voltage_unit^2) "
                             "under a voltage change, in a library with no capacitive_load_unit")
-        if f is None or f == 1:
+        if ratio is None:
             return v
+        num, den = ratio
         try:
             xs = v.as_floats()
         except LibertyError:
             raise UnitError(f"{where}: {v.source()} is a {dim} value that is not a number; "
                             "cannot convert it") from None
-        ys = [x * f.numerator / f.denominator for x in xs]
+        texts = ["%.10g" % (x * num / den) for x in xs]
         if "," in v.text:               # a quoted list ("0.01, 0.02")
-            return Value.floats(ys)
-        out = Value.number(ys[0])
-        return Value(out.text, True) if v.quoted else out
+            return Value(", ".join(texts), True)
+        return Value(texts[0], v.quoted)
 
 
 def _is_number(v: Value) -> bool:

@@ -8,6 +8,7 @@ its text: the source text when untouched, the %.10g text a change through the AP
 from __future__ import annotations
 
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -26,10 +27,26 @@ def write_text(group: Group) -> str:
 def write_file(group: Group, path) -> None:
     """Write `group` to `path` through a temporary file in the same folder renamed on
     success; on any error nothing is left behind and an existing file is untouched."""
-    path = Path(path)
+    _replace(Path(path), write_text(group))
+
+
+def write_output(group: Group, path=None) -> None:
+    """Render all of `group`, then write it to `path` as write_file does, or, with no
+    path, to standard output in one write; an error while rendering writes nothing."""
     text = write_text(group)
+    if path is None:
+        sys.stdout.write(text)
+        sys.stdout.flush()
+    else:
+        _replace(Path(path), text)
+
+
+def _replace(path: Path, text: str) -> None:
     mode = _mode_for(path)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    except OSError as e:
+        raise OSError(e.errno, e.strerror, str(path)) from None
     try:
         with os.fdopen(fd, "w", encoding="utf-8") as f:
             f.write(text)

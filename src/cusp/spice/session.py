@@ -23,6 +23,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -113,7 +114,7 @@ def error_line(line: str) -> bool:
     return not any(p.search(text) for p, _ in HARMLESS)
 
 
-def run(deck_text: str, folder, cell: str, expect: dict) -> Result:
+def run(deck_text: str, folder, cell: str, expect: dict, progress=None) -> Result:
     """Write folder/deck.sp, run `ngspice -b deck.sp` in folder, parse folder/ngspice.log.
 
     expect: {table: ((n1, n2), [names])}: every point of every table must print every name; or
@@ -121,32 +122,112 @@ def run(deck_text: str, folder, cell: str, expect: dict) -> Result:
     line and whose points may each print any of the names (the caller checks which it needs).
     stdout is made line-buffered (coreutils stdbuf) so that ngspice's stdout and stderr lines
     reach the log in the order they were printed.
+    progress(table, transients, cpu_s) is called once for each table as it finishes (its MARK, then the
+    next MARK with its analysis time), in deck order, while ngspice runs (the log is read every POLL_S);
+    cpu_s is the table's analysis time times ngspice's CPU / wall-clock ratio so far (the Result's
+    cpu_s uses the whole session's ratio). A table whose analysis times are missing, garbled or going
+    back is not reported; the parse then fails as it would without progress.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _check_expect(cell, expect)
     _write(folder / "deck.sp", deck_text)
     log = folder / "ngspice.log"
-    rc, cpu, wall, rss = _ngspice(folder, log, cell)
+    with open(log, "wb") as out:
+        follower = _Follower(cell, expect, log, progress) if progress else None
+        try:
+            rc, cpu, wall, rss = _ngspice(folder, out, cell, follower)
+        finally:
+            if follower:
+                follower.file.close()
     text = log.read_bytes().decode("utf-8", errors="replace")
-    return parse(text, cell, expect, rc, cpu, wall, rss, log)
+    result = parse(text, cell, expect, rc, cpu, wall, rss, log)
+    if follower and follower.error:
+        raise follower.error
+    return result
 
 
-def _ngspice(folder: Path, log: Path, cell: str) -> tuple[int, float, float, float]:
+POLL_S = 0.2        # s between reads of the log while ngspice runs (with progress only)
+
+
+def _ngspice(folder: Path, out, cell: str, follower=None) -> tuple[int, float, float, float]:
     """Run ngspice once; (exit status, user+sys CPU s, wall s, max RSS MB) of the child."""
     for tool in ("ngspice", "stdbuf"):
         if shutil.which(tool) is None:
             raise SimError(cell, None, None, f"{tool} is not on PATH")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "wb") as out:
-        t0 = time.monotonic()
-        proc = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT, env=env)
+    t0 = time.monotonic()
+    proc = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
+                            stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT, env=env)
+    stop = threading.Event()
+    if follower:
+        reader = threading.Thread(target=follower.follow, args=(proc.pid, t0, stop), daemon=True)
+        reader.start()
+    try:
         _, status, usage = os.wait4(proc.pid, 0)
-        wall = time.monotonic() - t0
+    finally:
+        stop.set()
+    wall = time.monotonic() - t0
     rc = os.waitstatus_to_exitcode(status)
     proc.returncode = rc
-    return rc, usage.ru_utime + usage.ru_stime, wall, usage.ru_maxrss / 1024.0
+    cpu = usage.ru_utime + usage.ru_stime
+    if follower:
+        reader.join()
+        follower.read(cpu / wall if wall > 0 else 1.0, final=True)
+    return rc, cpu, wall, usage.ru_maxrss / 1024.0
+
+
+def _cpu_so_far(pid: int) -> float | None:
+    """utime + stime (s) of a running process from /proc/PID/stat; None once it is gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as f:
+            fields = f.read().rpartition(")")[2].split()
+    except OSError:
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class _Follower:
+    """Reads the log while ngspice writes it (a _Reader of its own) and hands each finished table to progress."""
+
+    def __init__(self, cell: str, expect: dict, log: Path, progress):
+        self.reader = _Reader(cell, expect, log)
+        self.file = open(log, "rb")
+        self.progress = progress
+        self.rest = b""
+        self.no = 0
+        self.sent = 0                  # marks whose table has been handed on
+        self.error: BaseException | None = None
+
+    def follow(self, pid: int, t0: float, stop: threading.Event) -> None:
+        while not stop.wait(POLL_S):
+            cpu = _cpu_so_far(pid)
+            if cpu is not None:
+                self.read(cpu / max(time.monotonic() - t0, 1e-9))
+
+    def read(self, ratio: float, final: bool = False) -> None:
+        if self.error:
+            return
+        try:
+            self.rest += self.file.read()
+            *lines, self.rest = self.rest.split(b"\n")
+            if final:
+                lines, self.rest = lines + [self.rest], b""
+            for physical in lines:
+                self.no += 1
+                for line in physical.decode("utf-8", errors="replace").split("\r"):
+                    self.reader.line(self.no, line)
+                    self._hand_on(ratio)
+        except BaseException as e:
+            self.error = e
+
+    def _hand_on(self, ratio: float) -> None:
+        marks = self.reader.marks
+        while self.sent + 1 < len(marks) and marks[self.sent + 1][1] is not None:
+            (table, t0), (_, t1) = marks[self.sent], marks[self.sent + 1]
+            self.sent += 1
+            if t0 is not None and t1 >= t0 and table in self.reader.transients:
+                self.progress(table, self.reader.transients[table], (t1 - t0) * ratio)
 
 
 def _write(path: Path, text: str) -> None:

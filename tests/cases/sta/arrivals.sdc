@@ -1,0 +1,13 @@
+# constraints of tests/cases/sta/arrivals.v; times in ns, capacitances in pF (the sky130_fd_sc_hd Liberty units)
+create_clock -name clk -period 10.0 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.10 [get_ports clk]
+set_input_transition 0.25 [all_inputs -no_clocks]
+set_input_delay -clock clk -max 2.0 [all_inputs -no_clocks]
+set_input_delay -clock clk -min 0.4 [all_inputs -no_clocks]
+# reset released after the removal limit at every corner
+set_input_delay -clock clk -max 2.5 [get_ports rst_n]
+set_input_delay -clock clk -min 1.5 [get_ports rst_n]
+set_output_delay -clock clk -max 1.5 [all_outputs]
+set_output_delay -clock clk -min 0.3 [all_outputs]
+set_load 0.020 [all_outputs]

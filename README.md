@@ -7,18 +7,87 @@ noise side of the shipped tables.
 ## State
 
 Built: the Liberty layer (`cusp.liberty`: lark grammar with `file:line:col` errors, lossless values,
-canonical writer, units and conversion, subset, merge with library `default_*` values written onto
-the cells and pins that inherit them, table lookup), `cusp extract` and `cusp char` with `cusp select`
-for dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and
-transition tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area,
-pg_pins and the ff group, on the plain and the extracted netlist; noise_immunity_low and _high of CLK,
-D and RESET_B on a width grid refined where the limit bends, with the own playback check of every width
-interval in CI and two planted faults. Not built yet: propagated noise,
-the other four cells and everything else in `signoff/pending`.
+canonical writer, units and conversion with the ccsn values of the ccsnoise corners, subset, merge with
+library `default_*` values written onto the cells and pins that inherit them, table lookup, a comparer
+on exact decimals) and its commands `cusp read`, `subset`, `merge` and `scale`. The reader feeds lark's
+LALR parser from its own lexer (`cusp.liberty.lex`: one regex match a token, giving the tokens and
+errors of lark's contextual lexer) and builds the tree in the parser's reductions; it read the tt corner
+in 1.40 to 1.45 CPU-s against liberty-parser's 5.20 to 5.62 (ratio 0.25 to 0.28; `tests/bench_read.py`,
+three runs, 2026-12-23). Built too: the round trip of the 18 shipped sky130_fd_sc_hd corners and OpenSTA
+arrivals with three of them and their copies; `cusp extract` and `cusp char` with `cusp select` for
+dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and transition
+tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area, pg_pins and
+the ff group, on the plain and the extracted netlist; noise_immunity_low and _high of CLK, D and RESET_B
+on a width grid refined where the limit bends, with the own playback check of every width interval in
+CI; three planted faults (two noise, one merge). Not built yet: propagated noise, the other four cells
+and everything else in `signoff/pending`.
+
+## Liberty commands
+
+    cusp read LIB [--dump cells|pins|arcs|tables|header] [--cell NAME]
+    cusp subset LIB -c dfxtp_4,dfrtp_1 [-o OUT]
+    cusp merge A.lib B.lib [MORE.lib ...] [-o OUT]
+    cusp scale LIB [--cap-unit 1ff] [--time-unit 1ps] [--voltage-unit 1mV] [--resistance-unit 1ohm]
+               [--current-unit 1uA] [--leakage-power-unit 1pW] [-o OUT]
+
+`cusp read` parses with the project's own lark grammar and prints `library NAME cells=N templates=M`.
+With `--dump` it prints one line an item: the kind (cell, pin, pg_pin, arc, table; for the header:
+library, unit, threshold, voltage_map, operating_conditions, template), the path
+(`CELL/PIN/timing#2/cell_rise`), then key=value words, values as the file writes them and `-` for an
+absent attribute (no Liberty default is filled in). `--cell` narrows to one cell, by short or full name.
+`subset` keeps the header, units, thresholds, operating_conditions and only the templates the kept cells
+use; an unknown name is refused with the five nearest cells. `merge` keeps the first file's header and
+units and converts the others into them; it refuses a difference in thresholds,
+slew_derate_from_library, delay_model, nom_*, operating_conditions, a same-named template's variables or
+indices, or a cell present in two files with other content, naming the attribute, both values and both
+files; a `default_*` that differs is written onto the cells and pins that inherit it. `scale` converts
+every value of each changed dimension (pin capacitances, rise/fall_capacitance, max_capacitance, every
+capacitance index and table; every delay, transition, constraint and index, input_noise_width included;
+the ccsn stages' miller_cap, dc_current and vectors) and rewrites the unit attribute; a number whose
+dimension the unit map does not know is refused (a `clk_width` of the ss corners is taken as a plain
+number: its value, 4e-08, reads as seconds, not as the library's ns). `subset` and `scale` write to
+standard output without `-o`. Every command converts and renders the whole library before it writes its
+first byte, to a temporary file renamed on success or in one write to standard output; an error exits 2
+with one line, `cusp COMMAND: error: ...`, leaves an existing output file as it was and writes nothing
+to standard output. `python -m cusp.liberty.compare A.lib B.lib` compares two files item by item on
+exact decimals (exit 1 on a difference). In the typed commands, `lib/hd_tt.lib` stands for the kit's
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, which is read where
+it lies and is not kept in the repository. tests/probe_scale_corners.py (not part of CI: 470 CPU-s)
+scales all 18 shipped hd corners to 1ff, 1ps, 1mV, 1ohm, 1uA and 1pW and back; its run of 2026-12-23 07:45 UTC
+refused none, and every round trip was equal on exact decimals.
+
+## Round trip and arrivals
+
+`make roundtrip` (part of `make test`): `python -m cusp.check.roundtrip FILE... -o DIR [-j N] [--report
+FILE.md]` reads each of the 18 shipped sky130_fd_sc_hd corners (the two ccsnoise files included), writes
+it to DIR/<same name>, re-reads the copy and compares the two trees with cusp.liberty.compare on exact
+decimals (every group, attribute and table value, in file order; comments are not compared), one spawned
+child process a file, as many at once as there are cores. It prints one line a file (size, CPU-s of
+read, write, re-read and compare, wall s, peak RSS, numbers and attributes compared, the verdict with
+the first differences) and exits 0 only when every file is identical, 1 when any differs, 2 for a
+missing or unreadable file, a child that crashed or was killed, or a bad argument. reports/roundtrip.md
+is the committed run (`make roundtrip ROUNDTRIP_REPORT=reports/roundtrip.md` rewrites it).
+
+`make arrivals` (part of `make test`, after the round trip): `python -m cusp.check.arrivals --copy
+build/roundtrip --corner tt_025C_1v80 --corner ss_n40C_1v60 --corner ff_n40C_1v95` times
+tests/cases/sta/arrivals.v (dfxtp_4, dfrtp_1 with a reset input, sdfxtp_2, edfxtp_1 on a dlclkp_2 gated
+clock, dlxtn_1; input-to-register, register-to-register and register-to-output paths; constraints in
+tests/cases/sta/arrivals.sdc) with OpenSTA, once with each shipped file and once with its copy.
+tests/sta/arrivals.tcl also runs by hand: `LIBERTY=FILE sta -no_init -no_splash -exit
+tests/sta/arrivals.tcl`. Each endpoint's arrival, required time and slack, setup and hold, must be equal
+in every printed digit (1 fs); the endpoints are counted from the netlist (12), not from sta's output.
+It fails on a missing sta or file, a non-zero exit, an unparsed line, an endpoint missing or extra on
+either side, a warning or error line that only one file gives, or any differing figure.
+
+`make merged` cuts lib/extracted into one file a cell with `cusp subset` and puts it back together with
+`cusp merge` (build/merged/); `make ci-merged` (part of `make test`) compares the result with
+lib/extracted on exact decimals and runs `signoff run signoff/merged.toml`, whose `[[fault]]`
+merge_cap_x1000 (tests/faults/merge_cap_x1000.patch: merge converts the second file's capacitances to ff
+under the first file's pf) must fail signoff's pin-capacitance item of dfrtp_1 CLK.
 
 ## Characterisation
 
-    cusp char CELLS.txt --corner tt_025C_1v80 --netlist plain|extracted -o OUT [-j N] [--reuse]
+    cusp char CELLS.txt --corner tt_025C_1v80 [--netlist extracted|plain] -o OUT [-j N] [--reuse]
         # CELLS.txt: one cell a line, then optionally noise=all, noise=PIN[:SENSE],... (every netlist)
         # or noise.NETLIST=... (that netlist only): the immunity tables to measure
     signoff run signoff/measure-NETLIST.toml -D out=...     # measuring run on OUT/all (verdict recorded only)
@@ -26,7 +95,13 @@ the other four cells and everything else in `signoff/pending`.
 
 `cusp char` writes one ngspice deck a cell (OUT/runs/CELL/deck.sp, which runs by hand with
 `ngspice -b deck.sp`) and runs it once, one process a cell (`-j N` cells at once; the output does not
-depend on N). Each deck first checks its benches' time step: a point's step is a relative step times
+depend on N). `--netlist` defaults to extracted, the C-only extraction in lib/netlists (the view
+the kit's tables were made from); `--netlist plain` runs the kit's netlist. While it runs, `cusp char`
+prints a line on standard error as each table of each cell finishes, e.g. `cusp char: dfrtp_1 table
+clear_2: 90 transients, 14.6 CPU-s at ngspice's CPU/wall so far; 8 of 24 tables`: the count is the whole
+run's plan over every cell; the CPU-s figure is the table's ngspice analysis time times ngspice's CPU/wall
+ratio at that moment (report.md and results.csv use the whole session's ratio). A cell whose results are
+reused prints one line, `N tables reused from FILE (deck unchanged)`, and counts all its tables as done. Each deck first checks its benches' time step: a point's step is a relative step times
 the point's time scale, and the relative step halves from 0.5 until halving it moves no figure at the
 four corners of the grid by 0.2% or more. Grids are the shipped table's own indices of the same arc,
 with midpoints added where the shipped table predicts that linear interpolation would miss half of
@@ -137,16 +212,22 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
 ## Set-up commands
 
     make test     # creates .venv, installs the package with its pinned test dependencies,
-                  # runs the unit tests, extracts the six cells afresh and compares them with
+                  # runs the unit tests, the round trip of the 18 shipped hd corners and the
+                  # OpenSTA arrivals with three of them, the merged library with signoff/merged.toml
+                  # and its fault, extracts the six cells afresh and compares them with
                   # lib/netlists/, runs cusp char + the measuring run + cusp select on
                   # tests/cases/ci_sample.txt for both netlists into out/ci, signoff on the two
                   # written libraries (signoff/cusp-plain.toml, cusp-extracted.toml), the deck check
                   # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
                   # the own constraint check on the sample's and lib/'s constraint tables, the
                   # own noise playback on the sample and on tests/cases/playback_lib.txt of lib/,
-                  # the [[fault]] entries of committed.toml (tests/faults/*.patch) inside signoff,
+                  # the [[fault]] entries of committed.toml and merged.toml (tests/faults/*.patch)
+                  # inside signoff,
                   # each step printing its wall time and CPU-seconds, then prints signoff/pending
     make char     # the committed run: cells.txt on both netlists into out/, then lib/ and reports/
+    make bench-read   # installs the peer extra (liberty-parser 0.0.29) and times cusp.liberty.parse
+                      # against it on the tt corner, each reader in a fresh process; prints the ratio,
+                      # gates nothing
 
 CI runs `bash .ci/run`, which checks the tools (ngspice, magic, sta, yosys, signoff, $PDK_ROOT) and calls
 `make test`. A signoff verdict of FAIL fails it; OPEN passes with every open item on signoff/pending.
@@ -154,5 +235,9 @@ CI runs `bash .ci/run`, which checks the tools (ngspice, magic, sta, yosys, sign
 ## Tools the project needs
 
 ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command (`signoff run signoff/cusp.toml`). Only a last line of
-`SIGNOFF PASS` from signoff is signed off; OPEN means every failure is on `signoff/pending`.
+project's sign-off command. Its configurations are in signoff/: `signoff run signoff/cusp-extracted.toml`
+and `cusp-plain.toml` (the CI sample's written libraries, `-D out=...`), `committed.toml` and
+`committed-plain.toml` (lib/, with the two noise faults and the re-assembly), `merged.toml` (lib/extracted
+cut and merged back, with the merge fault), and `measure-extracted.toml` and `measure-plain.toml` (the
+measuring runs on a char run's library of every cell). Only a last line of `SIGNOFF PASS` from signoff is
+signed off; OPEN means every failure is on `signoff/pending`.
