@@ -131,6 +131,7 @@ HD_LIBS = $(sort $(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.l
 ROUNDTRIP_REPORT ?= build/roundtrip.md
 roundtrip: $(PY)
 	@test $(words $(HD_LIBS)) -eq 18 || { echo "roundtrip: $(words $(HD_LIBS)) of the 18 sky130_fd_sc_hd Liberty files found under \$$PDK_ROOT" >&2; exit 2; }
+	mkdir -p build/roundtrip $(dir $(ROUNDTRIP_REPORT))
 	$(call TIMED,round trip of the 18 shipped hd corners) $(PY) -m cusp.check.roundtrip $(HD_LIBS) -o build/roundtrip \
 	  -j $$(nproc) --report $(ROUNDTRIP_REPORT)
 
