@@ -117,10 +117,12 @@ def main(argv=None, peer_dist: str = PEER) -> int:
     try:
         path = args.lib
         if path is None:
-            root = os.environ.get("PDK_ROOT")
-            if not root:
-                raise BenchError("PDK_ROOT is not set: no kit corner to read (or give --lib)")
-            path = Path(root) / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{args.corner}.lib"
+            from cusp.errors import KitError
+            from cusp.spice.kit import Kit
+            try:
+                path = Kit().liberty(args.corner)
+            except KitError as e:
+                raise BenchError(f"{e} (or give --lib)") from None
         if not path.is_file():
             raise BenchError(f"no such Liberty file: {path}")
         try:

@@ -1,5 +1,4 @@
 import bisect
-import os
 from pathlib import Path
 
 import pytest
@@ -8,10 +7,11 @@ from cusp.check import arrivals as A
 from cusp.liberty.model import Library, Value
 from cusp.liberty.parse import parse_file
 from cusp.liberty.write import write_file
+from cusp.spice.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+KIT_LIB = Kit().liberty(CORNER).parent
 NAME = f"sky130_fd_sc_hd__{CORNER}.lib"
 DESIGN = ["u_cg/GATE", "r1/D", "r2/D", "r2/RESET_B", "r3/D", "r3/SCD", "r3/SCE", "r4/D", "r4/DE", "l5/D", "y", "z"]
 # r1 (dfxtp_4) CLK->Q at tt as sta reports it on the path r1/Q -> u_x2 -> r2/D: CLK transition 0.05295 ns,

@@ -12,6 +12,7 @@ from cusp.liberty.compare import compare
 from cusp.liberty.model import Group, Library
 from cusp.liberty.ops import scale
 from cusp.liberty.parse import parse_file, parse_text
+from cusp.spice.kit import Kit
 
 KINDS = CASES / "scale_kinds.lib"
 EXTRACTED = Path(__file__).parents[1] / "lib" / "extracted" / "cusp_tt_025C_1v80.lib"
@@ -221,9 +222,7 @@ def test_output_into_a_missing_folder(capsys, tmp_path):
 
 
 def _ccsnoise() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set; the sky130 hd ccsnoise Liberty cannot be found"
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib"
+    path = Kit().liberty("ff_n40C_1v95_ccsnoise")
     assert path.is_file(), f"missing {path}"
     return path
 

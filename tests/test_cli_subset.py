@@ -3,7 +3,6 @@ nothing written on error; the typed commands on the shipped tt corner (`cusp rea
 lib/hd_tt.lib --dump cells`, `cusp subset ... -o sub.lib`, and `cusp scale sub.lib
 --cap-unit 1pf`, a no-op on the shipped header, already pF)."""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -15,6 +14,7 @@ from cusp.liberty.errors import LibertyLookupError
 from cusp.liberty.model import Group, Library
 from cusp.liberty.ops import find_cell
 from cusp.liberty.parse import parse_file, parse_text
+from cusp.spice.kit import Kit
 
 SMALL = CASES / "small.lib"
 
@@ -107,9 +107,7 @@ def test_missing_and_garbled_input(capsys, tmp_path):
 
 
 def _tt() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set; the sky130 hd tt Liberty cannot be found"
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    path = Kit().liberty("tt_025C_1v80")
     assert path.is_file(), f"missing {path}"
     return path
 

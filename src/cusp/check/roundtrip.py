@@ -214,6 +214,17 @@ def _cell(text: str) -> str:
     return text.replace("|", "\\|")
 
 
+def _shown_folder(folder: Path) -> str:
+    """A folder as the report names it: under $PDK_ROOT as $PDK_ROOT/..., so that no machine's path is written."""
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        try:
+            return "$PDK_ROOT/" + str(folder.resolve().relative_to(Path(root).resolve()))
+        except ValueError:
+            pass
+    return str(folder)
+
+
 def markdown(rows: list[dict], run: dict) -> str:
     """The report: title, run line, one row a file, total line, then the first differences of each file."""
     lines = ["# Round trip of Liberty files", "",
@@ -341,7 +352,7 @@ def main(argv=None, job=round_trip_file) -> int:
         options = ["-o", args.output, "-j", str(args.jobs), "--report", args.report]
         if args.limit != 20:
             options += ["--limit", str(args.limit)]
-        folders = sorted({str(Path(f).parent) for f in args.files})
+        folders = sorted({_shown_folder(Path(f).parent) for f in args.files})
         run = {"command": f"{PROG} FILE... {shlex.join(options)}", "folders": ", ".join(folders),
                "started": started.strftime("%Y-%m-%d %H:%M UTC"), "cores": os.cpu_count(),
                "usable": _usable_cores(), "jobs": args.jobs, "code": _code_at(code, _code_state()),

@@ -136,7 +136,7 @@ class OneStepLexer(Lexer):
             start, stop = m.span(i)
             found = Token(self.root.names[i], text[start:stop], start, line, start - line_start + 1)
             found.end_pos = stop
-            raise UnexpectedToken(found, set(scan.allowed), state=parser_state, token_history=[t],
+            raise UnexpectedToken(found, set(scan.allowed), state=parser_state, token_history=history,
                                   terminals_by_name=self.conf.terminals_by_name)
         raise UnexpectedCharacters(text, at, line, counter.column, allowed=set(scan.allowed),
                                    token_history=history, state=parser_state,

@@ -1,6 +1,6 @@
 # Round trip of Liberty files
 
-Run: `python -m cusp.check.roundtrip FILE... -o build/roundtrip -j 2 --report reports/roundtrip.md` on the 18 files of the table, read from /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib; started 2026-12-23 07:39 UTC, 8 cores on the machine (2 usable by this run), -j 2. Code read and run, sha256 (first 16 hex digits): compare.py 1a5dcf446a95ceb3, errors.py 5a4bc3bebd5dbaee, lex.py a28fadff07c3b09d, model.py bce6c6198802f94c, parse.py ced00ef66e5abd20, write.py 42faadee6705edc5, liberty.lark 9d0430aa840b5256.
+Run: `python -m cusp.check.roundtrip FILE... -o build/roundtrip -j 2 --report reports/roundtrip.md` on the 18 files of the table, read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib; started 2026-12-23 07:39 UTC, 8 cores on the machine (2 usable by this run), -j 2. Code read and run, sha256 (first 16 hex digits): compare.py 1a5dcf446a95ceb3, errors.py 5a4bc3bebd5dbaee, lex.py a28fadff07c3b09d, model.py bce6c6198802f94c, parse.py ced00ef66e5abd20, write.py 42faadee6705edc5, liberty.lark 9d0430aa840b5256.
 
 Each file is read (parse_file), written to the output folder under its own name (write_file), the copy re-read and the two trees compared (compare) on exact decimals: every group, attribute and table value, in file order; comments and layout are not in the tree and are not compared. One spawned child process a file, the largest started first; rows are in the order given. CPU-s are the child's process time (user + system) of each step, wall s the four steps' wall time, peak RSS the child's ru_maxrss (two trees held at once during compare); MB are 10^6 bytes. Times are figures, not limits.
 
