@@ -125,10 +125,13 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        CPU-s
      - partly: ``make test`` runs ``cusp char`` on tests/cases/ci_sample.txt for both netlists,
        signoff on the sample and on lib/, each step timed (wall and CPU); the clean-clone time on
-       2 cores is in the closing note of the session that ran it; the sample now holds dfxtp_4's
-       CLK (both senses) and D low immunity tables on the extracted netlist, played back in CI with
-       a fixed selection of lib/, and the two noise faults run inside signoff (about 1 min); unseen
-       points and the recipe not built yet
+       2 cores is in the closing note of the session that ran it; the sample (tests/cases/ci_sample.txt)
+       names whole tables of lib/'s decks: per flip-flop of the four its pincap, its CLK→Q pair and one
+       constraint pair on the extracted netlist, one noise table of dfxtp_4 (CLK low) and of dfrtp_1
+       (CLK high), and edfxtp_1's pincap, CLK→Q and D setup pair on the plain netlist, each compared
+       row for row with lib/'s results; the noise tables are played back in CI with a fixed selection
+       of lib/, and the two noise faults run inside signoff (about 1 min); unseen points and the
+       recipe not built yet
    * - B2
      - ngspice keeps every transient in memory
      - 2.7 MB per dfxtp_4 transient; sdfxtp_2's 4,000 transients about 15 GB, six cells at once
@@ -210,8 +213,12 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - every allowed side state, both CLK levels for non-clock pins; largest constraint and lowest
        height written, the winning state reported (the plan, sections 6.3 and 6.4)
      - partly: constraints over every side state of the cell file (src/cusp/char/plan.py; dfrtp_1
-       recovery and removal with D at both levels), largest per point over the states that have a
-       limit (tests/test_tables.py, both orders), the winning state per table in reports/constraints-tt.md;
+       recovery and removal with D at both levels; sdfxtp_2 SCE with D=0/SCD=1 and D=1/SCD=0, D and
+       SCD with the other data pin at both levels; edfxtp_1 DE with D opposite the stored value, both
+       stored values), each state checked against next_state (src/cusp/char/logic.py,
+       tests/test_logic.py), largest per point over the states that have a
+       limit (tests/test_tables.py, both orders), the winning state per table in reports/constraints-tt.md
+       (make char of 2026-12-23 names it for every sdfxtp_2 and edfxtp_1 table);
        immunity at CLK's idle level with stored 0 and 1, D and RESET_B at both CLK levels and stored
        0 and 1, the lowest written and the winner per table in reports/noise-tt.md
        (tests/test_noise_states.py, tests/test_tables.py, both orders); dfrtp_1 RESET_B dip with Q=1:
@@ -389,10 +396,15 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - the sample names whole tables on lib/'s grids and decks, compared row for row with lib/'s
        results; membership from lib/'s decision
-     - partly: the sample's noise tables (tests/cases/ci_sample.txt) are made by the same decks on
-       the same width grid and refinement as lib/ and are played back in full in CI; the sample by
-       CELL:arc and the row-for-row comparison with lib/'s results are not built
-       (``cusp:ci:sample_tables``)
+     - tests/cases/ci_sample.txt names whole tables (CELL:TABLE and the netlists), cut by
+       ``cusp char --decks-of lib/NETLIST`` from the deck lib/NETLIST/cells.txt gives each cell (the
+       committed results must carry that whole deck's hash), every row compared with lib/'s results
+       within the step check's 0.2%, one resolution step or one bisection step (src/cusp/char/sample.py,
+       tests/test_sample.py; a row beyond its bound fails ``make ci-char``); membership from
+       lib/NETLIST/kit_median.csv (``cusp select --membership``, tests/test_select_membership.py),
+       the sample's own median printed in out/ci/NETLIST/kit_median.md; four flip-flops on the
+       extracted netlist and edfxtp_1 on the plain one; the clean-clone CI time is in the closing note
+       of the session that ran it
    * - T4
      - the width grid never ends on a pin that holds at the rail
      - dlclkp_2 CLK with GATE low reads 1.8 V at every width and at DC

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cusp.char.assemble import cell_group, library_group, template_name, templates
+from cusp.char.assemble import AssembleError, cell_group, library_group, template_name, templates
 from cusp.char.cellspec import load
 from cusp.char.corner import header_of
 from cusp.liberty.model import Attr, Cell, Complex, Group
@@ -180,3 +180,133 @@ def test_noise_groups_sit_in_the_arc_of_their_pin_and_every_table_goes_to_the_cs
     run = subprocess.run(["sta", "-no_init", str(tcl)], capture_output=True, text=True, timeout=120)
     text = run.stdout + run.stderr
     assert run.returncode == 0 and not [l for l in text.splitlines() if "Warning" in l or "Error" in l], text
+
+
+def _scan_data(short):
+    pins = {"CLK": {"rise_capacitance": 1.86e-15, "fall_capacitance": 1.71e-15}}
+    caps = {"sdfxtp_2": {"D": (1.77e-15, 1.61e-15), "SCD": (1.9e-15, 1.73e-15), "SCE": (3.56e-15, 3.17e-15)},
+            "edfxtp_1": {"D": (1.89e-15, 1.72e-15), "DE": (3.41e-15, 3.17e-15)}}[short]
+    for pin, (rise, fall) in caps.items():
+        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+    grid = ([1e-11, 1.5e-9], [5e-16, 1.5e-13])             # s, F: 2x2
+    arc = _arc("CLK", "rising_edge", "non_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+               3e-10, grid)
+    setup = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "index_1": [1e-11, 1.5e-9], "index_2": [1e-11, 1.5e-9],
+             "tables": {"rise_constraint": [[1.2e-10, 1.8e-10], [9e-11, 1.5e-10]],
+                        "fall_constraint": [[2.1e-10, 3.3e-10], [1.4e-10, 2.6e-10]]}}
+    return {"area": {"sdfxtp_2": 27.5264, "edfxtp_1": 30.0288}[short], "pins": pins, "arcs": [arc],
+            "constraints": [setup]}
+
+
+def _pin_attrs(cell, pin):
+    return [(a.name, a.value.as_str()) for a in Cell(cell).pin(pin).group.attrs()]
+
+
+def test_scan_pins_and_test_cell_of_sdfxtp_2(header):
+    cell = cell_group(load("sdfxtp_2"), _scan_data("sdfxtp_2"), library_units(header["library"]))
+    assert [n for n, _ in _pin_attrs(cell, "SCD")] == [
+        "direction", "capacitance", "rise_capacitance", "fall_capacitance", "nextstate_type",
+        "related_power_pin", "related_ground_pin"]
+    types = {p: Cell(cell).pin(p).group.get("nextstate_type") for p in ("CLK", "D", "SCD", "SCE")}
+    assert {p: v.source() if v else None for p, v in types.items()} == {
+        "CLK": None, "D": '"data"', "SCD": '"scan_in"', "SCE": '"scan_enable"'}
+    tc = cell.items[-1]
+    assert tc.kind == "test_cell" and tc.args == [] and len(cell.groups("test_cell")) == 1
+    ff = tc.groups("ff")[0]
+    assert [a.as_str() for a in ff.args] == ["IQ", "IQ_N"]
+    assert [(a.name, a.value.as_str()) for a in ff.attrs()] == [("clocked_on", "CLK"), ("next_state", "D")]
+    pins = {p.name: [(a.name, a.value.as_str()) for a in p.attrs()] for p in tc.groups("pin")}
+    assert list(pins) == ["CLK", "D", "Q", "SCD", "SCE"]
+    assert pins == {"CLK": [("direction", "input")], "D": [("direction", "input")],
+                    "Q": [("direction", "output"), ("function", "IQ"), ("signal_type", "test_scan_out")],
+                    "SCD": [("direction", "input"), ("signal_type", "test_scan_in")],
+                    "SCE": [("direction", "input"), ("signal_type", "test_scan_enable")]}
+    assert Cell(cell).storage().get("next_state").as_str() == "(D&!SCE) | (SCD&SCE)"
+
+
+def test_edfxtp_1_has_nextstate_type_and_no_test_cell(header):
+    cell = cell_group(load("edfxtp_1"), _scan_data("edfxtp_1"), library_units(header["library"]))
+    assert Cell(cell).pin("DE").group.get("nextstate_type").as_str() == "load"
+    assert Cell(cell).pin("D").group.get("nextstate_type").as_str() == "data"
+    assert not cell.groups("test_cell")
+
+
+GROUPS = Path(__file__).parent / "cases" / "liberty_groups"
+
+
+@pytest.mark.parametrize("short", ["dfxtp_4", "dfrtp_1"])
+def test_cells_without_scan_keys_write_as_before(header, tmp_path, short):
+    spec = load(short)
+    assert spec.nextstate_type == {} and spec.test_cell == {}
+    u = library_units(header["library"])
+    d = _data(short)
+    d["noise"] = [_noise("CLK", "low", 1.7)]
+    d["constraints"] = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                         "index_1": [1e-11, 2e-10], "index_2": [1e-11, 2e-10],
+                         "tables": {"rise_constraint": [[1e-11, 2e-11], [3e-11, 4e-11]]}}]
+    out = tmp_path / f"{short}.lib"
+    write_file(library_group("cusp_tt_025C_1v80", header["items"], templates([d], u), [cell_group(spec, d, u)]), out)
+    text = out.read_text()
+    assert "test_cell" not in text and "nextstate_type" not in text and "signal_type" not in text
+    assert text == (GROUPS / f"{short}.lib").read_text()
+
+
+def _scan_spec(**change):
+    spec = load("sdfxtp_2")
+    for k, v in change.items():
+        setattr(spec, k, v)
+    return spec
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"nextstate_type": {"D": "data", "SI": "scan_in"}},
+     r"\[nextstate_type\] names SI, which is not an input of the cell \(CLK, D, SCD, SCE\)"),
+    ({"nextstate_type": {"Q": "data"}}, r"\[nextstate_type\] names Q, which is not an input"),
+    ({"nextstate_type": {"CLK": "data"}},
+     r"\[nextstate_type\] names CLK, which the ff's next_state '\(D&!SCE\) \| \(SCD&SCE\)' does not name"),
+    ({"nextstate_type": {"D": "scan_data"}}, r"\[nextstate_type\]: D = 'scan_data' is not one of data, "),
+    ({"test_cell": {"next_state": "D", "signal_type": {"SO": "test_scan_out"}}},
+     r"\[test_cell\]: signal_type names SO, which is not a pin of the cell \(CLK, D, SCD, SCE, Q\)"),
+    ({"test_cell": {"next_state": "D", "signal_type": {"Q": "scan_out"}}},
+     r"\[test_cell\]: signal_type Q = 'scan_out' is not one of test_scan_in"),
+    ({"test_cell": {"signal_type": {"SCD": "test_scan_in"}}}, r"\[test_cell\]: no next_state"),
+    ({"test_cell": {"next_state": "", "signal_type": {}}}, r"\[test_cell\]: no next_state"),
+    ({"test_cell": {"next_state": "DATA"}}, r"\[test_cell\]: next_state 'DATA' names DATA, which are neither"),
+    ({"test_cell": {"nextstate": "D"}}, r"\[test_cell\]: unknown keys nextstate"),
+])
+def test_scan_keys_that_do_not_fit_the_cell(header, change, message):
+    with pytest.raises(AssembleError, match=r"cell sky130_fd_sc_hd__sdfxtp_2: " + message):
+        cell_group(_scan_spec(**change), _scan_data("sdfxtp_2"), library_units(header["library"]))
+
+
+def _reader_lines(cmd, cwd):
+    run = subprocess.run(cmd, capture_output=True, text=True, timeout=120, cwd=cwd)
+    text = run.stdout + run.stderr
+    assert run.returncode == 0, text
+    return text, [l for l in text.splitlines() if "warning" in l.lower() or "error" in l.lower()]
+
+
+def test_sta_and_yosys_read_scan_cells(header, tmp_path):
+    u = library_units(header["library"])
+    data = {short: _scan_data(short) for short in ("sdfxtp_2", "edfxtp_1")}
+    cells = [cell_group(load(short), d, u) for short, d in data.items()]
+    out = tmp_path / "scan.lib"
+    write_file(library_group("cusp_tt_025C_1v80", header["items"], templates(list(data.values()), u), cells), out)
+    text = out.read_text()
+    assert text.count("test_cell ()") == 1 and text.count("nextstate_type") == 5
+    assert parse_file(out).groups("cell")[0].groups()[-1].kind == "test_cell"
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {out}\n"
+                   "set cell [get_lib_cell cusp_tt_025C_1v80/sky130_fd_sc_hd__sdfxtp_2]\n"
+                   "set tc [$cell test_cell]\n"
+                   "foreach pin {D SCD SCE Q} {\n"
+                   "  puts \"$pin [[$tc find_liberty_port $pin] scan_signal_type]\"\n"
+                   "}\n")
+    assert shutil.which("sta") and shutil.which("yosys"), "OpenSTA (sta) or Yosys is not on PATH"
+    sta, bad = _reader_lines(["sta", "-no_init", "-exit", str(tcl)], tmp_path)
+    assert not bad, sta
+    assert ["D none", "SCD input", "SCE enable", "Q output"] == sta.splitlines()[-4:], sta
+    ys, bad = _reader_lines(["yosys", "-p", f"read_liberty -lib {out}"], tmp_path)
+    assert not bad, ys
+    assert "Imported 2 cell types from liberty file." in ys, ys

@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from cusp.check import constraint as K
-from cusp.liberty.model import Complex, Library, Value
-from cusp.liberty.parse import parse_file
+from cusp.check import function as F
+from cusp.liberty.model import Cell, Complex, Library, Value
+from cusp.liberty.parse import parse_file, parse_text
 from cusp.liberty.write import write_file
 
 import libedit
@@ -188,9 +189,16 @@ def test_capture_and_clear_just_past_each_limit():
     assert K.captured_ok(low, 0, VDD)
     for name, value in (("qa", 0.91), ("qx", 0.91), ("qe", 0.19)):
         assert not K.captured_ok(low | {name: value}, 0, VDD), name
-    assert K.cleared_ok(dict(qx=0.89, qe=0.17), VDD)
-    assert not K.cleared_ok(dict(qx=0.91, qe=0.17), VDD)
-    assert not K.cleared_ok(dict(qx=0.89, qe=0.19), VDD)
+    assert K.kept_ok(dict(qx=0.89, qe=0.17), 0, VDD)
+    assert not K.kept_ok(dict(qx=0.91, qe=0.17), 0, VDD)
+    assert not K.kept_ok(dict(qx=0.89, qe=0.19), 0, VDD)
+
+
+def test_kept_1_just_past_each_limit():
+    # a stored 1 that the clock edge must leave alone: Q above 50% (0.9 V) from the edge on, above 1.62 V at the end
+    assert K.kept_ok(dict(qx=0.91, qe=1.63), 1, VDD)
+    assert not K.kept_ok(dict(qx=0.89, qe=1.63), 1, VDD)
+    assert not K.kept_ok(dict(qx=0.91, qe=1.61), 1, VDD)
 
 
 def spot():
@@ -213,8 +221,14 @@ def test_minus_fails_in_one_state_plus_must_pass_in_all(first, second):
     assert row["verdict"] == "fail" and row["plus_pass"] is False and "too small" in row["reason"]
 
 
+def pins_of(next_state, data, clear=None):
+    inputs = ["CLK"] + data + ([clear] if clear else [])
+    return K.Pins("CLK", data, clear, "Q", inputs, {"VPWR": 1, "VGND": 0}, "IQ", next_state,
+                  F.parse(next_state, K.ConstraintCheckError))
+
+
 def test_side_states_of_dfrtp_1():
-    pins = K.Pins("CLK", "D", "RESET_B", "Q", ["CLK", "D", "RESET_B"], {"VPWR": 1, "VGND": 0})
+    pins = pins_of("D", ["D"], "RESET_B")
     states = K.side_states(spot(), pins)
     assert states == [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]
     setup = K.Spot("D", "CLK", "setup_rising", "rise_constraint", (1, 1), (5e-10, 5e-10), 1e-10, 8e-10, 8e-10)
@@ -225,3 +239,234 @@ def test_side_states_of_dfrtp_1():
     assert (d[1][0] + d[2][0]) / 2 == pytest.approx(placed.tc - 1e-10, abs=1e-15)
     wide = K.bench(spot(), pins, states[1], 2e-11)
     assert wide.applied and not K.bench(spot(), pins, states[1], 1.6e-11).applied
+    recovery = K.Spot("RESET_B", "CLK", "recovery_rising", "rise_constraint", (1, 1), (5e-10, 5e-10), 1e-10,
+                      8e-10, 8e-10)
+    assert K.side_states(recovery, pins) == [{"D": 1}]
+    assert K.bench(recovery, pins, {"D": 1}, 1e-10).captured == 1
+    clock = K.Spot("CLK", "CLK", "min_pulse_width", "rise_constraint", (0,), (1e-11,), 2e-10, 1.7e-11, 1.7e-11)
+    assert K.side_states(clock, pins) == [{"RESET_B": 1, "IQ": 0}, {"RESET_B": 1, "IQ": 1}]
+
+
+# next_state
+
+@pytest.mark.parametrize("text, truth", [
+    ("!A", lambda a, b, c: not a),
+    ("A'", lambda a, b, c: not a),
+    ("A''", lambda a, b, c: a),
+    ("A & B", lambda a, b, c: a and b),
+    ("A * B", lambda a, b, c: a and b),
+    ("A B", lambda a, b, c: a and b),
+    ("A(B)", lambda a, b, c: a and b),
+    ("A'B", lambda a, b, c: (not a) and b),
+    ("A | B", lambda a, b, c: a or b),
+    ("A + B", lambda a, b, c: a or b),
+    ("A ^ B", lambda a, b, c: a != b),
+    ("A | B & C", lambda a, b, c: a or (b and c)),
+    ("A & B | C", lambda a, b, c: (a and b) or c),
+    ("(A | B) & C", lambda a, b, c: (a or b) and c),
+    ("A ^ B & C", lambda a, b, c: (a != b) and c),
+    ("A & B ^ C", lambda a, b, c: a and (b != c)),
+    ("A ^ B C", lambda a, b, c: a != (b and c)),
+    ("A + B C", lambda a, b, c: a or (b and c)),
+    ("!(A + B) * C", lambda a, b, c: (not (a or b)) and c),
+    ("(A + B)' C", lambda a, b, c: (not (a or b)) and c),
+    ("!A B", lambda a, b, c: (not a) and b),
+    ("A & 1", lambda a, b, c: a),
+    ("A | 0", lambda a, b, c: a),
+])
+def test_function_operators(text, truth):
+    tree = F.parse(text, K.ConstraintCheckError)
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                assert F.value(tree, {"A": a, "B": b, "C": c}) == int(bool(truth(a, b, c))), (a, b, c)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("D & | SCE", "expected, found '|' at column 5"),
+    ("(D & SCE", r"'\)' expected, found the end"),
+    ("D & SCE)", r"an operator expected, found '\)'"),
+    ("D $ SCE", r"unexpected '\$' at column 3"),
+    ("D &", "found the end"),
+    ("", "an empty function"),
+    ("   ", "an empty function"),
+    ("D[0]", r"unexpected '\['"),
+    ("2", "unexpected '2'"),
+    ("'D", "expected, found \"'\""),
+])
+def test_garbled_function_is_an_error(text, match):
+    with pytest.raises(K.ConstraintCheckError, match=match):
+        F.parse(text, K.ConstraintCheckError)
+
+
+def cell_of(next_state, pins=("CLK", "D", "SCD", "SCE"), extra=""):
+    body = "".join(f'pin ("{p}") {{ direction : "input"; }}\n' for p in pins)
+    text = f"""library (x) {{ cell ("sky130_fd_sc_hd__sdfxtp_2") {{
+        ff ("IQ", "IQ_N") {{ clocked_on : "CLK"; next_state : "{next_state}"; }}
+        pg_pin ("VGND") {{ pg_type : "primary_ground"; }}
+        pg_pin ("VPWR") {{ pg_type : "primary_power"; }}
+        {body}
+        pin ("Q") {{ direction : "output"; function : "IQ"; }}
+        {extra}
+    }} }}"""
+    return Cell(parse_text(text).groups("cell")[0])
+
+
+TEST_CELL = """test_cell () {
+    ff ("IQ", "IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+    pin ("CLK") { direction : "input"; }
+    pin ("D") { direction : "input"; }
+    pin ("Q") { direction : "output"; function : "IQ"; }
+}"""
+SDF = "(D&!SCE) | (SCD&SCE)"
+EDF = "(D&DE) | (IQ&!DE)"
+
+
+def test_read_pins_of_sdfxtp_2_skips_its_test_cell():
+    pins = K.read_pins(cell_of(SDF, extra=TEST_CELL))
+    assert (pins.clock, pins.data_pins, pins.clear, pins.out) == ("CLK", ["D", "SCD", "SCE"], None, "Q")
+    assert pins.inputs == ["CLK", "D", "SCD", "SCE"] and pins.state == "IQ" and pins.next_state == SDF
+    edf = K.read_pins(cell_of(EDF, ("CLK", "D", "DE")))
+    assert edf.data_pins == ["D", "DE"] and edf.inputs == ["CLK", "D", "DE"]
+    # the playback's benches, which read pins.data, know only a next_state of one pin
+    with pytest.raises(K.ConstraintCheckError, match="is not one pin"):
+        edf.data
+    assert K.read_pins(cell_of("D", ("CLK", "D"))).data == "D"
+
+
+@pytest.mark.parametrize("next_state, pins, match", [
+    ("(D&!SCE) | (SCD&", ("CLK", "D", "SCD", "SCE"), "next_state '\\(D&!SCE\\) \\| \\(SCD&': a pin"),
+    ("(D&!SCE) | (SCD&SCE)", ("CLK", "D", "SCD", "SCE", "nokit"), "the check knows only CLK, D, SCD, SCE"),
+    ("(D&!SCE) | (SCX&SCE)", ("CLK", "D", "SCD", "SCE"), "names SCX, neither an input pin"),
+    ("D & CLK", ("CLK", "D"), "names the clock"),
+    ("IQ", ("CLK", "D"), "names no data pin"),
+])
+def test_unreadable_next_state_is_an_error(next_state, pins, match):
+    with pytest.raises(K.ConstraintCheckError, match=match):
+        K.read_pins(cell_of(next_state, pins))
+
+
+def table(pin, timing_type, kind="rise_constraint"):
+    related = pin if timing_type == "min_pulse_width" else "CLK"
+    return K.Spot(pin, related, timing_type, kind, (1, 1), (5e-10, 5e-10), 1e-10, 8e-10, 8e-10)
+
+
+def test_side_states_of_sdfxtp_2():
+    pins = pins_of(SDF, ["D", "SCD", "SCE"])
+    assert K.side_states(table("D", "setup_rising"), pins) == [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}]
+    assert K.side_states(table("SCD", "hold_rising"), pins) == [{"D": 0, "SCE": 1}, {"D": 1, "SCE": 1}]
+    assert K.side_states(table("SCE", "setup_rising"), pins) == [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+    assert K.side_states(table("CLK", "min_pulse_width"), pins) == [
+        s | {"IQ": k} for s in ({"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}, {"D": 0, "SCE": 1}, {"D": 1, "SCE": 1})
+        for k in (0, 1)]
+
+
+def test_side_states_of_edfxtp_1():
+    pins = pins_of(EDF, ["D", "DE"])
+    assert K.side_states(table("D", "setup_rising"), pins) == [{"DE": 1}]
+    assert K.side_states(table("DE", "hold_rising"), pins) == [{"D": 0, "IQ": 1}, {"D": 1, "IQ": 0}]
+    assert K.side_states(table("CLK", "min_pulse_width"), pins) == [{"DE": 1, "IQ": 0}, {"DE": 1, "IQ": 1}]
+    with pytest.raises(K.ConstraintCheckError, match="no side state in which D changes"):
+        K.side_states(table("D", "setup_rising"), pins_of("D | 1", ["D"]))
+
+
+# (timing_type, table) -> side state -> (stored, captured, pre-store vector, Q keeps the stored value)
+EDF_DE = {
+    ("setup_rising", "rise_constraint"): {"D=0,IQ=1": (1, 0, {"D": 1, "DE": 1}, False),
+                                          "D=1,IQ=0": (0, 1, {"D": 0, "DE": 1}, False)},
+    ("setup_rising", "fall_constraint"): {"D=0,IQ=1": (1, 1, {"D": 1, "DE": 1}, True),
+                                          "D=1,IQ=0": (0, 0, {"D": 0, "DE": 1}, True)},
+    ("hold_rising", "rise_constraint"): {"D=0,IQ=1": (1, 1, {"D": 1, "DE": 1}, True),
+                                         "D=1,IQ=0": (0, 0, {"D": 0, "DE": 1}, True)},
+    ("hold_rising", "fall_constraint"): {"D=0,IQ=1": (1, 0, {"D": 1, "DE": 1}, False),
+                                         "D=1,IQ=0": (0, 1, {"D": 0, "DE": 1}, False)},
+}
+
+
+@pytest.mark.parametrize("timing_type, kind", list(EDF_DE))
+def test_edfxtp_1_de_stored_and_captured(timing_type, kind):
+    pins = pins_of(EDF, ["D", "DE"])
+    spot = table("DE", timing_type, kind)
+    v = 1 if kind == "rise_constraint" else 0
+    for state in K.side_states(spot, pins):
+        stored, captured, vector, kept = EDF_DE[timing_type, kind][K.state_name(state)]
+        c = K.capture(pins, state, "DE", v if timing_type == "setup_rising" else 1 - v)
+        assert (c.stored, c.captured, c.vector) == (stored, captured, vector)
+        stim = K.bench(spot, pins, state, 1e-10)
+        assert stim.start == {"CLK": 0} | vector
+        assert (stim.captured, stim.kept) == ((None, stored) if kept else (captured, 0))
+        # after the pre-store pulse the pins go to the side state, DE at its level before the judged edge
+        ready = {"D": state["D"], "DE": 1 - v}
+        assert {q: e for q, e in stim.setup.items() if q != "CLK"} == {
+            q: [(K.T_DATA, lv, K.TFAST)] for q, lv in ready.items() if vector[q] != lv}
+        placed = K.place(stim, state, pins, VDD)
+        assert placed.waves["D"][-1] == (1.0, state["D"] * VDD)
+
+
+def test_sdfxtp_2_sce_setup_stims():
+    pins = pins_of(SDF, ["D", "SCD", "SCE"])
+    clk = [(0.0, 1, 8e-10)]
+    pre = {"CLK": [(K.T0, 1, K.TFAST), (K.T0 + K.PRE_WIDTH, 0, K.TFAST)]}
+    rise, fall = table("SCE", "setup_rising"), table("SCE", "setup_rising", "fall_constraint")
+    a, b = K.side_states(rise, pins)
+    assert K.bench(rise, pins, a, 1e-10) == K.Stim({"CLK": 0, "D": 0, "SCD": 1, "SCE": 0}, pre,
+                                                   {"CLK": clk, "SCE": [(-1e-10, 1, 8e-10)]}, 1, 8e-10)
+    assert K.bench(rise, pins, b, 1e-10) == K.Stim({"CLK": 0, "D": 1, "SCD": 0, "SCE": 0}, pre,
+                                                   {"CLK": clk, "SCE": [(-1e-10, 1, 8e-10)]}, 0, 8e-10)
+    assert K.bench(fall, pins, a, 2e-10) == K.Stim({"CLK": 0, "D": 0, "SCD": 1, "SCE": 1}, pre,
+                                                   {"CLK": clk, "SCE": [(-2e-10, 0, 8e-10)]}, 0, 8e-10)
+    assert K.bench(fall, pins, b, 2e-10) == K.Stim({"CLK": 0, "D": 1, "SCD": 0, "SCE": 1}, pre,
+                                                   {"CLK": clk, "SCE": [(-2e-10, 0, 8e-10)]}, 1, 8e-10)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_sdfxtp_2_sce_worst_state_either_order(first):
+    a, b = {"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}
+    probes = [probe("pa", "plus", 1, a), probe("pb", "plus", 0, b),
+              probe("ma", "minus", 1, a), probe("mb", "minus", 0, b)]
+    high, low = dict(qa=1.8, qx=1.8, qe=1.8), dict(qa=0.0, qx=0.0, qe=0.0)
+    spot = table("SCE", "setup_rising")
+    worst = high if first else low          # b fails when Q is high, a when it is low
+    got = {"pa": worst, "pb": worst, "ma": high, "mb": low}
+    row = K.verdict(spot, probes, got, VDD)
+    bad = "D=1,SCD=0 (no capture of 0)" if first else "D=0,SCD=1 (no capture of 1)"
+    assert row["verdict"] == "fail" and row["plus_pass"] is False
+    assert row["reason"] == f"value + 2 res fails in {bad}: the value is too small; value - 2 res passes in " \
+                            "every side state: the value is larger than needed"
+    got = {"pa": high, "pb": low, "ma": worst, "mb": worst}
+    row = K.verdict(spot, probes, got, VDD)
+    assert row["verdict"] == "pass" and row["minus"] == "fails in " + bad.split()[0]
+    assert row["reason"] == f"value + 2 res passes in every side state, value - 2 res fails in {bad}"
+
+
+def test_kept_probe_measures_its_worst_side():
+    pins = pins_of(EDF, ["D", "DE"])
+    spot = table("DE", "setup_rising", "fall_constraint")
+    for state, worst in (({"D": 0, "IQ": 1}, "min"), ({"D": 1, "IQ": 0}, "max")):
+        stim = K.bench(spot, pins, state, 1e-10)
+        p = K.Probe("p", 0, "plus", state, 1e-10, stim, K.place(stim, state, pins, VDD))
+        lines = K.probe_lines(p, "q", VDD, "DE setup_rising fall_constraint")
+        assert f"Q keeps {stim.kept}" in lines[0]
+        assert any(ln.startswith(f"meas tran qx {worst} v(q) from=") for ln in lines)
+        assert p.names == ["qx", "qe"]
+
+
+def test_table_without_a_bench_fails_with_its_cause(tmp_path):
+    spot = table("D", "setup_rising")
+    run = K.CellRun("sky130_fd_sc_hd__sdfxtp_2", [spot], [], tmp_path, VDD,
+                    unbenched={0: "next_state 'D | 1' has no side state in which D changes the captured value"})
+    row, = K.judge_cell(run, 0, "CHK end\n")
+    assert row["verdict"] == "fail"
+    assert row["reason"] == ("no bench for setup_rising rise_constraint of pin D: next_state 'D | 1' has no side "
+                             "state in which D changes the captured value")
+
+
+def test_clock_pulse_of_an_inverting_data_pin():
+    pins = pins_of("!D", ["D"])
+    clock = table("CLK", "min_pulse_width")
+    assert K.side_states(clock, pins) == [{"IQ": 0}, {"IQ": 1}]
+    assert K.bench(clock, pins, {"IQ": 0}, 2e-10).captured == 1
+    assert K.bench(clock, pins, {"IQ": 1}, 2e-10).captured == 0
+    assert K.bench(clock, pins, {"IQ": 1}, 2e-10).start["D"] == 0
+    setup = table("D", "setup_rising")
+    assert K.bench(setup, pins, {}, 1e-10).captured == 0 and K.capture(pins, {}, "D", 1).stored == 1

@@ -32,11 +32,20 @@ def cmd_char(args) -> int:
         raise CuspError("--no-simulate assembles from earlier results: give --reuse too")
     command = "cusp char " + " ".join(sys.argv[2:] if args.argv is None else args.argv[1:])
     got = char(args.cells, args.corner, args.netlist, args.output, jobs=args.jobs, reuse=args.reuse,
-               no_simulate=args.no_simulate, results_from=args.results_from, command=command)
+               no_simulate=args.no_simulate, results_from=args.results_from, command=command,
+               decks_of=args.decks_of)
     r = got["record"]
     print(f"cusp char: {len(r['cells'])} cells, {r['netlist']} netlist, {r['transients']:.0f} transients, "
           f"{r['cpu_s']:.1f} CPU-s in ngspice, {r['wall_s']:.0f} s wall; reused: {', '.join(r['reused']) or 'none'}; "
           f"report {args.output}/report.md")
+    if args.decks_of:
+        misses = [m for c in got["cells"] for m in c["sample"]["misses"]]
+        rows = sum(c["sample"]["rows"] for c in got["cells"])
+        for m in misses:
+            print(f"sample row differs: {m}")
+        print(f"cusp char: sample against {args.decks_of}/results: {rows} rows, {len(misses)} beyond their bound "
+              f"({args.output}/sample.md)")
+        return 1 if misses else 0
     return 0
 
 
@@ -46,7 +55,7 @@ def cmd_select(args) -> int:
     if args.measure_log and not args.reference:
         raise CuspError("--measure-log goes with --reference")
     got = select(args.output, reference=args.reference, recorded=args.recorded, measure_log=args.measure_log,
-                 noise_verdicts=args.noise_verdicts)
+                 noise_verdicts=args.noise_verdicts, membership=args.membership)
     for d in got["decisions"]:
         print(f"{d['cell']}: {'in' if d['kept'] else 'left out'}: {d['reason']}")
     for line in got["left_out"]:
@@ -150,6 +159,10 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="cells at once (default: cores)")
     c.add_argument("--reuse", action="store_true", help="re-run only cells whose deck text changed")
     c.add_argument("--results-from", help="folder of CELL.csv results to reuse (default: each run folder's own)")
+    c.add_argument("--decks-of", metavar="DIR",
+                   help="CELLS is a sample (CELL:TABLE NETLIST... a line): cut each table from the deck of the committed "
+                        "library DIR (its cells.txt and results/), and compare every row with DIR/results; a row beyond "
+                        "its bound exits 1")
     c.add_argument("--no-simulate", action="store_true",
                    help="with --reuse: fail when a deck's hash differs from its results' instead of running it")
     c.set_defaults(run=cmd_char)
@@ -158,6 +171,9 @@ def parser() -> argparse.ArgumentParser:
     g = s.add_mutually_exclusive_group(required=True)
     g.add_argument("--reference", help="signoff's models/reference.CORNER.csv of a measuring run on OUTPUT/all")
     g.add_argument("--recorded", help="kit_median.csv of an earlier select (re-assembly of a committed library)")
+    s.add_argument("--membership", metavar="CSV",
+                   help="kit_median.csv of the committed library: its kept column decides which cells the written "
+                        "library holds, and this run's own figures decide nothing (the CI sample)")
     s.add_argument("--measure-log", help="the measuring run's signoff log: its verdict is recorded")
     s.add_argument("--noise-verdicts", metavar="CSV",
                    help="the noise playback's verdicts of OUTPUT/all with every OUTPUT/cells/CELL.noise.csv "

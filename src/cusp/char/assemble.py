@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import hashlib
 import math
+import re
 from fractions import Fraction
 
 from cusp.liberty.model import Attr, Complex, Group, Value
@@ -10,6 +11,10 @@ from cusp.liberty.units import CAP, TIME, VOLT
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 POWER, GROUND = "VPWR", "VGND"
+NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
+SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",
+                "test_scan_enable", "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a",
+                "test_scan_clock_b", "test_clock")
 
 
 class AssembleError(ValueError):
@@ -105,7 +110,8 @@ def cell_group(spec, data, units) -> Group:
     if unknown:
         raise AssembleError(f"cell {cell}: capacitance given for {', '.join(unknown)}, "
                             f"which are not inputs of the cell file ({', '.join(inputs)})")
-    pins = {p: _input_pin(cell, p, p == spec.clock, pins_data.get(p), scale_c) for p in inputs}
+    nextstate = _nextstate_types(spec, inputs)
+    pins = {p: _input_pin(cell, p, p == spec.clock, pins_data.get(p), scale_c, nextstate.get(p)) for p in inputs}
     for con in data.get("constraints", []):
         if con.get("pin") not in inputs:
             raise AssembleError(f"cell {cell}: constraint on {con.get('pin')!r}, which is not an input")
@@ -124,6 +130,8 @@ def cell_group(spec, data, units) -> Group:
         if nz["pin"] in [a["related_pin"] for a in data["arcs"]] and (nz["pin"], nz["sense"]) not in placed:
             raise AssembleError(f"cell {cell}: noise of {nz['pin']} {nz['sense']} was not placed")
     items += [pins[p] for p in sorted(pins)]
+    if spec.test_cell:
+        items.append(_test_cell(spec, inputs))
     return Group.new("cell", [cell], items)
 
 
@@ -157,7 +165,7 @@ def _ff(spec) -> Group:
     return Group.new("ff", list(ff["states"]), items)
 
 
-def _input_pin(cell: str, pin: str, clock: bool, caps, scale_c: Fraction) -> Group:
+def _input_pin(cell: str, pin: str, clock: bool, caps, scale_c: Fraction, nextstate_type=None) -> Group:
     where = f"cell {cell}, pin {pin}"
     if caps is None:
         raise AssembleError(f"{where}: no pin capacitance")
@@ -171,9 +179,66 @@ def _input_pin(cell: str, pin: str, clock: bool, caps, scale_c: Fraction) -> Gro
     if clock:
         items.append(Attr.new("clock", "true"))
     items += [Attr.new("capacitance", (rise + fall) / 2), Attr.new("rise_capacitance", rise),
-              Attr.new("fall_capacitance", fall),
-              Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)]
+              Attr.new("fall_capacitance", fall)]
+    if nextstate_type:
+        items.append(Attr.new("nextstate_type", nextstate_type))
+    items += [Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)]
     return Group.new("pin", [pin], items)
+
+
+def _names(expr: str) -> set[str]:
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr))
+
+
+def _nextstate_types(spec, inputs) -> dict[str, str]:
+    where = f"cell {spec.name}: [nextstate_type]"
+    named = _names(spec.ff.get("next_state", ""))
+    for pin, kind in spec.nextstate_type.items():
+        if pin not in inputs:
+            raise AssembleError(f"{where} names {pin}, which is not an input of the cell ({', '.join(inputs)})")
+        if pin not in named:
+            raise AssembleError(f"{where} names {pin}, which the ff's next_state "
+                                f"{spec.ff.get('next_state')!r} does not name")
+        if kind not in NEXTSTATE_TYPES:
+            raise AssembleError(f"{where}: {pin} = {kind!r} is not one of {', '.join(NEXTSTATE_TYPES)}")
+    return dict(spec.nextstate_type)
+
+
+def _test_cell(spec, inputs) -> Group:
+    """test_cell () { ff with the cell's states, clocked_on and clear and the test_cell's next_state; a pin
+    group for every signal pin, sorted by name }."""
+    where = f"cell {spec.name}: [test_cell]"
+    tc = spec.test_cell
+    unknown = sorted(set(tc) - {"next_state", "signal_type"})
+    if unknown:
+        raise AssembleError(f"{where}: unknown keys {', '.join(unknown)}; expected next_state and signal_type")
+    nxt = tc.get("next_state")
+    if not isinstance(nxt, str) or not nxt.strip():
+        raise AssembleError(f"{where}: no next_state")
+    ff = _ff(spec)
+    strange = sorted(_names(nxt) - set(inputs) - set(spec.ff["states"]))
+    if strange:
+        raise AssembleError(f"{where}: next_state {nxt!r} names {', '.join(strange)}, which are neither inputs "
+                            f"({', '.join(inputs)}) nor states ({', '.join(spec.ff['states'])})")
+    ff.set("next_state", nxt)
+    pins = list(inputs) + [spec.output]
+    signal = tc.get("signal_type", {})
+    if not isinstance(signal, dict):
+        raise AssembleError(f"{where}: signal_type is not a table of pin = type")
+    for pin, kind in signal.items():
+        if pin not in pins:
+            raise AssembleError(f"{where}: signal_type names {pin}, which is not a pin of the cell ({', '.join(pins)})")
+        if kind not in SIGNAL_TYPES:
+            raise AssembleError(f"{where}: signal_type {pin} = {kind!r} is not one of {', '.join(SIGNAL_TYPES)}")
+    items = [ff]
+    for pin in sorted(pins):
+        body = [Attr.new("direction", "output" if pin == spec.output else "input")]
+        if pin == spec.output:
+            body.append(Attr.new("function", spec.ff["states"][0]))
+        if pin in signal:
+            body.append(Attr.new("signal_type", signal[pin]))
+        items.append(Group.new("pin", [pin], body))
+    return Group.new("test_cell", [], items)
 
 
 def _output_pin(spec, inputs, arcs, scale_t: Fraction, scale_c: Fraction) -> Group:

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from cusp.char import logic
 from cusp.char.cellspec import CellSpec
 from cusp.spice.deck import HOLD_END, TQ, indent, pwl_lines, render
 
@@ -17,11 +18,14 @@ EDGE = 20e-12          # s: the fixed part of a point's time scale, about the fa
 OUT_SHARE = 0.1        # the share of the rough output time constant (window_kohm x load) in a point's time scale
 CONVERGED = 0.002      # halving the step moves no figure by this share or more
 DEGRADE = 1.10         # pass: clock-to-Q within 10% of its relaxed value
-PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK "
-             "at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% "
-             "of its rail at the end; removal passes when the clock edge leaves Q cleared (below 50% throughout, "
-             "within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below "
-             "50% from the pulse's end on, within 10% of VGND at the end).")
+PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK at "
+             "50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% of "
+             "its rail at the end; where the side state makes the value captured at the judged clock edge the one "
+             "stored before it (edfxtp_1 DE with D opposite the stored value), setup and hold pass when Q keeps "
+             "that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal "
+             "passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), "
+             "and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, "
+             "within 10% of VGND at the end).")
 
 
 @dataclass
@@ -159,9 +163,10 @@ def _out_scale(spec: CellSpec) -> str:
 
 
 def clk2q(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
-    """CLK->Q rising_edge: one transient per point captures 0, then 1 (cell_rise), then 0 (cell_fall)."""
+    """CLK->Q rising_edge: one transient per point captures 0, then 1 (cell_rise), then 0 (cell_fall) through the
+    data pin the side state leaves free (logic.carrier)."""
     q = _net(spec.output)
-    d = spec.data[0]
+    d = logic.carrier(spec, state)
     k3 = 3 * spec.window_kohm * 1e3
     # r0: a fast clock pulse captures D=0 (sets Q up, which settles by r1 at any load); r1 captures 1
     # (cell_rise), r2 captures 0 (cell_fall)
@@ -172,10 +177,12 @@ def clk2q(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
         "let r2 = r1 + 2 * h",
         "let tstop = r2 + h",
     ]
+    # the data edge for the falling capture: 0.5 h before r2 unless the cell file moves it earlier (data_fall_at)
+    fall_at = spec.arcs["clk2q"].get("data_fall_at", "r1 + 1.5 * h")
     waves = {
         spec.clock: (0, [("r0", 1, TFAST), ("r0 + 0.3e-9", 0, TFAST), ("r1", 1, "tf"), ("r1 + h", 0, "tf"),
                          ("r2", 1, "tf")]),
-        d: (0, [("r0 + 0.5e-9", 1, TFAST), ("r1 + 1.5 * h", 0, TFAST)]),
+        d: (0, [("r0 + 0.5e-9", 1, TFAST), (fall_at, 0, TFAST)]),
     }
     v20, v50, v80 = env.lower * env.vdd, 0.5 * env.vdd, env.upper * env.vdd
     meas = [
@@ -260,8 +267,16 @@ def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
 
 def _stays_cleared(q: str, env: Env) -> tuple[list[str], str]:
     """Pass: Q stays below 50% from the judged clock edge on and ends within 10% of VGND."""
-    probe = [f"meas tran qx max v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
-    return probe, f"(qx lt {0.5 * env.vdd!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+    return _stays(q, 0, env)
+
+
+def _stays(q: str, value: int, env: Env) -> tuple[list[str], str]:
+    """Pass: Q stays on VALUE's side of 50% from the judged clock edge on and ends within 10% of that rail."""
+    if not value:
+        probe = [f"meas tran qx max v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
+        return probe, f"(qx lt {0.5 * env.vdd!r}) and (qe lt {0.1 * env.vdd!r}) and (order_bad eq 0)"
+    probe = [f"meas tran qx min v({q}) from=$&r1s to=$&tz", f"meas tran qe find v({q}) at=$&tz"]
+    return probe, f"(qx gt {0.5 * env.vdd!r}) and (qe gt {0.9 * env.vdd!r}) and (order_bad eq 0)"
 
 
 def _relaxed(q: str, value: int, env: Env) -> list[str]:
@@ -292,15 +307,21 @@ def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, pr
 
 
 def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, env: Env, table: str,
-               cload: float, rel: str = "rel_delay", kit=None) -> Section:
-    """setup_rising / hold_rising of the first data pin; sense 'rise' or 'fall' is the data pin's edge.
+               cload: float, rel: str = "rel_delay", kit=None, pin: str | None = None) -> Section:
+    """setup_rising / hold_rising of data pin `pin` (default: the first); sense 'rise' or 'fall' is its edge.
 
-    setup: D reaches 50% x before CLK's 50%; the new value must be captured.
-    hold:  D leaves the captured value x after CLK's 50% (x may be negative); the old value must be captured.
-    The smallest passing x is written.
+    setup: the pin reaches 50% x before CLK's 50%; hold: it leaves its old level x after CLK's 50% (x may be
+    negative). The value stored before the judged edge and the one captured at it come from next_state in
+    the side state (logic.capture); where they differ the capture must come within 10% of the relaxed
+    clock-to-Q, where they are equal Q must hold the stored value. The smallest passing x is written.
     """
-    q, d = _net(spec.output), spec.data[0]
+    q = _net(spec.output)
+    d = pin or spec.data[0]
     v = 1 if sense == "rise" else 0
+    cap = logic.capture(spec, state, d, check, v)
+    preset = cap["preset"]
+    edge = dict(state, **{d: 1 - v})
+    moves = {p: [("tdf", edge[p], TFAST)] for p in spec.data if p != d and preset[p] != edge[p]}
     if check == "setup":
         lo, hi = "-0.5 * (tf1 + tf2) - 0.2e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
         timeline = [
@@ -311,11 +332,12 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
             "let r1s = r1 - tf1 / 2",
             "let tstop = r1 + tf1 + tf2 + 1.5e-9",
         ]
+        if moves or preset[d] != 1 - v:
+            timeline.insert(3, "let tdf = r0 + 0.4e-9")
         # a fast clock pulse at r0 stores the old value; the edge at r1 is the one judged
+        d_edges = ([("tdf", 1 - v, TFAST)] if preset[d] != 1 - v else []) + [("r1 - x", v, "tf2")]
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
-                 d: (1 - v, [("r1 - x", v, "tf2")])}
-        captured = v
-        relaxed_x = "hif + 0.5e-9"
+                 d: (preset[d], d_edges)}
     else:
         lo, hi = "-0.5 * (tf1 + tf2) - 0.8e-9", "0.5 * (tf1 + tf2) + 0.4e-9"
         timeline = [
@@ -328,15 +350,26 @@ def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, 
             "let tstop = r1 + tf1 + tf2 + span + 1.5e-9",
         ]
         # a fast clock pulse at r0 stores the value D leaves; the edge at r1 is the one judged
+        d_edges = ([("tdf", 1 - v, TFAST)] if preset[d] != 1 - v else []) + [("r1 + x", v, "tf2")]
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf", 0, TFAST), ("r1", 1, "tf1")]),
-                 d: (v, [("tdf", 1 - v, TFAST), ("r1 + x", v, "tf2")])}
-        captured = 1 - v
-        relaxed_x = "hif + 0.5e-9"
-    probe, passes = _capture_probe(q, captured, env)
+                 d: (preset[d], d_edges)}
+    for p, edges in moves.items():
+        waves[p] = (preset[p], edges)
+    for p in spec.data:
+        if p not in waves:
+            waves[p] = (preset[p], [])
+    relaxed_x = "hif + 0.5e-9"
+    if cap["captured"] != cap["stored"]:
+        probe, passes = _capture_probe(q, cap["captured"], env)
+        relaxed = _relaxed(q, cap["captured"], env)
+    else:
+        probe, passes = _stays(q, cap["stored"], env)
+        relaxed, relaxed_x = None, "hi"
     about = f"{check}_rising {'rise' if v else 'fall'}_constraint of {d} to {spec.clock}, side state {state_name(state)}"
-    meta = dict(arc=check, pin=d, related_pin=spec.clock, timing_type=f"{check}_rising", sense=sense, state=state)
+    meta = dict(arc=check, pin=d, related_pin=spec.clock, timing_type=f"{check}_rising", sense=sense, state=state,
+                stored=cap["stored"], captured=cap["captured"])
     return _search(spec, table, about, "related_pin_transition", "constrained_pin_transition", idx1, idx2, env,
-                   timeline, _held(spec, state, waves), probe, passes, _relaxed(q, captured, env), lo, hi,
+                   timeline, _held(spec, state, waves), probe, passes, relaxed, lo, hi,
                    relaxed_x, meta, cload, rel, kit)
 
 
@@ -392,10 +425,15 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
     """min_pulse_width of CLK (rise: high pulse, fall: low pulse) or of the clear pin (fall: low pulse).
 
     The pulse is x wide between its 50% points; its ramps take the full-swing time tf, so the narrowest
-    pulse that can be applied is tf wide (lo = tf + 1 ps). CLK: the pulse must capture D within 10% of the
-    relaxed clock-to-Q and Q must hold. Clear: Q must end cleared and not rise again.
+    pulse that can be applied is tf wide (lo = tf + 1 ps). CLK: the pulse must capture the carrying data pin
+    (logic.carrier) within 10% of the relaxed clock-to-Q and Q must hold; the value stored first is the side
+    state's IQ (default 0), and the pulse captures the other one. Clear: Q must end cleared and not rise again.
     """
     q, d = _net(spec.output), spec.data[0]
+    iq = 0
+    if pin == spec.clock:
+        d = logic.carrier(spec, state)
+        iq = logic.stored_of(spec, state)
     half = 0.5 * env.vdd
     lo, hi = "tf1 + 1e-12", "tf1 + 1.0e-9"
     if pin == spec.clock and sense == "rise":
@@ -408,9 +446,9 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
             "let tstop = r1 + tf1 + 1.0e-9 + 0.5e-9 + tf1 + 1.5e-9",
         ]
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("rf0", 0, TFAST), ("r1", 1, "tf1"), ("r1 + x", 0, "tf1")]),
-                 d: (0, [("td1", 1, TFAST)])}
-        probe, passes = _capture_probe(q, 1, env)
-        relaxed = _relaxed(q, 1, env)
+                 d: (iq, [("td1", 1 - iq, TFAST)])}
+        probe, passes = _capture_probe(q, 1 - iq, env)
+        relaxed = _relaxed(q, 1 - iq, env)
     elif pin == spec.clock and sense == "fall":
         timeline = [
             "let r0 = 0.1e-9",
@@ -420,9 +458,9 @@ def min_pulse_width(spec: CellSpec, state: dict, pin: str, sense: str, idx1, env
             "let tstop = r1 + tf1 + 1.5e-9",
         ]
         waves = {spec.clock: (0, [("r0", 1, TFAST), ("r1 - x", 0, "tf1"), ("r1", 1, "tf1")]),
-                 d: (0, [("td1", 1, TFAST)])}
-        probe, passes = _capture_probe(q, 1, env)
-        relaxed = _relaxed(q, 1, env)
+                 d: (iq, [("td1", 1 - iq, TFAST)])}
+        probe, passes = _capture_probe(q, 1 - iq, env)
+        relaxed = _relaxed(q, 1 - iq, env)
     elif pin == spec.clear and sense == "fall":
         timeline = [
             "let r0 = 0.1e-9",

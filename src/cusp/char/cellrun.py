@@ -9,7 +9,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import benches as B
-from cusp.char import cellspec, noise, plan, results
+from cusp.char import cellspec, noise, plan, results, sample
 from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
@@ -49,17 +49,24 @@ def noise_grids(spec, grids: dict, cgrids: dict) -> dict:
     return {pin: (noise.widths(mpw[pin]), loads) for pin in noise.pins(spec)}
 
 
-def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, noise_tables=None) -> dict:
+def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, noise_tables=None,
+          tables: list[str] | None = None) -> dict:
     """The deck of one cell and what is needed to read its results (no simulation); noise_tables: None (no
-    immunity sections), "all", or a list of (pin, sense)."""
+    immunity sections), "all", or a list of (pin, sense). tables: the sample's tables (sample.keep) of that
+    deck, which alone are kept; full_hash is then the hash of the whole deck."""
     kit = kit or Kit()
     corner = parse_corner(corner_name)
     spec = cellspec.load(short)
     head = read_header(kit, corner)
     env = env_of(head, corner)
     grids = cell_grids(kit, corner, spec, head)
-    cgrids = {c: constraint_grid(kit, corner, spec, c, head) for c in CONSTRAINTS
-              if CONSTRAINTS[c][0] != "clear" or spec.clear}
+    cgrids = {}
+    for c, (role, _, _) in CONSTRAINTS.items():
+        if role == "data":
+            for p in plan.constrained_data(spec):
+                cgrids[f"{c}_{p}"] = constraint_grid(kit, corner, spec, c, head, p)
+        elif role != "clear" or spec.clear:
+            cgrids[c] = constraint_grid(kit, corner, spec, c, head)
     subckt, ports = kit.subckt(short, netlist)
     nodes = noise.monitored(spec, subckt, str(kit.netlist_file(short, netlist)))
     ngrids = None
@@ -69,8 +76,12 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, no
     sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
                              {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes)
     text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if noise_tables else ())
+    full_hash = results.deck_hash(text)
+    if tables is not None:
+        sections = sample.keep(sections, tables, short)
+        text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if noise_tables else ())
     return {"spec": spec, "kit": kit, "corner": corner, "env": env, "grids": grids, "cgrids": cgrids,
-            "sections": sections, "text": text, "hash": results.deck_hash(text),
+            "sections": sections, "text": text, "hash": results.deck_hash(text), "full_hash": full_hash,
             "netlist_path": KIT_NETLIST if netlist == "plain" else str(kit.netlist_file(short, netlist))}
 
 
@@ -346,13 +357,31 @@ def _merge_loads(outer: dict, outer_loads: list, inner: dict, inner_loads: list,
     return out
 
 
+def sample_check(built: dict, sim: dict, decks_of: Path) -> dict:
+    """The sample's rows against the committed results of the same cell (sample.compare); the committed
+    results must have been made by the whole deck the sample's tables were cut from."""
+    spec = built["spec"]
+    path = decks_of / "results" / f"{spec.name}.csv"
+    want = results.read(path)
+    if want["deck_sha256"] != built["full_hash"]:
+        raise sample.SampleError(f"{spec.name}: the committed results {path} were made by deck "
+                                 f"{want['deck_sha256'][:12]}, not by the deck the sample was cut from "
+                                 f"({built['full_hash'][:12]}); rebuild {decks_of} with make char")
+    got = {"values": sim["values"], "skipped": set(sim.get("skipped", set()))}
+    return dict(sample.compare(spec.name, built["sections"], got, want, built["env"].vdd), results=str(path),
+                tables=sorted({s.table for s in built["sections"]}))
+
+
 def run_cell(job: dict, send=None) -> dict:
-    """job: short, corner, netlist, folder, reuse, no_simulate, results_from. Plain data out (picklable);
-    send: see simulate."""
-    built = build(job["short"], job["corner"], job["netlist"], noise_tables=job.get("noise"))
+    """job: short, corner, netlist, folder, reuse, no_simulate, results_from, and for a sample tables and
+    decks_of (the committed library's folder). Plain data out (picklable); send: see simulate."""
+    built = build(job["short"], job["corner"], job["netlist"], noise_tables=job.get("noise"),
+                  tables=job.get("tables"))
     sim = simulate(built, Path(job["folder"]), job["reuse"], job["no_simulate"],
                    Path(job["results_from"]) if job.get("results_from") else None, send)
     made = tables(built, sim)
+    if job.get("decks_of"):
+        made["sample"] = sample_check(built, sim, Path(job["decks_of"]))
     spec = built["spec"]
     return {"cell": spec.name, "short": spec.short, "netlist": job["netlist"], "netlist_path": built["netlist_path"],
             "deck_sha256": built["hash"], "reused": sim["reused"], "session": sim["session"],

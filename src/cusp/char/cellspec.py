@@ -22,6 +22,8 @@ class CellSpec:
     pincap: dict
     window_kohm: float
     stored_nodes: list[str] = field(default_factory=list)
+    nextstate_type: dict = field(default_factory=dict)
+    test_cell: dict = field(default_factory=dict)
     source: str = field(repr=False, default="")
 
     @property
@@ -59,4 +61,5 @@ def load(short: str) -> CellSpec:
     return CellSpec(name=d["name"], kind=d["kind"], output=d["output"], clock=d["clock"], data=list(d["data"]),
                     clear=d.get("clear"), ff=d["ff"], arcs=d["arcs"], pincap=d["pincap"],
                     window_kohm=float(d["window_kohm"]), stored_nodes=list(d.get("stored_nodes", [])),
+                    nextstate_type=dict(d.get("nextstate_type", {})), test_cell=dict(d.get("test_cell", {})),
                     source=f"cells/{short}.toml")

@@ -124,12 +124,17 @@ CONSTRAINTS = {"setup": ("data", "setup_rising", ("rise_constraint", "fall_const
                "mpw_clear": ("clear", "min_pulse_width", ("fall_constraint",))}
 
 
-def constraint_grid(kit, corner, spec, check: str, head) -> dict:
+def constraint_grid(kit, corner, spec, check: str, head, pin: str | None = None) -> dict:
     """{pin, related_pin, timing_type, tables, index_1 (s), index_2 (s, or None for a one-axis table), kit} of
-    the shipped constraint group of `check`; its tables must share one grid. kit: {table: values (s)}, one
+    the shipped constraint group of `check` (of data pin `pin` for setup and hold; default the first); its tables must share one grid. kit: {table: values (s)}, one
     row an index_1 value, which places the searches' seeded brackets and is never written."""
     role, timing_type, names = CONSTRAINTS[check]
-    pin = spec.data[0] if role == "data" else getattr(spec, role)
+    if role == "data":
+        pin = pin or spec.data[0]
+    elif pin is not None and pin != getattr(spec, role):
+        raise KitError(f"{spec.short}: {check} is a table of {getattr(spec, role)}, not {pin}")
+    else:
+        pin = getattr(spec, role)
     related = pin if timing_type == "min_pulse_width" else spec.clock
     units = library_units(head["library"])
     ts = float(units[TIME].scale)

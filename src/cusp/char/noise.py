@@ -153,6 +153,9 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
     than one step at some width and state), every state's static limit at the lightest load, and the
     refinement of the width grid (benches.immunity_refine).
     grids: pin -> (widths s, delay-grid loads F)."""
+    if len(spec.data) > 1:
+        raise CuspError(f"{spec.name}: the noise benches set up one data pin, and the cell has "
+                        f"{', '.join(spec.data)}; its immunity tables are not built")
     chosen = chosen or [(p, sn) for p in pins(spec) for sn in SENSES]
     for pin, sense in chosen:
         if pin not in pins(spec) or sense not in SENSES:

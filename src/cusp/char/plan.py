@@ -29,17 +29,25 @@ def pincap_point(grids: dict) -> tuple[float, float]:
     return idx1[(len(idx1) - 1) // 2], idx2[0]
 
 
+def constrained_data(spec: CellSpec) -> list[str]:
+    """The data pins with setup_rising and hold_rising tables: those the cell file gives [arcs.setup_hold_PIN]."""
+    return [p for p in spec.data if f"setup_hold_{p}" in spec.arcs]
+
+
 def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) -> list[B.Section]:
     """Every constraint table in every side state the cell file allows, at the delay step check's time step.
     cgrids: check -> (index_1 s, index_2 s or None, {table: shipped values s})."""
     out: list[B.Section] = []
     table = {"rise": "rise_constraint", "fall": "fall_constraint"}
-    for check in ("setup", "hold"):
-        i1, i2, kit = cgrids[check]
-        for sense in ("rise", "fall"):
-            for k, st in enumerate(spec.side_states("setup")):
-                out.append(B.setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, sense, k), cload,
-                                        kit=kit[table[sense]]))
+    for pin in constrained_data(spec):
+        # the first data pin's tables carry no pin name in their tag
+        named = () if pin == spec.data[0] else (pin,)
+        for check in ("setup", "hold"):
+            i1, i2, kit = cgrids[f"{check}_{pin}"]
+            for sense in ("rise", "fall"):
+                for k, st in enumerate(spec.side_states(f"setup_hold_{pin}")):
+                    out.append(B.setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, *named, sense, k), cload,
+                                            kit=kit[table[sense]], pin=pin))
     if spec.clear:
         for check in ("recovery", "removal"):
             i1, i2, kit = cgrids[check]

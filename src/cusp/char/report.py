@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from collections import Counter
 
+from cusp.char import cellspec, logic
 from cusp.char import noise as N
 from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_STEPS,
                                 PASS_RULE, REFINE_DEPTH, REFINE_KR, REFINE_KR_HEAVY, REFINE_TOL)
@@ -43,6 +44,15 @@ def markdown(record: dict, cells: list[dict]) -> str:
                        f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {won} |")
         out.append(f"| {c['short']} | step checks | - | - | {c['step_cost']['transients']:.0f} | "
                    f"{c['step_cost']['cpu_s']:.1f} | - |")
+    held = []
+    for c in cells:
+        spec = cellspec.load(c["short"])
+        for pin, level in logic.holding_levels(spec):
+            held.append(f"- {c['short']}: with {pin}={level} next_state \"{spec.ff['next_state']}\" is the stored value "
+                        f"{spec.ff['states'][0]} whatever the other data pins hold, so the clock edge gives no output "
+                        f"change there and CLK->Q is taken only in the side states of the cell file.")
+    if held:
+        out += ["", "Side states with no output change:", ""] + held
     out += ["", "## Constraint tables", "",
             "Smallest passing offset by bisection, stopping at 1 ps or 1% of the value, whichever is larger. Pass "
             "rule: " + PASS_RULE + " Each point's bracket starts at the last value found, moved by the shipped "
@@ -70,6 +80,15 @@ def markdown(record: dict, cells: list[dict]) -> str:
         for pin, caps in sorted(c["data"]["pins"].items()):
             out.append(f"| {c['short']} | {pin} | {caps['rise_capacitance'] * 1e15:.4f} | "
                        f"{caps['fall_capacitance'] * 1e15:.4f} |")
+    out += ["", "## Cost per cell", "",
+            "Timing: the delay, transition and capacitance tables, the constraint tables and the step checks that "
+            "serve them; noise: the immunity tables with their refinement and their step check. Transients and "
+            "CPU-s of ngspice's analyses, as the results file of each session records them.", "",
+            "| cell | timing transients | timing CPU (s) | noise transients | noise CPU (s) |", "|---|---|---|---|---|"]
+    for c in cells:
+        nt = sum(t["transients"] for t in c.get("noise", [])) + (c["noise_step"]["transients"] if c.get("noise_step") else 0)
+        nc = sum(t["cpu_s"] for t in c.get("noise", [])) + (c["noise_step"]["cpu_s"] if c.get("noise_step") else 0.0)
+        out.append(f"| {c['short']} | {c['transients'] - nt:.0f} | {c['cpu_s'] - nc:.1f} | {nt:.0f} | {nc:.1f} |")
     out += ["", "## Sessions", "",
             "| cell | netlist file | transients | CPU (s) | session wall (s) | max RSS (MB) | reused | deck sha256 |",
             "|---|---|---|---|---|---|---|---|"]

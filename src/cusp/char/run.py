@@ -10,7 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from cusp.char import cellspec, library, noise, pool, report
+from cusp.char import benches as B
+from cusp.char import cellspec, library, noise, pool, report, sample
 from cusp.char.assemble import noise_rows_csv
 from cusp.char.cellrun import build, run_cell
 from cusp.char.corner import parse_corner, read_header
@@ -156,23 +157,67 @@ def progress_printer(total: int, stream=None):
     return progress
 
 
+def sample_list(path, decks_of, kit: Kit, netlist: str) -> tuple[list, dict]:
+    """(short, noise tables) of every cell of a sample on `netlist`, with the noise tables the committed
+    library's cell list gives it (its deck is that library's), and {short: [TABLE]}."""
+    picked = sample.read_sample(path, netlist)
+    if not picked:
+        raise CellListError(f"{path}: names no table on the {netlist} netlist")
+    committed = dict(read_cell_list(Path(decks_of) / "cells.txt", kit, netlist))
+    listed, tables = [], {}
+    for name, names in picked:
+        short = kit.resolve(name).split("__", 1)[-1]
+        if short not in committed:
+            raise CellListError(f"{path}: {short} is not a cell of {Path(decks_of) / 'cells.txt'}")
+        if short in tables:
+            raise CellListError(f"{path}: {name} and another name of {short} both")
+        listed.append((short, committed[short]))
+        tables[short] = names
+    return listed, tables
+
+
+def sample_markdown(record: dict, cells: list[dict]) -> str:
+    lines = [f"# CI sample against {record['decks_of']}/results, {record['netlist']} netlist", "",
+             f"Run: `{record['command']}`, started {record['started']}. Each table is cut whole from the committed "
+             "library's deck of its cell (whose hash its committed results carry) and re-simulated; every row is "
+             f"compared: delays and transitions within {100 * B.CONVERGED:g}% (the step check's bound), constraint "
+             f"values within one resolution step (1 ps or 1%), immunity heights within one bisection step "
+             "(vdd/512), step checks' relative steps equal.", "",
+             "| cell | tables | rows | figures compared | beyond their bound |", "|---|---|---|---|---|"]
+    for c in cells:
+        sm = c["sample"]
+        lines.append(f"| {c['short']} | {', '.join(sm['tables'])} | {sm['rows']} | {sm['figures']} | "
+                     f"{len(sm['misses'])} |")
+    misses = [m for c in cells for m in c["sample"]["misses"]]
+    lines += ["", "Every row within its bound." if not misses else "Rows beyond their bound:"]
+    lines += [f"- {m}" for m in misses]
+    return "\n".join(lines) + "\n"
+
+
 def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool = False,
-         no_simulate: bool = False, results_from=None, command: str = "cusp char", stream=None) -> dict:
-    """stream: where the progress lines go (default standard error)."""
+         no_simulate: bool = False, results_from=None, command: str = "cusp char", stream=None,
+         decks_of=None) -> dict:
+    """stream: where the progress lines go (default standard error). decks_of: cells_file is a sample of the
+    committed library in that folder (sample.py)."""
     if netlist not in NETLISTS:
         raise CuspError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
     kit = Kit()
     corner_obj = parse_corner(corner)
     head = read_header(kit, corner_obj)
-    listed = read_cell_list(cells_file, kit, netlist)
+    if decks_of:
+        listed, picked = sample_list(cells_file, decks_of, kit, netlist)
+    else:
+        listed, picked = read_cell_list(cells_file, kit, netlist), {}
     shorts = [short for short, _ in listed]
     out = Path(out)
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     t0 = time.monotonic()
     jobs_list = [dict(short=s, corner=corner, netlist=netlist, folder=str(out / "runs" / s), reuse=reuse,
-                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=chosen)
+                      no_simulate=no_simulate, results_from=str(results_from) if results_from else None, noise=chosen,
+                      tables=picked.get(s), decks_of=str(decks_of) if decks_of else None)
                  for s, chosen in listed]
-    total = sum(len(build(s, corner, netlist, kit, noise_tables=chosen)["sections"]) for s, chosen in listed)
+    total = sum(len(build(s, corner, netlist, kit, noise_tables=chosen, tables=picked.get(s))["sections"])
+                for s, chosen in listed)
     cells = pool.run_all(run_cell, jobs_list, jobs, progress_printer(total, stream))
     fragments = []
     for c in cells:
@@ -191,6 +236,14 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
               "library": lib_file,
               "noise": {short: ("all" if ch == "all" else [list(t) for t in ch]) for short, ch in listed if ch}, "reused": [c["cell"] for c in cells if c["reused"]],
               "transients": sum(c["transients"] for c in cells), "cpu_s": sum(c["cpu_s"] for c in cells)}
+    if decks_of:
+        record["decks_of"] = str(decks_of)
+        record["sample"] = picked
+        # the noise tables the sample measured, not those of the committed deck it was cut from
+        record["noise"] = {short: [list(sample.parse_table(t)[1:]) for t in names if t.startswith("noise:")]
+                           for short, names in picked.items() if any(t.startswith("noise:") for t in names)}
     _write(out / "char.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
     _write(out / "report.md", report.markdown(record, cells))
+    if decks_of:
+        _write(out / "sample.md", sample_markdown(record, cells))
     return {"record": record, "cells": cells}

@@ -86,6 +86,27 @@ def recorded_pooled(path: Path) -> dict[str, float]:
     return out
 
 
+def recorded_membership(path: Path, netlist: str | None = None) -> dict[str, bool]:
+    """{cell: kept} from a kit_median.csv written by an earlier select (the committed library's decision) of
+    `netlist` where given; a cell twice or another netlist is an error."""
+    try:
+        rows = list(csv.reader(Path(path).read_text().splitlines()))
+    except OSError as e:
+        raise MedianError(f"{path}: cannot read the recorded kit medians ({e.strerror})") from None
+    if not rows or rows[0] != COLUMNS:
+        raise MedianError(f"{path} line 1: header is not {','.join(COLUMNS)}")
+    out = {}
+    for n, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS) or row[5] not in ("yes", "no"):
+            raise MedianError(f"{path} line {n}: not {len(COLUMNS)} fields ending in kept yes or no")
+        if row[0] in out:
+            raise MedianError(f"{path} line {n}: {row[0]} is decided twice")
+        if netlist is not None and row[1] != netlist:
+            raise MedianError(f"{path} line {n}: a decision on the {row[1]} netlist, not {netlist}")
+        out[row[0]] = row[5] == "yes"
+    return out
+
+
 def kit_median_csv(decisions: list[dict], netlist: str) -> str:
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
@@ -317,10 +338,12 @@ def playback_command(out: Path, record: dict) -> str:
 
 
 def select(out, reference=None, recorded=None, run: str | None = None, measure_log=None,
-           noise_verdicts=None) -> dict:
+           noise_verdicts=None, membership=None) -> dict:
     """Decide, write the written library and the kit median files of a `cusp char` output folder; with the noise
-    playback's verdicts, leave the tables that did not pass out of the written library. Nothing is written
-    when any input is bad."""
+    playback's verdicts, leave the tables that did not pass out of the written library. membership: a
+    kit_median.csv whose kept column decides which cells the written library holds (the CI sample takes the
+    committed library's decision); the run's own figures are then printed and decide nothing. Nothing is
+    written when any input is bad."""
     out = Path(out)
     if (reference is None) == (recorded is None):
         raise MedianError("give either signoff's reference CSV or a recorded kit_median.csv, not both or neither")
@@ -364,6 +387,16 @@ def select(out, reference=None, recorded=None, run: str | None = None, measure_l
         figures[cell] = {"pooled": pooled[cell],
                          "delay": delay_figure(kit, corner, head, spec, out / "cells" / f"{cell}.lib")}
     decisions = median.decide(figures, BOUND[netlist])
+    if membership is not None:
+        member = recorded_membership(membership, netlist)
+        missing = [d["cell"] for d in decisions if d["cell"] not in member]
+        if missing:
+            raise MedianError(f"{membership}: no decision of {', '.join(missing)}")
+        for d in decisions:
+            own = "meet" if d["kept"] else "miss"
+            d["kept"] = member[d["cell"]]
+            d["reason"] = (f"{'kept' if d['kept'] else 'left out'} by the decision recorded in {membership}; this "
+                           f"run's own figures, which decide nothing, {own} the bound: {d['reason']}")
     kept = [out / "cells" / f"{d['cell']}.lib" for d in decisions if d["kept"]]
     lib = written_library(kept, head, corner_name, netlist, left)
     noise_texts = {}
@@ -376,6 +409,9 @@ def select(out, reference=None, recorded=None, run: str | None = None, measure_l
              f"cell_fall of CLK->Q) from the run's own tables against the shipped {corner_name} tables at the shipped "
              "grid points; each the median of |ngspice / shipped - 1|.", ""]
     lines += median.markdown_rows(decisions, netlist, run)
+    if membership is not None:
+        lines += ["", f"Which cells the written library holds is the decision recorded in {membership}; the figures "
+                  "above are this run's own and decide nothing."]
     if not kept:
         lines += ["", f"The written {netlist} library holds no cell, so signoff has nothing of it to judge: "
                   "its gate cannot run, and that is not a pass."]

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -10,18 +11,21 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cusp.check import chk
+from cusp.check import chk, function
 from cusp.errors import CuspError
 from cusp.liberty.errors import LibertyError
 from cusp.liberty.model import Cell, Library, Table
 from cusp.liberty.parse import parse_file
 from cusp.liberty.units import CAP, TIME, VOLT, library_units
 
-PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK "
-             "at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% "
-             "of its rail at the end; removal passes when the clock edge leaves Q cleared (below 50% throughout, "
-             "within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below "
-             "50% from the pulse's end on, within 10% of VGND at the end).")
+PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK at "
+             "50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% of "
+             "its rail at the end; where the side state makes the value captured at the judged clock edge the one "
+             "stored before it (edfxtp_1 DE with D opposite the stored value), setup and hold pass when Q keeps "
+             "that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal "
+             "passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), "
+             "and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, "
+             "within 10% of VGND at the end).")
 DEGRADE = 1.10         # a capture's clock-to-Q may be this many times its relaxed value
 HALF = 0.5             # share of VPWR: Q past 50%
 RAIL = 0.1             # share of VPWR: within 10% of the rail at the end
@@ -68,11 +72,22 @@ class Header:
 @dataclass
 class Pins:
     clock: str
-    data: str
+    data_pins: list[str]   # the pins next_state names, in the cell's pin order
     clear: str | None      # active low
     out: str
     inputs: list[str]
     supplies: dict[str, int]   # pg pin -> 1 (power, nwell) or 0 (ground, pwell)
+    state: str             # the ff's state variable (IQ)
+    next_state: str
+    tree: tuple            # next_state parsed (cusp.check.function)
+
+    @property
+    def data(self) -> str:
+        """The one data pin of a next_state that is one bare pin (the playback's benches know only these)."""
+        if self.tree != ("pin", self.next_state.strip()):
+            raise ConstraintCheckError(f"next_state {self.next_state!r} is not one pin; the check has no bench "
+                                       "for it")
+        return self.data_pins[0]
 
 
 @dataclass
@@ -147,23 +162,41 @@ def read_pins(cell: Cell) -> Pins:
             raise ConstraintCheckError(f"cell {cell.name}: ff has no {name}")
     if ff.get("preset") is not None:
         raise ConstraintCheckError(f"cell {cell.name}: ff has a preset; the check has no bench for it")
+    if not ff.args:
+        raise ConstraintCheckError(f"cell {cell.name}: ff names no state variable")
+    state = ff.args[0].as_str()
     clock = _bare_pin(ff.get("clocked_on").as_str(), "clocked_on", cell.name)
-    data = _bare_pin(ff.get("next_state").as_str(), "next_state", cell.name)
+    text = ff.get("next_state").as_str()
+    try:
+        tree = function.parse(text, ConstraintCheckError)
+    except ConstraintCheckError as e:
+        raise ConstraintCheckError(f"cell {cell.name}: next_state {e}") from None
     clear = None
     if ff.get("clear") is not None:
-        text = ff.get("clear").as_str().replace(" ", "")
-        if not text.startswith("!"):
-            raise ConstraintCheckError(f"cell {cell.name}: clear {text!r} is not active low (!PIN); "
+        raw = ff.get("clear").as_str().replace(" ", "")
+        if not raw.startswith("!"):
+            raise ConstraintCheckError(f"cell {cell.name}: clear {raw!r} is not active low (!PIN); "
                                        "the check has no bench for it")
-        clear = _bare_pin(text[1:], "clear", cell.name)
-    state = ff.args[0].as_str() if ff.args else None
+        clear = _bare_pin(raw[1:], "clear", cell.name)
     outs = [p for p in cell.pins() if p.group.get("direction") is not None and p.direction == "output"
             and p.group.get("function") is not None and p.group.get("function").as_str() == state]
     if len(outs) != 1:
         raise ConstraintCheckError(f"cell {cell.name}: the check needs one output pin of function {state!r}, "
                                    f"found {len(outs)}")
     inputs = [p.name for p in cell.pins() if p.group.get("direction") is not None and p.direction == "input"]
-    known = {clock, data} | ({clear} if clear else set())
+    if state in inputs:
+        raise ConstraintCheckError(f"cell {cell.name}: the state variable {state} is also an input pin")
+    named = function.names(tree) - {state}
+    strange = sorted(named - set(inputs))
+    if strange:
+        raise ConstraintCheckError(f"cell {cell.name}: next_state {text!r} names {', '.join(strange)}, neither an "
+                                   f"input pin nor the state variable {state}")
+    if clock in named or (clear and clear in named):
+        raise ConstraintCheckError(f"cell {cell.name}: next_state {text!r} names the clock or the clear")
+    data = [p for p in inputs if p in named]
+    if not data:
+        raise ConstraintCheckError(f"cell {cell.name}: next_state {text!r} names no data pin")
+    known = {clock} | set(data) | ({clear} if clear else set())
     if set(inputs) != known:
         raise ConstraintCheckError(f"cell {cell.name}: input pins {', '.join(inputs)}; the check knows only "
                                    f"{', '.join(sorted(known))}")
@@ -178,7 +211,8 @@ def read_pins(cell: Cell) -> Pins:
             raise ConstraintCheckError(f"cell {cell.name}: pg_pin {g.name} has pg_type {kind!r}")
     if not supplies:
         raise ConstraintCheckError(f"cell {cell.name}: no pg_pin groups; the check cannot tell the supplies")
-    return Pins(clock, data, clear, outs[0].name, [clock, data] + ([clear] if clear else []), supplies)
+    return Pins(clock, data, clear, outs[0].name, [clock] + data + ([clear] if clear else []), supplies,
+                state, text, tree)
 
 
 def _variables(lib: Library, t: Table, where) -> list[str]:
@@ -326,23 +360,100 @@ def read_subckt(path: Path, cell: str) -> tuple[list[str], str]:
 @dataclass
 class Stim:
     """A probe's waves: per pin, its starting level (0/1), set-up edges at absolute times and judged edges at
-    offsets from tc, each (t50, level, full-swing time); what is measured (capture of `captured`, else a clear
-    judged from tc + clear_from); clock_tf: the full-swing time of the clock edge at tc."""
+    offsets from tc, each (t50, level, full-swing time); what is measured: a capture of `captured`, else Q
+    keeping `kept` from tc + kept_from on; clock_tf: the full-swing time of the clock edge at tc."""
     start: dict[str, int]
     setup: dict[str, list]
     judged: dict[str, list]
     captured: int | None
     clock_tf: float = 0.0
-    clear_from: float = 0.0
+    kept_from: float = 0.0
     applied: bool = True
+    kept: int = 0
+
+
+@dataclass
+class Capture:
+    """A setup or hold probe's values: Q before the judged clock edge, next_state with the pin at its level at
+    that edge, and the data pins' levels during the pre-store clock pulse."""
+    stored: int
+    captured: int
+    vector: dict[str, int]
+
+
+def next_value(pins: Pins, levels: dict[str, int]) -> int:
+    return function.value(pins.tree, levels)
+
+
+def _assignments(names: list[str]) -> list[dict[str, int]]:
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def pin_states(pins: Pins, pin: str) -> list[dict[str, int]]:
+    """Every assignment of the other data pins, and of the state variable where next_state then depends on it,
+    in which `pin` changes the captured value; data pins in their order, 0 before 1."""
+    q = pins.state
+    out = []
+    for a in _assignments([p for p in pins.data_pins if p != pin]):
+        on_state = any(next_value(pins, a | {pin: v, q: 0}) != next_value(pins, a | {pin: v, q: 1})
+                       for v in (0, 1))
+        for s in ([a | {q: 0}, a | {q: 1}] if on_state else [a]):
+            iq = {q: s.get(q, 0)}
+            if next_value(pins, s | iq | {pin: 0}) != next_value(pins, s | iq | {pin: 1}):
+                out.append(s)
+    return out
+
+
+def unate(pins: Pins, pin: str) -> bool:
+    """next_state only rises, or only falls, when `pin` rises, whatever the other data pins and the state."""
+    steps = {next_value(pins, a | {pin: 1}) - next_value(pins, a | {pin: 0})
+             for a in _assignments([p for p in pins.data_pins if p != pin] + [pins.state])}
+    return not {1, -1} <= steps
+
+
+def store_vector(pins: Pins, value: int) -> dict[str, int]:
+    """The first assignment of the data pins (0 before 1) whose next_state is `value` whatever the state."""
+    for a in _assignments(pins.data_pins):
+        if next_value(pins, a | {pins.state: 0}) == next_value(pins, a | {pins.state: 1}) == value:
+            return a
+    raise ConstraintCheckError(f"no levels of {', '.join(pins.data_pins)} store {value} whatever {pins.state} is "
+                               f"(next_state {pins.next_state!r})")
+
+
+def capture(pins: Pins, state: dict[str, int], pin: str, at_edge: int) -> Capture:
+    """Stored and captured values of a setup or hold probe of `pin`, which is at level `at_edge` at the clock
+    edge and at the other level before (setup) or after (hold) it; the stored value is the state variable
+    where the side state names it, else next_state with the pin at that other level."""
+    levels = {p: state[p] for p in pins.data_pins if p != pin}
+    captured = next_value(pins, levels | {pin: at_edge, pins.state: state.get(pins.state, 0)})
+    if pins.state in state:
+        stored = state[pins.state]
+        return Capture(stored, captured, store_vector(pins, stored))
+    vector = levels | {pin: 1 - at_edge}
+    return Capture(next_value(pins, vector | {pins.state: 0}), captured, vector)
 
 
 def side_states(spot: Spot, pins: Pins) -> list[dict[str, int]]:
-    if spot.timing_type in ("recovery_rising", "removal_rising"):
-        return [{pins.data: 1}]
-    if spot.timing_type == "min_pulse_width" and spot.pin == pins.clear:
-        return [{pins.clock: 0, pins.data: 1}, {pins.clock: 1, pins.data: 1}]
-    return [{pins.clear: 1}] if pins.clear else [{}]
+    """The side states of a table; a table without one is ConstraintCheckError."""
+    tt = spot.timing_type
+    on = {pins.clear: 1} if pins.clear else {}
+    if tt in ("recovery_rising", "removal_rising"):
+        return [store_vector(pins, 1)]
+    if tt == "min_pulse_width" and spot.pin == pins.clear:
+        v = store_vector(pins, 1)
+        return [{pins.clock: 0} | v, {pins.clock: 1} | v]
+    if tt == "min_pulse_width":
+        states = [on | s | {pins.state: k} for p in pins.data_pins if unate(pins, p)
+                  for s in pin_states(pins, p) if pins.state not in s for k in (0, 1)]
+        what = "one data pin alone carries the capture"
+    elif spot.pin in pins.data_pins:
+        states = [on | s for s in pin_states(pins, spot.pin)]
+        what = f"{spot.pin} changes the captured value"
+    else:
+        return [on]
+    if not states:
+        raise ConstraintCheckError(f"next_state {pins.next_state!r} has no side state in which {what}")
+    return states
 
 
 def state_name(state: dict[str, int]) -> str:
@@ -352,31 +463,48 @@ def state_name(state: dict[str, int]) -> str:
 def bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
     """The stimulus of one probe at offset or width x (s); a bench the check lacks is ConstraintCheckError."""
     tt, kind, tfr, tfc = spot.timing_type, spot.table, spot.tf_related, spot.tf_constrained
-    clk, d, rb = pins.clock, pins.data, pins.clear
+    clk, rb = pins.clock, pins.clear
     pre = [(T0, 1, TFAST), (T0 + PRE_WIDTH, 0, TFAST)]
     v = 1 if kind == "rise_constraint" else 0
     clocked = spot.related_pin == clk
-    if tt == "setup_rising" and spot.pin == d and clocked:
-        return Stim({clk: 0, d: 1 - v}, {clk: pre}, {clk: [(0.0, 1, tfr)], d: [(-x, v, tfc)]}, v, tfr)
-    elif tt == "hold_rising" and spot.pin == d and clocked:
-        return Stim({clk: 0, d: v}, {clk: pre, d: [(T_DATA, 1 - v, TFAST)]},
-                    {clk: [(0.0, 1, tfr)], d: [(x, v, tfc)]}, 1 - v, tfr)
+    if tt in ("setup_rising", "hold_rising") and spot.pin in pins.data_pins and clocked:
+        p, early = spot.pin, tt == "setup_rising"
+        c = capture(pins, state, p, v if early else 1 - v)
+        ready = {q: 1 - v if q == p else state[q] for q in pins.data_pins}
+        moves = {q: [(T_DATA, lv, TFAST)] for q, lv in ready.items() if c.vector[q] != lv}
+        judged = {clk: [(0.0, 1, tfr)], p: [(-x if early else x, v, tfc)]}
+        if c.captured != c.stored:
+            return Stim({clk: 0} | c.vector, {clk: pre} | moves, judged, c.captured, tfr)
+        return Stim({clk: 0} | c.vector, {clk: pre} | moves, judged, None, tfr, kept_from=-tfr / 2,
+                    kept=c.stored)
     elif tt == "recovery_rising" and rb and spot.pin == rb and clocked and v == 1:
-        return Stim({clk: 0, rb: 0}, {}, {clk: [(0.0, 1, tfr)], rb: [(-x, 1, tfc)]}, state[d], tfr)
+        return Stim({clk: 0, rb: 0}, {}, {clk: [(0.0, 1, tfr)], rb: [(-x, 1, tfc)]},
+                    next_value(pins, state | {pins.state: 0}), tfr)
     elif tt == "removal_rising" and rb and spot.pin == rb and clocked and v == 1:
         return Stim({clk: 0, rb: 0}, {}, {clk: [(0.0, 1, tfr)], rb: [(x, 1, tfc)]}, None, tfr,
-                    clear_from=-tfr / 2)
+                    kept_from=-tfr / 2)
     elif tt == "min_pulse_width" and spot.pin == clk and spot.related_pin == clk:
+        free = [q for q in pins.data_pins if q not in state]
+        if len(free) != 1:
+            raise ConstraintCheckError(f"side state {state_name(state)} leaves {len(free)} data pins free")
+        d = free[0]
+        base = {q: lv for q, lv in state.items() if q != pins.state}
+        low, high = (next_value(pins, base | {d: lv, pins.state: 0}) for lv in (0, 1))
+        if low == high:
+            raise ConstraintCheckError(f"{d} does not change the captured value in {state_name(state)}")
+        # the pulse captures the value opposite the one stored first (the state's IQ, default 0)
+        stored = state.get(pins.state, 0)
+        d0 = 0 if low == stored else 1
         applied = x > tfr
         if v == 1:
-            return Stim({clk: 0, d: 0}, {clk: pre, d: [(T0 + PRE_WIDTH + 0.3e-9, 1, TFAST)]},
-                        {clk: [(0.0, 1, tfr), (x, 0, tfr)]}, 1, tfr, applied=applied)
-        return Stim({clk: 0, d: 0}, {clk: [(T0, 1, TFAST)], d: [(T0 + 0.4e-9, 1, TFAST)]},
-                    {clk: [(-x, 0, tfr), (0.0, 1, tfr)]}, 1, tfr, applied=applied)
+            return Stim({clk: 0, d: d0}, {clk: pre, d: [(T0 + PRE_WIDTH + 0.3e-9, 1 - d0, TFAST)]},
+                        {clk: [(0.0, 1, tfr), (x, 0, tfr)]}, 1 - stored, tfr, applied=applied)
+        return Stim({clk: 0, d: d0}, {clk: [(T0, 1, TFAST)], d: [(T0 + 0.4e-9, 1 - d0, TFAST)]},
+                    {clk: [(-x, 0, tfr), (0.0, 1, tfr)]}, 1 - stored, tfr, applied=applied)
     elif tt == "min_pulse_width" and rb and spot.pin == rb and spot.related_pin == rb and v == 0:
         edges = pre + ([(T0 + 2 * PRE_WIDTH, 1, TFAST)] if state[clk] == 1 else [])
         return Stim({clk: 0, rb: 1}, {clk: edges}, {rb: [(0.0, 0, tfr), (x, 1, tfr)]}, None, tfr,
-                    clear_from=x + tfr / 2, applied=x > tfr)
+                    kept_from=x + tfr / 2, applied=x > tfr)
     raise ConstraintCheckError(f"no bench for {tt} {kind} of pin {spot.pin} related to {spot.related_pin}")
 
 
@@ -447,7 +575,9 @@ def _g(x: float) -> str:
 
 def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
     pl = p.placed
-    lines = [f"* {p.name}: {about}, x = {p.x:.6g} s, side state {state_name(p.state)}, tc = {pl.tc:.6g} s"]
+    held = f"captures {p.stim.captured}" if p.stim.captured is not None else f"Q keeps {p.stim.kept}"
+    lines = [f"* {p.name}: {about}, x = {p.x:.6g} s, side state {state_name(p.state)}, {held}, "
+             f"tc = {pl.tc:.6g} s"]
     for pin, points in pl.waves.items():
         lines.append(f"alter @v_{net(pin)}[pwl] = [ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]")
     lines.append(f"tran {TSTEP_TEXT} {_g(pl.tstop)} 0 {TSTEP_TEXT}")
@@ -469,7 +599,8 @@ def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
         p.names = ["qa", "qx", "qe"]
         echo = {n: f"$&{n}" for n in p.names}
     else:
-        lines += [f"meas tran qx max {q} from={_g(pl.tc + p.stim.clear_from)} to={_g(pl.tz)}",
+        worst = "min" if p.stim.kept else "max"
+        lines += [f"meas tran qx {worst} {q} from={_g(pl.tc + p.stim.kept_from)} to={_g(pl.tz)}",
                   f"meas tran qe find {q} at={_g(pl.tz)}"]
         p.names = ["qx", "qe"]
         echo = {n: f"$&{n}" for n in p.names}
@@ -496,9 +627,13 @@ def captured_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
     return fig["qa"] < half and fig["qx"] < half and fig["qe"] < RAIL * vdd
 
 
-def cleared_ok(fig: dict[str, float], vdd: float) -> bool:
-    """Q below 50% from the reference time on and within 10% of VGND at the end."""
-    return fig["qx"] < HALF * vdd and fig["qe"] < RAIL * vdd
+def kept_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
+    """Q on the `value` side of 50% from the reference time on (qx its worst there) and within 10% of that
+    rail at the end."""
+    half = HALF * vdd
+    if value:
+        return fig["qx"] > half and fig["qe"] > (1 - RAIL) * vdd
+    return fig["qx"] < half and fig["qe"] < RAIL * vdd
 
 
 def relaxed_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
@@ -508,8 +643,12 @@ def relaxed_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
 
 def probe_passes(p: Probe, fig: dict[str, float], vdd: float) -> bool:
     if p.stim.captured is None:
-        return cleared_ok(fig, vdd)
+        return kept_ok(fig, p.stim.kept, vdd)
     return captured_ok(fig, p.stim.captured, vdd)
+
+
+def failure(p: Probe) -> str:
+    return f"no capture of {p.stim.captured}" if p.stim.captured is not None else f"Q did not keep {p.stim.kept}"
 
 
 def verdict(spot: Spot, probes: list[Probe], got: dict, vdd: float) -> dict:
@@ -520,33 +659,37 @@ def verdict(spot: Spot, probes: list[Probe], got: dict, vdd: float) -> dict:
             return row | dict(verdict="fail", plus="not judged", minus="not judged",
                               reason=f"the relaxed probe (x = {p.x * 1e12:.1f} ps) is no capture in "
                                      f"{state_name(p.state)}: Q ends at {got[p.name]['qe']:.3g} V")
-    halves = {}
+    halves, why = {}, {}
     for half in ("plus", "minus"):
         ps = [p for p in probes if p.half == half]
         if not all(p.stim.applied for p in ps):
             halves[half] = (None, NOT_APPLIED)
             continue
-        passing = {state_name(p.state): probe_passes(p, got[p.name], vdd) for p in ps}
-        bad = [s for s, ok in passing.items() if not ok]
-        fails = "fails" + ("" if bad == ["none"] else " in " + " ".join(bad))
+        bad = [p for p in ps if not probe_passes(p, got[p.name], vdd)]
+        names = [state_name(p.state) for p in bad]
+        fails = "fails" + ("" if names == ["none"] else " in " + " ".join(names))
+        if names == ["none"]:
+            why[half] = f"fails ({failure(bad[0])})"
+        elif bad:
+            why[half] = "fails in " + ", ".join(f"{n} ({failure(p)})" for n, p in zip(names, bad))
         if half == "plus":
             halves[half] = (not bad, fails if bad else "passes")
         else:
             halves[half] = (bool(bad), fails if bad else "passes in every side state")
     (plus, plus_text), (minus, minus_text) = halves["plus"], halves["minus"]
     if plus and minus:
-        v, reason = "pass", "value + 2 res passes in every side state, value - 2 res fails in one"
+        v, reason = "pass", f"value + 2 res passes in every side state, value - 2 res {why['minus']}"
     elif plus is False or minus is False:
         parts = []
         if plus is False:
-            parts.append(f"value + 2 res {plus_text}: the value is too small")
+            parts.append(f"value + 2 res {why['plus']}: the value is too small")
         if minus is False:
             parts.append("value - 2 res passes in every side state: the value is larger than needed")
         v, reason = "fail", "; ".join(parts)
     elif plus is None and minus is None:
         v, reason = "fail", f"neither half {NOT_APPLIED}"
     else:
-        done = "value + 2 res passes" if plus else "value - 2 res fails"
+        done = "value + 2 res passes" if plus else f"value - 2 res {why['minus']}"
         gone = "value - 2 res" if plus else "value + 2 res"
         v, reason = "partly checked", f"{gone} {NOT_APPLIED}; {done} (not a CI failure: the other half passed)"
     return row | dict(plus_pass=plus, minus_fail=minus, verdict=v, plus=plus_text,
@@ -569,6 +712,7 @@ class CellRun:
     folder: Path
     vdd: float
     log: Path | None = None
+    unbenched: dict[int, str] = field(default_factory=dict)   # spot -> why it has no bench
 
 
 def matched_subckt(netlist: Path, cell: str, pins: Pins) -> tuple[list[str], str]:
@@ -593,14 +737,16 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
     found = spots(lib, cell, head)
     probes: list[Probe] = []
     relaxed_lines = []
+    unbenched = {}
     for k, spot in enumerate(found):
         tag = f"{spot.pin}.{spot.timing_type}.{spot.table}"
         try:
             states = side_states(spot, pins)
             for state in states:
                 bench(spot, pins, state, spot.value)
-        except ConstraintCheckError:
-            continue                        # judge_cell reports it: no bench
+        except ConstraintCheckError as e:
+            unbenched[k] = str(e)           # judge_cell reports it: no bench
+            continue
         x_plus, x_minus = spot.value + 2 * spot.res, spot.value - 2 * spot.res
         x_rel = max(RELAXED_MIN, spot.value + RELAXED_OFF)
         for state in states:
@@ -629,7 +775,7 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
         body += probe_lines(p, out, head.vdd, about)
     level = {1: head.vdd, 0: 0.0}
     fields = dict(
-        cell=cell.name, corner=head.corner, library=lib_name,
+        cell=cell.name, corner=head.corner, library=lib_name, next_state=pins.next_state, state=pins.state,
         netlist=f"{netlist_kind}, {netlist}", models=models, section=head.section, temp=repr(head.temp),
         subckt=subckt,
         supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
@@ -640,7 +786,7 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
         probes="\n".join(body) or "* none")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(chk.render("constraint", fields))
-    return CellRun(cell.name, found, probes, folder, head.vdd)
+    return CellRun(cell.name, found, probes, folder, head.vdd, unbenched=unbenched)
 
 
 def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
@@ -654,7 +800,9 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
     for k, spot in enumerate(run.spots):
         probes = [p for p in run.probes if p.spot == k]
         if not probes:
-            row = _row(spot) | dict(reason=f"no bench for {spot.timing_type} {spot.table} of pin {spot.pin}")
+            why = run.unbenched.get(k)
+            row = _row(spot) | dict(reason=f"no bench for {spot.timing_type} {spot.table} of pin {spot.pin}"
+                                           + (f": {why}" if why else ""))
         elif failure:
             row = _row(spot) | dict(reason=failure)
         else:

@@ -15,12 +15,15 @@ errors of lark's contextual lexer) and builds the tree in the parser's reduction
 in 1.40 to 1.45 CPU-s against liberty-parser's 5.20 to 5.62 (ratio 0.25 to 0.28; `tests/bench_read.py`,
 three runs, 2026-12-23). Built too: the round trip of the 18 shipped sky130_fd_sc_hd corners and OpenSTA
 arrivals with three of them and their copies; `cusp extract` and `cusp char` with `cusp select` for
-dfxtp_4 and dfrtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and RESET_B->Q (clear) delay and transition
-tables, setup, hold, recovery, removal and min_pulse_width tables, pin capacitance, area, pg_pins and
-the ff group, on the plain and the extracted netlist; noise_immunity_low and _high of CLK, D and RESET_B
-on a width grid refined where the limit bends, with the own playback check of every width interval in
-CI; three planted faults (two noise, one merge). Not built yet: propagated noise, the other four cells
-and everything else in `signoff/pending`.
+the four flip-flops dfxtp_4, dfrtp_1, sdfxtp_2 and edfxtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and
+RESET_B->Q (clear) delay and transition tables, setup_rising and hold_rising of every data pin (D, SCD,
+SCE, DE), recovery, removal and min_pulse_width tables, each in every side state its cell file allows,
+pin capacitance, area, pg_pins, the ff group with its next_state, nextstate_type and sdfxtp_2's
+test_cell, on the plain and the extracted netlist; noise_immunity_low and _high of CLK, D and RESET_B of
+dfxtp_4 and dfrtp_1 on a width grid refined where the limit bends, with the own playback check of every
+width interval in CI; three planted faults (two noise, one merge). Not built yet: the latch and the clock
+gate, the noise tables of sdfxtp_2 and edfxtp_1, propagated noise and everything else in
+`signoff/pending`.
 
 ## Liberty commands
 
@@ -92,6 +95,8 @@ under the first file's pf) must fail signoff's pin-capacitance item of dfrtp_1 C
         # or noise.NETLIST=... (that netlist only): the immunity tables to measure
     signoff run signoff/measure-NETLIST.toml -D out=...     # measuring run on OUT/all (verdict recorded only)
     cusp select OUT --reference build/signoff/measure-NETLIST/models/reference.tt.csv
+    cusp char SAMPLE.txt --netlist NETLIST --decks-of lib/NETLIST -o OUT ...   # whole tables of lib/'s decks
+    cusp select OUT --reference ... --membership lib/NETLIST/kit_median.csv    # lib/'s decision on membership
 
 `cusp char` writes one ngspice deck a cell (OUT/runs/CELL/deck.sp, which runs by hand with
 `ngspice -b deck.sp`) and runs it once, one process a cell (`-j N` cells at once; the output does not
@@ -113,13 +118,35 @@ fails instead of running one. OUT gets a fragment a cell (OUT/cells), the librar
 (OUT/all), decks.csv, char.json and report.md (transients, CPU-seconds, time steps, winners, added
 points, sessions' max RSS).
 
-Constraints (setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B,
+CI's sample (tests/cases/ci_sample.txt) names whole tables, `CELL:TABLE NETLIST...` a line (TABLE one of
+clk2q, clear, pincap, setup_PIN, hold_PIN, recovery_PIN, removal_PIN, min_pulse_width_PIN,
+noise:PIN:SENSE). With `--decks-of lib/NETLIST`, `cusp char` builds each cell's deck as
+lib/NETLIST/cells.txt gives it, keeps the named tables with every side state and sense and the step checks
+they read their time step from, and after the session compares every row with lib/NETLIST/results (whose
+deck hash must be that of the whole deck): delays and transitions within 0.2%, constraint values within
+one resolution step, immunity heights within one bisection step; a row beyond its bound exits 1
+(OUT/sample.md lists the rows). `cusp select --membership` takes lib/'s recorded decision on which cells
+the written library holds; the sample's own kit median is printed and decides nothing.
+
+Side states come from the cell file (src/cusp/cells/CELL.toml) and are checked against its next_state
+(src/cusp/char/logic.py): CLK->Q captures through the one data pin a state leaves free, which next_state
+must follow (sdfxtp_2: D with SCE=0 and SCD at both levels, SCD with SCE=1 and D at both levels; edfxtp_1:
+D with DE=1; with DE=0 next_state is IQ and the clock edge changes no output, which the report states); a
+setup or hold state must let the switching pin change the captured value (sdfxtp_2 SCE: D=0/SCD=1 and
+D=1/SCD=0; edfxtp_1 DE: D opposite the stored value IQ, both stored values, the value stored first by a
+clock pulse under input levels that store it whatever IQ holds); a CLK min_pulse_width pulse captures the
+value opposite the stored one, both stored values (every cell).
+
+Constraints (setup_rising and hold_rising of every data pin, recovery_rising and removal_rising of RESET_B,
 min_pulse_width of CLK high and low and of RESET_B low) are the smallest passing offset, found by
 bisection to 1 ps or 1% of the value, whichever is larger, on the shipped table's own grid, in every
 side state the cell file allows; the largest is written and the report names the state that won.
 Pass rule, also written in each library's `comment`: setup, hold, recovery and min_pulse_width of CLK
 pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed
-value, with Q past 50% from then on and within 10% of its rail at the end; removal passes when the
+value, with Q past 50% from then on and within 10% of its rail at the end; where the side state makes the
+value captured at the judged clock edge the one stored before it (edfxtp_1 DE with D opposite the stored
+value), setup and hold pass when Q keeps that value (on its side of 50% from the clock edge on, within 10%
+of its rail at the end); removal passes when the
 clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and
 min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within
 10% of VGND at the end). Each point's bracket starts at the last value found, moved by the shipped
@@ -215,8 +242,9 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
                   # runs the unit tests, the round trip of the 18 shipped hd corners and the
                   # OpenSTA arrivals with three of them, the merged library with signoff/merged.toml
                   # and its fault, extracts the six cells afresh and compares them with
-                  # lib/netlists/, runs cusp char + the measuring run + cusp select on
-                  # tests/cases/ci_sample.txt for both netlists into out/ci, signoff on the two
+                  # lib/netlists/, runs cusp char + the measuring run + cusp select on the whole
+                  # tables of tests/cases/ci_sample.txt, cut from lib/'s decks and compared row for
+                  # row with lib/'s results, for both netlists into out/ci, signoff on the two
                   # written libraries (signoff/cusp-plain.toml, cusp-extracted.toml), the deck check
                   # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
                   # the own constraint check on the sample's and lib/'s constraint tables, the
@@ -225,6 +253,7 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
                   # inside signoff,
                   # each step printing its wall time and CPU-seconds, then prints signoff/pending
     make char     # the committed run: cells.txt on both netlists into out/, then lib/ and reports/
+                  # (make char-publish does the second half alone, from out/plain and out/extracted)
     make bench-read   # installs the peer extra (liberty-parser 0.0.29) and times cusp.liberty.parse
                       # against it on the tt corner, each reader in a fresh process; prints the ratio,
                       # gates nothing
