@@ -8,9 +8,10 @@ from types import SimpleNamespace
 import pytest
 
 from cusp.char import cellrun, pool
-from cusp.char.run import char, progress_line, progress_printer
+from cusp.char.run import char, progress_line, progress_printer, read_cell_list
 from cusp.errors import SimError
 from cusp.spice import session
+from cusp.spice.kit import Kit
 from fakecell import SPEC
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,20 +131,23 @@ def test_pool_of_two_cells_reaches_the_plans_count(tmp_path):
 
 def test_reused_cells_in_a_pool_count_their_tables_in_one_line(tmp_path):
     results = ROOT / "lib" / "extracted" / "results"
-    shorts = ["dfxtp_4", "dfrtp_1"]
-    plan = {s: len(cellrun.build(s, "tt_025C_1v80", "extracted", noise_tables="all")["sections"]) for s in shorts}
+    listed = read_cell_list(ROOT / "lib" / "extracted" / "cells.txt", Kit(), "extracted")
+    shorts = [s for s, _ in listed]
+    plan = {s: len(cellrun.build(s, "tt_025C_1v80", "extracted", noise_tables=ch)["sections"]) for s, ch in listed}
     out = io.StringIO()
     char(ROOT / "lib" / "extracted" / "cells.txt", "tt_025C_1v80", "extracted", tmp_path / "out", jobs=2,
          reuse=True, no_simulate=True, results_from=results, stream=out)
     lines = out.getvalue().splitlines()
     total = sum(plan.values())
-    assert len(lines) == 2 and lines[-1].endswith(f"; {total} of {total} tables")
-    for s in shorts:
-        # the pool's order of the two lines is not fixed; each line's count is the tables done so far
-        line = next(line for line in lines if line.startswith(f"cusp char: {s} "))
-        before = 0 if line == lines[0] else plan[lines[0].split()[2]]
+    assert len(lines) == len(shorts) == 4 and lines[-1].endswith(f"; {total} of {total} tables")
+    # the pool's order of the lines is not fixed; each line's count is the tables done so far
+    assert sorted(line.split()[2] for line in lines) == sorted(shorts)
+    done = 0
+    for line in lines:
+        s = line.split()[2]
+        done += plan[s]
         assert line == (f"cusp char: {s} {plan[s]} tables reused from {results}/sky130_fd_sc_hd__{s}.csv "
-                        f"(deck unchanged); {before + plan[s]} of {total} tables")
+                        f"(deck unchanged); {done} of {total} tables")
 
 
 def test_line_format():

@@ -423,7 +423,7 @@ def test_keep_without_a_constraint_table_keeps_no_step_delay(deck):
 def test_keep_a_min_pulse_width_table(deck):
     kept = kept_names(deck, ["pincap", "clk2q", "min_pulse_width_CLK"])
     assert "step_delay" in kept and "step_noise" not in kept
-    assert [t for t in kept if t.startswith("mpw")] == ["mpw_clk_rise_0", "mpw_clk_fall_0"]
+    assert [t for t in kept if t.startswith("mpw")] == ["mpw_clk_rise_0", "mpw_clk_rise_1", "mpw_clk_fall_0", "mpw_clk_fall_1"]
 
 
 def test_keep_a_noise_table_of_d_keeps_the_noise_step_check(deck):
