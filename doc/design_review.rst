@@ -124,8 +124,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        interior point per axis; the recipe on one cell's CLK→Q; each step prints transients and
        CPU-s
      - partly: ``make test`` runs ``cusp char`` on tests/cases/ci_sample.txt for both netlists,
-       signoff on the sample and on lib/, each step timed (wall and CPU); the clean-clone time on
-       2 cores is in the closing note of the session that ran it; the sample (tests/cases/ci_sample.txt)
+       signoff on the sample and on lib/, each step timed (wall and CPU); on a clean clone of commit
+       e5add0a with an empty HOME, pinned to 2 cores of this 8-core machine (``.ci/run`` started
+       2026-12-23 14:52 UTC), ``make test`` took 1552 s with the four flip-flops in lib/ (``cusp char``
+       of the sample 116 s plain, 457 s extracted); the sample (tests/cases/ci_sample.txt)
        names whole tables of lib/'s decks: per flip-flop of the four its pincap, its CLK→Q pair and one
        constraint pair on the extracted netlist, one noise table of dfxtp_4 (CLK low) and of dfrtp_1
        (CLK high), and edfxtp_1's pincap, CLK→Q and D setup pair on the plain netlist, each compared
