@@ -1,11 +1,11 @@
 # probe, not part of make test: dfxtp_4 and dfrtp_1 CLK->Q (extracted) at the two fastest clock slews and the lightest
 # and heaviest load, the data pin falling 0.5 h before the judged edge r2 (their committed benches) against 1.5 h before
-# it (data_fall_at "r1 + 0.5 * h", as sdfxtp_2 and edfxtp_1 take); decks in /tmp/probe_clk2q_data_lead
+# it (data_fall_at "r1 + 0.5 * h", as sdfxtp_2 and edfxtp_1 take); decks in build/probe_clk2q_data_lead
 import os
 import re
 import subprocess
 
-OUT = "/tmp/probe_clk2q_data_lead"
+OUT = "build/probe_clk2q_data_lead"
 os.makedirs(OUT, exist_ok=True)
 from cusp.char import benches as B  # noqa: E402
 from cusp.char.cellrun import build  # noqa: E402

@@ -60,7 +60,7 @@ def test_recorded_membership_refuses_an_empty_file(tmp_path):
 @pytest.mark.parametrize("kept", ["Yes", "NO", "true", "1", "", " yes", "kept"])
 def test_recorded_membership_refuses_a_kept_other_than_yes_or_no(tmp_path, kept):
     path = membership(tmp_path / "m.csv", [(DFX, "extracted", "yes"), (DFR, "extracted", kept)])
-    with pytest.raises(MedianError, match="m.csv line 3: not 6 fields ending in kept yes or no"):
+    with pytest.raises(MedianError, match="m.csv line 3: kept .* is not yes or no"):
         S.recorded_membership(path)
 
 
@@ -163,7 +163,7 @@ def test_membership_naming_a_cell_the_run_lacks(tmp_path, delay):
 @pytest.mark.parametrize("write, words", [
     (lambda p: membership(p, [(DFX, "extracted", "yes")]), f"m.csv: no decision of {DFR}"),
     (lambda p: membership(p, [(DFX, "extracted", "yes"), (DFR, "extracted", "maybe")]),
-     "m.csv line 3: not 6 fields ending in kept yes or no"),
+     "m.csv line 3: kept 'maybe' is not yes or no"),
     (lambda p: membership(p, [(DFX, "extracted", "yes")], head="cell,kept\n"), "m.csv line 1: header is not"),
     (lambda p: p, "m.csv: cannot read the recorded kit medians"),
 ])

@@ -265,11 +265,6 @@ def _capture_probe(q: str, value: int, env: Env) -> tuple[list[str], str]:
     return lines, ok
 
 
-def _stays_cleared(q: str, env: Env) -> tuple[list[str], str]:
-    """Pass: Q stays below 50% from the judged clock edge on and ends within 10% of VGND."""
-    return _stays(q, 0, env)
-
-
 def _stays(q: str, value: int, env: Env) -> tuple[list[str], str]:
     """Pass: Q stays on VALUE's side of 50% from the judged clock edge on and ends within 10% of that rail."""
     if not value:
@@ -400,7 +395,7 @@ def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: E
             relaxed_x = "hif + 0.5e-9"
         else:
             # capturing 0 leaves Q as the reset left it: no clock-to-Q to time, Q must stay cleared
-            probe, passes = _stays_cleared(q, env)
+            probe, passes = _stays(q, 0, env)
             relaxed, relaxed_x = None, "hi"
     else:
         lo, hi = "-0.5 * (tf1 + tf2) - 0.4e-9", "0.5 * (tf1 + tf2) + 0.8e-9"
@@ -411,7 +406,7 @@ def recovery_removal(spec: CellSpec, state: dict, check: str, idx1, idx2, env: E
             "let tstop = r1 + tf2 + 0.5 * (tf1 + tf2) + 0.8e-9 + 1.5e-9",
         ]
         waves = {spec.clock: (0, [("r1", 1, "tf1")]), rb: (0, [("r1 + x", 1, "tf2")])}
-        probe, passes = _stays_cleared(q, env)
+        probe, passes = _stays(q, 0, env)
         relaxed = None
         relaxed_x = "hi"
     about = f"{check}_rising rise_constraint of {rb} to {spec.clock}, side state {state_name(state)}"

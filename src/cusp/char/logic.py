@@ -152,7 +152,7 @@ def capture(spec, state: dict, pin: str, check: str, new: int) -> dict:
     old = 1 - new
     captured = swing[new if check == "setup" else old]
     if iq in state:
-        stored = 1 if state[iq] else 0
+        stored = stored_of(spec, state)
     else:
         stored = swing[old if check == "setup" else new]
     first = dict(base, **{pin: old if check == "setup" else new})

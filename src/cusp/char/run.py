@@ -176,6 +176,16 @@ def sample_list(path, decks_of, kit: Kit, netlist: str) -> tuple[list, dict]:
     return listed, tables
 
 
+def measured_noise(listed: list, picked: dict) -> dict:
+    """{short: "all" or [[pin, sense]]} of the noise tables the run measures: a sample's own noise:PIN:SENSE
+    tables (not those of the committed deck it is cut from), else the cell list's choice."""
+    if picked:
+        got = {short: [list(sample.parse_table(t)[1:]) for t in names if t.startswith("noise:")]
+               for short, names in picked.items()}
+        return {short: t for short, t in got.items() if t}
+    return {short: ("all" if ch == "all" else [list(t) for t in ch]) for short, ch in listed if ch}
+
+
 def sample_markdown(record: dict, cells: list[dict]) -> str:
     lines = [f"# CI sample against {record['decks_of']}/results, {record['netlist']} netlist", "",
              f"Run: `{record['command']}`, started {record['started']}. Each table is cut whole from the committed "
@@ -234,14 +244,11 @@ def char(cells_file, corner: str, netlist: str, out, jobs: int = 1, reuse: bool 
               "corner": corner, "netlist": netlist, "cells": [c["cell"] for c in cells],
               "shorts": shorts, "netlist_paths": {c["cell"]: c["netlist_path"] for c in cells},
               "library": lib_file,
-              "noise": {short: ("all" if ch == "all" else [list(t) for t in ch]) for short, ch in listed if ch}, "reused": [c["cell"] for c in cells if c["reused"]],
+              "noise": measured_noise(listed, picked), "reused": [c["cell"] for c in cells if c["reused"]],
               "transients": sum(c["transients"] for c in cells), "cpu_s": sum(c["cpu_s"] for c in cells)}
     if decks_of:
         record["decks_of"] = str(decks_of)
         record["sample"] = picked
-        # the noise tables the sample measured, not those of the committed deck it was cut from
-        record["noise"] = {short: [list(sample.parse_table(t)[1:]) for t in names if t.startswith("noise:")]
-                           for short, names in picked.items() if any(t.startswith("noise:") for t in names)}
     _write(out / "char.json", json.dumps(record, indent=1, sort_keys=True) + "\n")
     _write(out / "report.md", report.markdown(record, cells))
     if decks_of:

@@ -67,18 +67,25 @@ def delay_figure(kit, corner, head, spec, fragment: Path) -> float:
     return median.delay_median(ours_clk2q(fragment, spec), shipped)
 
 
-def recorded_pooled(path: Path) -> dict[str, float]:
-    """{cell: pooled %} from a kit_median.csv written by an earlier select."""
+def recorded_rows(path: Path) -> list[tuple[int, list[str]]]:
+    """(line number, fields) of every row of a kit_median.csv written by an earlier select, each of the COLUMNS'
+    length; a missing file, another header or a short row is an error."""
     try:
         rows = list(csv.reader(Path(path).read_text().splitlines()))
     except OSError as e:
         raise MedianError(f"{path}: cannot read the recorded kit medians ({e.strerror})") from None
     if not rows or rows[0] != COLUMNS:
         raise MedianError(f"{path} line 1: header is not {','.join(COLUMNS)}")
-    out = {}
     for n, row in enumerate(rows[1:], start=2):
         if len(row) != len(COLUMNS):
             raise MedianError(f"{path} line {n}: {len(row)} fields, not {len(COLUMNS)}")
+    return list(enumerate(rows[1:], start=2))
+
+
+def recorded_pooled(path: Path) -> dict[str, float]:
+    """{cell: pooled %} from a kit_median.csv written by an earlier select."""
+    out = {}
+    for n, row in recorded_rows(path):
         try:
             out[row[0]] = float(row[2])
         except ValueError:
@@ -89,16 +96,10 @@ def recorded_pooled(path: Path) -> dict[str, float]:
 def recorded_membership(path: Path, netlist: str | None = None) -> dict[str, bool]:
     """{cell: kept} from a kit_median.csv written by an earlier select (the committed library's decision) of
     `netlist` where given; a cell twice or another netlist is an error."""
-    try:
-        rows = list(csv.reader(Path(path).read_text().splitlines()))
-    except OSError as e:
-        raise MedianError(f"{path}: cannot read the recorded kit medians ({e.strerror})") from None
-    if not rows or rows[0] != COLUMNS:
-        raise MedianError(f"{path} line 1: header is not {','.join(COLUMNS)}")
     out = {}
-    for n, row in enumerate(rows[1:], start=2):
-        if len(row) != len(COLUMNS) or row[5] not in ("yes", "no"):
-            raise MedianError(f"{path} line {n}: not {len(COLUMNS)} fields ending in kept yes or no")
+    for n, row in recorded_rows(path):
+        if row[5] not in ("yes", "no"):
+            raise MedianError(f"{path} line {n}: kept {row[5]!r} is not yes or no")
         if row[0] in out:
             raise MedianError(f"{path} line {n}: {row[0]} is decided twice")
         if netlist is not None and row[1] != netlist:
