@@ -17,7 +17,7 @@ $(PY):
 
 .PHONY: test unit char char-publish netlists check-netlists report-extraction ci-char ci-signoff ci-committed ci-constraint ci-playback \
 	roundtrip arrivals merged ci-merged bench-read
-test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-playback
+test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-clock-gating ci-playback
 	@echo "== signoff/pending: what is not built or not met yet"
 	@cat signoff/pending
 
@@ -144,6 +144,13 @@ roundtrip: $(PY)
 	mkdir -p build/roundtrip $(dir $(ROUNDTRIP_REPORT))
 	$(call TIMED,round trip of the 18 shipped hd corners) $(PY) -m cusp.check.roundtrip $(HD_LIBS) -o build/roundtrip \
 	  -j $$(nproc) --report $(ROUNDTRIP_REPORT)
+
+# CI: OpenSTA's clock-gating check at dlclkp_2's GATE in tests/cases/sta/clock_gate.v (tests/sta/clock_gate.tcl) with
+# lib/extracted: the library setup and hold times sta used equal the GATE setup_rising and hold_rising tables looked up
+# at the slews sta printed
+.PHONY: ci-clock-gating
+ci-clock-gating: $(PY)
+	$(call TIMED,clock-gating check) $(PY) -m cusp.check.clock_gating lib/extracted/$(LIBNAME)
 
 # OpenSTA arrivals of tests/cases/sta/arrivals.v (tests/sta/arrivals.tcl) with each of three shipped corners and its round-tripped copy:
 # every endpoint's arrival, required time and slack equal in the printed digits

@@ -192,8 +192,14 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - high
      - pass rules per kind (the plan, section 6.3): GCLK peak below 10% of VDD through CLK high;
        dlxtn_1 setup limits the D→Q delay increase to 10%
-     - not built yet (``cusp:char:dlclkp_2_setup_runt``, ``cusp:char:dlxtn_1_setup_definition``):
-       a runt case that must fail
+     - built (src/cusp/char/latch.py, the rule in every library's comment): tests/test_latch_benches.py
+       runs dlclkp_2's GATE setup_rising fall bench in ngspice with GATE falling 150 ps before CLK, where the
+       latch settles at 0 and GCLK rises to 0.37 V and falls back, and the disabling rule fails it (200 ps
+       ahead: GCLK below 10% of vdd, passes); dlxtn_1's setup bench with D 1 ns ahead, where Q crosses 50%
+       before GATE_N (a negative GATE_N-to-Q) and the D-to-Q rule passes. lib/extracted and lib/plain hold
+       both cells' tables from the ``cusp char`` runs of 2026-12-23 21:29 UTC; signoff's measuring runs
+       pass them (SIGNOFF PASS measure-extracted and measure-plain, 21:33 UTC), except the high pulses,
+       which signoff does not simulate (its note) and the own constraint check judges
    * - U3
      - the committed lib/ library is never signed off
      - a constraint change, ``make char`` rerun, a table wrong outside the CI sample, CI green
@@ -415,7 +421,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        it, the rail included
      - partly: the refinement adds nothing and ends on a table at the rail at every width
        (tests/test_refine_grid.py); the width grid itself still stops at a count (11 widths,
-       ``cusp:noise:settle``); dlclkp_2 is not built (its ``present`` row)
+       ``cusp:noise:settle``); dlclkp_2's and dlxtn_1's min_pulse_width high and low, which the end
+       rule reads, are in lib/ (runs of 2026-12-23 21:29 UTC); their noise tables are not built
+       (``cusp:noise:dlxtn_1_dlclkp_2``)
    * - T5
      - ``cusp scale`` can half-write to standard output
      - scale of a ccsnoise corner fails at a ccsn value after megabytes are printed

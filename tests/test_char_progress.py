@@ -139,7 +139,7 @@ def test_reused_cells_in_a_pool_count_their_tables_in_one_line(tmp_path):
          reuse=True, no_simulate=True, results_from=results, stream=out)
     lines = out.getvalue().splitlines()
     total = sum(plan.values())
-    assert len(lines) == len(shorts) == 4 and lines[-1].endswith(f"; {total} of {total} tables")
+    assert len(lines) == len(shorts) == 6 and lines[-1].endswith(f"; {total} of {total} tables")
     # the pool's order of the lines is not fixed; each line's count is the tables done so far
     assert sorted(line.split()[2] for line in lines) == sorted(shorts)
     done = 0

@@ -11,13 +11,26 @@ from cusp.liberty.write import write_file
 import libedit
 
 ROOT = Path(__file__).resolve().parents[1]
-# written by `cusp char` (dfxtp_4, extracted netlist, tt_025C_1v80); Q keeps only its CLK->Q cell_rise (the load)
+# written by `cusp char` (dfxtp_4, extracted netlist, tt_025C_1v80); Q keeps only its CLK->Q cell_rise (the load).
+# It was written before the pass rule named dlxtn_1 and dlclkp_2: the tests read it with today's rule.
 LIB = ROOT / "tests/cases/check/constraint_dfxtp_4.lib"
 VDD = 1.8
 
 
+def today(lib):
+    head = lib.get("comment").as_str().partition(" Constraints: ")[0]
+    lib.group.set("comment", f"{head} Constraints: {K.PASS_RULE}")
+
+
 def edited(tmp_path, name, edit):
-    return libedit.edited(LIB, tmp_path, name, edit)
+    def both(lib):
+        today(lib)
+        edit(lib)
+    return libedit.edited(LIB, tmp_path, name, both)
+
+
+def as_written(tmp_path):
+    return edited(tmp_path, "constraint_dfxtp_4.lib", lambda lib: None)
 
 
 def timing(lib, pin, timing_type):
@@ -32,9 +45,10 @@ def by_table(rows):
 # with ngspice
 
 def test_library_as_written_passes_at_its_points(tmp_path):
-    rows = K.check_library(LIB, tmp_path, ROOT)
+    lib = as_written(tmp_path)
+    rows = K.check_library(lib, tmp_path, ROOT)
     assert len(rows) == 6
-    assert {r["verdict"] for r in rows} == {"pass"}, K.markdown(LIB, tmp_path, rows)
+    assert {r["verdict"] for r in rows} == {"pass"}, K.markdown(lib, tmp_path, rows)
     setup = by_table(rows)["D", "setup_rising", "rise_constraint"]
     assert setup["point"] == pytest.approx((0.5e-9, 0.5e-9))
     assert setup["value"] == pytest.approx(0.0990644e-9)
@@ -111,7 +125,7 @@ def test_comment_naming_no_netlist_is_an_error(tmp_path):
 
 def test_missing_netlist_is_an_error(tmp_path):
     with pytest.raises(K.ConstraintCheckError, match=r"netlist .*sky130_fd_sc_hd__dfxtp_4\.spice .* is not there"):
-        K.check_library(LIB, tmp_path / "run", tmp_path)
+        K.check_library(as_written(tmp_path), tmp_path / "run", tmp_path)
 
 
 def test_comment_stating_another_pass_rule_is_an_error(tmp_path):

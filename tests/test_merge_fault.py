@@ -15,7 +15,7 @@ from cusp.liberty.parse import parse_file
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib/extracted/cusp_tt_025C_1v80.lib"
-CELLS = ["dfxtp_4", "dfrtp_1", "sdfxtp_2", "edfxtp_1"]
+CELLS = ["dfxtp_4", "dfrtp_1", "sdfxtp_2", "edfxtp_1", "dlxtn_1", "dlclkp_2"]
 
 
 def _merged(tmp_path: Path, fault: bool) -> Path:

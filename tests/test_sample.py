@@ -46,7 +46,8 @@ def test_read_sample_with_nothing_on_the_netlist(tmp_path):
 def test_read_the_committed_sample():
     got = dict(S.read_sample(ROOT / "tests" / "cases" / "ci_sample.txt", "extracted"))
     assert got["dfxtp_4"] == ["pincap", "clk2q", "setup_D", "noise:CLK:low"]
-    assert all({"pincap", "clk2q"} <= set(t) for t in got.values())
+    assert all("pincap" in t and {"clk2q", "gate2q", "clk2gclk"} & set(t) for t in got.values())
+    assert got["dlxtn_1"] == ["pincap", "gate2q", "setup_D"] and got["dlclkp_2"] == ["pincap", "clk2gclk", "setup_GATE"]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -461,3 +462,14 @@ def test_build_with_the_sample_tables(deck, monkeypatch):
     cut = cellrun.build("dfxtp_4", CORNER, "extracted", noise_tables="all", tables=CI_TABLES)
     assert [s.table for s in cut["sections"]] == kept_names(deck, CI_TABLES)
     assert cut["full_hash"] == whole["hash"] and cut["hash"] != whole["hash"]
+
+
+def test_keep_the_latch_tables():
+    sections = cellrun.build("dlxtn_1", CORNER, "extracted")["sections"]
+    kept = S.keep(sections, ["pincap", "gate2q", "setup_D"], "dlxtn_1")
+    assert sorted(s.table for s in kept if s.kind == "step") == ["step_delay", "step_gate2q", "step_pincap"]
+    assert [s.table for s in kept if s.kind == "sweep" and s.meta["arc"] != "pincap"] == ["gate2q_0"]
+    with pytest.raises(SampleError, match="names no dlxtn_1:clk2q \\(or gate2q, clk2gclk\\)"):
+        S.keep(sections, ["pincap", "d2q", "setup_D"], "dlxtn_1")
+    with pytest.raises(SampleError, match="clk2q selects no table"):
+        S.keep(sections, ["pincap", "gate2q", "clk2q"], "dlxtn_1")

@@ -101,7 +101,7 @@ def cell_group(spec, data, units) -> Group:
     scale_t, scale_c = _scales(units)
     cell = spec.name
     area = _positive(data.get("area"), f"cell {cell}: area")
-    items = [Attr.new("area", area), _ff(spec)]
+    items = [Attr.new("area", area)] + _storage(spec)
     items += [Group.new("pg_pin", [n], [Attr.new("pg_type", PG_PINS[n]), Attr.new("voltage_name", n)])
               for n in sorted(PG_PINS)]
     inputs = [spec.clock] + list(spec.data) + ([spec.clear] if spec.clear else [])
@@ -110,8 +110,15 @@ def cell_group(spec, data, units) -> Group:
     if unknown:
         raise AssembleError(f"cell {cell}: capacitance given for {', '.join(unknown)}, "
                             f"which are not inputs of the cell file ({', '.join(inputs)})")
-    nextstate = _nextstate_types(spec, inputs)
+    nextstate = _nextstate_types(spec, inputs) if spec.kind == "flip_flop" else {}
     pins = {p: _input_pin(cell, p, p == spec.clock, pins_data.get(p), scale_c, nextstate.get(p)) for p in inputs}
+    if spec.kind == "clock_gate":
+        pins[spec.clock].items.insert(0, Attr.new("clock_gate_clock_pin", "true"))
+        for p in spec.data:
+            pins[p].items.insert(0, Attr.new("clock_gate_enable_pin", "true"))
+        m0 = spec.statetable["internal"]
+        pins[m0] = Group.new("pin", [m0], [Attr.new("direction", "internal"), Attr.new("internal_node", m0),
+                                            Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)])
     for con in data.get("constraints", []):
         if con.get("pin") not in inputs:
             raise AssembleError(f"cell {cell}: constraint on {con.get('pin')!r}, which is not an input")
@@ -152,6 +159,29 @@ def _positive(x, where: str) -> float:
     if not math.isfinite(x) or x <= 0:
         raise AssembleError(f"{where}: {x!r} is not a positive finite number")
     return float(x)
+
+
+def _storage(spec) -> list:
+    """The cell's storage as Liberty writes it: a flip-flop's ff group, a latch's latch group, or a clock gate's
+    clock_gating_integrated_cell attribute and statetable."""
+    if spec.kind == "flip_flop":
+        return [_ff(spec)]
+    if spec.kind == "latch":
+        lt = spec.latch
+        missing = [k for k in ("states", "data_in", "enable") if k not in lt]
+        if missing:
+            raise AssembleError(f"cell {spec.name}: [latch] lacks {', '.join(missing)}")
+        return [Group.new("latch", list(lt["states"]), [Attr.new("data_in", lt["data_in"]),
+                                                         Attr.new("enable", lt["enable"])])]
+    if spec.kind == "clock_gate":
+        st = spec.statetable
+        missing = [k for k in ("clock_gating_integrated_cell", "inputs", "internal", "table", "state_function")
+                   if k not in st]
+        if missing:
+            raise AssembleError(f"cell {spec.name}: [statetable] lacks {', '.join(missing)}")
+        return [Attr.new("clock_gating_integrated_cell", st["clock_gating_integrated_cell"]),
+                Group.new("statetable", [" ".join(st["inputs"]), st["internal"]], [Attr.new("table", st["table"])])]
+    raise AssembleError(f"cell {spec.name}: kind {spec.kind!r} has no storage group")
 
 
 def _ff(spec) -> Group:
@@ -242,8 +272,14 @@ def _test_cell(spec, inputs) -> Group:
 
 
 def _output_pin(spec, inputs, arcs, scale_t: Fraction, scale_c: Fraction) -> Group:
-    items = [Attr.new("direction", "output"), Attr.new("function", spec.ff["states"][0]),
-             Attr.new("related_power_pin", POWER), Attr.new("related_ground_pin", GROUND)]
+    if spec.kind == "clock_gate":
+        function = [Attr.new("clock_gate_out_pin", "true"),
+                    Attr.new("state_function", spec.statetable["state_function"])]
+    else:
+        state = spec.ff["states"][0] if spec.kind == "flip_flop" else spec.latch["states"][0]
+        function = [Attr.new("function", state)]
+    items = [Attr.new("direction", "output")] + function + [Attr.new("related_power_pin", POWER),
+                                                            Attr.new("related_ground_pin", GROUND)]
     for arc in arcs:
         items.append(_timing(spec, inputs, arc, scale_t, scale_c))
     return Group.new("pin", [spec.output], items)

@@ -25,7 +25,24 @@ PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct
              "that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal "
              "passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), "
              "and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, "
-             "within 10% of VGND at the end).")
+             "within 10% of VGND at the end)."
+             " dlxtn_1 (latch, enable !GATE_N): setup_rising of D to GATE_N passes when Q takes D's new value with its "
+             "D-to-Q delay (D at 50% to Q at 50%) within 10% of the transparent D-to-Q delay (D moving long before the "
+             "closing edge), Q past 50% from then on and within 10% of its rail at the end; hold_rising of D passes when Q "
+             "keeps the captured value within 10% of vdd of its rail from the start of GATE_N's closing edge to the end; "
+             "min_pulse_width of GATE_N low passes when the transparent pulse makes Q take D's value, opposite the stored "
+             "one, with GATE_N-to-Q (GATE_N at 50% to Q at 50%) within 10% of its relaxed value, Q past 50% from then on "
+             "and within 10% of its rail at the end; min_pulse_width of GATE_N high passes when Q keeps the stored value "
+             "on its side of 50% through the opaque pulse, D moving to the other level at the pulse's middle, and then "
+             "takes D's new value with GATE_N-to-Q from the reopening edge within 10% of its relaxed value, past 50% from "
+             "then on and within 10% of its rail at the end. dlclkp_2 (clock gate latch_posedge, the latch transparent "
+             "while CLK is low, GCLK = CLK and the latch): setup_rising and hold_rising of GATE to CLK, and "
+             "min_pulse_width of CLK low, pass by the value that the judged rising edge of CLK captures: enabling (1), "
+             "GCLK rises with CLK-to-GCLK (CLK at 50% to GCLK at 50%) within 10% of its relaxed value, stays above 50% "
+             "until CLK's falling edge starts and ends within 10% of VGND; disabling (0), GCLK's peak stays below 10% of "
+             "vdd from the start of the rising edge to the end, so a runt pulse fails; min_pulse_width of CLK high passes "
+             "when the pulse, GATE latched high, gives GCLK a rise with CLK-to-GCLK within 10% of its relaxed value and "
+             "GCLK ends within 10% of VGND.")
 
 
 @dataclass
@@ -184,6 +201,16 @@ def clk2q(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
                          ("r2", 1, "tf")]),
         d: (0, [("r0 + 0.5e-9", 1, TFAST), (fall_at, 0, TFAST)]),
     }
+    meas, names, figures, checks = rise_fall_measures(q, env)
+    return Parts(f"{spec.clock}->{spec.output} rising_edge, side state {state_name(state)}", _out_scale(spec), timeline,
+                 _waves(spec, _held(spec, state, waves), env, table), meas, names, figures, checks,
+                 dict(arc="clk2q", related_pin=spec.clock, state=state))
+
+
+def rise_fall_measures(q: str, env: Env) -> tuple[list[str], list[str], list[str], dict]:
+    """(measures, RES names, figures, checks) of a bench whose output rises after the related pin's edge at r1
+    and falls after the one at r2 (50% times): cell_rise, rise_transition, cell_fall, fall_transition, with the
+    output below 2% of vdd before r1's ramp, above 98% before r2's and below 10% at the end."""
     v20, v50, v80 = env.lower * env.vdd, 0.5 * env.vdd, env.upper * env.vdd
     meas = [
         "let ta = r1 - tf / 2",
@@ -206,9 +233,7 @@ def clk2q(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
     names = figures + ["qpre1", "qpre2", "qend", "order_bad"]
     checks = {"qpre1": ("max", 0.02 * env.vdd), "qpre2": ("min", 0.98 * env.vdd), "qend": ("max", 0.1 * env.vdd),
               "order_bad": ("max", 0)}
-    return Parts(f"{spec.clock}->{spec.output} rising_edge, side state {state_name(state)}", _out_scale(spec), timeline,
-                 _waves(spec, _held(spec, state, waves), env, table), meas, names, figures, checks,
-                 dict(arc="clk2q", related_pin=spec.clock, state=state))
+    return meas, names, figures, checks
 
 
 def clear(spec: CellSpec, state: dict, env: Env, table: str) -> Parts:
@@ -281,8 +306,10 @@ def _relaxed(q: str, value: int, env: Env) -> list[str]:
 
 
 def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, probe, passes, relaxed, lo, hi,
-            relaxed_x, meta, cload, rel, kit=None) -> Section:
-    """kit: the shipped table's values at idx1 x idx2 (s), only to place each seeded bracket; None: zeros."""
+            relaxed_x, meta, cload, rel, kit=None, relaxed_each=False) -> Section:
+    """kit: the shipped table's values at idx1 x idx2 (s), only to place each seeded bracket; None: zeros.
+    relaxed_each: the relaxed probe runs at every point, not once a row (a delay that follows the constrained
+    pin's slew)."""
     flat = [v for row in kit for v in row] if kit else [0.0] * (len(idx1) * len(idx2))
     if len(flat) != len(idx1) * len(idx2):
         raise ValueError(f"{table}: {len(flat)} shipped values for a {len(idx1)} x {len(idx2)} grid")
@@ -293,6 +320,8 @@ def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, pr
                   relaxed=relaxed_x, body=indent(body, 6), passes=passes,
                   relaxed_measure=indent(relaxed if relaxed else ["let drel = 0"], 8), res_rel=repr(RES_REL),
                   res_abs=repr(RES_ABS), max_steps=MAX_STEPS, kseed=KSEED, phase0=0 if relaxed else 1, rel=rel,
+                  relaxed_when="j ge 0" if relaxed_each else "j eq 0",
+                  relaxed_when_text="at every point" if relaxed_each else "once a row",
                   scale=_out_scale(spec),
                   kit="\n".join([f"let {table}_k = vector({len(flat) + 1})"] +
                                 [f"let {table}_k[{m}] = {v:.6g}" for m, v in enumerate(flat)]),

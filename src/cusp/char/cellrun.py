@@ -20,8 +20,10 @@ from cusp.errors import CuspError, SimError
 from cusp.spice import session
 from cusp.spice.kit import Kit
 
-SENSE = {"clk2q": None, "clear": "positive_unate"}
-TIMING_TYPE = {"clk2q": "rising_edge", "clear": "clear"}
+SENSE = {"clk2q": None, "clear": "positive_unate", "d2q": "positive_unate", "gate2q": "non_unate",
+         "clk2gclk": "positive_unate"}
+TIMING_TYPE = {"clk2q": "rising_edge", "clear": "clear", "d2q": "combinational", "gate2q": "falling_edge",
+               "clk2gclk": "combinational"}
 
 
 class DeckChanged(CuspError):
@@ -161,7 +163,7 @@ def tables(built: dict, sim: dict) -> dict:
     values = sim["values"]
     steps = _steps(spec, sections, values)
     arcs, pins, report = [], {}, []
-    for arc in plan.TIMING:
+    for arc in plan.timing_arcs(spec):
         secs = [s for s in sections if s.kind == "sweep" and s.meta.get("arc") == arc]
         if not secs:
             continue
@@ -189,7 +191,8 @@ def tables(built: dict, sim: dict) -> dict:
                    "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in caps),
                    "tstep": steps["rel_pincap"], "added": [], "shape": (1, 1),
                    "step_s": _step_range(steps["rel_pincap"], *map(lambda v: [v], plan.pincap_point(
-                       {a: (g["index_1"], g["index_2"]) for a, g in built["grids"].items()})), env)})
+                       {a: (g["index_1"], g["index_2"]) for a, g in built["grids"].items()}, plan.clock_arc(spec))),
+                       env)})
     constraints, creport = _constraints(spec, built, sim)
     noise_tables, nreport = _noise(spec, built, sim)
     search_step = None

@@ -9,6 +9,10 @@ class CellSpecError(ValueError):
     pass
 
 
+# the Liberty group that holds each kind's storage: ff, latch, or the clock gate's statetable
+KIND_GROUP = {"flip_flop": "ff", "latch": "latch", "clock_gate": "statetable"}
+
+
 @dataclass
 class CellSpec:
     name: str
@@ -24,6 +28,8 @@ class CellSpec:
     stored_nodes: list[str] = field(default_factory=list)
     nextstate_type: dict = field(default_factory=dict)
     test_cell: dict = field(default_factory=dict)
+    latch: dict = field(default_factory=dict)
+    statetable: dict = field(default_factory=dict)
     source: str = field(repr=False, default="")
 
     @property
@@ -54,12 +60,21 @@ def load(short: str) -> CellSpec:
         d = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
         raise CellSpecError(f"cells/{short}.toml: {e}") from e
-    need = ["name", "kind", "output", "clock", "data", "ff", "arcs", "pincap", "window_kohm"]
+    need = ["name", "kind", "output", "clock", "data", "arcs", "pincap", "window_kohm"]
     missing = [k for k in need if k not in d]
     if missing:
         raise CellSpecError(f"cells/{short}.toml: missing {', '.join(missing)}")
+    group = KIND_GROUP.get(d["kind"])
+    if group is None:
+        raise CellSpecError(f"cells/{short}.toml: kind {d['kind']!r} is not one of {', '.join(KIND_GROUP)}")
+    if group not in d:
+        raise CellSpecError(f"cells/{short}.toml: a {d['kind']} needs a [{group}] table")
+    other = [g for g in KIND_GROUP.values() if g != group and g in d]
+    if other:
+        raise CellSpecError(f"cells/{short}.toml: a {d['kind']} has no [{other[0]}] table")
     return CellSpec(name=d["name"], kind=d["kind"], output=d["output"], clock=d["clock"], data=list(d["data"]),
-                    clear=d.get("clear"), ff=d["ff"], arcs=d["arcs"], pincap=d["pincap"],
+                    clear=d.get("clear"), ff=d.get("ff", {}), arcs=d["arcs"], pincap=d["pincap"],
                     window_kohm=float(d["window_kohm"]), stored_nodes=list(d.get("stored_nodes", [])),
                     nextstate_type=dict(d.get("nextstate_type", {})), test_cell=dict(d.get("test_cell", {})),
+                    latch=dict(d.get("latch", {})), statetable=dict(d.get("statetable", {})),
                     source=f"cells/{short}.toml")

@@ -10,6 +10,7 @@ whichever is larger), in any of the arc's tables, on any line of the other axis.
 from __future__ import annotations
 
 from cusp.char.corner import kit_cell
+from cusp.char.plan import timing_arcs
 from cusp.errors import KitError
 from cusp.liberty.units import CAP, TIME, library_units
 
@@ -18,8 +19,19 @@ BOUND_REL = 0.05         # signoff's bound between points: 5% or 2 ps, whichever
 BOUND_ABS = 2e-12        # s
 ADD_SHARE = 0.5          # a midpoint is added when the predicted error exceeds this share of the bound
 
-ARCS = {"clk2q": ("rising_edge", "clock", ("cell_rise", "rise_transition", "cell_fall", "fall_transition")),
-        "clear": ("clear", "clear", ("cell_fall", "fall_transition"))}
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# arc -> (the shipped timing_type, the cell file's role of its related pin, tables)
+ARCS = {"clk2q": ("rising_edge", "clock", DELAY_TABLES),
+        "clear": ("clear", "clear", ("cell_fall", "fall_transition")),
+        "d2q": ("combinational", "data", DELAY_TABLES),
+        "gate2q": ("falling_edge", "clock", DELAY_TABLES),
+        "clk2gclk": ("combinational", "clock", DELAY_TABLES)}
+
+
+def related_of(spec, arc: str) -> str:
+    """The related_pin of an arc: the cell file's clock, clear or first data pin."""
+    role = ARCS[arc][1]
+    return spec.data[0] if role == "data" else getattr(spec, role)
 
 
 def dedup(values: list[float]) -> list[float]:
@@ -34,8 +46,8 @@ def dedup(values: list[float]) -> list[float]:
 def shipped_tables(kit, corner, spec, arc: str, head) -> tuple[list[float], list[float], dict]:
     """(index_1 s, index_2 F, {table: values s}) of the shipped timing group of `arc` of the cell's output.
     The arc's tables must share one grid."""
-    timing_type, role, names = ARCS[arc]
-    related = getattr(spec, role)
+    timing_type, _, names = ARCS[arc]
+    related = related_of(spec, arc)
     units = library_units(head["library"])
     ts, cf = float(units[TIME].scale), float(units[CAP].scale)
     cell = kit_cell(kit, corner, spec.short)
@@ -112,7 +124,7 @@ def arc_grid(kit, corner, spec, arc: str, head) -> dict:
 
 
 def cell_grids(kit, corner, spec, head) -> dict:
-    arcs = ["clk2q"] + (["clear"] if spec.clear else [])
+    arcs = timing_arcs(spec)
     return {arc: arc_grid(kit, corner, spec, arc, head) for arc in arcs}
 
 
@@ -127,7 +139,9 @@ CONSTRAINTS = {"setup": ("data", "setup_rising", ("rise_constraint", "fall_const
 def constraint_grid(kit, corner, spec, check: str, head, pin: str | None = None) -> dict:
     """{pin, related_pin, timing_type, tables, index_1 (s), index_2 (s, or None for a one-axis table), kit} of
     the shipped constraint group of `check` (of data pin `pin` for setup and hold; default the first); its tables must share one grid. kit: {table: values (s)}, one
-    row an index_1 value, which places the searches' seeded brackets and is never written."""
+    row an index_1 value, which places the searches' seeded brackets and is never written. A table the cell
+    file lists under kit_lacks of the check's arc (a min_pulse_width high pulse the kit does not ship) takes the
+    grid of the group's other table and no shipped values (its brackets start unseeded)."""
     role, timing_type, names = CONSTRAINTS[check]
     if role == "data":
         pin = pin or spec.data[0]
@@ -143,8 +157,12 @@ def constraint_grid(kit, corner, spec, check: str, head, pin: str | None = None)
     found = [t for t in cell.pin(pin).timings() if t.related_pin == related and t.timing_type == timing_type]
     if len(found) != 1:
         raise KitError(f"{where}: {len(found)} timing groups, not one")
+    lacks = spec.arcs.get(f"min_pulse_width_{pin}", {}).get("kit_lacks", []) if timing_type == "min_pulse_width" else []
+    unknown = sorted(set(lacks) - set(names))
+    if unknown:
+        raise KitError(f"{where}: kit_lacks names {', '.join(unknown)}, not a table of the group ({', '.join(names)})")
     grid, kit = None, {}
-    for name in names:
+    for name in [n for n in names if n not in lacks]:
         t = found[0].table(name)
         g = (t.index_1, t.index_2)
         if grid is not None and g != grid:

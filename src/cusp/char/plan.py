@@ -7,10 +7,26 @@ sweeps of that bench then run at the step it chose.
 from __future__ import annotations
 
 from cusp.char import benches as B
+from cusp.char import latch as L
 from cusp.char import noise
 from cusp.char.cellspec import CellSpec
 
-TIMING = ("clk2q", "clear")
+TIMING = ("clk2q", "clear", "d2q", "gate2q", "clk2gclk")
+BENCHES = {"clk2q": B.clk2q, "clear": B.clear, "d2q": L.d2q, "gate2q": L.gate2q, "clk2gclk": L.clk2gclk}
+# per kind: the delay and transition arcs in deck order, and the one whose bench sets the searches' time step,
+# places pin capacitance and whose delays the kit median holds to its bound
+ARCS = {"flip_flop": ("clk2q", "clear"), "latch": ("d2q", "gate2q"), "clock_gate": ("clk2gclk",)}
+CLOCK_ARC = {"flip_flop": "clk2q", "latch": "gate2q", "clock_gate": "clk2gclk"}
+SETUP_HOLD = {"flip_flop": B.setup_hold, "latch": L.latch_setup_hold, "clock_gate": L.gate_setup_hold}
+PULSE = {"flip_flop": B.min_pulse_width, "latch": L.latch_min_pulse_width, "clock_gate": L.gate_min_pulse_width}
+
+
+def timing_arcs(spec: CellSpec) -> list[str]:
+    return [a for a in ARCS[spec.kind] if a != "clear" or spec.clear]
+
+
+def clock_arc(spec: CellSpec) -> str:
+    return CLOCK_ARC[spec.kind]
 
 
 def _tag(*parts) -> str:
@@ -22,10 +38,10 @@ def corners(idx1: list[float], idx2: list[float]) -> list[tuple[float, float]]:
     return list(dict.fromkeys(pts))
 
 
-def pincap_point(grids: dict) -> tuple[float, float]:
+def pincap_point(grids: dict, arc: str = "clk2q") -> tuple[float, float]:
     """(input transition s, load F) of the pin-capacitance bench: the middle input_net_transition of the
     clock arc's grid and its lightest load."""
-    idx1, idx2 = grids["clk2q"]
+    idx1, idx2 = grids[arc]
     return idx1[(len(idx1) - 1) // 2], idx2[0]
 
 
@@ -39,6 +55,7 @@ def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) 
     cgrids: check -> (index_1 s, index_2 s or None, {table: shipped values s})."""
     out: list[B.Section] = []
     table = {"rise": "rise_constraint", "fall": "fall_constraint"}
+    setup_hold, pulse = SETUP_HOLD[spec.kind], PULSE[spec.kind]
     for pin in constrained_data(spec):
         # the first data pin's tables carry no pin name in their tag
         named = () if pin == spec.data[0] else (pin,)
@@ -46,8 +63,8 @@ def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) 
             i1, i2, kit = cgrids[f"{check}_{pin}"]
             for sense in ("rise", "fall"):
                 for k, st in enumerate(spec.side_states(f"setup_hold_{pin}")):
-                    out.append(B.setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, *named, sense, k), cload,
-                                            kit=kit[table[sense]], pin=pin))
+                    out.append(setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, *named, sense, k), cload,
+                                          kit=kit[table[sense]], pin=pin))
     if spec.clear:
         for check in ("recovery", "removal"):
             i1, i2, kit = cgrids[check]
@@ -56,9 +73,12 @@ def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) 
                                               kit=kit["rise_constraint"]))
     i1, _, kit = cgrids["mpw_clock"]
     for sense in ("rise", "fall"):
-        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clock}")):
-            out.append(B.min_pulse_width(spec, st, spec.clock, sense, i1, env, _tag("mpw", spec.clock, sense, k),
-                                         cload, kit=kit[table[sense]]))
+        arc = f"min_pulse_width_{spec.clock}"
+        if sense == "rise" and f"{arc}_high" in spec.arcs:
+            arc = f"{arc}_high"
+        for k, st in enumerate(spec.side_states(arc)):
+            out.append(pulse(spec, st, spec.clock, sense, i1, env, _tag("mpw", spec.clock, sense, k),
+                             cload, kit=kit.get(table[sense])))
     if spec.clear:
         i1, _, kit = cgrids["mpw_clear"]
         for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clear}")):
@@ -73,8 +93,8 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
     grids: arc -> (index_1 s, index_2 F); cgrids: check -> (index_1 s, index_2 s or None, shipped values).
     The searches run at the step of a check on the CLK->Q bench's delays alone (step_delay): their pass
     rule reads only Q's 50% crossing and its levels, never a transition."""
-    benches = {"clk2q": B.clk2q, "clear": B.clear}
-    arcs = [a for a in TIMING if a == "clk2q" or (a == "clear" and spec.clear)]
+    benches = BENCHES
+    arcs = timing_arcs(spec)
     steps, sweeps = [], []
     for arc in arcs:
         idx1, idx2 = grids[arc]
@@ -85,12 +105,13 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
         for k, st in enumerate(states):
             tag = _tag(arc, k)
             sweeps.append(B.sweep(benches[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
+    clock = clock_arc(spec)
     if cgrids or ngrids:
-        idx1, idx2 = grids["clk2q"]
-        parts = B.clk2q(spec, spec.side_states("clk2q")[0], env, "step_delay")
+        idx1, idx2 = grids[clock]
+        parts = benches[clock](spec, spec.side_states(clock)[0], env, "step_delay")
         parts.figures = ["cell_rise", "cell_fall"]
         steps.append(B.step_check(parts, "step_delay", corners(idx1, idx2), env, "rel_delay"))
-    slew, cload = pincap_point(grids)
+    slew, cload = pincap_point(grids, clock)
     pins = B._inputs(spec)
     tag = _tag("step", "pincap")
     steps.append(B.step_check(B.pincap(spec, pins[0], env, tag), tag, [(slew, cload)], env, "rel_pincap"))

@@ -47,6 +47,8 @@ def markdown(record: dict, cells: list[dict]) -> str:
     held = []
     for c in cells:
         spec = cellspec.load(c["short"])
+        if spec.kind != "flip_flop":
+            continue
         for pin, level in logic.holding_levels(spec):
             held.append(f"- {c['short']}: with {pin}={level} next_state \"{spec.ff['next_state']}\" is the stored value "
                         f"{spec.ff['states'][0]} whatever the other data pins hold, so the clock edge gives no output "

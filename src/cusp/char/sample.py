@@ -1,7 +1,8 @@
 """CI's sample: whole tables of the committed library's decks (tests/cases/ci_sample.txt), and the row-for-row
 comparison of their re-simulation with the committed results.
 
-A sample line is CELL:TABLE followed by the netlists it runs on. TABLE is clk2q, clear, pincap, setup_PIN,
+A sample line is CELL:TABLE followed by the netlists it runs on. TABLE is clk2q, clear, d2q, gate2q, clk2gclk,
+pincap, setup_PIN,
 hold_PIN, recovery_PIN, removal_PIN, min_pulse_width_PIN or noise:PIN:SENSE; each keeps every side state and
 sense of that table and the step check its sections read their time step from. The comparison cannot tell a
 re-simulation that agrees by chance from one that repeats the same error: it shows that the committed rows
@@ -23,7 +24,8 @@ class SampleError(CuspError):
 
 
 SEARCHES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
-SWEEPS = ("clk2q", "clear", "pincap")
+SWEEPS = ("clk2q", "clear", "d2q", "gate2q", "clk2gclk", "pincap")
+CLOCK_ARCS = ("clk2q", "gate2q", "clk2gclk")
 
 
 def read_sample(path, netlist: str) -> list[tuple[str, list[str]]]:
@@ -91,13 +93,15 @@ def _rel_var(section: B.Section) -> str:
 
 def keep(sections: list[B.Section], tables: list[str], cell: str) -> list[B.Section]:
     """The sections of the named tables and the step checks they read their time step from, in deck order.
-    A table that selects no section is an error; a sample cell needs its pincap and clk2q tables (its
-    Liberty pins need a capacitance and its output an arc)."""
+    A table that selects no section is an error; a sample cell needs its pincap table and its clock arc (clk2q,
+    gate2q or clk2gclk: its Liberty pins need a capacitance and its output an arc)."""
     keys = [parse_table(t, cell) for t in tables]
-    for need in ("pincap", "clk2q"):
-        if need not in tables:
-            raise SampleError(f"{cell}: the sample names no {cell}:{need}; every sample cell needs its pincap and "
-                              "clk2q tables")
+    if "pincap" not in tables:
+        raise SampleError(f"{cell}: the sample names no {cell}:pincap; every sample cell needs its pincap and "
+                          "clock arc tables")
+    if not any(a in tables for a in CLOCK_ARCS):
+        raise SampleError(f"{cell}: the sample names no {cell}:clk2q (or gate2q, clk2gclk); every sample cell needs "
+                          "its pincap and clock arc tables")
     chosen = set()
     for t, key in zip(tables, keys):
         got = [s.table for s in sections if s.kind != "step" and _takes(s, key)]

@@ -3,8 +3,8 @@ that meet it (plain 25%, extracted 10%).
 
 Pooled figure: signoff's reference CSV of a measuring run on the run's library of every cell
 (out/all), or the figures recorded by an earlier select (kit_median.csv, to re-assemble a committed
-library). Delays alone: cell_rise and cell_fall of CLK->Q of the run's fragments against the shipped
-tables, at the shipped grid points (cusp.char.median). Writes OUT/LIB.lib (merged from the kept
+library). Delays alone: cell_rise and cell_fall of the clock arc (CLK->Q, GATE_N->Q, CLK->GCLK) of the run's
+fragments against the shipped tables, at the shipped grid points (cusp.char.median). Writes OUT/LIB.lib (merged from the kept
 fragments; the header alone when none is kept), OUT/kit_median.csv and OUT/kit_median.md.
 
 Noise tables: a run that measured any needs the noise playback's verdicts of OUT/all/LIB.lib with every
@@ -20,9 +20,9 @@ import json
 import math
 from pathlib import Path
 
-from cusp.char import cellspec, library, median, noise
+from cusp.char import cellspec, library, median, noise, plan
 from cusp.char.corner import parse_corner, read_header
-from cusp.char.grids import shipped_tables
+from cusp.char.grids import ARCS, related_of, shipped_tables
 from cusp.char.run import NOISE_COLUMNS
 from cusp.check.playback import BOUND_V, PLACED, VERDICT_COLUMNS
 from cusp.errors import CuspError, MedianError
@@ -43,16 +43,18 @@ class NoiseVerdictError(CuspError):
     noise tables of the run."""
 
 
-def ours_clk2q(path: Path, spec) -> dict:
-    """{cell_rise, cell_fall: (index_1 s, index_2 F, values s)} of a fragment's CLK->Q rising_edge group."""
+def ours_clock_arc(path: Path, spec) -> dict:
+    """{cell_rise, cell_fall: (index_1 s, index_2 F, values s)} of a fragment's clock arc (plan.clock_arc: CLK->Q
+    rising_edge, GATE_N->Q falling_edge, CLK->GCLK combinational)."""
+    arc = plan.clock_arc(spec)
+    ttype, related = ARCS[arc][0], related_of(spec, arc)
     lib = parse_file(path)
     units = library_units(lib)
     ts, cf = float(units[TIME].scale), float(units[CAP].scale)
     cell = Library(lib).cell(spec.name)
-    found = [t for t in cell.pin(spec.output).timings()
-             if t.related_pin == spec.clock and t.timing_type == "rising_edge"]
+    found = [t for t in cell.pin(spec.output).timings() if t.related_pin == related and t.timing_type == ttype]
     if len(found) != 1:
-        raise MedianError(f"{path}: {len(found)} rising_edge groups of {spec.output} related to {spec.clock}")
+        raise MedianError(f"{path}: {len(found)} {ttype} groups of {spec.output} related to {related}")
     out = {}
     for name in median.DELAY_TABLES:
         t = found[0].table(name, Library(lib))
@@ -62,9 +64,9 @@ def ours_clk2q(path: Path, spec) -> dict:
 
 
 def delay_figure(kit, corner, head, spec, fragment: Path) -> float:
-    i1, i2, tables = shipped_tables(kit, corner, spec, "clk2q", head)
+    i1, i2, tables = shipped_tables(kit, corner, spec, plan.clock_arc(spec), head)
     shipped = {n: (i1, i2, tables[n]) for n in median.DELAY_TABLES}
-    return median.delay_median(ours_clk2q(fragment, spec), shipped)
+    return median.delay_median(ours_clock_arc(fragment, spec), shipped)
 
 
 def recorded_rows(path: Path) -> list[tuple[int, list[str]]]:
@@ -407,8 +409,8 @@ def select(out, reference=None, recorded=None, run: str | None = None, measure_l
     run = run or f"`{record['command']}` of {record['started']}"
     lines = [f"# Kit median, {corner_name}, {netlist} netlist", "",
              f"Pooled figure (delays and slews, signoff's definition) from {source}; delays alone (cell_rise and "
-             f"cell_fall of CLK->Q) from the run's own tables against the shipped {corner_name} tables at the shipped "
-             "grid points; each the median of |ngspice / shipped - 1|.", ""]
+             f"cell_fall of the clock arc: CLK->Q, GATE_N->Q, CLK->GCLK) from the run's own tables against the shipped "
+             f"{corner_name} tables at the shipped grid points; each the median of |ngspice / shipped - 1|.", ""]
     lines += median.markdown_rows(decisions, netlist, run)
     if membership is not None:
         lines += ["", f"Which cells the written library holds is the decision recorded in {membership}; the figures "

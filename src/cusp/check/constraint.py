@@ -25,7 +25,25 @@ PASS_RULE = ("setup, hold, recovery and min_pulse_width of CLK pass on a correct
              "that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal "
              "passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), "
              "and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, "
-             "within 10% of VGND at the end).")
+             "within 10% of VGND at the end)."
+             " dlxtn_1 (latch, enable !GATE_N): setup_rising of D to GATE_N passes when Q takes D's new value "
+             "with its D-to-Q delay (D at 50% to Q at 50%) within 10% of the transparent D-to-Q delay (D moving "
+             "long before the closing edge), Q past 50% from then on and within 10% of its rail at the end; "
+             "hold_rising of D passes when Q keeps the captured value within 10% of vdd of its rail from the "
+             "start of GATE_N's closing edge to the end; min_pulse_width of GATE_N low passes when the "
+             "transparent pulse makes Q take D's value, opposite the stored one, with GATE_N-to-Q (GATE_N at 50% "
+             "to Q at 50%) within 10% of its relaxed value, Q past 50% from then on and within 10% of its rail at "
+             "the end; min_pulse_width of GATE_N high passes when Q keeps the stored value on its side of 50% "
+             "through the opaque pulse, D moving to the other level at the pulse's middle, and then takes D's new "
+             "value with GATE_N-to-Q from the reopening edge within 10% of its relaxed value, past 50% from then "
+             "on and within 10% of its rail at the end. dlclkp_2 (clock gate latch_posedge, the latch transparent "
+             "while CLK is low, GCLK = CLK and the latch): setup_rising and hold_rising of GATE to CLK, and "
+             "min_pulse_width of CLK low, pass by the value that the judged rising edge of CLK captures: enabling "
+             "(1), GCLK rises with CLK-to-GCLK (CLK at 50% to GCLK at 50%) within 10% of its relaxed value, stays "
+             "above 50% until CLK's falling edge starts and ends within 10% of VGND; disabling (0), GCLK's peak "
+             "stays below 10% of vdd from the start of the rising edge to the end, so a runt pulse fails; "
+             "min_pulse_width of CLK high passes when the pulse, GATE latched high, gives GCLK a rise with "
+             "CLK-to-GCLK within 10% of its relaxed value and GCLK ends within 10% of VGND.")
 DEGRADE = 1.10         # a capture's clock-to-Q may be this many times its relaxed value
 HALF = 0.5             # share of VPWR: Q past 50%
 RAIL = 0.1             # share of VPWR: within 10% of the rail at the end
@@ -44,6 +62,8 @@ RELAXED_MIN = 1.0e-9   # s: a relaxed probe's x is at least this
 RELAXED_OFF = 0.5e-9   # s: and at least the value plus this
 RES_ABS = 1e-12        # s: res = max(1 ps, 1% of |value|)
 RES_REL = 0.01
+CG_HIGH = 1.0e-9       # s: an enabling clock-gate probe holds CLK high this long past its rising ramp
+STORE_LEAD = 0.4e-9    # s: a latch's or clock gate's storing edge (50%) to its data pin's move (50%)
 TIMEOUT_S = 3600       # one ngspice session
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -80,6 +100,8 @@ class Pins:
     state: str             # the ff's state variable (IQ)
     next_state: str
     tree: tuple            # next_state parsed (cusp.check.function)
+    kind: str = "ff"       # ff | latch (clock: the enable, data_in for next_state) | clock_gate (clock: CLK,
+                           # the enable pin as data, the statetable's internal node as state, out: GCLK)
 
     @property
     def data(self) -> str:
@@ -200,6 +222,21 @@ def read_pins(cell: Cell) -> Pins:
     if set(inputs) != known:
         raise ConstraintCheckError(f"cell {cell.name}: input pins {', '.join(inputs)}; the check knows only "
                                    f"{', '.join(sorted(known))}")
+    return Pins(clock, data, clear, outs[0].name, [clock] + data + ([clear] if clear else []), _supplies(cell),
+                state, text, tree)
+
+
+def _direction(pin) -> str | None:
+    v = pin.group.get("direction")
+    return v.as_str() if v is not None else None
+
+
+def _true(pin, name: str) -> bool:
+    v = pin.group.get(name)
+    return v is not None and v.as_str().lower() == "true"
+
+
+def _supplies(cell: Cell) -> dict[str, int]:
     supplies = {}
     for g in cell.group.groups("pg_pin"):
         kind = g.get("pg_type").as_str() if g.get("pg_type") is not None else None
@@ -211,8 +248,169 @@ def read_pins(cell: Cell) -> Pins:
             raise ConstraintCheckError(f"cell {cell.name}: pg_pin {g.name} has pg_type {kind!r}")
     if not supplies:
         raise ConstraintCheckError(f"cell {cell.name}: no pg_pin groups; the check cannot tell the supplies")
-    return Pins(clock, data, clear, outs[0].name, [clock] + data + ([clear] if clear else []), supplies,
-                state, text, tree)
+    return supplies
+
+
+def _known_inputs(cell: Cell, known: list[str], state: str) -> None:
+    inputs = [p.name for p in cell.pins() if _direction(p) == "input"]
+    if state in inputs:
+        raise ConstraintCheckError(f"cell {cell.name}: the state variable {state} is also an input pin")
+    if sorted(inputs) != sorted(known):
+        raise ConstraintCheckError(f"cell {cell.name}: input pins {', '.join(inputs) or 'none'}; the check knows "
+                                   f"only {', '.join(sorted(known))}")
+
+
+def read_latch_pins(cell: Cell) -> Pins:
+    """A latch of one data pin (data_in) and an active-low enable, which takes the clock's place."""
+    found = cell.group.groups("latch")
+    if len(found) != 1:
+        raise ConstraintCheckError(f"cell {cell.name}: the check needs one latch group, found {len(found)}")
+    g = found[0]
+    for name in ("data_in", "enable"):
+        if g.get(name) is None:
+            raise ConstraintCheckError(f"cell {cell.name}: latch has no {name}")
+    for name in ("preset", "clear"):
+        if g.get(name) is not None:
+            raise ConstraintCheckError(f"cell {cell.name}: latch has a {name}; the check has no bench for it")
+    if not g.args:
+        raise ConstraintCheckError(f"cell {cell.name}: latch names no state variable")
+    state = g.args[0].as_str()
+    raw = g.get("enable").as_str().replace(" ", "")
+    if not raw.startswith("!"):
+        raise ConstraintCheckError(f"cell {cell.name}: enable {raw!r} is not active low (!PIN); the check has no "
+                                   "bench for it")
+    enable = _bare_pin(raw[1:], "enable", cell.name)
+    text = g.get("data_in").as_str()
+    try:
+        tree = function.parse(text, ConstraintCheckError)
+    except ConstraintCheckError as e:
+        raise ConstraintCheckError(f"cell {cell.name}: data_in {e}") from None
+    if tree[0] != "pin" or tree[1] in (state, enable):
+        raise ConstraintCheckError(f"cell {cell.name}: data_in {text!r} is not one data pin; the check has no "
+                                   "bench for it")
+    d = tree[1]
+    outs = [p for p in cell.pins() if _direction(p) == "output" and p.group.get("function") is not None
+            and p.group.get("function").as_str() == state]
+    if len(outs) != 1:
+        raise ConstraintCheckError(f"cell {cell.name}: the check needs one output pin of function {state!r}, "
+                                   f"found {len(outs)}")
+    _known_inputs(cell, [enable, d], state)
+    return Pins(enable, [d], None, outs[0].name, [enable, d], _supplies(cell), state, text, tree, kind="latch")
+
+
+_LEVEL = {"L": 0, "H": 1}
+
+
+def statetable_next(text: str, inputs: list[str], state: str, where: str) -> Callable[[dict[str, int]], int]:
+    """The next state of a one-state statetable as a function of levels (inputs and state); rows of L, H and -
+    (N: no change as the next state); any other symbol, a row of the wrong width, a level that no row or
+    two disagreeing rows cover is ConstraintCheckError."""
+    rows = []
+    for raw in text.split(","):
+        parts = [p.split() for p in raw.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise ConstraintCheckError(f"{where}: statetable row {raw.strip()!r} is not {len(inputs)} inputs : "
+                                       "1 current state : 1 next state")
+        ins, now, nxt = parts[0], parts[1][0], parts[2][0]
+        if any(v not in ("L", "H", "-") for v in ins + [now]) or nxt not in ("L", "H", "N"):
+            raise ConstraintCheckError(f"{where}: statetable row {raw.strip()!r} holds a symbol the check does "
+                                       "not read (it reads L, H, - and a next state N)")
+        rows.append((ins, now, nxt))
+    table = {}
+    for bits in itertools.product((0, 1), repeat=len(inputs) + 1):
+        levels = dict(zip(inputs + [state], bits))
+        got = set()
+        for ins, now, nxt in rows:
+            if all(v == "-" or _LEVEL[v] == levels[p] for v, p in zip(ins + [now], inputs + [state])):
+                got.add(levels[state] if nxt == "N" else _LEVEL[nxt])
+        if len(got) != 1:
+            raise ConstraintCheckError(f"{where}: statetable {text!r} gives {state_name(levels)} "
+                                       f"{'no next state' if not got else 'two next states'}")
+        table[bits] = got.pop()
+    return lambda levels: table[tuple(levels[p] for p in inputs + [state])]
+
+
+def read_gate_pins(cell: Cell) -> Pins:
+    """An integrated clock gate latch_posedge: a statetable latch, transparent while the clock_gate_clock_pin is
+    low, taking the clock_gate_enable_pin; the clock_gate_out_pin's state_function the clock and the latch."""
+    where = f"cell {cell.name}"
+    kind = cell.group.get("clock_gating_integrated_cell")
+    if kind is None:
+        raise ConstraintCheckError(f"{where}: a statetable without clock_gating_integrated_cell; the check has no "
+                                   "bench for it")
+    if kind.as_str() != "latch_posedge":
+        raise ConstraintCheckError(f"{where}: clock_gating_integrated_cell {kind.as_str()!r}; the check has a "
+                                   "bench only for latch_posedge")
+    flagged = {}
+    for role in ("clock", "enable", "out", "test", "obs"):
+        flagged[role] = [p for p in cell.pins() if _true(p, f"clock_gate_{role}_pin")]
+    for role in ("test", "obs"):
+        if flagged[role]:
+            raise ConstraintCheckError(f"{where}: a clock_gate_{role}_pin ({flagged[role][0].name}); the check has "
+                                       "no bench for it")
+    for role, direction in (("clock", "input"), ("enable", "input"), ("out", "output")):
+        if len(flagged[role]) != 1 or _direction(flagged[role][0]) != direction:
+            raise ConstraintCheckError(f"{where}: the check needs one {direction} pin with clock_gate_{role}_pin "
+                                       f": true, found {', '.join(p.name for p in flagged[role]) or 'none'}")
+    clk, en, out = (flagged[r][0] for r in ("clock", "enable", "out"))
+    found = cell.group.groups("statetable")
+    if len(found) != 1:
+        raise ConstraintCheckError(f"{where}: the check needs one statetable group, found {len(found)}")
+    st = found[0]
+    names = [a.as_str().split() for a in st.args]
+    if len(names) != 2 or sorted(names[0]) != sorted([clk.name, en.name]) or len(names[1]) != 1:
+        raise ConstraintCheckError(f"{where}: statetable {[a.as_str() for a in st.args]} is not "
+                                   f"({clk.name!r} and {en.name!r} in some order, one internal node)")
+    state = names[1][0]
+    if st.get("table") is None:
+        raise ConstraintCheckError(f"{where}: statetable has no table")
+    text = st.get("table").as_str()
+    nxt = statetable_next(text, names[0], state, where)
+    for c, e, m in itertools.product((0, 1), repeat=3):
+        if nxt({clk.name: c, en.name: e, state: m}) != (m if c else e):
+            raise ConstraintCheckError(f"{where}: statetable {text!r} is not a latch transparent while {clk.name} "
+                                       f"is low taking {en.name} (latch_posedge); the check has no bench for it")
+    if not [p for p in cell.pins() if _direction(p) == "internal" and p.group.get("internal_node") is not None
+            and p.group.get("internal_node").as_str() == state]:
+        raise ConstraintCheckError(f"{where}: no internal pin of internal_node {state!r}")
+    sf = out.group.get("state_function")
+    if sf is None:
+        raise ConstraintCheckError(f"{where}: {out.name} has no state_function")
+    try:
+        tree = function.parse(sf.as_str(), ConstraintCheckError)
+    except ConstraintCheckError as e:
+        raise ConstraintCheckError(f"{where}: state_function {e}") from None
+    strange = sorted(function.names(tree) - {clk.name, state})
+    if strange or any(function.value(tree, {clk.name: c, state: m}) != c & m
+                      for c, m in itertools.product((0, 1), repeat=2)):
+        raise ConstraintCheckError(f"{where}: state_function {sf.as_str()!r} of {out.name} is not {clk.name} and "
+                                   f"{state}; the check has no bench for it")
+    _known_inputs(cell, [clk.name, en.name], state)
+    return Pins(clk.name, [en.name], None, out.name, [clk.name, en.name], _supplies(cell), state, en.name,
+                ("pin", en.name), kind="clock_gate")
+
+
+def storage_pins(cell: Cell) -> Pins:
+    """read_pins, read_latch_pins or read_gate_pins, by the cell's storage group."""
+    found = [k for k in ("ff", "latch", "statetable", "ff_bank", "latch_bank") if cell.group.groups(k)]
+    if found == ["latch"]:
+        return read_latch_pins(cell)
+    if found == ["statetable"]:
+        return read_gate_pins(cell)
+    if found != ["ff"]:
+        raise ConstraintCheckError(f"cell {cell.name}: storage {', '.join(found) or 'none'}; the check has "
+                                   "benches for one ff, one latch or one clock gate's statetable")
+    return read_pins(cell)
+
+
+def required_tables(pins: Pins) -> list[tuple[str, str, str, str]]:
+    """(pin, related_pin, timing_type, table) that a latch's or clock gate's library must hold; none for a
+    flip-flop, whose tables the check takes as written."""
+    if pins.kind == "ff":
+        return []
+    d, c = pins.data_pins[0], pins.clock
+    return [(d, c, tt, t) for tt in ("setup_rising", "hold_rising") for t in ("rise_constraint", "fall_constraint")] \
+        + [(c, c, "min_pulse_width", t) for t in ("rise_constraint", "fall_constraint")]
 
 
 def _variables(lib: Library, t: Table, where) -> list[str]:
@@ -223,10 +421,16 @@ def _variables(lib: Library, t: Table, where) -> list[str]:
     return [template.get(f"variable_{n}").as_str() for n in (1, 2, 3) if template.get(f"variable_{n}") is not None]
 
 
+# the timing_type of the clock's arc to the output whose cell_rise gives the load: the latch's opening edge
+# (GATE_N falling), the clock gate's CLK->GCLK
+LOAD_ARC = {"ff": "rising_edge", "latch": "falling_edge", "clock_gate": "combinational"}
+
+
 def load_cap(lib: Library, cell: Cell, pins: Pins, head: Header) -> float:
-    """The first total_output_net_capacitance of the CLK->Q rising_edge cell_rise table (F)."""
+    """The first total_output_net_capacitance of the clock->output cell_rise table of LOAD_ARC's timing_type (F)."""
+    arc = LOAD_ARC[pins.kind]
     for t in cell.pin(pins.out).timings():
-        if t.group.get("related_pin") is None or t.related_pin != pins.clock or t.timing_type != "rising_edge":
+        if t.group.get("related_pin") is None or t.related_pin != pins.clock or t.timing_type != arc:
             continue
         g = t.group.groups("cell_rise")
         if len(g) != 1:
@@ -237,7 +441,7 @@ def load_cap(lib: Library, cell: Cell, pins: Pins, head: Header) -> float:
             break
         index = table.index(names.index("total_output_net_capacitance") + 1)
         return index[0] * head.cap
-    raise ConstraintCheckError(f"cell {cell.name}: no {pins.clock}->{pins.out} rising_edge cell_rise table "
+    raise ConstraintCheckError(f"cell {cell.name}: no {pins.clock}->{pins.out} {arc} cell_rise table "
                                "indexed by total_output_net_capacitance, which gives the load")
 
 
@@ -361,7 +565,14 @@ def read_subckt(path: Path, cell: str) -> tuple[list[str], str]:
 class Stim:
     """A probe's waves: per pin, its starting level (0/1), set-up edges at absolute times and judged edges at
     offsets from tc, each (t50, level, full-swing time); what is measured: a capture of `captured`, else Q
-    keeping `kept` from tc + kept_from on; clock_tf: the full-swing time of the clock edge at tc."""
+    keeping `kept` from tc + kept_from on; clock_tf: the full-swing time of the clock edge at tc.
+
+    rule (RULES) names the figures and the verdict where the two above do not: held (a latch's hold: Q within
+    10% of vdd of kept's rail from tc + kept_from on), reopen (a latch's high pulse: Q keeps `kept` until the
+    reopening edge at ref, then captures), enable and disable (a clock gate's captured 1 and 0), pulse (a
+    clock gate's high pulse). ref: the offset of the 50% point a capture's delay is measured from, ref_tf the
+    full-swing time of that edge (None: clock_tf); high_until: the offset up to which an enabled GCLK stays
+    above 50% (the start of CLK's falling ramp)."""
     start: dict[str, int]
     setup: dict[str, list]
     judged: dict[str, list]
@@ -370,6 +581,24 @@ class Stim:
     kept_from: float = 0.0
     applied: bool = True
     kept: int = 0
+    rule: str = ""
+    ref: float = 0.0
+    ref_tf: float | None = None
+    high_until: float = 0.0
+
+    @property
+    def judged_by(self) -> str:
+        return self.rule or ("capture" if self.captured is not None else "kept")
+
+    @property
+    def relaxed(self) -> bool:
+        """The rule compares a delay with a relaxed probe's."""
+        return self.judged_by in ("capture", "reopen", "enable", "pulse")
+
+
+# rule -> the figures a probe echoes
+RULES = {"capture": ["qa", "qx", "qe"], "kept": ["qx", "qe"], "held": ["qx"], "reopen": ["qk", "qa", "qx", "qe"],
+         "enable": ["qa", "qx", "qe"], "disable": ["qp"], "pulse": ["qr", "qe"]}
 
 
 @dataclass
@@ -435,6 +664,8 @@ def capture(pins: Pins, state: dict[str, int], pin: str, at_edge: int) -> Captur
 
 def side_states(spot: Spot, pins: Pins) -> list[dict[str, int]]:
     """The side states of a table; a table without one is ConstraintCheckError."""
+    if pins.kind != "ff":
+        return storage_side_states(spot, pins)
     tt = spot.timing_type
     on = {pins.clear: 1} if pins.clear else {}
     if tt in ("recovery_rising", "removal_rising"):
@@ -462,6 +693,10 @@ def state_name(state: dict[str, int]) -> str:
 
 def bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
     """The stimulus of one probe at offset or width x (s); a bench the check lacks is ConstraintCheckError."""
+    if pins.kind == "latch":
+        return latch_bench(spot, pins, state, x)
+    if pins.kind == "clock_gate":
+        return gate_bench(spot, pins, state, x)
     tt, kind, tfr, tfc = spot.timing_type, spot.table, spot.tf_related, spot.tf_constrained
     clk, rb = pins.clock, pins.clear
     pre = [(T0, 1, TFAST), (T0 + PRE_WIDTH, 0, TFAST)]
@@ -506,6 +741,77 @@ def bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
         return Stim({clk: 0, rb: 1}, {clk: edges}, {rb: [(0.0, 0, tfr), (x, 1, tfr)]}, None, tfr,
                     kept_from=x + tfr / 2, applied=x > tfr)
     raise ConstraintCheckError(f"no bench for {tt} {kind} of pin {spot.pin} related to {spot.related_pin}")
+
+
+def storage_side_states(spot: Spot, pins: Pins) -> list[dict[str, int]]:
+    """The side states of a latch's or clock gate's table: none for setup and hold of the data pin, both stored
+    values for a pulse of the clock, but the clock gate's high pulse, which holds the enable pin high."""
+    tt, c, d = spot.timing_type, pins.clock, pins.data
+    if tt in ("setup_rising", "hold_rising") and spot.pin == d and spot.related_pin == c:
+        return [{}]
+    if tt == "min_pulse_width" and spot.pin == c and spot.related_pin == c:
+        if pins.kind == "clock_gate" and spot.table == "rise_constraint":
+            return [{d: 1}]
+        return [{pins.state: 0}, {pins.state: 1}]
+    raise ConstraintCheckError(f"no bench for {tt} {spot.table} of pin {spot.pin} related to {spot.related_pin} "
+                               f"of a {pins.kind.replace('_', ' ')}")
+
+
+def latch_bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
+    """dlxtn_1's probes at offset or width x (s); the latch transparent while the enable (pins.clock) is low.
+
+    setup: transparent, D at the old level; D reaches its new level's 50% x before the closing edge at tc, and
+    the D-to-Q delay is judged from D's 50%. hold: D leaves the old level x after the closing edge; Q holds it.
+    low pulse: opaque storing IQ, D opposite; the enable falls at tc and rises x later. high pulse:
+    transparent with D at IQ; the enable rises at tc and falls x later, D moving at the pulse's middle."""
+    tt, kind, tfr, tfc = spot.timing_type, spot.table, spot.tf_related, spot.tf_constrained
+    g, d = pins.clock, pins.data
+    storage_side_states(spot, pins)
+    v = 1 if kind == "rise_constraint" else 0
+    if tt == "setup_rising":
+        return Stim({g: 0, d: 1 - v}, {}, {g: [(0.0, 1, tfr)], d: [(-x, v, tfc)]}, v, tfr, ref=-x, ref_tf=tfc)
+    if tt == "hold_rising":
+        return Stim({g: 0, d: 1 - v}, {}, {g: [(0.0, 1, tfr)], d: [(x, v, tfc)]}, None, tfr, kept_from=-tfr / 2,
+                    kept=1 - v, rule="held")
+    s = state[pins.state]
+    if v == 0:
+        return Stim({g: 0, d: s}, {g: [(T0, 1, TFAST)], d: [(T0 + STORE_LEAD, 1 - s, TFAST)]},
+                    {g: [(0.0, 0, tfr), (x, 1, tfr)]}, 1 - s, tfr, applied=x > tfr)
+    return Stim({g: 0, d: s}, {}, {g: [(0.0, 1, tfr), (x, 0, tfr)], d: [(x / 2, 1 - s, TFAST)]}, 1 - s, tfr,
+                kept_from=-tfr / 2, applied=x > tfr, kept=s, rule="reopen", ref=x)
+
+
+def gate_bench(spot: Spot, pins: Pins, state: dict[str, int], x: float) -> Stim:
+    """dlclkp_2's probes at offset or width x (s); the latch transparent while CLK is low, GCLK = CLK and it.
+
+    setup and hold: CLK low, GATE at its old level; GATE reaches its new level x before (setup) or leaves the
+    old level x after (hold) CLK's rising edge at tc. low pulse: CLK high storing M0, GATE moved opposite, CLK
+    falls x before tc and rises at tc. What the edge at tc captures picks the rule: 1 enables (CLK falls again
+    CG_HIGH after its rising ramp), 0 disables (CLK stays high). high pulse: GATE high, CLK rises at tc and
+    falls x later."""
+    tt, kind, tfr, tfc = spot.timing_type, spot.table, spot.tf_related, spot.tf_constrained
+    c, e = pins.clock, pins.data
+    storage_side_states(spot, pins)
+    v = 1 if kind == "rise_constraint" else 0
+    high = CG_HIGH + tfr
+
+    def edge(captured: int) -> dict:
+        if captured:
+            return dict(rule="enable", high_until=high - tfr / 2)
+        return dict(rule="disable")
+
+    def clock(captured: int) -> list:
+        return [(0.0, 1, tfr)] + ([(high, 0, tfr)] if captured else [])
+
+    if tt == "setup_rising":
+        return Stim({c: 0, e: 1 - v}, {}, {c: clock(v), e: [(-x, v, tfc)]}, v, tfr, **edge(v))
+    if tt == "hold_rising":
+        return Stim({c: 0, e: 1 - v}, {}, {c: clock(1 - v), e: [(x, v, tfc)]}, 1 - v, tfr, **edge(1 - v))
+    if v == 0:
+        s = state[pins.state]
+        return Stim({c: 0, e: s}, {c: [(T0, 1, TFAST)], e: [(T0 + STORE_LEAD, 1 - s, TFAST)]},
+                    {c: [(-x, 0, tfr)] + clock(1 - s)}, 1 - s, tfr, applied=x > tfr, **edge(1 - s))
+    return Stim({c: 0, e: 1}, {}, {c: [(0.0, 1, tfr), (x, 0, tfr)]}, 1, tfr, applied=x > tfr, rule="pulse")
 
 
 @dataclass
@@ -573,37 +879,73 @@ def _g(x: float) -> str:
     return repr(float(x))
 
 
+def judged_text(stim: Stim) -> str:
+    rule = stim.judged_by
+    if rule == "kept":
+        return f"Q keeps {stim.kept}"
+    if rule == "held":
+        return f"Q holds {stim.kept} within {RAIL:.0%} of vdd"
+    if rule == "reopen":
+        return f"Q keeps {stim.kept} through the pulse, then captures {stim.captured}"
+    if rule == "enable":
+        return "captures 1 (enabling)"
+    if rule == "disable":
+        return "captures 0 (disabling)"
+    if rule == "pulse":
+        return "the pulse reaches the output"
+    return f"captures {stim.captured}"
+
+
 def probe_lines(p: Probe, out: str, vdd: float, about: str) -> list[str]:
-    pl = p.placed
-    held = f"captures {p.stim.captured}" if p.stim.captured is not None else f"Q keeps {p.stim.kept}"
-    lines = [f"* {p.name}: {about}, x = {p.x:.6g} s, side state {state_name(p.state)}, {held}, "
+    pl, s = p.placed, p.stim
+    lines = [f"* {p.name}: {about}, x = {p.x:.6g} s, side state {state_name(p.state)}, {judged_text(s)}, "
              f"tc = {pl.tc:.6g} s"]
     for pin, points in pl.waves.items():
         lines.append(f"alter @v_{net(pin)}[pwl] = [ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]")
     lines.append(f"tran {TSTEP_TEXT} {_g(pl.tstop)} 0 {TSTEP_TEXT}")
     half = HALF * vdd
     q = f"v({out})"
+    tref, tz = pl.tc + s.ref, _g(pl.tz)
+    start = _g(pl.tc - s.clock_tf / 2)          # the judged clock edge's ramp starts
+    tq = f"let tq = {_g(tref)} + {DEGRADE!r} * {p.relaxed}"
+    rule = s.judged_by
     if p.half == "relaxed":
-        edge = "rise" if p.stim.captured else "fall"
-        lines += [f"meas tran tqr when {q}={_g(half)} {edge}=1 td={_g(pl.tc - p.stim.clock_tf / 2)}",
-                  f"let {p.relaxed} = tqr - {_g(pl.tc)}",
-                  f"meas tran qe find {q} at={_g(pl.tz)}"]
+        edge = "rise" if s.captured else "fall"
+        tf = s.clock_tf if s.ref_tf is None else s.ref_tf
+        lines += [f"meas tran tqr when {q}={_g(half)} {edge}=1 td={_g(tref - tf / 2)}",
+                  f"let {p.relaxed} = tqr - {_g(tref)}",
+                  f"meas tran qe find {q} at={tz}"]
         p.names = ["drel", "qe"]
-        echo = {"drel": f"$&{p.relaxed}", "qe": "$&qe"}
-    elif p.stim.captured is not None:
-        worst = "min" if p.stim.captured else "max"
-        lines += [f"let tq = {_g(pl.tc)} + {DEGRADE!r} * {p.relaxed}",
+    elif rule in ("capture", "reopen"):
+        worst = "min" if s.captured else "max"
+        if rule == "reopen":
+            lines.append(f"meas tran qk {'min' if s.kept else 'max'} {q} from={_g(pl.tc + s.kept_from)} "
+                         f"to={_g(tref)}")
+        lines += [tq,
                   f"meas tran qa find {q} at=$&tq",
-                  f"meas tran qx {worst} {q} from=$&tq to={_g(pl.tz)}",
-                  f"meas tran qe find {q} at={_g(pl.tz)}"]
-        p.names = ["qa", "qx", "qe"]
-        echo = {n: f"$&{n}" for n in p.names}
+                  f"meas tran qx {worst} {q} from=$&tq to={tz}",
+                  f"meas tran qe find {q} at={tz}"]
+    elif rule in ("kept", "held"):
+        worst = "min" if s.kept else "max"
+        lines.append(f"meas tran qx {worst} {q} from={_g(pl.tc + s.kept_from)} to={tz}")
+        if rule == "kept":
+            lines.append(f"meas tran qe find {q} at={tz}")
+    elif rule == "enable":
+        lines += [tq,
+                  f"meas tran qa find {q} at=$&tq",
+                  f"meas tran qx min {q} from=$&tq to={_g(pl.tc + s.high_until)}",
+                  f"meas tran qe find {q} at={tz}"]
+    elif rule == "disable":
+        lines.append(f"meas tran qp max {q} from={start} to={tz}")
+    elif rule == "pulse":
+        lines += [tq,
+                  f"meas tran qr max {q} from={start} to=$&tq",
+                  f"meas tran qe find {q} at={tz}"]
     else:
-        worst = "min" if p.stim.kept else "max"
-        lines += [f"meas tran qx {worst} {q} from={_g(pl.tc + p.stim.kept_from)} to={_g(pl.tz)}",
-                  f"meas tran qe find {q} at={_g(pl.tz)}"]
-        p.names = ["qx", "qe"]
-        echo = {n: f"$&{n}" for n in p.names}
+        raise ConstraintCheckError(f"{p.name}: no figures for the rule {rule!r}")
+    if p.half != "relaxed":
+        p.names = list(RULES[rule])
+    echo = {n: f"$&{p.relaxed}" if n == "drel" else f"$&{n}" for n in p.names}
     lines += [f'echo "CHK {p.name} {n} = {e}"' for n, e in echo.items()]
     return lines + ["destroy all"]
 
@@ -636,29 +978,96 @@ def kept_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
     return fig["qx"] < half and fig["qe"] < RAIL * vdd
 
 
+def held_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
+    """Q within 10% of vdd of the `value` rail from the reference time to the end (qx its worst there)."""
+    return fig["qx"] > (1 - RAIL) * vdd if value else fig["qx"] < RAIL * vdd
+
+
+def reopened_ok(fig: dict[str, float], stored: int, vdd: float) -> bool:
+    """Q on the `stored` side of 50% until the reopening edge (qk its worst there), then captured_ok of the
+    other value from that edge."""
+    kept = fig["qk"] > HALF * vdd if stored else fig["qk"] < HALF * vdd
+    return kept and captured_ok(fig, 1 - stored, vdd)
+
+
+def enabled_ok(fig: dict[str, float], vdd: float) -> bool:
+    """GCLK past 50% at CLK + DEGRADE x relaxed CLK-to-GCLK and from then until CLK's falling ramp starts,
+    within 10% of VGND at the end."""
+    half = HALF * vdd
+    return fig["qa"] > half and fig["qx"] > half and fig["qe"] < RAIL * vdd
+
+
+def disabled_ok(fig: dict[str, float], vdd: float) -> bool:
+    """GCLK's peak from the start of CLK's rising ramp to the end below 10% of vdd: a runt pulse fails."""
+    return fig["qp"] < RAIL * vdd
+
+
+def pulsed_ok(fig: dict[str, float], vdd: float) -> bool:
+    """GCLK past 50% by CLK + DEGRADE x relaxed CLK-to-GCLK (qr its peak until then), within 10% of VGND at
+    the end."""
+    return fig["qr"] > HALF * vdd and fig["qe"] < RAIL * vdd
+
+
 def relaxed_ok(fig: dict[str, float], value: int, vdd: float) -> bool:
     rail = fig["qe"] > (1 - RAIL) * vdd if value else fig["qe"] < RAIL * vdd
     return rail and fig["drel"] > 0
 
 
+def relaxed_passes(p: Probe, fig: dict[str, float], vdd: float) -> bool:
+    """A relaxed probe is a capture (a clock gate's: a GCLK pulse that ends low) with a positive delay."""
+    if p.stim.judged_by in ("enable", "pulse"):
+        return relaxed_ok(fig, 0, vdd)
+    return relaxed_ok(fig, p.stim.captured, vdd)
+
+
 def probe_passes(p: Probe, fig: dict[str, float], vdd: float) -> bool:
-    if p.stim.captured is None:
-        return kept_ok(fig, p.stim.kept, vdd)
-    return captured_ok(fig, p.stim.captured, vdd)
+    rule, s = p.stim.judged_by, p.stim
+    if rule == "capture":
+        return captured_ok(fig, s.captured, vdd)
+    if rule == "kept":
+        return kept_ok(fig, s.kept, vdd)
+    if rule == "held":
+        return held_ok(fig, s.kept, vdd)
+    if rule == "reopen":
+        return reopened_ok(fig, s.kept, vdd)
+    if rule == "enable":
+        return enabled_ok(fig, vdd)
+    if rule == "disable":
+        return disabled_ok(fig, vdd)
+    if rule == "pulse":
+        return pulsed_ok(fig, vdd)
+    raise ConstraintCheckError(f"{p.name}: no verdict for the rule {rule!r}")
 
 
-def failure(p: Probe) -> str:
-    return f"no capture of {p.stim.captured}" if p.stim.captured is not None else f"Q did not keep {p.stim.kept}"
+def failure(p: Probe, fig: dict[str, float]) -> str:
+    rule, s = p.stim.judged_by, p.stim
+    if rule == "kept":
+        return f"Q did not keep {s.kept}"
+    if rule == "held":
+        return f"Q left {s.kept}'s rail by more than {RAIL:.0%} of vdd: {fig['qx']:.3g} V at worst"
+    if rule == "reopen":
+        return (f"Q did not keep {s.kept} through the pulse ({fig['qk']:.3g} V at worst) and then capture "
+                f"{s.captured}")
+    if rule == "enable":
+        return (f"no clean GCLK pulse: {fig['qa']:.3g} V at 1.1 x relaxed, {fig['qx']:.3g} V at worst until CLK "
+                f"falls, {fig['qe']:.3g} V at the end")
+    if rule == "disable":
+        return f"GCLK not held low: peak {fig['qp']:.3g} V"
+    if rule == "pulse":
+        return f"the pulse did not reach GCLK: peak {fig['qr']:.3g} V by 1.1 x relaxed, {fig['qe']:.3g} V at the end"
+    return f"no capture of {s.captured}"
 
 
 def verdict(spot: Spot, probes: list[Probe], got: dict, vdd: float) -> dict:
     """The row of one table from its probes' figures."""
     row = _row(spot)
     for p in probes:
-        if p.half == "relaxed" and not relaxed_ok(got[p.name], p.stim.captured, vdd):
+        if p.half == "relaxed" and not relaxed_passes(p, got[p.name], vdd):
+            fig = got[p.name]
             return row | dict(verdict="fail", plus="not judged", minus="not judged",
                               reason=f"the relaxed probe (x = {p.x * 1e12:.1f} ps) is no capture in "
-                                     f"{state_name(p.state)}: Q ends at {got[p.name]['qe']:.3g} V")
+                                     f"{state_name(p.state)}: the output ends at {fig['qe']:.3g} V, delay "
+                                     f"{fig['drel'] * 1e12:.1f} ps")
     halves, why = {}, {}
     for half in ("plus", "minus"):
         ps = [p for p in probes if p.half == half]
@@ -669,9 +1078,9 @@ def verdict(spot: Spot, probes: list[Probe], got: dict, vdd: float) -> dict:
         names = [state_name(p.state) for p in bad]
         fails = "fails" + ("" if names == ["none"] else " in " + " ".join(names))
         if names == ["none"]:
-            why[half] = f"fails ({failure(bad[0])})"
+            why[half] = f"fails ({failure(bad[0], got[bad[0].name])})"
         elif bad:
-            why[half] = "fails in " + ", ".join(f"{n} ({failure(p)})" for n, p in zip(names, bad))
+            why[half] = "fails in " + ", ".join(f"{n} ({failure(p, got[p.name])})" for n, p in zip(names, bad))
         if half == "plus":
             halves[half] = (not bad, fails if bad else "passes")
         else:
@@ -713,6 +1122,7 @@ class CellRun:
     vdd: float
     log: Path | None = None
     unbenched: dict[int, str] = field(default_factory=dict)   # spot -> why it has no bench
+    missing: list[tuple[str, str, str, str]] = field(default_factory=list)   # required_tables not in the library
 
 
 def matched_subckt(netlist: Path, cell: str, pins: Pins) -> tuple[list[str], str]:
@@ -731,10 +1141,12 @@ def matched_subckt(netlist: Path, cell: str, pins: Pins) -> tuple[list[str], str
 
 def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kind: str, models: Path,
               folder: Path, lib_name: str) -> CellRun:
-    pins = read_pins(cell)
+    pins = storage_pins(cell)
     ports, subckt = matched_subckt(netlist, cell.name, pins)
     cload = load_cap(lib, cell, pins, head)
     found = spots(lib, cell, head)
+    have = {(s.pin, s.related_pin, s.timing_type, s.table) for s in found}
+    missing = [t for t in required_tables(pins) if t not in have]
     probes: list[Probe] = []
     relaxed_lines = []
     unbenched = {}
@@ -753,7 +1165,7 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
             suffix = "" if len(states) == 1 else "." + state_name(state)
             rel = None
             stims = {"plus": bench(spot, pins, state, x_plus), "minus": bench(spot, pins, state, x_minus)}
-            if stims["plus"].captured is not None and (stims["plus"].applied or stims["minus"].applied):
+            if stims["plus"].relaxed and (stims["plus"].applied or stims["minus"].applied):
                 rel = f"drel_{len(relaxed_lines)}"
                 relaxed_lines.append(f"let {rel} = 0")
                 stim = bench(spot, pins, state, x_rel)
@@ -775,18 +1187,57 @@ def plan_cell(lib: Library, cell: Cell, head: Header, netlist: Path, netlist_kin
         body += probe_lines(p, out, head.vdd, about)
     level = {1: head.vdd, 0: 0.0}
     fields = dict(
-        cell=cell.name, corner=head.corner, library=lib_name, next_state=pins.next_state, state=pins.state,
+        cell=cell.name, corner=head.corner, library=lib_name,
         netlist=f"{netlist_kind}, {netlist}", models=models, section=head.section, temp=repr(head.temp),
         subckt=subckt,
         supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
         supplies="\n".join(f"v_pg_{net(p)} {net(p)} 0 {level[v]!r}" for p, v in pins.supplies.items()),
         sources="\n".join(f"v_{net(p)} {net(p)} 0 pwl(0 0 {HOLD_END!r} 0)" for p in pins.inputs),
-        out_pin=pins.out, out=out, clock=pins.clock, cload=repr(cload), degrade=repr(DEGRADE),
+        out_pin=pins.out, out=out, cload=repr(cload),
         ports=" ".join(net(p) for p in ports), relaxed="\n".join(relaxed_lines) or "* none",
         probes="\n".join(body) or "* none")
+    if pins.kind == "ff":
+        template = "constraint"
+        fields |= dict(next_state=pins.next_state, state=pins.state, clock=pins.clock, degrade=repr(DEGRADE))
+    else:
+        template = "constraint_latch"
+        fields |= storage_fields(pins)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(chk.render("constraint", fields))
-    return CellRun(cell.name, found, probes, folder, head.vdd, unbenched=unbenched)
+    (folder / "deck.sp").write_text(chk.render(template, fields))
+    return CellRun(cell.name, found, probes, folder, head.vdd, unbenched=unbenched, missing=missing)
+
+
+def storage_fields(pins: Pins) -> dict[str, str]:
+    """The header lines of a latch's or clock gate's deck (templates/constraint_latch.sp)."""
+    c, d, q = pins.clock, pins.data, pins.out
+    if pins.kind == "latch":
+        return dict(
+            storage=f"latch ({pins.state}) data_in {d}, enable !{c}: transparent while {c} is low",
+            sides=f"none for setup and hold; the stored {pins.state} of a pulse of {c}",
+            load_arc=f"{c}->{q} {LOAD_ARC['latch']}",
+            rules="\n".join([
+                f"* setup_rising: the D-to-Q delay ({d} at 50% to {q} at 50%) of a relaxed probe ({d} moving long",
+                f"* before {c} rises) is the one a capture is held to (x {DEGRADE!r}); hold_rising: {q} within",
+                f"* {RAIL:.0%} of vdd of its rail from the start of {c}'s rising ramp; min_pulse_width: {c}-to-{q}",
+                f"* ({c} falling 50% to {q} 50%) held to a wide pulse's; the high pulse keeps {q} on its side of",
+                f"* 50% until {c} falls again, {d} moving at the pulse's middle, then {q} takes {d} with {c}-to-{q}",
+                "* from that edge held to a wide pulse's",
+                "* figures: drel (s) and qe (V) of a relaxed probe; qa at the reference edge + 1.1 drel, qx the",
+                "* worst from then to the end, qe at the end (V) of a capture; qk the worst before the reopening",
+                "* edge of a high pulse; qx the worst from the closing ramp's start of a hold"]))
+    return dict(
+        storage=f"statetable latch {pins.state} of {d}, transparent while {c} is low; {q} = {c} and {pins.state}",
+        sides=f"none for setup and hold; the stored {pins.state} of a low pulse of {c}; {d} high for a high pulse",
+        load_arc=f"{c}->{q} {LOAD_ARC['clock_gate']}",
+        rules="\n".join([
+            f"* by the value {c}'s judged rising edge captures: 1 enables ({q} rises within {DEGRADE!r} x the",
+            f"* relaxed {c}-to-{q}, stays above 50% until {c}'s falling ramp starts, {CG_HIGH * 1e9:g} ns after its",
+            f"* rising ramp ends, and ends within {RAIL:.0%} of VGND); 0 disables ({c} stays high, {q}'s peak",
+            f"* below {RAIL:.0%} of vdd from the start of {c}'s rising ramp); the high pulse, {d} high, must take",
+            f"* {q} past 50% by {DEGRADE!r} x the relaxed {c}-to-{q} and leave it within {RAIL:.0%} of VGND",
+            "* figures: drel (s) and qe (V) of a relaxed probe; qa at the edge + 1.1 drel, qx the lowest from",
+            f"* then until {c} falls, qe at the end (V) of an enabling probe; qp the peak of a disabling one; qr",
+            "* the peak until the edge + 1.1 drel of a high pulse"]))
 
 
 def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
@@ -808,6 +1259,11 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
         else:
             row = verdict(spot, probes, got, run.vdd)
         rows.append(row | dict(cell=run.cell))
+    for pin, related, tt, kind in run.missing:
+        rows.append(dict(cell=run.cell, pin=pin, timing_type=tt, table=kind, point=(), value=math.nan,
+                         res=math.nan, plus_pass=None, minus_fail=None, verdict="fail", plus="not run",
+                         minus="not run", reason=f"missing: the library has no {tt} {kind} of pin {pin} "
+                                                 f"related to {related}"))
     return rows
 
 
@@ -824,7 +1280,7 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
         found = {c.name: spots(lib, c, head) for c in cells}
     except LibertyError as e:
         raise ConstraintCheckError(f"{lib_path}: {e}") from None
-    cells = [c for c in cells if found[c.name]]
+    cells = [c for c in cells if found[c.name] or c.group.groups("latch") or c.group.groups("statetable")]
     if not cells:
         raise ConstraintCheckError(f"{lib_path} holds no rise_constraint or fall_constraint table: nothing to check")
     kind, path_of = comment_netlist(lib, lib_path, root)
@@ -847,7 +1303,7 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
 # report
 
 def _ps(x: float) -> str:
-    return f"{x * 1e12:.2f}"
+    return f"{x * 1e12:.2f}" if math.isfinite(x) else "none"
 
 
 def markdown(lib_path, out_dir, rows: list[dict]) -> str:

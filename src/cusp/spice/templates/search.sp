@@ -73,9 +73,9 @@ while i < length(${tag}_x1) - 1
     let bracket = 0
     let steps = 0
     let widen = 0
-* phase 0: the relaxed probe at the full range's high end plus a margin (delay drel, once a row); 1: low end; 2: high end; 3: bisection; 4: done
+* phase 0: the relaxed probe at the full range's high end plus a margin (delay drel, ${relaxed_when_text}); 1: low end; 2: high end; 3: bisection; 4: done
     let phase = 1
-    if j eq 0
+    if ${relaxed_when}
       let phase = ${phase0}
     end
     while phase < 4

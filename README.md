@@ -15,15 +15,19 @@ errors of lark's contextual lexer) and builds the tree in the parser's reduction
 in 1.40 to 1.45 CPU-s against liberty-parser's 5.20 to 5.62 (ratio 0.25 to 0.28; `tests/bench_read.py`,
 three runs, 2026-12-23). Built too: the round trip of the 18 shipped sky130_fd_sc_hd corners and OpenSTA
 arrivals with three of them and their copies; `cusp extract` and `cusp char` with `cusp select` for
-the four flip-flops dfxtp_4, dfrtp_1, sdfxtp_2 and edfxtp_1 at tt_025C_1v80: CLK->Q (rising_edge) and
-RESET_B->Q (clear) delay and transition tables, setup_rising and hold_rising of every data pin (D, SCD,
-SCE, DE), recovery, removal and min_pulse_width tables, each in every side state its cell file allows,
+the four flip-flops dfxtp_4, dfrtp_1, sdfxtp_2 and edfxtp_1, the latch dlxtn_1 and the clock gate
+dlclkp_2 at tt_025C_1v80: CLK->Q (rising_edge), RESET_B->Q (clear), D->Q (combinational) and GATE_N->Q
+(falling_edge) of dlxtn_1, and CLK->GCLK (combinational) of dlclkp_2 delay and transition tables,
+setup_rising and hold_rising of every data pin (D, SCD, SCE, DE; dlxtn_1's D to GATE_N's closing edge;
+dlclkp_2's GATE), recovery, removal and min_pulse_width tables (GATE_N and dlclkp_2's CLK high and low),
+each in every side state its cell file allows, with the latch's and the clock gate's own pass rules,
 pin capacitance, area, pg_pins, the ff group with its next_state, nextstate_type and sdfxtp_2's
-test_cell, on the plain and the extracted netlist; noise_immunity_low and _high of CLK, D and RESET_B of
+test_cell, dlxtn_1's latch group, dlclkp_2's clock_gating_integrated_cell with its statetable, internal
+pin M0, GCLK's state_function and the clock_gate_* pin attributes, on the plain and the extracted netlist;
+OpenSTA's clock-gating check at dlclkp_2's GATE on a small design, compared with the written tables; noise_immunity_low and _high of CLK, D and RESET_B of
 dfxtp_4 and dfrtp_1 on a width grid refined where the limit bends, with the own playback check of every
-width interval in CI; three planted faults (two noise, one merge). Not built yet: the latch and the clock
-gate, the noise tables of sdfxtp_2 and edfxtp_1, propagated noise and everything else in
-`signoff/pending`.
+width interval in CI; three planted faults (two noise, one merge). Not built yet: the noise tables of
+sdfxtp_2, edfxtp_1, dlxtn_1 and dlclkp_2, propagated noise and everything else in `signoff/pending`.
 
 ## Liberty commands
 
@@ -82,6 +86,18 @@ in every printed digit (1 fs); the endpoints are counted from the netlist (12), 
 It fails on a missing sta or file, a non-zero exit, an unparsed line, an endpoint missing or extra on
 either side, a warning or error line that only one file gives, or any differing figure.
 
+`make ci-clock-gating` (part of `make test`): `python -m cusp.check.clock_gating LIB [--report FILE.md]` times
+tests/cases/sta/clock_gate.v (a dfxtp_4 registers the enable into dlclkp_2's GATE; GCLK clocks a second
+dfxtp_4; constraints in tests/cases/sta/clock_gate.sdc) with OpenSTA and lib/extracted
+(tests/sta/clock_gate.tcl, which also runs by hand: `LIBERTY=FILE sta -no_init -no_splash -exit
+tests/sta/clock_gate.tcl`). sta names u_cg/GATE a clock gating-check end-point and times it from the cell's
+setup_rising and hold_rising tables; the check reads the setup and the hold report and passes only when
+sta's library setup and hold times equal the written GATE tables looked up with cusp.liberty.interp at the
+clock and data slews sta prints (rise_constraint for a rising data edge, fall_constraint for a falling
+one), within 1 fs or what sta's printed digits leave open. It fails on a missing sta or file, a warning or
+error line, an unparsed line, a missing section, a library without dlclkp_2 or its GATE tables, and an
+unconstrained path.
+
 `make merged` cuts lib/extracted into one file a cell with `cusp subset` and puts it back together with
 `cusp merge` (build/merged/); `make ci-merged` (part of `make test`) compares the result with
 lib/extracted on exact decimals and runs `signoff run signoff/merged.toml`, whose `[[fault]]`
@@ -119,7 +135,7 @@ fails instead of running one. OUT gets a fragment a cell (OUT/cells), the librar
 points, sessions' max RSS).
 
 CI's sample (tests/cases/ci_sample.txt) names whole tables, `CELL:TABLE NETLIST...` a line (TABLE one of
-clk2q, clear, pincap, setup_PIN, hold_PIN, recovery_PIN, removal_PIN, min_pulse_width_PIN,
+clk2q, clear, d2q, gate2q, clk2gclk, pincap, setup_PIN, hold_PIN, recovery_PIN, removal_PIN, min_pulse_width_PIN,
 noise:PIN:SENSE). With `--decks-of lib/NETLIST`, `cusp char` builds each cell's deck as
 lib/NETLIST/cells.txt gives it, keeps the named tables with every side state and sense and the step checks
 they read their time step from, and after the session compares every row with lib/NETLIST/results (whose
@@ -135,7 +151,10 @@ D with DE=1; with DE=0 next_state is IQ and the clock edge changes no output, wh
 setup or hold state must let the switching pin change the captured value (sdfxtp_2 SCE: D=0/SCD=1 and
 D=1/SCD=0; edfxtp_1 DE: D opposite the stored value IQ, both stored values, the value stored first by a
 clock pulse under input levels that store it whatever IQ holds); a CLK min_pulse_width pulse captures the
-value opposite the stored one, both stored values (every cell).
+value opposite the stored one, both stored values (every flip-flop). The latch and the clock gate have one
+data pin and no side state but their stored value: D->Q is taken transparent (GATE_N=0), GATE_N->Q passes
+D opposite the stored value on the opening edge, CLK->GCLK is taken with GATE latched high, and their
+min_pulse_width pulses run with stored 0 and 1 (dlclkp_2's high pulse with GATE latched high).
 
 Constraints (setup_rising and hold_rising of every data pin, recovery_rising and removal_rising of RESET_B,
 min_pulse_width of CLK high and low and of RESET_B low) are the smallest passing offset, found by
@@ -149,7 +168,20 @@ value), setup and hold pass when Q keeps that value (on its side of 50% from the
 of its rail at the end); removal passes when the
 clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and
 min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within
-10% of VGND at the end). Each point's bracket starts at the last value found, moved by the shipped
+10% of VGND at the end). The latch (dlxtn_1): setup_rising of D to GATE_N passes when Q takes D's new
+value with its D-to-Q delay (D at 50% to Q at 50%) within 10% of the transparent D-to-Q delay, taken at
+every point since it follows D's slew (with D early, Q moves before GATE_N rises, and a GATE_N-to-Q delay
+would be negative: tests/test_latch_benches.py runs that case); hold_rising passes when Q keeps the
+captured value within 10% of vdd of its rail from the start of GATE_N's closing edge on; the low
+(transparent) pulse of GATE_N must pass D to Q within 10% of the relaxed GATE_N-to-Q; the high (opaque)
+pulse must keep the stored value while D moves at the pulse's middle and then pass D within 10% of the
+relaxed GATE_N-to-Q from the reopening edge (a pulse as narrow as its own ramps passes on the shipped
+grid's fastest slews: the report counts it slew-limited). The clock gate (dlclkp_2): GATE's setup_rising
+and hold_rising and CLK's low pulse are judged by the value the judged CLK edge captures: enabling, GCLK
+rises within 10% of its relaxed CLK-to-GCLK, stays above 50% until CLK falls and ends low; disabling, CLK
+stays high to the end and GCLK's peak must stay below 10% of vdd, so a runt pulse (GATE falling just
+before CLK: the latch settles at 0, GCLK rises part-way) fails; CLK's high pulse, GATE latched high, must
+reach GCLK within 10% of the relaxed CLK-to-GCLK. Each point's bracket starts at the last value found, moved by the shipped
 table's step between the two points (a placement only: the value is always the project's own
 bisection), plus and minus 4 resolution steps, and widens by doubling toward the full range while an
 end does not hold the limit. A full range whose high end fails is an error; one whose low end passes
@@ -209,7 +241,8 @@ char` never writes signoff/pending.
 `cusp select` keeps a cell in the written library OUT/cusp_tt_025C_1v80.lib only when two kit medians
 (|ngspice / shipped - 1| against the shipped tt tables) meet the bound, 25% on the plain netlist and
 10% on the extracted one: the pooled one of delays and slews, read from signoff's reference CSV, and
-the one of CLK->Q cell_rise and cell_fall alone, from the run's own tables at the shipped grid points.
+the one of the clock arc's cell_rise and cell_fall alone (CLK->Q, GATE_N->Q, CLK->GCLK), from the run's
+own tables at the shipped grid points.
 A left-out cell stays in OUT/cells and is listed in signoff/pending with both figures. Every written
 library names its netlist in its `comment`.
 
