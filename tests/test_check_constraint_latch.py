@@ -83,14 +83,15 @@ def test_dlclkp_2_as_written(tmp_path):
     assert "save gclk\n" in deck and "GCLK = CLK and M0" in deck
 
 
-def test_latch_without_tables_is_no_silent_skip(tmp_path):
+def test_latch_without_tables_is_listed_not_skipped(tmp_path):
     def strip(c):
         for pin in ("D", "GATE_N"):
             drop(c.pin(pin).group, "timing")
 
     rows = K.check_library(only(tmp_path, LATCH, strip), tmp_path / "run", ROOT)
-    assert len(rows) == 6 and {r["verdict"] for r in rows} == {"fail"}
+    assert len(rows) == 6 and {r["verdict"] for r in rows} == {"absent"}
     assert all(r["reason"].startswith("missing: the library has no ") for r in rows)
+    assert "0 fail, 6 absent from the library (not judged)" in K.markdown(CASE, tmp_path, rows)
 
 
 def ideal_deck(tmp_path, probes):
@@ -374,7 +375,7 @@ def test_unreadable_latch_or_gate_is_an_error(name, edit, match):
         K.storage_pins(cell(name, edit))
 
 
-def test_missing_table_fails(tmp_path):
+def test_missing_table_is_listed_absent(tmp_path):
     lib = Library(parse_file(only(tmp_path, LATCH, lambda c: drop(timing(c, "GATE_N", "min_pulse_width"),
                                                                     "rise_constraint"))))
     head = K.read_header(lib, "case")
@@ -383,9 +384,9 @@ def test_missing_table_fails(tmp_path):
     assert run.missing == [("GATE_N", "GATE_N", "min_pulse_width", "rise_constraint")]
     run.spots, run.probes = [], []
     row, = K.judge_cell(run, 0, "CHK end\n")
-    assert row["verdict"] == "fail"
+    assert row["verdict"] == "absent"
     assert row["reason"] == ("missing: the library has no min_pulse_width rise_constraint of pin GATE_N related to "
-                             "GATE_N")
+                             "GATE_N (not judged; a sample library holds some tables only)")
     assert "| none | none |" in K.markdown(CASE, tmp_path, [row])
 
 

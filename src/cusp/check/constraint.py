@@ -1261,9 +1261,10 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
         rows.append(row | dict(cell=run.cell))
     for pin, related, tt, kind in run.missing:
         rows.append(dict(cell=run.cell, pin=pin, timing_type=tt, table=kind, point=(), value=math.nan,
-                         res=math.nan, plus_pass=None, minus_fail=None, verdict="fail", plus="not run",
+                         res=math.nan, plus_pass=None, minus_fail=None, verdict="absent", plus="not run",
                          minus="not run", reason=f"missing: the library has no {tt} {kind} of pin {pin} "
-                                                 f"related to {related}"))
+                                                 f"related to {related} (not judged; a sample library holds "
+                                                 "some tables only)"))
     return rows
 
 
@@ -1316,10 +1317,10 @@ def markdown(lib_path, out_dir, rows: list[dict]) -> str:
         lines.append(f"| {r['cell']} | {r['pin']} | {r['timing_type']} | {r['table']} | ({point}) | "
                      f"{_ps(r['value'])} | {_ps(r['res'])} | {r['plus']} | {r['minus']} | {r['verdict']} | "
                      f"{r['reason']} |")
-    count = {v: sum(r["verdict"] == v for r in rows) for v in ("pass", "partly checked", "fail")}
+    count = {v: sum(r["verdict"] == v for r in rows) for v in ("pass", "partly checked", "fail", "absent")}
     lines += ["", f"{len(rows)} tables: {count['pass']} pass, {count['partly checked']} partly checked "
                   "(one half could not be applied and the other passed: not a CI failure), "
-                  f"{count['fail']} fail."]
+                  f"{count['fail']} fail, {count['absent']} absent from the library (not judged)."]
     return "\n".join(lines)
 
 
