@@ -187,7 +187,11 @@ bisection), plus and minus 4 resolution steps, and widens by doubling toward the
 end does not hold the limit. A full range whose high end fails is an error; one whose low end passes
 means the state has no limit there (recovery and removal with D=0, where capture and reset leave the
 same state), and the report says so. `python -m cusp.check.constraint LIB -o DIR` is the project's
-own check of the written constraints (its own decks).
+own check of the written constraints (its own decks and function reader: the ff group, dlxtn_1's latch
+group and dlclkp_2's statetable and clock_gate_* pins), one grid point a table: the value plus 2
+resolution steps must pass in every side state and the value minus 2 must fail in one; a pulse narrower
+than its own ramps cannot be applied, and such a table is reported partly checked; a latch or clock-gate
+table the library does not hold (the CI sample's libraries) is listed absent, not judged.
 
 Noise immunity (the cells file's noise=...): noise_immunity_low (pin idle low, a bump up) and
 noise_immunity_high (idle high, a dip down) of CLK, D and RESET_B over input_noise_width x
