@@ -56,8 +56,17 @@ def level_at_limit(ratio, rising=True):
 
 # with ngspice
 
-def test_dlxtn_1_as_written(tmp_path):
-    rows = K.check_library(only(tmp_path, LATCH), tmp_path / "run", ROOT)
+@pytest.fixture(scope="module")
+def as_written(tmp_path_factory):
+    """Both cells of the case in one check_library call: one ngspice session a cell, run side by side."""
+    out = tmp_path_factory.mktemp("as_written")
+    rows = K.check_library(CASE, out / "run", ROOT)
+    return out, {c: [r for r in rows if r["cell"] == c] for c in (LATCH, GATE)}
+
+
+def test_dlxtn_1_as_written(as_written):
+    out, by_cell = as_written
+    rows = by_cell[LATCH]
     got = by_table(rows)
     assert len(rows) == 6
     # the high pulse at 10 ps is the slew limit, tf + 1 ps: value - 2 res is narrower than its ramps
@@ -65,21 +74,22 @@ def test_dlxtn_1_as_written(tmp_path):
     assert high["verdict"] == "partly checked" and high["plus_pass"] is True
     assert high["value"] == pytest.approx(17.6667e-12)
     others = [r for k, r in got.items() if k != ("GATE_N", "min_pulse_width", "rise_constraint")]
-    assert {r["verdict"] for r in others} == {"pass"}, K.markdown(CASE, tmp_path, rows)
+    assert {r["verdict"] for r in others} == {"pass"}, K.markdown(CASE, out, rows)
     assert got["D", "hold_rising", "fall_constraint"]["minus"] == "fails"
     assert got["GATE_N", "min_pulse_width", "fall_constraint"]["minus"] == "fails in IQ=0"
-    deck = (tmp_path / "run" / LATCH / "deck.sp").read_text()
+    deck = (out / "run" / LATCH / "deck.sp").read_text()
     assert "save q\n" in deck and "tran 2p " in deck and "storage: latch (IQ) data_in D, enable !GATE_N" in deck
 
 
-def test_dlclkp_2_as_written(tmp_path):
-    rows = K.check_library(only(tmp_path, GATE), tmp_path / "run", ROOT)
+def test_dlclkp_2_as_written(as_written):
+    out, by_cell = as_written
+    rows = by_cell[GATE]
     assert len(rows) == 6
-    assert {r["verdict"] for r in rows} == {"pass"}, K.markdown(CASE, tmp_path, rows)
+    assert {r["verdict"] for r in rows} == {"pass"}, K.markdown(CASE, out, rows)
     got = by_table(rows)
     assert got["CLK", "min_pulse_width", "fall_constraint"]["minus"] == "fails in M0=1"
     assert "GCLK not held low" in got["GATE", "setup_rising", "fall_constraint"]["reason"]
-    deck = (tmp_path / "run" / GATE / "deck.sp").read_text()
+    deck = (out / "run" / GATE / "deck.sp").read_text()
     assert "save gclk\n" in deck and "GCLK = CLK and M0" in deck
 
 

@@ -51,21 +51,17 @@ def test_latch_cell_files_refuse_a_flop_group():
 
 def test_latch_setup_judged_from_d_where_gate_n_to_q_would_be_negative(tmp_path):
     """D 1 ns ahead of the closing edge: Q crosses 50% before GATE_N does, so a GATE_N-to-Q delay would be
-    negative; the rule times D to Q and passes."""
+    negative; the rule times D to Q and passes. D 0.1 ns after the closing edge: no capture, it fails."""
     spec = cellspec.load("dlxtn_1")
     b = L.latch_setup_hold_bench(spec, {}, "setup", "rise", ENV)
-    b = dataclasses.replace(b, probe=b.probe + ["meas tran tcross when v(q)=0.9 rise=1 td=$&r1s",
+    # tcross stays at the window's end where Q never crosses (the late run)
+    b = dataclasses.replace(b, probe=b.probe + ["let tcross = tz", "meas tran tcross when v(q)=0.9 rise=1 td=$&r1s",
                                                  "let gate_n_to_q = tcross - rg", "let d_to_q = tcross - r1"])
-    got = run_bench(tmp_path, "dlxtn_1", b, FAST, FAST, 1.0e-9, names=("gate_n_to_q", "d_to_q"))
+    got, late = run_bench(tmp_path, "dlxtn_1", b, FAST, FAST, [1.0e-9, -0.1e-9], names=("gate_n_to_q", "d_to_q"))
     assert got["gate_n_to_q"] < 0 < got["d_to_q"]
     assert got["d_to_q"] == pytest.approx(got["drel"], rel=0.02)
     assert got["ok"] == 1 and got["order_bad"] == 0
-
-
-def test_latch_setup_fails_with_d_after_the_closing_edge(tmp_path):
-    spec = cellspec.load("dlxtn_1")
-    b = L.latch_setup_hold_bench(spec, {}, "setup", "rise", ENV)
-    assert run_bench(tmp_path, "dlxtn_1", b, FAST, FAST, -0.1e-9)["ok"] == 0
+    assert late["ok"] == 0
 
 
 def test_clock_gate_runt_fails_the_disabling_rule(tmp_path):
@@ -76,18 +72,17 @@ def test_clock_gate_runt_fails_the_disabling_rule(tmp_path):
     b = L.gate_setup_hold_bench(spec, {}, "setup", "fall", ENV)
     b = dataclasses.replace(b, probe=b.probe + ["meas tran qpk max v(gclk) from=$&r1s to=$&tz",
                                                  "meas tran qend find v(gclk) at=$&tz"])
-    runt = run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, 150e-12, names=("qpk", "qend"))
+    runt, clean = run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, [150e-12, 200e-12], names=("qpk", "qend"))
     assert 0.1 * 1.8 < runt["qpk"] < 0.5 * 1.8 and runt["qend"] < 0.1 * 1.8
     assert runt["ok"] == 0
-    clean = run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, 200e-12, names=("qpk", "qend"))
     assert clean["qpk"] < 0.1 * 1.8 and clean["ok"] == 1
 
 
 def test_clock_gate_enabling_setup_both_sides(tmp_path):
     spec = cellspec.load("dlclkp_2")
     b = L.gate_setup_hold_bench(spec, {}, "setup", "rise", ENV)
-    assert run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, 0.5e-9)["ok"] == 1
-    assert run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, -0.1e-9)["ok"] == 0
+    early, late = run_bench(tmp_path, "dlclkp_2", b, FAST, FAST, [0.5e-9, -0.1e-9])
+    assert early["ok"] == 1 and late["ok"] == 0
 
 
 def test_unshipped_high_pulse_takes_the_low_pulse_grid_unseeded():

@@ -11,8 +11,10 @@ ENV = B.Env(vdd=1.8)
 def _chosen(tmp_path, a: float) -> dict:
     """The step check on a figure that moves with the relative step hs as 1 + a * hs (a made-up bench)."""
     parts = B.pincap(SPEC, "CLK", ENV, "step_x")
-    parts.scale = "1e-12"
-    parts.measures = parts.measures + [f"let fig = 1 + {a!r} * tstep / 1e-12"]
+    # a coarse time scale keeps the ten halvings of a check that never converges short in ngspice; the figure
+    # reads the relative step alone
+    parts.scale = "1e-10"
+    parts.measures = parts.measures + [f"let fig = 1 + {a!r} * tstep / 1e-10"]
     parts.figures = ["fig"]
     s = B.step_check(parts, "step_x", [(0.1e-9, 1e-15)], ENV, "rel_x")
     r = session.run(fake_deck(tmp_path, [s]), tmp_path / "run", SPEC.name, {s.table: (s.shape, s.names)})
