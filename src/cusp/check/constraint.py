@@ -1259,13 +1259,15 @@ def judge_cell(run: CellRun, rc: int | None, text: str) -> list[dict]:
         else:
             row = verdict(spot, probes, got, run.vdd)
         rows.append(row | dict(cell=run.cell))
-    for pin, related, tt, kind in run.missing:
-        rows.append(dict(cell=run.cell, pin=pin, timing_type=tt, table=kind, point=(), value=math.nan,
-                         res=math.nan, plus_pass=None, minus_fail=None, verdict="absent", plus="not run",
-                         minus="not run", reason=f"missing: the library has no {tt} {kind} of pin {pin} "
-                                                 f"related to {related} (not judged; a sample library holds "
-                                                 "some tables only)"))
-    return rows
+    return rows + absent_rows(run.cell, run.missing)
+
+
+def absent_rows(cell: str, missing) -> list[dict]:
+    return [dict(cell=cell, pin=pin, timing_type=tt, table=kind, point=(), value=math.nan, res=math.nan,
+                 plus_pass=None, minus_fail=None, verdict="absent", plus="not run", minus="not run",
+                 reason=f"missing: the library has no {tt} {kind} of pin {pin} related to {related} (not judged; "
+                        "a sample library holds some tables only)")
+            for pin, related, tt, kind in missing]
 
 
 def check_library(lib_path, out_dir, root=".") -> list[dict]:
@@ -1281,10 +1283,17 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
         found = {c.name: spots(lib, c, head) for c in cells}
     except LibertyError as e:
         raise ConstraintCheckError(f"{lib_path}: {e}") from None
-    cells = [c for c in cells if found[c.name] or c.group.groups("latch") or c.group.groups("statetable")]
-    if not cells:
+    # a latch or clock gate with no table at all is listed absent table by table, with no session to run
+    bare = [c for c in cells if not found[c.name] and (c.group.groups("latch") or c.group.groups("statetable"))]
+    cells = [c for c in cells if found[c.name]]
+    if not cells and not bare:
         raise ConstraintCheckError(f"{lib_path} holds no rise_constraint or fall_constraint table: nothing to check")
+    absent = []
+    for c in bare:
+        absent += absent_rows(c.name, required_tables(storage_pins(c)))
     kind, path_of = comment_netlist(lib, lib_path, root)
+    if not cells:
+        return absent
     models = models_of(head)
     if shutil.which("ngspice") is None:
         raise ConstraintCheckError("ngspice is not on PATH: the check cannot run")
@@ -1298,7 +1307,7 @@ def check_library(lib_path, out_dir, root=".") -> list[dict]:
     for run, (rc, text) in zip(runs, results):
         run.log = run.folder / "ngspice.log"
         rows += judge_cell(run, rc, text)
-    return rows
+    return rows + absent
 
 
 # report
