@@ -132,8 +132,14 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        constraint pair on the extracted netlist, one noise table of dfxtp_4 (CLK low) and of dfrtp_1
        (CLK high), and edfxtp_1's pincap, CLK→Q and D setup pair on the plain netlist, each compared
        row for row with lib/'s results; the noise tables are played back in CI with a fixed selection
-       of lib/, and the two noise faults run inside signoff (about 1 min); unseen points and the
-       recipe not built yet
+       of lib/, and the two noise faults run inside signoff (about 1 min); with the six cells (the
+       sample adds dlxtn_1's pincap, GATE_N→Q and D setup pair and dlclkp_2's pincap, CLK→GCLK and
+       GATE setup pair on the extracted netlist, and both cells' pincap and clock arc on the plain
+       one), a clean clone of commit 5e8049d with an empty HOME on the same 2 pinned cores
+       (``.ci/run`` started 2026-12-23 22:11 UTC) took 2079 s in ``make test``: unit tests 280 s,
+       ``cusp char`` of the sample 155 s plain and 583 s extracted (215 and 952 rows, none beyond
+       its bound), own constraint check 126 s, signoff committed 189 s, playback of lib/extracted's
+       selection 516 s; unseen points and the recipe not built yet
    * - B2
      - ngspice keeps every transient in memory
      - 2.7 MB per dfxtp_4 transient; sdfxtp_2's 4,000 transients about 15 GB, six cells at once
