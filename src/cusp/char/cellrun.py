@@ -12,7 +12,7 @@ from cusp.char import benches as B
 from cusp.char import cellspec, noise, plan, results, sample
 from cusp.char.corner import parse_corner, read_header
 from cusp.char.deckplan import deck
-from cusp.char.grids import CONSTRAINTS, cell_grids, constraint_grid
+from cusp.char.grids import ARCS, CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
 from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
                                pincap_value, refine_table, search_table, sweep_table, worst_over_states)
@@ -22,8 +22,6 @@ from cusp.spice.kit import Kit
 
 SENSE = {"clk2q": None, "clear": "positive_unate", "d2q": "positive_unate", "gate2q": "non_unate",
          "clk2gclk": "positive_unate"}
-TIMING_TYPE = {"clk2q": "rising_edge", "clear": "clear", "d2q": "combinational", "gate2q": "falling_edge",
-               "clk2gclk": "combinational"}
 
 
 class DeckChanged(CuspError):
@@ -174,7 +172,7 @@ def tables(built: dict, sim: dict) -> dict:
             out_tables[f], win = worst_over_states([t[f] for t in per_state])
             winners[f] = [B.state_name(secs[k].meta["state"]) for row in win for k in row]
         g = built["grids"][arc]
-        arcs.append({"pin": spec.output, "related_pin": secs[0].meta["related_pin"], "timing_type": TIMING_TYPE[arc],
+        arcs.append({"pin": spec.output, "related_pin": secs[0].meta["related_pin"], "timing_type": ARCS[arc][0],
                      "timing_sense": SENSE[arc], "index_1": g["index_1"], "index_2": g["index_2"],
                      "tables": out_tables})
         report.append({"arc": arc, "tables": [s.table for s in secs], "winners": winners,

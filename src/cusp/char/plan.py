@@ -11,6 +11,7 @@ from cusp.char import latch as L
 from cusp.char import noise
 from cusp.char.cellspec import CellSpec
 
+# every delay and transition arc, and its bench
 TIMING = ("clk2q", "clear", "d2q", "gate2q", "clk2gclk")
 BENCHES = {"clk2q": B.clk2q, "clear": B.clear, "d2q": L.d2q, "gate2q": L.gate2q, "clk2gclk": L.clk2gclk}
 # per kind: the delay and transition arcs in deck order, and the one whose bench sets the searches' time step,
@@ -93,22 +94,21 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
     grids: arc -> (index_1 s, index_2 F); cgrids: check -> (index_1 s, index_2 s or None, shipped values).
     The searches run at the step of a check on the CLK->Q bench's delays alone (step_delay): their pass
     rule reads only Q's 50% crossing and its levels, never a transition."""
-    benches = BENCHES
     arcs = timing_arcs(spec)
     steps, sweeps = [], []
     for arc in arcs:
         idx1, idx2 = grids[arc]
         states = spec.side_states(arc)
         tag = _tag("step", arc)
-        steps.append(B.step_check(benches[arc](spec, states[0], env, tag), tag, corners(idx1, idx2), env,
+        steps.append(B.step_check(BENCHES[arc](spec, states[0], env, tag), tag, corners(idx1, idx2), env,
                                   f"rel_{arc}"))
         for k, st in enumerate(states):
             tag = _tag(arc, k)
-            sweeps.append(B.sweep(benches[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
+            sweeps.append(B.sweep(BENCHES[arc](spec, st, env, tag), tag, idx1, idx2, env, f"rel_{arc}"))
     clock = clock_arc(spec)
     if cgrids or ngrids:
         idx1, idx2 = grids[clock]
-        parts = benches[clock](spec, spec.side_states(clock)[0], env, "step_delay")
+        parts = BENCHES[clock](spec, spec.side_states(clock)[0], env, "step_delay")
         parts.figures = ["cell_rise", "cell_fall"]
         steps.append(B.step_check(parts, "step_delay", corners(idx1, idx2), env, "rel_delay"))
     slew, cload = pincap_point(grids, clock)

@@ -13,7 +13,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import benches as B
-from cusp.char import noise
+from cusp.char import noise, plan
 from cusp.errors import CuspError
 from cusp.spice.kit import NETLISTS
 
@@ -24,8 +24,8 @@ class SampleError(CuspError):
 
 
 SEARCHES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
-SWEEPS = ("clk2q", "clear", "d2q", "gate2q", "clk2gclk", "pincap")
-CLOCK_ARCS = ("clk2q", "gate2q", "clk2gclk")
+SWEEPS = plan.TIMING + ("pincap",)
+CLOCK_ARCS = tuple(plan.CLOCK_ARC.values())
 
 
 def read_sample(path, netlist: str) -> list[tuple[str, list[str]]]:
