@@ -17,7 +17,7 @@ $(PY):
 
 .PHONY: test unit char char-publish netlists check-netlists report-extraction ci-char ci-signoff ci-committed ci-constraint ci-playback \
 	roundtrip arrivals merged ci-merged bench-read
-test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-clock-gating ci-playback
+test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-clock-gating ci-mapping ci-playback
 	@echo "== signoff/pending: what is not built or not met yet"
 	@cat signoff/pending
 
@@ -128,6 +128,20 @@ fault-%: $(PY)
 	$(PLAYBACK) build/fault/$*/all/$(LIBNAME) --only $(FAULT_TABLE_$*) --probes build/fault/$*/cells/*.noise_probes.csv \
 	  --pending signoff/pending -o build/fault/$*/playback
 
+# fault dfxtp_4_clock_inverter_long of signoff/committed.toml (its build, in signoff's copy): dfxtp_4 alone, timing only
+# (tests/cases/fault_dfxtp_4_timing.txt), characterised afresh by the code as it stands into build/fault/clock_inverter_long
+# (no --decks-of: its deck guard refuses a changed deck); FAULT_LIB then holds that dfxtp_4 in place of lib/extracted's, the
+# other cells cut from lib/extracted by cusp subset and put back by cusp merge. FAULT_LIB is lib/extracted's written library,
+# which signoff's copy judges; give another path to run the build by hand
+FAULT_LIB ?= lib/extracted/$(LIBNAME)
+fault-build-clock_inverter_long: $(PY)
+	$(call TIMED,cusp char dfxtp_4 timing only) $(CUSP) char tests/cases/fault_dfxtp_4_timing.txt --corner $(CORNER) \
+	  --netlist extracted -o build/fault/clock_inverter_long -j 1
+	others=$$($(CUSP) read lib/extracted/$(LIBNAME) --dump cells | awk '$$1 == "cell" && $$2 != "sky130_fd_sc_hd__dfxtp_4" {print $$2}' \
+	  | paste -sd, -) && [ -n "$$others" ] && \
+	  $(CUSP) subset lib/extracted/$(LIBNAME) -c $$others -o build/fault/clock_inverter_long/others.lib
+	$(CUSP) merge build/fault/clock_inverter_long/others.lib build/fault/clock_inverter_long/all/$(LIBNAME) -o $(FAULT_LIB)
+
 # CI: the project's own constraint check (src/cusp/check/constraint.py, its own decks) on every constraint table of
 # the sample's libraries of every cell and of the committed library
 ci-constraint: $(PY)
@@ -151,6 +165,12 @@ roundtrip: $(PY)
 .PHONY: ci-clock-gating
 ci-clock-gating: $(PY)
 	$(call TIMED,clock-gating check) $(PY) -m cusp.check.clock_gating lib/extracted/$(LIBNAME)
+
+# CI: Yosys maps tests/cases/shift8_en.v (tests/yosys/map_shift8_en.tcl) with the CI library and lib/extracted to eight
+# edfxtp_1 and no other flop; OpenSTA times the register-to-register paths of lib/extracted's netlist (tests/sta/shift8_en.tcl)
+.PHONY: ci-mapping
+ci-mapping: $(PY)
+	$(call TIMED,mapping check) $(PY) -m cusp.check.mapping out/ci/extracted/$(LIBNAME) lib/extracted/$(LIBNAME) --sta lib/extracted/$(LIBNAME) -o build/check-mapping
 
 # OpenSTA arrivals of tests/cases/sta/arrivals.v (tests/sta/arrivals.tcl) with each of three shipped corners and its round-tripped copy:
 # every endpoint's arrival, required time and slack equal in the printed digits

@@ -2,8 +2,9 @@ Design review table
 ===================
 
 One row per finding of the project's design review of the plan (first and second round), of the
-review of 2026-12-23 (K rows: decks run on the committed lib/extracted) and of the third round (T
-rows: read only, on the changes made for the K rows), with the failing case, its severity, the fix
+review of 2026-12-23 (K rows: decks run on the committed lib/extracted), of the third round (T
+rows: read only, on the changes made for the K rows) and of the fourth round (V rows: read only, with
+the committed results of lib/extracted and a CI log), with the failing case, its severity, the fix
 or the reason for none, and the test or run that shows it handled, or the work and the
 ``signoff/pending`` row that will. Severity is high where a wrong table
 or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and are kept once.
@@ -36,8 +37,15 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        judged by playback; own checks build their own decks, so the unseen-point check catches the
        fault when signoff cannot see the cell
      - partly: dfxtp_4 is left out of the plain library (delays alone 31.8%, pooled 25.5%) and kept
-       in the extracted one (2.3%, 3.4%; reports/kit-median-tt.md); the fault and the unseen-point
-       check not built yet (``cusp:fault:dfxtp_4_clock_inverter_long``, ``cusp:check:unseen``)
+       in the extracted one (2.3%, 3.4%; reports/kit-median-tt.md). With dfxtp_4 in the library the
+       clock-inverter fault (``[[fault]]`` dfxtp_4_clock_inverter_long of signoff/committed.toml,
+       tests/faults/dfxtp_4_clock_inverter_long.patch) fails signoff's
+       ``sky130_fd_sc_hd__dfxtp_4/tt/delay/CLK-Q/rise`` (+7.4% at 23.05 ps and 16.53 fF), caught in
+       ``signoff run signoff/committed.toml`` (make ci-committed); the shift measured by a second
+       simulation with its own deck (tests/probe_clock_inverter_long.py, 2026-12-24 00:56 UTC): cell_rise
+       +26.2 ps (+7.57%), cell_fall +25.8 ps (+7.01%) at signoff's grid points. With dfxtp_4 out of
+       the library the unseen-point check would stand in; it is not built (``cusp:check:unseen``), nor
+       the typed bump (``cusp:bump``)
    * - O3
      - noise groups placed in a setup_rising group read as the clock's immunity
      - sdfxtp_2 would carry four noise_immunity_low tables with related_pin CLK and none for D
@@ -279,8 +287,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        file char simulated; the own constraint check (src/cusp/check/constraint.py, its own template)
        reads the netlist the library's comment names by path (tests/test_check_constraint.py; in CI on
        the sample and lib/), and so does the noise playback (src/cusp/check/playback.py, its own
-       template; tests/test_check_playback.py; in CI on the sample and lib/); the unseen-point check
-       not built yet (``cusp:check:unseen``)
+       template; tests/test_check_playback.py; in CI on the sample and lib/); signoff's arcs, which
+       simulate lib/netlists/{cell}.spice, catch the clock-inverter fault planted in char's netlist
+       hand-off (signoff/committed.toml, make ci-committed); the unseen-point check, which would run
+       clean and with that fault, not built yet (``cusp:check:unseen``)
    * - R2
      - the plain library holds no flip-flop, yet mapping, paths and bump run on every written
        library
@@ -289,9 +299,12 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - mapping, paths and bump judge the extracted library; on the plain library they are pending
        rows with each cell's measured delay median (the plan, section 9.3)
-     - handled as pending rows: the plain library of make char holds no cell (reports/kit-median-tt.md);
-       signoff/pending rows ``cusp:plain:mapping``, ``cusp:plain:paths`` and ``cusp:plain:bump``
-       give each cell's delay median; the three proofs themselves are not built yet
+     - handled as pending rows: the plain library of make char holds no flip-flop, only dlxtn_1 and
+       dlclkp_2 (reports/kit-median-tt.md); signoff/pending rows ``cusp:plain:mapping``,
+       ``cusp:plain:paths`` and ``cusp:plain:bump`` give each flip-flop's delay median. The mapping
+       check (src/cusp/check/mapping.py, make ci-mapping) runs on the sample's extracted library and
+       lib/extracted (eight edfxtp_1 each); with lib/plain Yosys stops at dfflibmap ("D flip-flops
+       are not supported", run by hand 2026-12-24 00:58 UTC). Timed paths and bump not built yet
    * - R3
      - the bracket rule turns expected results into SimError
      - dlclkp_2 CLK with GATE low survives the rail (expected); a dlclkp_2 GATE setup jumping 126.5
@@ -442,6 +455,59 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        hand points on miller_cap, dc_current and every vector index; tests/probe_scale_corners.py
        (run of 2026-12-23 07:45 UTC) scaled all 18 shipped corners to each of six unit kinds and back:
        108 conversions, none refused, every round trip equal
+   * - V1
+     - the register-to-register report on the mapped shift register has no setup arc in the CI
+       sample's library
+     - the sample names edfxtp_1 setup_DE on the extracted netlist, so its edfxtp_1 has no D setup
+       group; every shift-register path ends at D and is unconstrained
+     - medium
+     - OpenSTA's path report runs on lib/extracted, which holds every table; Yosys maps with both
+       extracted libraries (the plan, section 9.3)
+     - make ci-mapping (``python -m cusp.check.mapping out/ci/extracted/... lib/extracted/... --sta
+       lib/extracted/...``): both libraries map to eight edfxtp_1; sta on lib/extracted reports 7
+       register-to-register paths, each with a library setup time and a finite slack (worst 9.12 ns,
+       MET); a report with "No paths found." or an unconstrained path fails
+       (tests/test_check_mapping.py); with the sample's library sta printed "No paths found." (run by
+       hand, 2026-12-24), which is why it is not given ``--sta``
+   * - V2
+     - the sample's deck guard refuses the clock-inverter fault's build
+     - the patch changes dfxtp_4's deck text and hash; ``--decks-of`` raises SampleError and the build
+       exits 1, which is no catch
+     - high
+     - the fault's build runs ``cusp char`` on dfxtp_4 alone, timing only, in its own folder (the
+       plan, section 9.4); a clean build passes signoff
+     - ``make fault-build-clock_inverter_long`` (tests/cases/fault_dfxtp_4_timing.txt, no
+       ``--decks-of``, build/fault/clock_inverter_long); by hand on copies of the tree, 2026-12-24
+       00:54 to 00:58 UTC: without the patch the build gives dfxtp_4's committed timing tables unchanged
+       (414 transients, 152.7 CPU-s) and ``signoff run signoff/committed.toml --only arcs`` passes; with
+       it (417 transients, 101.0 CPU-s) delay/CLK-Q/rise, fall and rise/between fail; in CI the
+       ``[[fault]]`` entry is caught on delay/CLK-Q/rise (make ci-committed)
+   * - V3
+     - the expected saving of winner first was set beyond what the rule can give
+     - noise of dfxtp_4 −23.6% and dfrtp_1 −21.4% at best; sdfxtp_2 pairs only to 63–110 CPU-s
+     - medium
+     - the figures set to the computed ceilings; winner first also in the own playback; its weight
+       on the eight-state tables of sdfxtp_2
+     - not built yet: winner first is a work item of its own (``cusp:char:cost`` lists the tables
+       over budget)
+   * - V4
+     - CI leaves no room for the new cells' noise
+     - lib/ playback 617 s of 2,100 s; an eight-state point costs about 18 CPU-s; one table per new
+       pin kind adds about 790 s
+     - medium
+     - a time share per CI part within 2,700 s (the plan, section 9.5); lib/'s playback selection
+       within 400 s with winner first in the playback
+     - partly: each closing note gives the CI step times against the shares; lib/'s playback
+       selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95, over its 400 s share
+       (``cusp:ci:playback_lib_share``); the new cells' noise not built yet
+   * - V5
+     - dlclkp_2 CLK noise_immunity_high written at the rail although a GATE-low state fails
+     - CLK high, GATE fallen after the rising edge: the latch holds 1 and GCLK is high, so a CLK dip
+       pulls GCLK through 50%; the state with the latch at 0 reads the rail
+     - high
+     - CLK noise_immunity_high takes both latch states, the lowest written; the rail is expected
+       for _low alone
+     - not built yet: dlclkp_2's noise tables (``cusp:noise:dlxtn_1_dlclkp_2``)
 
 Held on reading
 ---------------

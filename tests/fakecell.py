@@ -1,7 +1,7 @@
 """A made-up cell for bench tests: linear capacitors on its inputs and a resistor holding Q low, simulated
 with an empty model library, so a deck runs in well under a second."""
 from cusp.char.cellspec import CellSpec
-from cusp.char.corner import parse_corner
+from cusp.spice.corner import parse_corner
 from cusp.char.deckplan import deck
 
 C_CLK = 2.0e-15      # F

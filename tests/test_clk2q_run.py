@@ -1,5 +1,5 @@
 from cusp.char import benches as B
-from cusp.char.corner import parse_corner
+from cusp.spice.corner import parse_corner
 from cusp.report.extraction import clk2q_points
 from cusp.spice.kit import Kit
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from cusp.char.corner import Corner, header_of, kit_cell, parse_corner, read_header
+from cusp.char.corner import header_of, kit_cell, read_header
+from cusp.spice.corner import Corner, parse_corner
 from cusp.errors import CornerError, KitError
 from cusp.spice.kit import Kit
 

@@ -86,7 +86,8 @@ def test_clock_gate_enabling_setup_both_sides(tmp_path):
 
 
 def test_unshipped_high_pulse_takes_the_low_pulse_grid_unseeded():
-    from cusp.char.corner import parse_corner, read_header
+    from cusp.char.corner import read_header
+    from cusp.spice.corner import parse_corner
     from cusp.char.grids import constraint_grid
     from cusp.errors import KitError
     from cusp.spice.kit import Kit

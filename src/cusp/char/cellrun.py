@@ -10,13 +10,14 @@ from pathlib import Path
 
 from cusp.char import benches as B
 from cusp.char import cellspec, noise, plan, results, sample
-from cusp.char.corner import parse_corner, read_header
+from cusp.char.corner import read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import ARCS, CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
 from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
                                pincap_value, refine_table, search_table, sweep_table, worst_over_states)
 from cusp.errors import CuspError, SimError
+from cusp.spice.corner import parse_corner
 from cusp.spice import session
 from cusp.spice.kit import Kit
 

@@ -1,18 +1,16 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
 from cusp.errors import CornerError, KitError
 from cusp.liberty.model import Attr, Cell, Complex, Group
 from cusp.liberty.parse import parse_text
+from cusp.spice.corner import Corner, parse_corner
 from cusp.spice.kit import file_key
 
 AGREE = 1e-6        # temperature (C) and voltage (V) of the name and the header agree within this
-
-_NAME = re.compile(r"([a-z]{2})_(n?)(\d{2,3})C_(\d)v(\d{2})")
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 FIGURES = ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -26,28 +24,8 @@ GROUPS = ("operating_conditions",)
 HEADER_NAMES = set(UNITS) | set(FIGURES) | set(WORDS) | set(COMPLEX) | set(GROUPS)
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str            # tt_025C_1v80
-    process: str         # tt: the section of the combined device models
-    temperature: float   # C
-    voltage: float       # V
-
-
-def parse_corner(name: str) -> Corner:
-    """tt_025C_1v80 -> Corner(tt, 25.0, 1.80); ss_n40C_1v60 -> Corner(ss, -40.0, 1.60)."""
-    m = _NAME.fullmatch(name) if isinstance(name, str) else None
-    if not m:
-        raise CornerError(f"corner name {name!r} is not <process>_<temperature>C_<volts>v<hundredths>, "
-                          "e.g. tt_025C_1v80 or ss_n40C_1v60")
-    process, neg, temp, whole, frac = m.groups()
-    t = float(temp)
-    return Corner(name, process, -t if neg else t, float(f"{whole}.{frac}"))
-
-
 def _corner(corner) -> Corner:
     return corner if isinstance(corner, Corner) else parse_corner(corner)
-
 
 
 def read_header(kit, corner) -> dict:

@@ -14,8 +14,9 @@ from cusp.char import benches as B
 from cusp.char import cellspec, library, noise, pool, report, sample
 from cusp.char.assemble import noise_rows_csv
 from cusp.char.cellrun import build, run_cell
-from cusp.char.corner import parse_corner, read_header
+from cusp.char.corner import read_header
 from cusp.errors import CuspError
+from cusp.spice.corner import parse_corner
 from cusp.spice.kit import NETLISTS, Kit
 
 

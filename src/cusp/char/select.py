@@ -21,7 +21,7 @@ import math
 from pathlib import Path
 
 from cusp.char import cellspec, library, median, noise, plan
-from cusp.char.corner import parse_corner, read_header
+from cusp.char.corner import read_header
 from cusp.char.grids import ARCS, related_of, shipped_tables
 from cusp.char.run import NOISE_COLUMNS
 from cusp.check.playback import BOUND_V, PLACED, VERDICT_COLUMNS
@@ -30,6 +30,7 @@ from cusp.liberty.model import Group, Library
 from cusp.liberty.parse import parse_file
 from cusp.liberty.units import CAP, TIME, library_units
 from cusp.liberty.write import write_file
+from cusp.spice.corner import parse_corner
 from cusp.spice.kit import Kit
 
 BOUND = {"plain": 25.0, "extracted": 10.0}

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cusp.errors import CornerError, CuspError, KitError
-from cusp.char.corner import parse_corner
+from cusp.spice.corner import parse_corner
 from cusp.spice.kit import Kit
 
 LIBRARY = "sky130_fd_sc_hd"

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from cusp.char import benches as B
 from cusp.char import cellspec
-from cusp.char.corner import kit_cell, parse_corner, read_header
+from cusp.char.corner import kit_cell, read_header
+from cusp.spice.corner import parse_corner
 from cusp.char.deckplan import deck
 from cusp.char.tables import sweep_table, worst_over_states
 from cusp.errors import KitError

@@ -4,6 +4,25 @@ A Python Liberty toolkit and ngspice characteriser for the sky130_fd_sc_hd seque
 (dfxtp_4, dfrtp_1, sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_2), for a sign-off engineer who distrusts the
 noise side of the shipped tables.
 
+## Set-up
+
+    make char     # the main job: cells.txt characterised on both netlists into out/, then lib/ and reports/
+    make test     # the tests, as CI runs them (`bash .ci/run` installs what is missing, then calls it)
+
+`make char` needs ngspice 45, the sky130A kit under `$PDK_ROOT` (the combined device models, the cells'
+SPICE, the shipped Liberty and the LEF), python3 with venv (the Makefile makes .venv and installs the
+package into it), `signoff` (its measuring runs give the kit medians that decide which cells each written
+library holds) and the committed extracted netlists in lib/netlists; `JOBS=N` sets the cells at once
+(default 2). Time: lib/'s sessions took 4566.4 CPU-s of ngspice analyses on the plain netlist and 3666.1 on the
+extracted one (lib/*/report.md, Sessions; the flip-flops' sessions started 2026-12-23 13:07 UTC, six
+at once on 8 cores, the latch's and the clock gate's 21:29 UTC); no run of the whole from an empty out/
+has been timed yet.
+
+`make test` needs all of that and Magic 8.3, OpenSTA (`sta`), Yosys, GNU time and patch; `.ci/run`
+installs python3-venv, make, time and patch with apt where they are missing and stops when ngspice,
+magic, sta, yosys, signoff or the kit is missing. Time: 1781 s wall on 2 cores (`make test` in `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit b32ca95 with an empty HOME, 2026-12-23).
+
 ## State
 
 Built: the Liberty layer (`cusp.liberty`: lark grammar with `file:line:col` errors, lossless values,
@@ -24,9 +43,12 @@ each in every side state its cell file allows, with the latch's and the clock ga
 pin capacitance, area, pg_pins, the ff group with its next_state, nextstate_type and sdfxtp_2's
 test_cell, dlxtn_1's latch group, dlclkp_2's clock_gating_integrated_cell with its statetable, internal
 pin M0, GCLK's state_function and the clock_gate_* pin attributes, on the plain and the extracted netlist;
-OpenSTA's clock-gating check at dlclkp_2's GATE on a small design, compared with the written tables; noise_immunity_low and _high of CLK, D and RESET_B of
-dfxtp_4 and dfrtp_1 on a width grid refined where the limit bends, with the own playback check of every
-width interval in CI; three planted faults (two noise, one merge). Not built yet: the noise tables of
+OpenSTA's clock-gating check at dlclkp_2's GATE on a small design, compared with the written tables;
+Yosys's mapping of an 8-bit shift register with an enable onto edfxtp_1 with the extracted libraries, and
+OpenSTA's register-to-register report of it with lib/extracted; noise_immunity_low and _high of CLK, D and
+RESET_B of dfxtp_4 and dfrtp_1 on a width grid refined where the limit bends, with the own playback check
+of every width interval in CI; four planted faults (two noise, one merge, dfxtp_4's clock inverter). Not
+built yet: the noise tables of
 sdfxtp_2, edfxtp_1, dlxtn_1 and dlclkp_2, propagated noise and everything else in `signoff/pending`.
 
 ## Liberty commands
@@ -97,6 +119,30 @@ clock and data slews sta prints (rise_constraint for a rising data edge, fall_co
 one), within 1 fs or what sta's printed digits leave open. It fails on a missing sta or file, a warning or
 error line, an unparsed line, a missing section, a library without dlclkp_2 or its GATE tables, and an
 unconstrained path.
+
+`make ci-mapping` (part of `make test`): `python -m cusp.check.mapping LIB [LIB ...] [--sta LIB] -o DIR`
+maps tests/cases/shift8_en.v (an 8-bit shift register with an enable: one clock, an enable, a serial input,
+eight outputs) with each written library by tests/yosys/map_shift8_en.tcl (`read_liberty -lib` of the
+written library, `synth`, `dfflibmap -liberty` with it, `abc -liberty` with the kit's tt file for any logic
+left, `stat`; it also runs by hand, see its first lines). A library passes only when `stat` and the written
+netlist hold exactly eight edfxtp_1, no Yosys flop, latch or other internal cell (`$_DFF*`, `$_DFFE*`, ...)
+and no other flip-flop or latch, and Yosys printed no warning while reading the library. It fails with its
+reason on a library without edfxtp_1 (a library cut to dfxtp_4 by `cusp subset` maps the enable to eight
+mux2_1 before eight dfxtp_4), a garbled library, a missing yosys, a `stat` line it cannot parse and a
+time-out. With `--sta LIB`, OpenSTA reads the netlist mapped with that library (tests/sta/shift8_en.tcl,
+tests/cases/sta/shift8_en.sdc), links it and must report register-to-register paths, each from an edfxtp_1
+clock pin to an edfxtp_1 data pin with a library setup time and a finite slack, with no warning; the
+arrival is not judged here. CI maps with the sample's extracted library and lib/extracted and times only
+lib/extracted's netlist: the sample's edfxtp_1 has no D setup table, so its paths would be unconstrained.
+
+The `[[fault]]` dfxtp_4_clock_inverter_long of signoff/committed.toml
+(tests/faults/dfxtp_4_clock_inverter_long.patch) doubles L of the two devices whose gate is CLK in the
+dfxtp_4 netlist that cusp char's cell run hands to the deck; its build (`make
+fault-build-clock_inverter_long`) characterises dfxtp_4 alone, timing only, in build/fault/clock_inverter_long
+and puts it into lib/extracted's library in signoff's copy, and signoff's delay item of dfxtp_4 CLK->Q rise
+must then fail against its own runs of lib/netlists/sky130_fd_sc_hd__dfxtp_4.spice. The shift, the item
+and why it is that one are in the fault's comment (tests/probe_clock_inverter_long.py measures the shift
+with its own deck).
 
 `make merged` cuts lib/extracted into one file a cell with `cusp subset` and puts it back together with
 `cusp merge` (build/merged/); `make ci-merged` (part of `make test`) compares the result with
@@ -273,7 +319,7 @@ error writes nothing. The six cells are committed in lib/netlists/ as generated 
 and fails on any difference. `make report-extraction` writes reports/extraction-tt.md (CLK->Q of
 dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
 
-## Set-up commands
+## Make targets
 
     make test     # creates .venv, installs the package with its pinned test dependencies,
                   # runs the unit tests, the round trip of the 18 shipped hd corners and the
@@ -286,6 +332,8 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
                   # and re-assembly of lib/ and signoff on it (committed.toml, committed-plain.toml),
                   # the own constraint check on the sample's and lib/'s constraint tables, the
                   # own noise playback on the sample and on tests/cases/playback_lib.txt of lib/,
+                  # OpenSTA's clock-gating check and the Yosys mapping check on lib/extracted (the
+                  # mapping also on the sample's extracted library),
                   # the [[fault]] entries of committed.toml and merged.toml (tests/faults/*.patch)
                   # inside signoff,
                   # each step printing its wall time and CPU-seconds, then prints signoff/pending
@@ -303,7 +351,7 @@ CI runs `bash .ci/run`, which checks the tools (ngspice, magic, sta, yosys, sign
 ngspice 45, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. Its configurations are in signoff/: `signoff run signoff/cusp-extracted.toml`
 and `cusp-plain.toml` (the CI sample's written libraries, `-D out=...`), `committed.toml` and
-`committed-plain.toml` (lib/, with the two noise faults and the re-assembly), `merged.toml` (lib/extracted
+`committed-plain.toml` (lib/, with the two noise faults, the clock-inverter fault and the re-assembly), `merged.toml` (lib/extracted
 cut and merged back, with the merge fault), and `measure-extracted.toml` and `measure-plain.toml` (the
 measuring runs on a char run's library of every cell). Only a last line of `SIGNOFF PASS` from signoff is
 signed off; OPEN means every failure is on `signoff/pending`.
