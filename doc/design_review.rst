@@ -41,7 +41,7 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        clock-inverter fault (``[[fault]]`` dfxtp_4_clock_inverter_long of signoff/committed.toml,
        tests/faults/dfxtp_4_clock_inverter_long.patch) fails signoff's
        ``sky130_fd_sc_hd__dfxtp_4/tt/delay/CLK-Q/rise`` (+7.4% at 23.05 ps and 16.53 fF), caught in
-       ``signoff run signoff/committed.toml`` (make ci-committed); the shift measured by a second
+       ``signoff run signoff/committed.toml`` (make ci-committed; clean-clone CI of commit 429d58e); the shift measured by a second
        simulation with its own deck (tests/probe_clock_inverter_long.py, 2026-12-24 00:56 UTC): cell_rise
        +26.2 ps (+7.57%), cell_fall +25.8 ps (+7.01%) at signoff's grid points. With dfxtp_4 out of
        the library the unseen-point check would stand in; it is not built (``cusp:check:unseen``), nor
@@ -480,8 +480,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        ``--decks-of``, build/fault/clock_inverter_long); by hand on copies of the tree, 2026-12-24
        00:54 to 00:58 UTC: without the patch the build gives dfxtp_4's committed timing tables unchanged
        (414 transients, 152.7 CPU-s) and ``signoff run signoff/committed.toml --only arcs`` passes; with
-       it (417 transients, 101.0 CPU-s) delay/CLK-Q/rise, fall and rise/between fail; in CI the
-       ``[[fault]]`` entry is caught on delay/CLK-Q/rise (make ci-committed)
+       it (417 transients, 101.0 CPU-s) delay/CLK-Q/rise, fall and rise/between fail; the
+       ``[[fault]]`` entry caught on delay/CLK-Q/rise in the clean-clone CI of commit 429d58e (2 cores,
+       ``signoff run signoff/committed.toml`` 264.7 s wall with its three faults)
    * - V3
      - the expected saving of winner first was set beyond what the rule can give
      - noise of dfxtp_4 −23.6% and dfrtp_1 −21.4% at best; sdfxtp_2 pairs only to 63–110 CPU-s
@@ -498,7 +499,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - a time share per CI part within 2,700 s (the plan, section 9.5); lib/'s playback selection
        within 400 s with winner first in the playback
      - partly: each closing note gives the CI step times against the shares; lib/'s playback
-       selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95, over its 400 s share
+       selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95 and 422 s in that of
+       commit 429d58e, over its 400 s share
        (``cusp:ci:playback_lib_share``); the new cells' noise not built yet
    * - V5
      - dlclkp_2 CLK noise_immunity_high written at the rail although a GATE-low state fails

@@ -13,15 +13,17 @@ noise side of the shipped tables.
 SPICE, the shipped Liberty and the LEF), python3 with venv (the Makefile makes .venv and installs the
 package into it), `signoff` (its measuring runs give the kit medians that decide which cells each written
 library holds) and the committed extracted netlists in lib/netlists; `JOBS=N` sets the cells at once
-(default 2). Time: lib/'s sessions took 4566.4 CPU-s of ngspice analyses on the plain netlist and 3666.1 on the
-extracted one (lib/*/report.md, Sessions; the flip-flops' sessions started 2026-12-23 13:07 UTC, six
-at once on 8 cores, the latch's and the clock gate's 21:29 UTC); no run of the whole from an empty out/
-has been timed yet.
+(default 2). Time: 3311 s wall with `make char JOBS=6` from an empty out/ on a clone of commit b32ca95
+(6 of 8 cores, `taskset -c 2-7`, empty HOME, 2026-12-24 01:01 to 01:57 UTC): cusp char 1538 s plain and
+1344 s extracted (8608 CPU-s of user time together), the measuring runs 10 and 15 s, the playback of
+every noise table 215 and 174 s; its written libraries were byte for byte the committed ones in lib/.
+With the default JOBS=2 it was not timed.
 
 `make test` needs all of that and Magic 8.3, OpenSTA (`sta`), Yosys, GNU time and patch; `.ci/run`
 installs python3-venv, make, time and patch with apt where they are missing and stops when ngspice,
-magic, sta, yosys, signoff or the kit is missing. Time: 1781 s wall on 2 cores (`make test` in `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit b32ca95 with an empty HOME, 2026-12-23).
+magic, sta, yosys, signoff or the kit is missing. Time: 1800 s wall on 2 cores (`make test` in
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 429d58e with an empty HOME, 2026-12-24 01:06 UTC;
+each step prints its own time).
 
 ## State
 
