@@ -304,7 +304,7 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        ``cusp:plain:paths`` and ``cusp:plain:bump`` give each flip-flop's delay median. The mapping
        check (src/cusp/check/mapping.py, make ci-mapping) runs on the sample's extracted library and
        lib/extracted (eight edfxtp_1 each); with lib/plain Yosys stops at dfflibmap ("D flip-flops
-       are not supported", run by hand 2026-12-24 00:58 UTC). Timed paths and bump not built yet
+       are not supported", run outside CI 2026-12-24 00:58 UTC). Timed paths and bump not built yet
    * - R3
      - the bracket rule turns expected results into SimError
      - dlclkp_2 CLK with GATE low survives the rail (expected); a dlclkp_2 GATE setup jumping 126.5
@@ -467,8 +467,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        lib/extracted/...``): both libraries map to eight edfxtp_1; sta on lib/extracted reports 7
        register-to-register paths, each with a library setup time and a finite slack (worst 9.12 ns,
        MET); a report with "No paths found." or an unconstrained path fails
-       (tests/test_check_mapping.py); with the sample's library sta printed "No paths found." (run by
-       hand, 2026-12-24), which is why it is not given ``--sta``
+       (tests/test_check_mapping.py); with the sample's library sta printed "No paths found." (run outside
+       CI, 2026-12-24), which is why it is not given ``--sta``
    * - V2
      - the sample's deck guard refuses the clock-inverter fault's build
      - the patch changes dfxtp_4's deck text and hash; ``--decks-of`` raises SampleError and the build
@@ -477,7 +477,7 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - the fault's build runs ``cusp char`` on dfxtp_4 alone, timing only, in its own folder (the
        plan, section 9.4); a clean build passes signoff
      - ``make fault-build-clock_inverter_long`` (tests/cases/fault_dfxtp_4_timing.txt, no
-       ``--decks-of``, build/fault/clock_inverter_long); by hand on copies of the tree, 2026-12-24
+       ``--decks-of``, build/fault/clock_inverter_long); outside CI on copies of the tree, 2026-12-24
        00:54 to 00:58 UTC: without the patch the build gives dfxtp_4's committed timing tables unchanged
        (414 transients, 152.7 CPU-s) and ``signoff run signoff/committed.toml --only arcs`` passes; with
        it (417 transients, 101.0 CPU-s) delay/CLK-Q/rise, fall and rise/between fail; the
@@ -499,8 +499,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - a time share per CI part within 2,700 s (the plan, section 9.5); lib/'s playback selection
        within 400 s with winner first in the playback
      - partly: each closing note gives the CI step times against the shares; lib/'s playback
-       selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95 and 422 s in that of
-       commit 429d58e, over its 400 s share
+       selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95, 422 s in that of
+       commit 429d58e (both over its 400 s share) and 386 s in that of commit dd10648
        (``cusp:ci:playback_lib_share``); the new cells' noise not built yet
    * - V5
      - dlclkp_2 CLK noise_immunity_high written at the rail although a GATE-low state fails
