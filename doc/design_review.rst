@@ -489,8 +489,19 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - medium
      - the figures set to the computed ceilings; winner first also in the own playback; its weight
        on the eight-state tables of sdfxtp_2
-     - not built yet: winner first is a work item of its own (``cusp:char:cost`` lists the tables
-       over budget)
+     - built: winner first in the immunity decks (src/cusp/spice/templates/immunity.sp, sharing the
+       refinement's probe code), the constraint searches (search.sp) and the own playback
+       (tests/test_immunity_winner.py, tests/test_search_winner.py, tests/test_playback_winner.py: made-up
+       states in ngspice's own control loop, the winner first and another state lower or larger in both
+       orders, a state searched past the winner's value, equal states, a state that wins at the first
+       point, a wrong winner named to the playback); lib/ rebuilt by ``make char JOBS=6`` from an empty
+       out/ (2026-12-24 03:55 to 04:37 UTC): every table within one step of lib/'s before at every
+       shared point, 17 extracted and 18 plain constraint tables moved within one step, no immunity
+       value moved, two plain CLK noise_immunity_high tables lost their inner loads
+       (``cusp:char:inner_loads_trigger``); noise transients extracted dfxtp_4 3913 to 2950 (−24.6%),
+       dfrtp_1 4749 to 3673 (−22.7%); sdfxtp_2 pairs 70.2 to 133.8 CPU-s, four of six short of −30% in
+       CPU-s (``cusp:char:cost``); per table before and after in lib/*/report.md (Against the earlier
+       run)
    * - V4
      - CI leaves no room for the new cells' noise
      - lib/ playback 617 s of 2,100 s; an eight-state point costs about 18 CPU-s; one table per new

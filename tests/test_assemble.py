@@ -146,7 +146,8 @@ def _noise(pin, sense, start):
     w, c = [2e-11, 1.6e-10, 6.4e-10], [5e-16, 5e-13]
     return {"pin": pin, "sense": sense, "index_1": w, "index_2": c,
             "values": [[start - 0.1 * i - 0.01 * j for j in range(2)] for i in range(3)],
-            "rail": [[False] * 2 for _ in range(3)]}
+            "rail": [[False] * 2 for _ in range(3)],
+            "states": [[f"CLK={int(sense == 'high')} stored={(i + j) % 2}" for j in range(2)] for i in range(3)]}
 
 
 def test_noise_groups_sit_in_the_arc_of_their_pin_and_every_table_goes_to_the_csv(header, tmp_path):
@@ -167,10 +168,13 @@ def test_noise_groups_sit_in_the_arc_of_their_pin_and_every_table_goes_to_the_cs
     assert g.complex("values").args[1].as_str() == "1.6, 1.59"                  # V
     rows = noise_rows_csv("sky130_fd_sc_hd__dfrtp_1", "extracted", d, ["CLK", "RESET_B"])
     assert len(rows) == 4 * 3 * 2
-    assert rows[0] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "CLK", "low", "0.02", "0.0005", "1.7", "no", "yes"]
+    assert rows[0] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "CLK", "low", "0.02", "0.0005", "1.7", "no", "yes",
+                       "CLK=0 stored=0"]
     assert rows[13] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "RESET_B", "high", "0.02", "0.5", "1.49", "yes",
-                        "yes"]
-    assert rows[18] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "D", "low", "0.02", "0.0005", "1.4", "no", "no"]
+                        "yes", "CLK=1 stored=1"]
+    assert rows[18] == ["sky130_fd_sc_hd__dfrtp_1", "extracted", "D", "low", "0.02", "0.0005", "1.4", "no", "no",
+                        "CLK=0 stored=0"]
+    assert rows[19][-1] == "CLK=0 stored=1"     # D low at 0.02 ns, 0.5 pF
     lib = library_group("cusp_tt_025C_1v80", header["items"], templates([d], u), [cell])
     assert any(t.kind == "noise_lut_template" for t in lib.groups())
     out = tmp_path / "noise.lib"
@@ -180,6 +184,23 @@ def test_noise_groups_sit_in_the_arc_of_their_pin_and_every_table_goes_to_the_cs
     run = subprocess.run(["sta", "-no_init", str(tcl)], capture_output=True, text=True, timeout=120)
     text = run.stdout + run.stderr
     assert run.returncode == 0 and not [l for l in text.splitlines() if "Warning" in l or "Error" in l], text
+
+
+@pytest.mark.parametrize("states, message", [
+    (None, r'pin CLK, noise_immunity_low: no winning pin states \("states"\)'),
+    ([["CLK=0 stored=0"] * 2] * 2, "the winning pin states are not 3x2 as the indices"),
+    ([["CLK=0 stored=0"] * 2, ["CLK=0 stored=0"], ["CLK=0 stored=0"] * 2], "not 3x2"),
+    ([["CLK=0 stored=0"] * 2] * 2 + [["CLK=0 stored=0", "CLK=0 stored=2"]], "state 'CLK=0 stored=2' is not one of"),
+])
+def test_noise_csv_rows_need_the_winning_states(states, message):
+    from cusp.char.assemble import noise_rows_csv
+    nz = _noise("CLK", "low", 1.7)
+    if states is None:
+        del nz["states"]
+    else:
+        nz["states"] = states
+    with pytest.raises(AssembleError, match=message):
+        noise_rows_csv("sky130_fd_sc_hd__dfrtp_1", "extracted", {"noise": [nz]}, ["CLK"])
 
 
 def _scan_data(short):

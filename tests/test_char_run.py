@@ -141,13 +141,14 @@ def test_step_check_that_did_not_converge_is_simerror():
 
 
 def test_merge_loads_puts_the_inner_columns_between_the_outer_ones_in_load_order():
-    outer = {"value": [[1.5, 0.4], [1.3, 0.2]], "rail": [[True, False], [False, False]], "widen": 1}
-    inner = {"value": [[1.1, 0.9, 0.7], [1.0, 0.8, 0.6]], "rail": [[False] * 3, [False, True, False]], "widen": 2}
+    outer = {"value": [[1.5, 0.4], [1.3, 0.2]], "rail": [[True, False], [False, False]], "win": [[0, 1], [1, 0]]}
+    inner = {"value": [[1.1, 0.9, 0.7], [1.0, 0.8, 0.6]], "rail": [[False] * 3, [False, True, False]],
+             "win": [[1, 1, 0], [0, 0, 1]]}
     got = cellrun._merge_loads(outer, [1e-15, 9e-15], inner, [2e-15, 4e-15, 6e-15],
                                [1e-15, 2e-15, 4e-15, 6e-15, 9e-15])
     assert got["value"] == [[1.5, 1.1, 0.9, 0.7, 0.4], [1.3, 1.0, 0.8, 0.6, 0.2]]
     assert got["rail"] == [[True, False, False, False, False], [False, False, True, False, False]]
-    assert got["widen"] == 3
+    assert got["win"] == [[0, 1, 1, 0, 1], [1, 0, 0, 1, 0]]
 
 
 def test_noise_step_check_that_cannot_judge_or_did_not_converge_is_simerror():

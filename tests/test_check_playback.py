@@ -152,7 +152,7 @@ def test_width_index_in_ns_as_if_ps_fails(tmp_path):
 
     # a CSV of D at 1-6 ps, all rail (1.8 V), passes in the same run
     noise = tmp_path / f"{CELL}.noise.csv"
-    noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no"]
+    noise.write_text(csv_text([[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no", "CLK=1 stored=0"]
                                for w in (0.001, 0.002, 0.004) for c in (0.0005, 0.0165315)]))
     probes_file(tmp_path / f"{CELL}.noise_probes.csv", [("D", "low", [0.001, 0.002, 0.004]),
                                                          ("CLK", "low", [0.96e-3, 1.92e-3, 3.84e-3])])
@@ -186,22 +186,26 @@ def test_missing_noise_csv_is_an_error(tmp_path, capsys):
     assert "is not there" in capsys.readouterr().out
 
 
-GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no", "no"]
+GOOD = [CELL, "extracted", "D", "low", 0.1, 0.0005, 1.5, "no", "no", "CLK=0 stored=1"]
 
 
 @pytest.mark.parametrize("text, message", [
     ("cell,netlist,pin\n", "the header is"),
     (csv_text([]), "holds no rows"),
     (csv_text([GOOD[:7]]), "7 fields"),
-    (csv_text([GOOD[:6] + ["high", "no", "no"]]), "not a number"),
+    (csv_text([GOOD[:9]]), "line 2: 9 fields, expected 10"),
+    (csv_text([r[:9] for r in [GOOD]], P.CSV_COLUMNS[:9]), "the header is"),
+    (csv_text([GOOD[:6] + ["high"] + GOOD[7:]]), "not a number"),
     (csv_text([GOOD[:3] + ["both"] + GOOD[4:]]), "neither low nor high"),
-    (csv_text([GOOD[:7] + ["maybe", "no"]]), "rail 'maybe' is neither yes nor no"),
-    (csv_text([GOOD[:8] + ["maybe"]]), "also_in_liberty 'maybe' is not one of yes, no, left_out"),
-    (csv_text([GOOD, GOOD[:5] + [0.0165315] + GOOD[6:8] + ["yes"]]), "differs from the table's earlier rows"),
+    (csv_text([GOOD[:2] + ["Q"] + GOOD[3:]]), "line 2: pin 'Q' is not an input pin"),
+    (csv_text([GOOD[:7] + ["maybe"] + GOOD[8:]]), "rail 'maybe' is neither yes nor no"),
+    (csv_text([GOOD[:8] + ["maybe"] + GOOD[9:]]), "also_in_liberty 'maybe' is not one of yes, no, left_out"),
+    (csv_text([GOOD, GOOD[:5] + [0.0165315] + GOOD[6:8] + ["yes"] + GOOD[9:]]),
+     "differs from the table's earlier rows"),
     (csv_text([GOOD[:1] + ["plain"] + GOOD[2:]]), "the library's netlist is extracted"),
     (csv_text([["nokit_dfxtp_9"] + GOOD[1:]]), "not in the library"),
-    (csv_text([GOOD[:6] + [2.5, "no", "no"]]), "not within 0..1.8 V"),
-    (csv_text([GOOD[:7] + ["yes", "no"]]), "rail yes with a height of 1.5 V"),
+    (csv_text([GOOD[:6] + [2.5] + GOOD[7:]]), "not within 0..1.8 V"),
+    (csv_text([GOOD[:7] + ["yes"] + GOOD[8:]]), "rail yes with a height of 1.5 V"),
     (csv_text([GOOD, GOOD[:5] + [0.002] + GOOD[6:], GOOD[:4] + [0.2] + GOOD[5:]]), "do not fill"),
     (csv_text([GOOD, GOOD]), "a second row"),
 ])
@@ -214,15 +218,18 @@ def test_garbled_noise_csv_is_an_error(tmp_path, text, message):
 
 def test_noise_csv_read_in_seconds_farads_and_volts(tmp_path):
     path = tmp_path / f"{CELL}.noise.csv"
-    path.write_text(csv_text([[CELL, "extracted", "D", "high", w, c, h, "no", "no"]
-                              for w, c, h in [(0.2, 0.0005, 1.2), (0.1, 0.0005, 1.5), (0.2, 0.01, 1.1),
-                                              (0.1, 0.01, 1.4)]]))
+    path.write_text(csv_text([[CELL, "extracted", "D", "high", w, c, h, "no", "no", st]
+                              for w, c, h, st in [(0.2, 0.0005, 1.2, "CLK=0 stored=0"),
+                                                  (0.1, 0.0005, 1.5, "CLK=1 stored=0"),
+                                                  (0.2, 0.01, 1.1, "CLK=0 stored=1"),
+                                                  (0.1, 0.01, 1.4, "CLK=1 stored=1")]]))
     lib = Library(parse_file(LIB))
     (t,) = P.csv_tables(path, lib, P.read_header(lib, LIB), "extracted")
     assert (t.cell, t.pin, t.sense, t.source) == (CELL, "D", "high", "csv")
     assert t.widths == pytest.approx([1e-10, 2e-10])
     assert t.loads == pytest.approx([5e-16, 1e-14])
     assert t.values == [[1.5, 1.4], [1.2, 1.1]]
+    assert t.states == [["CLK=1 stored=0", "CLK=1 stored=1"], ["CLK=0 stored=0", "CLK=0 stored=1"]]
 
 
 def test_library_without_noise_tables_is_an_error(tmp_path):
@@ -246,12 +253,15 @@ def test_noise_table_in_the_wrong_timing_group_is_an_error(tmp_path):
 def test_main_exits_1_on_a_miss(tmp_path, monkeypatch, capsys, verdicts, code):
     row = dict(cell="nokit_dfxtp_9", netlist="extracted", pin="CLK", sense="low", source="liberty", point="i9",
                width=2.88e-9, load=8.5e-15, table=0.93, direct=0.92, rail=False, error=0.01, state="CLK=0 stored=1",
-               reason="")
+               first="CLK=0 stored=0", runs=23, probes=0, searches=2, reason="")
     monkeypatch.setattr(P, "playback", lambda *a, **k: [row | dict(verdict=v) for v in verdicts])
     assert P.main([str(LIB), "-o", str(tmp_path)]) == code
     out = capsys.readouterr().out
-    assert "| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | i9 | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 |" \
-        in out
+    assert ("| nokit_dfxtp_9 | CLK | noise_immunity_low | liberty | i9 | 2880.00 | 8.500 | 930.0 | 920.0 | no | 10.0 | "
+            "CLK=0 stored=1 | CLK=0 stored=0 | 23 |") in out
+    assert ("Search: 46 transients over 2 points run (the first state in full, each other once at the lowest height "
+            "so far); 2 other states failed there and were searched below it; the first state held the lowest at 0 "
+            "of 2 points below the rail.") in out
     assert "- nokit_dfxtp_9 CLK noise_immunity_low (liberty): 10.0 mV over 2 points: " + \
         ("pass" if code == 0 else "fail") in out
     assert f"(run {tmp_path})" in out and "Tables: all tables." in out
@@ -273,7 +283,7 @@ def four_tables(tmp_path):
     """(library, noise CSV): CLK low and high in the library, D low and high in the CSV; the probes CSV of all
     four beside the noise CSV."""
     noise = tmp_path / f"{CELL}.noise.csv"
-    noise.write_text(csv_text([[CELL, "extracted", "D", s, w, c, 1.8, "yes", "no"]
+    noise.write_text(csv_text([[CELL, "extracted", "D", s, w, c, 1.8, "yes", "no", "CLK=0 stored=0"]
                                for s in P.SENSES for w in (0.1, 0.2) for c in (0.0005, 0.0165315)]))
     probes_file(tmp_path / f"{CELL}.noise_probes.csv", [(pin, s, ws) for pin, ws in (("CLK", LIB_WIDTHS),
                                                                                     ("D", [0.1, 0.2]))
@@ -362,11 +372,16 @@ def test_missing_or_garbled_selection_file_is_an_error(tmp_path, capsys, text, m
     assert message in capsys.readouterr().out
 
 
-def _liberty_rows(lib_path, sense="low", bump=0.0):
+def _liberty_rows(lib_path, sense="low", bump=0.0, as_sense=None):
+    """CSV rows of the library's CLK table of `sense`, marked also_in_liberty, written as of `as_sense`; the state
+    CLK at its idle level, stored (i + j) % 2."""
     lib = Library(parse_file(lib_path))
     (t,) = [u for u in P.liberty_tables(lib, P.read_header(lib, lib_path), lib_path) if u.sense == sense]
-    return [[CELL, "extracted", t.pin, sense, w * 1e9, c * 1e12, t.values[i][j] + (bump if (i, j) == (0, 0) else 0.0),
-             "no", "yes"] for i, w in enumerate(t.widths) for j, c in enumerate(t.loads)]
+    as_sense = as_sense or sense
+    return [[CELL, "extracted", t.pin, as_sense, w * 1e9, c * 1e12,
+             t.values[i][j] + (bump if (i, j) == (0, 0) else 0.0), "no", "yes",
+             f"CLK={0 if as_sense == 'low' else 1} stored={(i + j) % 2}"]
+            for i, w in enumerate(t.widths) for j, c in enumerate(t.loads)]
 
 
 def test_csv_copy_of_a_liberty_table_is_compared_not_played(tmp_path):
@@ -374,8 +389,11 @@ def test_csv_copy_of_a_liberty_table_is_compared_not_played(tmp_path):
     path.write_text(csv_text(_liberty_rows(LIB) + [GOOD, GOOD[:4] + [0.2] + GOOD[5:]]))
     lib = Library(parse_file(LIB))
     head = P.read_header(lib, LIB)
-    got = P.csv_tables(path, lib, head, "extracted", P.liberty_tables(lib, head, LIB))
+    (own,) = P.liberty_tables(lib, head, LIB)
+    got = P.csv_tables(path, lib, head, "extracted", [own])
     assert [(t.pin, t.sense) for t in got] == [("D", "low")]
+    # the CSV's states go to the library's own table, which is played back
+    assert own.states == [[f"CLK=0 stored={(i + j) % 2}" for j in range(2)] for i in range(3)]
 
 
 @pytest.mark.parametrize("bump, sense, message", [
@@ -383,8 +401,7 @@ def test_csv_copy_of_a_liberty_table_is_compared_not_played(tmp_path):
     (0.0, "high", "the library holds 0 such groups"),
 ])
 def test_csv_copy_that_disagrees_with_the_liberty_fails(tmp_path, bump, sense, message):
-    rows = _liberty_rows(LIB, "low", bump)
-    rows = [r[:3] + [sense] + r[4:] for r in rows]
+    rows = _liberty_rows(LIB, "low", bump, as_sense=sense)
     path = tmp_path / f"{CELL}.noise.csv"
     path.write_text(csv_text(rows))
     with pytest.raises(P.NoiseCheckError, match=message):

@@ -31,10 +31,12 @@ def test_sdfxtp_2_sections():
     b = build("sdfxtp_2", CORNER, "extracted")
     tables = [s.table for s in b["sections"]]
     assert [t for t in tables if t.startswith("clk2q")] == ["clk2q_0", "clk2q_1", "clk2q_2", "clk2q_3"]
+    sec = {s.table: s for s in b["sections"]}
     for pin, tag in (("D", "setup"), ("SCD", "setup_scd"), ("SCE", "setup_sce")):
         for sense in ("rise", "fall"):
-            assert f"{tag}_{sense}_0" in tables and f"{tag}_{sense}_1" in tables
-    assert len([t for t in tables if t.startswith("mpw_clk")]) == 16
+            assert sec[f"{tag}_{sense}"].meta["nstates"] == 2 and "if so eq 1" in sec[f"{tag}_{sense}"].text
+    assert [t for t in tables if t.startswith("mpw_clk")] == ["mpw_clk_rise", "mpw_clk_fall"]
+    assert sec["mpw_clk_rise"].meta["nstates"] == 8 and "if so eq 7" in sec["mpw_clk_rise"].text
     clk2q = {s.table: s for s in b["sections"] if s.meta.get("arc") == "clk2q" and s.kind == "sweep"}
     # SCE=1 captures through SCD: its wave moves, D is held
     text = clk2q["clk2q_2"].text
@@ -46,22 +48,23 @@ def test_edfxtp_1_de_states():
     b = build("edfxtp_1", CORNER, "extracted")
     sec = {s.table: s for s in b["sections"]}
     # D=0 stored 1: setup of DE rising captures D=0 (a capture), setup of DE falling keeps 1 (Q holds)
-    rise, fall = sec["setup_de_rise_0"], sec["setup_de_fall_0"]
-    assert rise.meta["state"] == {"D": 0, "IQ": 1}
-    assert (rise.meta["stored"], rise.meta["captured"]) == (1, 0)
-    assert (fall.meta["stored"], fall.meta["captured"]) == (1, 1)
-    assert rise.meta["relaxed"] and not fall.meta["relaxed"]
-    assert "meas tran qx min v(q) from=$&r1s" in fall.text
+    rise, fall = sec["setup_de_rise"].meta["pieces"][0], sec["setup_de_fall"].meta["pieces"][0]
+    assert rise["meta"]["state"] == {"D": 0, "IQ": 1}
+    assert (rise["meta"]["stored"], rise["meta"]["captured"]) == (1, 0)
+    assert (fall["meta"]["stored"], fall["meta"]["captured"]) == (1, 1)
+    assert rise["relaxed"] and not fall["relaxed"]
+    assert sec["setup_de_rise"].meta["relaxed"] and not sec["setup_de_fall"].meta["relaxed"]
+    assert "meas tran qx min v(q) from=$&r1s" in "\n".join(fall["body"])
     # the storing pulse sees D=1 DE=1, then D falls and DE goes to its old level at tdf
-    assert "let tdf = r0 + 0.4e-9" in rise.text
-    assert "e_setup_de_rise_0_d_0a" in rise.text
+    assert "let tdf = r0 + 0.4e-9" in "\n".join(rise["body"])
+    assert "e_setup_de_rise_d_0a" in sec["setup_de_rise"].text
 
 
 def test_dfxtp_4_setup_has_no_moves():
     b = build("dfxtp_4", CORNER, "extracted")
     sec = {s.table: s for s in b["sections"]}
-    assert "tdf" not in sec["setup_rise_0"].text
-    assert "let tdf = r0 + 0.4e-9" in sec["hold_rise_0"].text
+    assert "tdf" not in sec["setup_rise"].text
+    assert "let tdf = r0 + 0.4e-9" in sec["hold_rise"].text
 
 
 def test_carrier_refuses_state_without_one_free_pin():
@@ -78,7 +81,7 @@ def test_noise_of_a_cell_with_two_data_pins_is_refused():
 def test_clock_pulse_captures_both_ways():
     b = build("edfxtp_1", CORNER, "extracted")
     sec = {s.table: s for s in b["sections"]}
-    zero, one = sec["mpw_clk_fall_0"], sec["mpw_clk_fall_1"]
-    assert zero.meta["state"] == {"DE": 1, "IQ": 0} and one.meta["state"] == {"DE": 1, "IQ": 1}
+    zero, one = sec["mpw_clk_fall"].meta["pieces"]
+    assert zero["meta"]["state"] == {"DE": 1, "IQ": 0} and one["meta"]["state"] == {"DE": 1, "IQ": 1}
     # stored 0: D rises and Q must rise; stored 1: D falls and Q must fall
-    assert "when v(q)=0.9 rise=1" in zero.text and "when v(q)=0.9 fall=1" in one.text
+    assert "when v(q)=0.9 rise=1" in "\n".join(zero["relaxed"]) and "when v(q)=0.9 fall=1" in "\n".join(one["relaxed"])

@@ -13,8 +13,8 @@ STEP = 1.8 / B.NOISE_KFULL
 
 def _run(tmp_path, sense, nodes, prep=None):
     prep = prep or ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0 1 0 ]"]
-    sec = B.immunity("made-up", "clk", sense, nodes, prep, "0.2e-9", "0.3e-9", [0.1e-9], [1e-15], ENV, "imm",
-                     "0.25", "20e-12")
+    sec = B.immunity("made-up", "clk", sense, nodes, [dict(prep=prep, start=None, pre=[])], "0.2e-9", "0.3e-9",
+                     [0.1e-9], [1e-15], ENV, "imm", "0.25", "20e-12")
     r = session.run(fake_deck(tmp_path, [sec]), tmp_path / "run", SPEC.name, {sec.table: (sec.shape, sec.names)})
     return r.values["imm"][(0, 0)]
 
@@ -24,12 +24,14 @@ def test_limit_just_under_the_50pct_crossing_in_both_senses(tmp_path, sense):
     got = _run(tmp_path, sense, ["v(clk)"])
     assert got["rail"] == 0 and got["bad"] == 0
     assert 0.9 - STEP - 1e-6 <= got["value"] < 0.9      # RES text keeps 6 significant digits
-    assert (got["klo"], got["khi"]) == (255, 256)       # 256 steps is 0.9 V, which crosses 50%
+    assert got["k"] == 255                              # 256 steps is 0.9 V, which crosses 50%
+    assert got["runs"] == 2 + B.NOISE_STEPS and got["widen"] == 0     # both ends, then 9 halvings to one step
 
 
 def test_a_node_that_does_not_react_is_rail(tmp_path):
     got = _run(tmp_path, "low", ["v(q)"])
-    assert got["rail"] == 1 and got["value"] == pytest.approx(1.8) and got["klo"] == B.NOISE_KFULL
+    assert got["rail"] == 1 and got["value"] == pytest.approx(1.8) and got["k"] == B.NOISE_KFULL
+    assert got["runs"] == 1                             # the rail-high end passes: nothing to bisect
 
 
 def test_a_node_already_failing_without_glitch_is_bad(tmp_path):
@@ -37,7 +39,7 @@ def test_a_node_already_failing_without_glitch_is_bad(tmp_path):
     # fine; a node set away from its rail (v(d) at half supply) is not within 10% of a rail: bad
     prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.9 1 0.9 ]"]
     got = _run(tmp_path, "high", ["v(d)"], prep)
-    assert got["bad"] == 1
+    assert got["bad"] == 1 and got["runs"] == 2           # the rail-high end, then the glitch-free end
 
 
 @pytest.mark.parametrize("level, ok", [(0.17, True), (0.19, False), (1.63, True), (1.61, False)])

@@ -26,8 +26,8 @@ def _run(tmp_path, sections, subckt=RC_SUBCKT, name="run"):
 
 
 def _imm(widths, loads=LOADS, sense="low", nodes=("v(q)",), prep=PREP, table="imm", **kw):
-    return B.immunity("R-C of CLK", "clk", sense, list(nodes), prep, "0.2e-9", "3e-9", widths, loads, ENV, table,
-                      "0.25", "20e-12", **kw)
+    return B.immunity("R-C of CLK", "clk", sense, list(nodes), [dict(prep=prep, start=None, pre=[])], "0.2e-9", "3e-9",
+                      widths, loads, ENV, table, "0.25", "20e-12", **kw)
 
 
 def _grid(tmp_path, widths, name):
@@ -41,7 +41,8 @@ def _alone(tmp_path, width, name):
 
 
 def _closed(got):
-    return got["rail"] == 0 and got["bad"] == 0 and got["khi"] - got["klo"] == 1
+    """The bisection closed below the rail: k passed and k + 1 failed."""
+    return got["rail"] == 0 and got["bad"] == 0 and 0 <= got["k"] < B.NOISE_KFULL
 
 
 @pytest.mark.parametrize("widths", [[0.5e-9, 2e-9], [2e-9, 0.5e-9]])
@@ -50,31 +51,33 @@ def test_seeded_bracket_widens_to_the_limit_in_both_directions(tmp_path, widths)
     _, got = _grid(tmp_path, widths, "grid")
     first, second = _alone(tmp_path, widths[0], "first"), _alone(tmp_path, widths[1], "second")
     for j in range(len(LOADS)):
-        assert got[(0, j)] == first[j] and first[j]["steps"] == B.NOISE_STEPS and first[j]["widen"] == 0
+        assert got[(0, j)] == first[j] and first[j]["runs"] == 2 + B.NOISE_STEPS and first[j]["widen"] == 0
         assert _closed(got[(1, j)]) and got[(1, j)]["widen"] > 0
-        assert got[(1, j)]["value"] == second[j]["value"] and got[(1, j)]["klo"] == second[j]["klo"]
-        assert abs(got[(1, j)]["klo"] - got[(0, j)]["klo"]) > B.NOISE_KSPAN
-    assert first[0]["klo"] != first[1]["klo"]           # the loads are seeded each from their own
+        assert got[(1, j)]["value"] == second[j]["value"] and got[(1, j)]["k"] == second[j]["k"]
+        assert abs(got[(1, j)]["k"] - got[(0, j)]["k"]) > B.NOISE_KSPAN
+    assert first[0]["k"] != first[1]["k"]               # the loads are seeded each from their own
 
 
 def test_span_is_twice_the_last_drop(tmp_path):
     # 0.5 -> 1 ns drops k 501 -> 371 (130); at 2 ns the bracket 373 - 260 = 113 holds the limit 308
     # without widening, where one of 32 steps (341) would not
     _, got = _grid(tmp_path, [0.5e-9, 1e-9, 2e-9], "grid")
-    assert got[(0, 0)]["klo"] - got[(1, 0)]["klo"] > B.NOISE_KSPAN
-    assert got[(2, 0)]["klo"] < got[(1, 0)]["klo"] + B.NOISE_KUP - B.NOISE_KSPAN
+    assert got[(0, 0)]["k"] - got[(1, 0)]["k"] > B.NOISE_KSPAN
+    assert got[(2, 0)]["k"] < got[(1, 0)]["k"] + B.NOISE_KUP - B.NOISE_KSPAN
     assert got[(2, 0)]["widen"] == 0 and _closed(got[(2, 0)])
-    assert got[(2, 0)]["value"] == _alone(tmp_path, 2e-9, "alone")[0]["value"]
+    alone = _alone(tmp_path, 2e-9, "alone")[0]
+    assert got[(2, 0)]["value"] == alone["value"] and got[(2, 0)]["k"] == alone["k"]
 
 
 def test_rail_pass_then_a_seeded_width_below_it(tmp_path):
     sec, got = _grid(tmp_path, [0.1e-9, 2e-9], "grid")
     for j in range(len(LOADS)):
         assert got[(0, j)]["rail"] == 1 and got[(0, j)]["value"] == pytest.approx(1.8)
-        assert got[(0, j)]["klo"] == got[(0, j)]["khi"] == B.NOISE_KFULL and got[(0, j)]["steps"] == 0
+        # the rail-high end alone ran: no halvings
+        assert got[(0, j)]["k"] == B.NOISE_KFULL and got[(0, j)]["runs"] == 1 and got[(0, j)]["widen"] == 0
         assert _closed(got[(1, j)]) and got[(1, j)]["widen"] > 0
     alone = _alone(tmp_path, 2e-9, "alone")
-    assert [got[(1, j)]["klo"] for j in range(2)] == [a["klo"] for a in alone]
+    assert [got[(1, j)]["k"] for j in range(2)] == [a["k"] for a in alone]
 
 
 def test_real_run_passes_immunity_table(tmp_path):
@@ -82,7 +85,35 @@ def test_real_run_passes_immunity_table(tmp_path):
     t = immunity_table(SPEC.name, sec, got, ENV.vdd)
     assert t["rail"][0] == [True, True] and t["rail"][2] == [False, False]
     assert t["widen"] == sum(got[(i, j)]["widen"] for i in range(3) for j in range(2)) > 0
-    assert t["value"][2][0] == pytest.approx(got[(2, 0)]["klo"] * 1.8 / 512, abs=1e-5)
+    assert t["value"][2][0] == pytest.approx(got[(2, 0)]["k"] * 1.8 / 512, abs=1e-5)
+    assert t["runs"] == sum(got[(i, j)]["runs"] for i in range(3) for j in range(2))
+    assert t["win"] == [[0, 0]] * 3 and t["searches"] == 6 and t["probes"] == 0
+
+
+def test_two_pin_states_write_the_lowest_and_seed_from_the_winner(tmp_path):
+    # state 1: CLK starts high and falls 0.4 ns before the glitch, so Q (R-C of CLK) still holds part of it and
+    # the limit is lower at 0.5 ns; state 0 is bisected first at the first point only
+    states = [dict(prep=PREP, start=None, pre=[]), dict(prep=PREP, start="vdd", pre=[("1.6e-9", "0")])]
+    widths = [0.5e-9, 2e-9]
+
+    def sec(sts, table):
+        return B.immunity("R-C of CLK", "clk", "low", ["v(q)"], sts, "2e-9", "3e-9", widths, LOADS, ENV, table,
+                          "0.25", "20e-12")
+
+    both = sec(states, "imm")
+    got = _run(tmp_path, [both], name="both").values["imm"]
+    alone = [_run(tmp_path, [sec([st], "imm")], name=f"s{n}").values["imm"] for n, st in enumerate(states)]
+    assert alone[1][(0, 0)]["k"] < alone[0][(0, 0)]["k"]
+    for ij, g in got.items():
+        assert _closed(g) and g["k"] == min(a[ij]["k"] for a in alone) == alone[int(g["win"])][ij]["k"]
+    # state 0 held 501 and state 1 failed there: bisected below it
+    assert got[(0, 0)]["win"] == 1 and (got[(0, 0)]["searches"], got[(0, 0)]["probes"]) == (2, 0)
+    # then state 1 goes first, bracketed as when alone, and state 0 runs once at its k and passes
+    for ij in [(0, 1), (1, 0), (1, 1)]:
+        assert (got[ij]["win"], got[ij]["searches"], got[ij]["probes"]) == (1, 1, 1)
+        assert got[ij]["runs"] == alone[1][ij]["runs"] + 1
+    t = immunity_table(SPEC.name, both, got, ENV.vdd)
+    assert t["win"] == [[1, 1], [1, 1]] and (t["searches"], t["probes"]) == (5, 3)
 
 
 def test_glitch_free_failure_at_every_width_is_bad(tmp_path):
@@ -103,7 +134,7 @@ def test_inner_loads_run_only_where_the_outer_loads_differ(tmp_path, subckt, nod
                  reset_spread=True)
     inner = _imm([0.5e-9], loads=[0.2e-12], nodes=[node], table="inner", guard="spread_x")
     r = _run(tmp_path, [outer, inner], subckt=subckt)
-    ks = [r.values["outer"][(0, j)]["klo"] for j in range(2)]
+    ks = [r.values["outer"][(0, j)]["k"] for j in range(2)]
     assert (abs(ks[0] - ks[1]) > 1) is runs
     assert r.skipped == (frozenset() if runs else {"inner"})
     assert (r.transients["inner"] > 0) is runs and bool(r.values["inner"]) is runs
@@ -123,7 +154,7 @@ def test_noise_step_check_keeps_the_coarser_step_of_an_agreeing_pair(tmp_path):
     got = _run(tmp_path, [sec]).values["step_noise"][(0, 0)]
     assert got["conv"] == 1 and got["rail"] == 0 and got["bad"] == 0
     assert got["rel"] == pytest.approx(2 * B.NOISE_H0 / 2 ** got["passes"])
-    assert abs(got["klim"] - _alone(tmp_path, 1e-9, "alone")[0]["klo"]) <= 1
+    assert abs(got["klim"] - _alone(tmp_path, 1e-9, "alone")[0]["k"]) <= 1
     rail = B.immunity_step("R-C of CLK", "clk", "low", ["v(q)"], PREP, "0.2e-9", "3e-9", 0.1e-9, LOADS[0], ENV,
                            "step_noise", "rel_noise", "20e-12")
     got = _run(tmp_path, [rail], name="rail").values["step_noise"][(0, 0)]

@@ -23,15 +23,17 @@ def _head(kit, sub: str) -> str:
 
 
 def _bisection(kit, sub, tmp_path) -> float:
-    sec = B.immunity("inv_1 A, Y monitored", "a", "low", ["v(y)"], ["let order_bad = 0"], repr(TG), "1e-9",
-                     [W], [C], ENV, "imm_a", "0.0625", "20e-12")
+    state = dict(prep=["let order_bad = 0"], start=None, pre=[])
+    sec = B.immunity("inv_1 A, Y monitored", "a", "low", ["v(y)"], [state], repr(TG), "1e-9", [W], [C], ENV, "imm_a",
+                     "0.0625", "20e-12")
     text = "\n".join([_head(kit, sub), "v_a a 0 pwl(0 0 1 0)", "cload y 0 1e-15",
                       "xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1", ".control", "set num_threads=1",
                       "save v(y) v(a)", "let vdd = 1.8", sec.text, render("tail")]) + "\n"
     r = session.run(text, tmp_path / "bisect", "sky130_fd_sc_hd__inv_1", {sec.table: (sec.shape, sec.names)})
     got = r.values["imm_a"][(0, 0)]
-    assert got["rail"] == 0 and got["bad"] == 0 and got["steps"] == B.NOISE_STEPS and got["widen"] == 0
-    assert got["khi"] - got["klo"] == 1 and got["value"] == pytest.approx(got["klo"] * 1.8 / B.NOISE_KFULL, abs=1e-5)
+    # both ends of the full range, then 9 halvings: k passes and k + 1 failed
+    assert got["rail"] == 0 and got["bad"] == 0 and got["runs"] == 2 + B.NOISE_STEPS and got["widen"] == 0
+    assert got["value"] == pytest.approx(got["k"] * 1.8 / B.NOISE_KFULL, abs=1e-5)
     return got["value"]
 
 

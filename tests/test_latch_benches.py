@@ -24,23 +24,24 @@ def test_dlxtn_1_sections():
     assert {"d2q_0", "gate2q_0", "step_delay", "pincap_d", "pincap_gate_n"} <= set(sec)
     assert sec["d2q_0"].meta["related_pin"] == "D" and sec["gate2q_0"].meta["related_pin"] == "GATE_N"
     # the D-to-Q delay follows D's slew, so the relaxed probe runs at every point of a setup table
-    assert "if j ge 0" in sec["setup_rise_0"].text and "at every point" in sec["setup_rise_0"].text
-    assert "if j eq 0" in sec["hold_rise_0"].text
+    assert "(j ge 0)" in sec["setup_rise"].text and "at every point" in sec["setup_rise"].text
+    assert "(j ge 0)" not in sec["hold_rise"].text and "no state takes a relaxed probe" in sec["hold_rise"].text
     # the high pulse (no shipped table) starts unseeded; both stored values, both pulses
-    assert "none, zeros" in sec["mpw_gate_n_rise_0"].text and "the shipped table's values" in sec["mpw_gate_n_fall_0"].text
-    assert [sec[f"mpw_gate_n_{p}_{k}"].meta["state"] for p in ("rise", "fall") for k in (0, 1)] == [{"IQ": 0}, {"IQ": 1}] * 2
+    assert "none, zeros" in sec["mpw_gate_n_rise"].text and "the shipped table's values" in sec["mpw_gate_n_fall"].text
+    assert [sec[f"mpw_gate_n_{p}"].meta["states"] for p in ("rise", "fall")] == [[{"IQ": 0}, {"IQ": 1}]] * 2
 
 
 def test_dlclkp_2_sections():
     sec = _sections("dlclkp_2")
     assert sec["clk2gclk_0"].meta["state"] == {"GATE": 1}
     # setup rise and hold fall capture 1 (enabling: CLK falls again); setup fall and hold rise capture 0 (CLK high to the end)
-    for table, captured in (("setup_rise_0", 1), ("hold_fall_0", 1), ("setup_fall_0", 0), ("hold_rise_0", 0)):
-        assert sec[table].meta["captured"] == captured
+    for table, captured in (("setup_rise", 1), ("hold_fall", 1), ("setup_fall", 0), ("hold_rise", 0)):
+        piece = sec[table].meta["pieces"][0]
+        assert piece["meta"]["captured"] == captured
         assert ("e_" + table + "_clk_1a" in sec[table].text) == bool(captured)
-        assert sec[table].meta["relaxed"] == bool(captured)
-    assert sec["mpw_clk_rise_0"].meta["state"] == {"GATE": 1}
-    assert [sec[f"mpw_clk_fall_{k}"].meta["state"] for k in (0, 1)] == [{"IQ": 0}, {"IQ": 1}]
+        assert sec[table].meta["relaxed"] == bool(captured) == bool(piece["relaxed"])
+    assert sec["mpw_clk_rise"].meta["states"] == [{"GATE": 1}]
+    assert sec["mpw_clk_fall"].meta["states"] == [{"IQ": 0}, {"IQ": 1}]
 
 
 def test_latch_cell_files_refuse_a_flop_group():

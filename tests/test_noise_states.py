@@ -45,22 +45,22 @@ def test_sections_of_one_chosen_table():
     loads = [1e-15, 2e-15, 5e-15, 13e-15, 31e-15, 70e-15, 150e-15]
     grids = {p: (noise.widths(0.2e-9), loads) for p in noise.pins(spec)}
     secs = noise.sections(spec, ["v(q)"], grids, B.Env(vdd=1.8), [("RESET_B", "low")])
-    assert [s.table for s in secs] == ["step_noise", "noise_reset_b_low_0", "noise_reset_b_low_1",
-                                       "noise_reset_b_low_0_inner", "noise_reset_b_low_1_inner",
-                                       "noise_reset_b_low_0_static", "noise_reset_b_low_1_static",
-                                       "noise_reset_b_low_refine"]
+    assert [s.table for s in secs] == ["step_noise", "noise_reset_b_low", "noise_reset_b_low_inner",
+                                       "noise_reset_b_low_static", "noise_reset_b_low_refine"]
     refine = secs[-1]
     assert refine.kind == "refine" and refine.meta["open_rows"] and refine.meta["spread"] == "spread_reset_b_low"
     assert refine.meta["loads"] == [loads[0]] + loads[2:5] + [loads[-1]]
-    assert refine.meta["state_tags"] == ["noise_reset_b_low_0", "noise_reset_b_low_1"]
+    assert refine.meta["grid_tag"] == "noise_reset_b_low" and len(refine.meta["states"]) == 2
     assert refine.shape == (7 * (len(noise.widths(0.2e-9)) - 1), 5)
-    assert "noise_reset_b_low_1_kv[ix]" in refine.text and "let noise_reset_b_low_0_kv[" in secs[1].text
+    assert "let m = noise_reset_b_low_kv[ix]" in refine.text and "let win = noise_reset_b_low_kw[ix]" in refine.text
+    assert "let noise_reset_b_low_kv[" in secs[1].text and "let noise_reset_b_low_kw[" in secs[1].text
     assert secs[0].kind == "step" and secs[0].meta["noise"] and secs[0].meta["var"] == "rel_noise"
-    outer, inner, static = secs[1], secs[3], secs[5]
+    outer, inner, static = secs[1], secs[2], secs[3]
+    assert all(s.meta["nstates"] == 2 and "if so eq 1" in s.text for s in (outer, inner, static))
     assert outer.meta["index_2"] == [loads[0], loads[-1]] and inner.meta["index_2"] == loads[2:5]
     assert static.meta["index_2"] == [loads[0]] and static.meta["static"] and static.shape == (1, 1)
-    assert "let spread_reset_b_low = 0" in outer.text and "let spread_reset_b_low = 0" not in secs[2].text
-    assert "if spread_reset_b_low gt 0" in inner.text and 'echo "SKIP noise_reset_b_low_0_inner"' in inner.text
+    assert "let spread_reset_b_low = 0" in outer.text and "let spread_reset_b_low = 0" not in inner.text
+    assert "if spread_reset_b_low gt 0" in inner.text and 'echo "SKIP noise_reset_b_low_inner"' in inner.text
     assert inner.meta["guard"] == "spread_reset_b_low" and outer.meta["guard"] is None
     with pytest.raises(ValueError, match="no noise table D middle"):
         noise.sections(spec, ["v(q)"], grids, B.Env(vdd=1.8), [("D", "middle")])

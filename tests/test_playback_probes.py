@@ -17,7 +17,8 @@ def csv_text(columns, rows):
 
 
 PROBE = [CELL, "extracted", "CLK", "low", 1.3576, 1, "no", 4.2, 40]
-D_ROWS = [[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no"] for w in (0.1, 0.2) for c in (0.0005, 0.0165315)]
+D_ROWS = [[CELL, "extracted", "D", "low", w, c, 1.8, "yes", "no", "CLK=0 stored=0"] for w in (0.1, 0.2)
+          for c in (0.0005, 0.0165315)]
 
 
 def noise_pair(tmp_path, noise_rows=D_ROWS, probe_rows=(PROBE, PROBE[:2] + ["D"] + PROBE[3:4] + [0.1414] + PROBE[5:])):
@@ -123,7 +124,7 @@ def test_probes_given_besides_those_of_the_noise_csvs(tmp_path):
     for r in runs:
         deck = (r.folder / "deck.sp").read_text()
         assert f"noise_immunity_low of {r.table.pin}" in deck.splitlines()[0]
-        assert deck.count("echo \"CHK p") == 5 * len(r.points)
+        assert deck.count("echo \"CHK p") == len(P.CHK_NAMES) * len(r.points)
 
 
 def test_the_probe_width_refuses_a_fixed_point(tmp_path):
@@ -142,7 +143,7 @@ def test_the_probe_width_refuses_a_fixed_point(tmp_path):
 # also_in_liberty left_out
 
 def test_left_out_table_is_played_from_the_csv(tmp_path):
-    rows = [r[:8] + ["left_out"] for r in D_ROWS]
+    rows = [r[:8] + ["left_out"] + r[9:] for r in D_ROWS]
     lib_ = lib()
     head = P.read_header(lib_, LIB)
     (t,) = P.csv_tables(noise_pair(tmp_path, rows), lib_, head, "extracted", P.liberty_tables(lib_, head, LIB))
@@ -151,7 +152,7 @@ def test_left_out_table_is_played_from_the_csv(tmp_path):
 
 @pytest.mark.parametrize("placed", ["left_out", "no"])
 def test_left_out_table_the_library_holds_is_an_error(tmp_path, placed):
-    rows = [[CELL, "extracted", "CLK", "low", w, c, 1.8, "yes", placed] for w in (0.96, 1.92)
+    rows = [[CELL, "extracted", "CLK", "low", w, c, 1.8, "yes", placed, "CLK=0 stored=1"] for w in (0.96, 1.92)
             for c in (0.0005, 0.0165315)]
     with pytest.raises(P.NoiseCheckError, match=f"pin CLK, noise_immunity_low: marked also_in_liberty {placed}, "
                                                 "but the library holds its group"):

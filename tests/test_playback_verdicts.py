@@ -18,7 +18,8 @@ def rows_of(errors, pin="D", sense="low", source="csv"):
         out.append(dict(cell=CELL, netlist="extracted", pin=pin, sense=sense, source=source, point=f"i{k}",
                         width=(k + 1) * 1e-10, load=1e-14, table=1.0, direct=None if e is None else 1.0 - e,
                         rail=None if e is None else False, error=e,
-                        verdict="fail" if e is None else P.verdict(e), state=None, reason=""))
+                        verdict="fail" if e is None else P.verdict(e), state=None, first=None, runs=None,
+                        probes=None, searches=None, reason=""))
     return out
 
 
@@ -169,14 +170,16 @@ def test_a_run_that_cannot_start_leaves_no_verdicts(tmp_path, capsys):
 
 def test_whole_playback_with_sessions_played_by_a_stand_in(tmp_path, monkeypatch, capsys):
     """Decks planned from the test library and a D table of a noise CSV, one a table; the sessions' CHK lines
-    come from a stand-in that puts the D table 39.2 mV above its direct heights at one point."""
+    come from a stand-in that puts the D table about 39.2 mV (the nearest whole k) above its direct heights at one
+    point."""
     noise = tmp_path / f"{CELL}.noise.csv"
     noise.write_text(",".join(P.CSV_COLUMNS) + "\n" + "".join(
-        f"{CELL},extracted,D,low,{w},{c},{h},no,left_out\n" for w, h in ((0.1, 1.2), (0.2, 1.0))
+        f"{CELL},extracted,D,low,{w},{c},{h},no,left_out,CLK=1 stored=1\n" for w, h in ((0.1, 1.2), (0.2, 1.0))
         for c in (0.0005, 0.0165315)))
     (tmp_path / f"{CELL}.noise_probes.csv").write_text(",".join(P.PROBE_COLUMNS) + "\n" + "".join(
         f"{CELL},extracted,{pin},low,{w},1,no,3.1,40\n" for pin, w in (("D", 0.1414), ("CLK", 1.3576))))
     planned = []
+    worst = {}
     own_plan = P.plan
 
     def plan(*a, **k):
@@ -190,8 +193,11 @@ def test_whole_playback_with_sessions_played_by_a_stand_in(tmp_path, monkeypatch
             lines = []
             for p in r.points:
                 miss = 0.0392 if (r.table.pin, p.label) == ("D", "i0") else 0.002
-                lines += [f"CHK {p.tag} height = {p.expect - miss!r}", f"CHK {p.tag} rail = 0",
-                          f"CHK {p.tag} bad = 0", f"CHK {p.tag} state = 1", f"CHK {p.tag} runs = 12"]
+                k = round((p.expect - miss) * P.KFULL / 1.8)
+                worst[r.table.pin] = max(worst.get(r.table.pin, 0.0), abs(p.expect - k * 1.8 / P.KFULL))
+                lines += [f"CHK {p.tag} {name} = {x}" for name, x in
+                          [("height", k * 1.8 / P.KFULL), ("k", k), ("rail", 0), ("bad", 0), ("state", 1),
+                           ("first", p.first), ("runs", 14), ("probes", 2), ("searches", 2)]]
             out.append((0, "\n".join(lines + ["CHK end"])))
         return out
 
@@ -206,10 +212,14 @@ def test_whole_playback_with_sessions_played_by_a_stand_in(tmp_path, monkeypatch
     out = capsys.readouterr().out
     assert [r.folder.name for r in planned] == ["CLK_low", "D_low"]
     assert [p.label for p in planned[1].points] == ["i0", "beyond", "fixed"]
+    # the CSV's winner first in D's table (CLK=1 stored=1 is state 3); the library's CLK table has no CSV
+    assert [[p.first for p in r.points] for r in planned] == [[0, 0, 0], [3, 3, 3]]
+    assert "| CLK=0 stored=1 | CLK=1 stored=1 | 14 |" in out
     assert out.rstrip().endswith(f"playback: PASS (6 points; 1 table left out and listed in {tmp_path}/pending)")
     assert list(csv.reader(verdicts.read_text().splitlines()))[1:] == [
-        [CELL, "extracted", "CLK", "low", "liberty", "3", "2.00", "pass", ""],
-        [CELL, "extracted", "D", "low", "csv", "3", "39.20", "left_out", KEY]]
+        [CELL, "extracted", "CLK", "low", "liberty", "3", f"{worst['CLK'] * 1e3:.2f}", "pass", ""],
+        [CELL, "extracted", "D", "low", "csv", "3", f"{worst['D'] * 1e3:.2f}", "left_out", KEY]]
+    assert abs(worst["D"] - 0.0392) <= 1.8 / P.KFULL / 2
     # without the pending list the same run fails
     assert P.main(argv[:-2]) == 1
     assert capsys.readouterr().out.rstrip().endswith(

@@ -64,3 +64,13 @@ def test_a_missing_cell_list_keeps_the_committed_folder(tmp_path):
     with pytest.raises(CuspError, match="nocells.txt: the cell list is not there"):
         publish(out, dest, tmp_path / "nocells.txt")
     assert (dest / LIB).read_text() == "committed\n"
+
+
+def test_an_earlier_run_that_cannot_be_read_keeps_the_committed_folder(tmp_path):
+    out = made_up_run(tmp_path / "out", {})
+    dest = tmp_path / "lib" / "plain"
+    dest.mkdir(parents=True)
+    (dest / LIB).write_text("committed\n")
+    with pytest.raises(CuspError, match="cannot read the run record"):
+        publish(out, dest, tmp_path / "cells.txt", earlier=tmp_path / "noearlier")
+    assert (dest / LIB).read_text() == "committed\n"

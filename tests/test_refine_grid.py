@@ -26,17 +26,14 @@ def limit_expr(pieces: list[tuple[float, int]]) -> str:
 
 def _run(tmp_path, widths, limits, spread=0, name="run"):
     """limits: per state a control-language expression of w (and c) giving its highest passing k."""
-    tags = [f"s{n}" for n in range(len(limits))]
     bodies = [[f"let lim = {lim}", "let ok = k le lim"] for lim in limits]
-    text = B.refine_text("made-up states", bodies, widths, LOADS, "ref", "0.5", "1e-11", tags, "spread_x", "none")
-    kv = []
-    for tag, lim in zip(tags, limits):
-        kv.append(f"let {tag}_kv = vector({2 * len(widths)}) * 0")
-        for i, w in enumerate(widths):
-            for j, c in enumerate((LOADS[0], LOADS[-1])):
-                kv += [f"let w = {w!r}", f"let c = {c!r}", f"let lim = {lim}",
-                       f"if lim gt {B.NOISE_KFULL}", f"  let lim = {B.NOISE_KFULL}", "end",
-                       f"let {tag}_kv[{2 * i + j}] = lim"]
+    text = B.refine_text("made-up states", bodies, widths, LOADS, "ref", "0.5", "1e-11", "grid", "spread_x", "none")
+    # the grid table: each point's lowest k over the states and the first state that holds it
+    kv = [f"let grid_kv = vector({2 * len(widths)}) * 0", f"let grid_kw = vector({2 * len(widths)}) * 0"]
+    for i, w in enumerate(widths):
+        for j, c in enumerate((LOADS[0], LOADS[-1])):
+            ks = [min(B.NOISE_KFULL, _eval(lim, w, c)) for lim in limits]
+            kv += [f"let grid_kv[{2 * i + j}] = {min(ks)}", f"let grid_kw[{2 * i + j}] = {ks.index(min(ks))}"]
     deck = "\n".join(["* refinement with made-up pin states", "v1 a 0 0", "cload a 0 1p", ".control",
                       f"let vdd = {VDD!r}", "let lim = 0", "let ok = 0", f"let spread_x = {spread}"] + kv
                      + [text, 'echo "MARK end"', "rusage time", 'echo "DONE"', "quit", ".endc", ".end"]) + "\n"
@@ -59,8 +56,8 @@ def _base(widths, limits):
     return out
 
 
-def _eval(lim: str, w: float) -> int:
-    return int(eval(lim.replace("ge", ">="), {}, {"w": w, "c": 0.0}))
+def _eval(lim: str, w: float, c: float = 0.0) -> int:
+    return int(eval(lim.replace(" ge ", " >= ").replace(" gt ", " > ").replace(" lt ", " < "), {}, {"w": w, "c": c}))
 
 
 def _replay(sec, got, widths, limits, inner=False):

@@ -388,7 +388,7 @@ def test_keep_the_ci_tables(deck):
     assert searches == [("setup", "D", "fall"), ("setup", "D", "rise")]
     noise = [s for s in kept if s.kind in ("immunity", "refine")]
     assert {(s.meta["pin"], s.meta["sense"]) for s in noise} == {("CLK", "low")}
-    assert {s.meta["state"]["stored"] for s in noise if s.kind == "immunity"} == {0, 1}
+    assert all({st["stored"] for st in s.meta["states"]} == {0, 1} for s in noise if s.kind == "immunity")
     assert any(s.kind == "refine" for s in noise)
 
 
@@ -401,7 +401,7 @@ def test_keep_the_ci_tables_whole(deck):
             or (s.kind in ("immunity", "refine") and (s.meta["pin"], s.meta["sense"]) == ("CLK", "low"))}
     assert kept == want
     left = {s.table for s in deck} - kept
-    assert {"hold_rise_0", "hold_fall_0", "mpw_clk_rise_0", "mpw_clk_fall_0", "noise_clk_high_refine",
+    assert {"hold_rise", "hold_fall", "mpw_clk_rise", "mpw_clk_fall", "noise_clk_high_refine",
             "noise_d_low_refine", "noise_d_high_refine"} <= left
 
 
@@ -424,7 +424,7 @@ def test_keep_without_a_constraint_table_keeps_no_step_delay(deck):
 def test_keep_a_min_pulse_width_table(deck):
     kept = kept_names(deck, ["pincap", "clk2q", "min_pulse_width_CLK"])
     assert "step_delay" in kept and "step_noise" not in kept
-    assert [t for t in kept if t.startswith("mpw")] == ["mpw_clk_rise_0", "mpw_clk_rise_1", "mpw_clk_fall_0", "mpw_clk_fall_1"]
+    assert [t for t in kept if t.startswith("mpw")] == ["mpw_clk_rise", "mpw_clk_fall"]
 
 
 def test_keep_a_noise_table_of_d_keeps_the_noise_step_check(deck):

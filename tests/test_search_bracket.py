@@ -48,6 +48,8 @@ def test_full_range_high_end_failing_is_simerror(tmp_path):
         search_table(SPEC.name, sec, res)
 
 
-def test_full_range_low_end_passing_is_no_limit(tmp_path):
+def test_full_range_low_end_passing_in_the_one_state_is_simerror(tmp_path):
     sec, res = _run(tmp_path, "(x ge -1)", [1e-11])
-    assert search_table(SPEC.name, sec, res)["value"] == [[None]]
+    assert res[(0, 0)]["have"] == 0 and res[(0, 0)]["nolimit"] == 1
+    with pytest.raises(SimError, match="no side state has a limit"):
+        search_table(SPEC.name, sec, res)

@@ -43,7 +43,9 @@ def _data(cell):
     start = {"low": 1.1, "high": 0.9}
     noise = [{"pin": p, "sense": sn, "index_1": WIDTHS, "index_2": LOADS[sn],
               "values": [[start[sn] - 0.1 * i - 0.01 * j for j in range(2)] for i in range(3)],
-              "rail": [[False] * 2 for _ in range(3)]} for p, sn in TABLES[cell]]
+              "rail": [[False] * 2 for _ in range(3)],
+              "states": [[f"CLK={int(sn == 'high')} stored={(i + j) % 2}" for j in range(2)] for i in range(3)]}
+             for p, sn in TABLES[cell]]
     return {"area": 21.27, "pins": pins, "arcs": arcs, "noise": noise}
 
 
@@ -100,6 +102,11 @@ def noise_marks(out, cell):
     return {(r["pin"], r["sense"]): r["also_in_liberty"] for r in rows}
 
 
+def noise_states(out, cell):
+    rows = list(csv.DictReader((out / "cells" / f"{cell}.noise.csv").read_text().splitlines()))
+    return [(r["pin"], r["sense"], r["state"]) for r in rows]
+
+
 def q_noise(lib_path, cell):
     """{(related_pin, group kind): group} of the noise groups in the Q timing groups of a cell."""
     q = Library(parse_file(lib_path)).cell(cell).pin("Q")
@@ -133,6 +140,8 @@ def test_one_table_left_out_of_two_the_other_stays(tmp_path):
     assert (out / LIB).read_text() == without_group(full, "noise_immunity_low")
     assert list(q_noise(out / LIB, DFX)) == [("CLK", "noise_immunity_high")]
     assert noise_marks(out, DFX) == {("CLK", "low"): "left_out", ("CLK", "high"): "yes"}
+    assert noise_states(out, DFX) == [("CLK", sn, f"CLK={int(sn == 'high')} stored={(i + j) % 2}")
+                                      for sn in ("low", "high") for i in range(3) for j in range(2)]
     assert (out / "all" / LIB).read_bytes() == every
     assert (out / "noise_verdicts.csv").read_bytes() == v.read_bytes()
     # a later select with every table passing puts the table back
@@ -180,6 +189,27 @@ def test_two_cells_in_both_orders(tmp_path, cells):
     assert q_noise(out / "all" / LIB, DFR).keys() == {("CLK", "noise_immunity_low")}
     assert noise_marks(out, DFX) == {("CLK", "low"): "yes", ("CLK", "high"): "left_out"}
     assert noise_marks(out, DFR) == {("CLK", "low"): "left_out", ("D", "high"): "no"}
+
+
+@pytest.mark.parametrize("state, words", [
+    ("CLK=1 stored=0", "line 2: state 'CLK=1 stored=0' is not a pin state of CLK noise_immunity_low "
+                       "(CLK=0 stored=0, CLK=0 stored=1)"),
+    ("", "line 2: state '' is not a pin state"),
+    (None, "line 1: header is not"),
+])
+def test_garbled_or_missing_state_refused_with_nothing_written(tmp_path, state, words):
+    out = make_run(tmp_path / "out", [DFX])
+    path = out / "cells" / f"{DFX}.noise.csv"
+    lines = path.read_text().splitlines()
+    if state is None:
+        lines = [line.rsplit(",", 1)[0] for line in lines]
+    else:
+        lines[1] = lines[1].rsplit(",", 1)[0] + "," + state
+    path.write_text("\n".join(lines) + "\n")
+    before = snapshot(out)
+    with pytest.raises(S.NoiseVerdictError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        run_select(out, verdicts(tmp_path / "v.csv", all_pass([DFX])))
+    assert snapshot(out) == before
 
 
 # bad verdicts: refused, nothing written

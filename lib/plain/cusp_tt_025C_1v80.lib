@@ -301,7 +301,7 @@ library ("cusp_tt_025C_1v80") {
                 }
                 fall_constraint ("cusp_mpw_3_84af30aa") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.153273, 0.834333, 2.501");
+                    values("0.1536, 0.834333, 2.501");
                 }
             }
         }

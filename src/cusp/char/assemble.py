@@ -5,6 +5,7 @@ import math
 import re
 from fractions import Fraction
 
+from cusp.char.noise import state_name
 from cusp.liberty.model import Attr, Complex, Group, Value
 from cusp.liberty.units import CAP, TIME, VOLT
 
@@ -15,6 +16,7 @@ NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
 SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",
                 "test_scan_enable", "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a",
                 "test_scan_clock_b", "test_clock")
+STATE_NAMES = tuple(state_name({"clk": c, "stored": s}) for c in (0, 1) for s in (0, 1))
 
 
 class AssembleError(ValueError):
@@ -362,15 +364,32 @@ def _volt(units) -> Fraction:
 
 
 def noise_rows_csv(cell: str, netlist: str, data: dict, arcs_pins) -> list[list[str]]:
-    """Rows of CELL.noise.csv for every measured table (ns, pF, V); the last column says whether the pin has an
-    output arc, so that the table also stands in the cell's Liberty."""
+    """Rows of CELL.noise.csv for every measured table (ns, pF, V); also_in_liberty says whether the pin has an
+    output arc, so that the table also stands in the cell's Liberty; the last column is the pin state that held
+    the lowest height at the point (nz["states"], shaped as the values)."""
     rows = []
     for nz in data.get("noise", []):
         placed = "yes" if nz["pin"] in arcs_pins else "no"
+        states = _state_rows(nz, f"cell {cell}, pin {nz['pin']}, noise_immunity_{nz['sense']}")
         for i, w in enumerate(nz["index_1"]):
             for j, c in enumerate(nz["index_2"]):
                 rows.append([cell, netlist, nz["pin"], nz["sense"], f"{w * 1e9:.10g}", f"{c * 1e12:.10g}",
-                             f"{nz['values'][i][j]:.10g}", "yes" if nz["rail"][i][j] else "no", placed])
+                             f"{nz['values'][i][j]:.10g}", "yes" if nz["rail"][i][j] else "no", placed,
+                             states[i][j]])
+    return rows
+
+
+def _state_rows(nz: dict, where: str) -> list[list[str]]:
+    n1, n2 = len(nz["index_1"]), len(nz["index_2"])
+    rows = nz.get("states")
+    if rows is None:
+        raise AssembleError(f"{where}: no winning pin states (\"states\")")
+    if not isinstance(rows, list) or len(rows) != n1 or any(not isinstance(r, list) or len(r) != n2 for r in rows):
+        raise AssembleError(f"{where}: the winning pin states are not {n1}x{n2} as the indices")
+    for r in rows:
+        for name in r:
+            if name not in STATE_NAMES:
+                raise AssembleError(f"{where}: winning pin state {name!r} is not one of {', '.join(STATE_NAMES)}")
     return rows
 
 

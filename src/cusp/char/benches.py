@@ -11,7 +11,8 @@ RES_ABS = 1e-12        # search resolution: 1 ps or 1% of the value, whichever i
 RES_REL = 0.01
 MAX_STEPS = 24         # a count, not a time: a search that has not closed by then is an error
 KSEED = 4              # a seeded bracket starts this many resolution steps either side of the last value
-SEARCH_NAMES = ["value", "lo", "bracket", "relaxed", "span0", "steps", "widen"]
+SEARCH_NAMES = ["value", "have", "win", "bracket", "errstate", "slew", "nolimit", "relaxed", "span0", "steps", "widen",
+                "searches", "probes"]
 H0 = 0.5               # the first relative time step a step check tries
 KMAX = 10              # halvings a step check may make (a count): 0.5 down to 0.5 / 1024
 EDGE = 20e-12          # s: the fixed part of a point's time scale, about the fastest output edge
@@ -307,27 +308,88 @@ def _relaxed(q: str, value: int, env: Env) -> list[str]:
 
 def _search(spec, table, about, var1, var2, idx1, idx2, env, timeline, waves, probe, passes, relaxed, lo, hi,
             relaxed_x, meta, cload, rel, kit=None, relaxed_each=False) -> Section:
-    """kit: the shipped table's values at idx1 x idx2 (s), only to place each seeded bracket; None: zeros.
-    relaxed_each: the relaxed probe runs at every point, not once a row (a delay that follows the constrained
-    pin's slew)."""
+    """One side state's search section (template search.sp with one state); search_over_states joins the
+    sections of every side state of a table into one. kit: the shipped table's values at idx1 x idx2 (s), only to
+    place each seeded bracket; None: zeros. relaxed_each: the relaxed probe runs at every point, not once a row (a
+    delay that follows the constrained pin's slew)."""
     flat = [v for row in kit for v in row] if kit else [0.0] * (len(idx1) * len(idx2))
     if len(flat) != len(idx1) * len(idx2):
         raise ValueError(f"{table}: {len(flat)} shipped values for a {len(idx1)} x {len(idx2)} grid")
     body = timeline + _run_lines() + _waves(spec, waves, env, table)
-    body += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + probe
-    text = render("search", table=table, about=about, var1=var1, var2=var2, index_1=_grid_text(idx1),
-                  index_2=_grid_text(idx2), tag=table, swing=repr(env.swing), cload=repr(cload), lo=lo, hi=hi,
-                  relaxed=relaxed_x, body=indent(body, 6), passes=passes,
-                  relaxed_measure=indent(relaxed if relaxed else ["let drel = 0"], 8), res_rel=repr(RES_REL),
-                  res_abs=repr(RES_ABS), max_steps=MAX_STEPS, kseed=KSEED, phase0=0 if relaxed else 1, rel=rel,
-                  relaxed_when="j ge 0" if relaxed_each else "j eq 0",
-                  relaxed_when_text="at every point" if relaxed_each else "once a row",
-                  scale=_out_scale(spec),
+    body += ["tran $&tstep $&tstop 0 $&tstep", f'echo "TRAN {table}"'] + probe + [f"let ok = {passes}"]
+    piece = dict(about=about, body=body, relaxed=list(relaxed) if relaxed else None, relaxed_x=relaxed_x,
+                 state=state_name(meta.get("state", {})), meta=dict(meta))
+    common = dict(var1=var1, var2=var2, index_1=list(idx1), index_2=list(idx2), lo=lo, hi=hi, kit=flat,
+                  kit_given=bool(kit), cload=cload, rel=rel, scale=_out_scale(spec), swing=env.swing,
+                  relaxed_each=relaxed_each, slew_ok=bool(meta.get("slew_limited_ok")))
+    text = search_text(table, about, [piece], common)
+    return Section(table, "search", text, SEARCH_NAMES, (len(idx1), len(idx2)),
+                   dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), cload=cload, rel_var=rel, **meta,
+                        pieces=[piece], common=common, states=[meta.get("state", {})], nstates=1))
+
+
+def search_over_states(sections: list[Section], table: str) -> Section:
+    """The search sections of every side state of one table (one sense of one pin, check and related pin) as one
+    section, winner first (search.sp): the largest over the states. Every section must share grid, full range,
+    load, time step and shipped values."""
+    if not sections:
+        raise ValueError(f"{table}: no side states")
+    first = sections[0]
+    for s in sections[1:]:
+        if s.meta["common"] != first.meta["common"]:
+            diff = sorted(k for k in first.meta["common"] if s.meta["common"][k] != first.meta["common"][k])
+            raise ValueError(f"{table}: side state {s.table} differs from {first.table} in {', '.join(diff)}")
+        for k in ("arc", "pin", "related_pin", "timing_type", "sense"):
+            if s.meta.get(k) != first.meta.get(k):
+                raise ValueError(f"{table}: side state {s.table} has {k} {s.meta.get(k)!r}, not {first.meta.get(k)!r}")
+    pieces = [p for s in sections for p in s.meta["pieces"]]
+    about = first.meta["pieces"][0]["about"].split(", side state")[0]
+    text = search_text(table, about, pieces, first.meta["common"])
+    meta = {k: v for k, v in first.meta.items() if k not in ("pieces", "state", "states", "nstates")}
+    meta.update(pieces=pieces, states=[st for s in sections for st in s.meta["states"]], nstates=len(pieces),
+                relaxed=any(p["relaxed"] for p in pieces))
+    for k in ("stored", "captured"):
+        meta.pop(k, None)
+    return Section(table, "search", text, SEARCH_NAMES, first.shape, meta)
+
+
+def search_text(table: str, about: str, pieces: list[dict], common: dict) -> str:
+    """search.sp filled with the side states' pieces: per state its run at x (`ok`), its relaxed probe's lines (or
+    None) and that probe's x."""
+    n = len(pieces)
+    body, rx, rstart, rmeas = [], [], [], []
+    takes = [k for k, p in enumerate(pieces) if p["relaxed"]]
+    when = "j ge 0" if common["relaxed_each"] else "j eq 0"
+    for k, p in enumerate(pieces):
+        body += [f"if so eq {k}"] + ["  " + ln for ln in p["body"]] + ["end"]
+        if p["relaxed"]:
+            rstart += [f"if (so eq {k}) and ({when})", "  let phase = 0", "end"]
+            rx += [f"if (ph eq 0) and (so eq {k})", f"  let x = {p['relaxed_x']}", "end"]
+            rmeas += [f"if so eq {k}"] + ["  " + ln for ln in p["relaxed"]] + [f"  let {table}_dr[so] = drel", "end"]
+    if takes:
+        rmin = [f"let drmin = {table}_dr[{takes[0]}]"]
+        for k in takes[1:]:
+            rmin += [f"if {table}_dr[{k}] lt drmin", f"  let drmin = {table}_dr[{k}]", "end"]
+    else:
+        rmin = ["let drmin = 0"]
+    flat = common["kit"]
+    return render("search", table=table, about=about, var1=common["var1"], var2=common["var2"],
+                  index_1=_grid_text(common["index_1"]), index_2=_grid_text(common["index_2"]), tag=table,
+                  swing=repr(common["swing"]), cload=repr(common["cload"]), lo=common["lo"], hi=common["hi"],
+                  nstates=n, states_text="; ".join(f"{k} {p['state']}" for k, p in enumerate(pieces)),
+                  body=indent(body, 8), relaxed_x=indent(rx, 8) if rx else "* no state takes a relaxed probe",
+                  relaxed_start=indent(rstart, 6) if rstart else "* no state takes a relaxed probe",
+                  relaxed_measure=indent(rmeas, 10) if rmeas else "          let drel = 0",
+                  relaxed_min=indent(rmin, 4), res_rel=repr(RES_REL), res_abs=repr(RES_ABS),
+                  max_steps=MAX_STEPS, kseed=KSEED, rel=common["rel"],
+                  relaxed_when_text="at every point" if common["relaxed_each"] else "once a row",
+                  slew_ok=1 if common["slew_ok"] else 0,
+                  slew_text=(", and where that pulse is the narrowest the pin's own ramps allow it is the state's "
+                             "value (slew): the low end, slew-limited") if common["slew_ok"] else "",
+                  scale=common["scale"],
                   kit="\n".join([f"let {table}_k = vector({len(flat) + 1})"] +
                                 [f"let {table}_k[{m}] = {v:.6g}" for m, v in enumerate(flat)]),
-                  kit_note="the shipped table's values" if kit else "none, zeros")
-    return Section(table, "search", text, SEARCH_NAMES, (len(idx1), len(idx2)),
-                   dict(index_1=idx1, index_2=idx2, relaxed=bool(relaxed), cload=cload, rel_var=rel, **meta))
+                  kit_note="the shipped table's values" if common["kit_given"] else "none, zeros")
 
 
 def setup_hold(spec: CellSpec, state: dict, check: str, sense: str, idx1, idx2, env: Env, table: str,
@@ -549,7 +611,7 @@ NOISE_KSEED = 4        # the noise step check looks for the limit this many step
 NOISE_H0 = 0.25        # the first relative time step the noise step check tries
 NOISE_HOLD = 40e-9     # s: the static limit's level is held this long after its ramp
 NOISE_RAMP = 1e-9      # s: ... and reached by a ramp this long
-IMMUNITY_NAMES = ["value", "rail", "bad", "steps", "widen", "klo", "khi"]
+IMMUNITY_NAMES = ["k", "value", "rail", "bad", "win", "runs", "widen", "searches", "probes"]
 
 
 def _node_ok(k: int, node: str, env: Env, settle: bool = True) -> tuple[list[str], str]:
@@ -632,29 +694,33 @@ def immunity_step(about: str, net: str, sense: str, nodes: list[str], prep: list
                    dict(meta or {}, var=var, scale=scale, noise=True, width=width, load=load))
 
 
-def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str], t_glitch: str, settle: str,
+def immunity(about: str, net: str, sense: str, nodes: list[str], states: list[dict], t_glitch: str, settle: str,
              idx1: list[float], idx2: list[float], env: Env, table: str, rel: str, scale: str,
-             start: str | None = None, pre: list[tuple[str, str]] = (), meta: dict | None = None,
-             static: bool = False, spread: str | None = None, guard: str | None = None,
-             reset_spread: bool = False) -> Section:
+             meta: dict | None = None, static: bool = False, spread: str | None = None, guard: str | None = None,
+             reset_spread: bool = False, state_names: list[str] | None = None) -> Section:
     """noise_immunity_low (sense 'low': the pin idles low, the glitch bumps up) or _high (idles high, dips
-    down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F).
+    down) of one pin over input_noise_width idx1 (s) x total_output_net_capacitance idx2 (F), lowest over the pin
+    states, winner first (template immunity.sp).
 
-    prep: control lines that set every other input's wave (and `order_bad`); t_glitch: when the glitch
-    starts, after the prep has settled; settle: time after the glitch's end to the window's end. The
-    nodes (ngspice vectors such as v(q) or v(xdut.a_891_413#)) must each stay on their side of 50%.
-    static: in place of the triangle, the pin ramps over idx1's time to idle +/- h and holds NOISE_HOLD;
-    only the 50% crossing fails (a held level need not let a node back to its rail). spread: a control
-    variable set to 1 when the first and last loads of one width differ by more than one step (set to 0
-    first where reset_spread); guard: a control variable that must be above 0 for the section to run, else it prints SKIP."""
+    states: per pin state, dict(prep: control lines that set every other input's wave and `order_bad`, start:
+    the noisy pin's start level or None, pre: its set-up steps). t_glitch: when the glitch starts, after the prep
+    has settled; settle: time after the glitch's end to the window's end. The nodes (ngspice vectors such as v(q)
+    or v(xdut.a_891_413#)) must each stay on their side of 50%. static: in place of the triangle, the pin ramps
+    over idx1's time to idle +/- h and holds NOISE_HOLD; only the 50% crossing fails (a held level need not let a
+    node back to its rail). spread: a control variable set to 1 when the first and last loads of one width differ
+    by more than one step (set to 0 first where reset_spread); guard: a control variable that must be above 0 for
+    the section to run, else it prints SKIP."""
     if sense not in ("low", "high"):
         raise ValueError(f"{table}: sense {sense!r} is not low or high")
+    if not states:
+        raise ValueError(f"{table}: no pin states")
     idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
     if static:
         timeline = [f"let tg = {t_glitch}", f"let tstop = tg + w + {NOISE_HOLD!r}"]
     else:
         timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
-    body = _immunity_body(net, idle, sign, nodes, prep, timeline, env, table, start, pre, static)
+    bodies = [_immunity_body(net, idle, sign, nodes, st["prep"], timeline, env, table, st["start"], st["pre"], static)
+              for st in states]
     if static:
         shape = (f"the pin ramps to a level h from that rail over the time index_1 and holds it "
                  f"{NOISE_HOLD * 1e9:g} ns (the static limit)")
@@ -663,6 +729,18 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
         shape = "a symmetric triangle of height h from that rail, full width at half height w (base 2 w), from tg"
         fail = ("a monitored node crossing 50% of vdd between tg and the window's end, or not within 10% of its "
                 "rail at the end (tz)")
+    names = state_names or [f"state {n}" for n in range(len(states))]
+    text = immunity_text(about, bodies, idx1, idx2, table, rel, scale, sense, shape, fail, ", ".join(nodes),
+                         "ramp time" if static else "input_noise_width", names, spread, guard, reset_spread)
+    return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
+                   dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2,
+                        static=static, guard=guard, nstates=len(states)))
+
+
+def immunity_text(about: str, bodies: list[list[str]], idx1: list[float], idx2: list[float], table: str, rel: str,
+                  scale: str, sense: str, shape: str, fail: str, nodes_text: str, var1: str, names: list[str],
+                  spread: str | None = None, guard: str | None = None, reset_spread: bool = False) -> str:
+    """immunity.sp filled: bodies are the control lines of one run of each pin state at (w, c, h), setting `ok`."""
     open_, close = "", ""
     spread_lines = ""
     if spread:
@@ -672,15 +750,13 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], prep: list[str]
     if guard:
         open_ = f"if {guard} gt 0"
         close = "\n".join(["else", f'  echo "SKIP {table}"', "end"])
-    text = render("immunity", table=table, about=about, sense=f"noise_immunity_{sense}",
+    return render("immunity", table=table, about=about, sense=f"noise_immunity_{sense}",
                   idle_text="VGND" if sense == "low" else "VPWR", shape_text=shape, fail_text=fail,
-                  kfull=NOISE_KFULL, kup=NOISE_KUP, kspan=NOISE_KSPAN, nodes_text=", ".join(nodes),
-                  var1="ramp time" if static else "input_noise_width",
-                  index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=table, scale=scale, rel=rel,
-                  body=indent(body, 6), open=open_, close=close, spread=spread_lines)
-    return Section(table, "immunity", text, IMMUNITY_NAMES, (len(idx1), len(idx2)),
-                   dict(meta or {}, arc="immunity", sense=sense, nodes=nodes, index_1=idx1, index_2=idx2,
-                        static=static, guard=guard))
+                  kfull=NOISE_KFULL, kup=NOISE_KUP, kspan=NOISE_KSPAN, kdown=REFINE_KDOWN, nodes_text=nodes_text,
+                  nstates=len(bodies), states_text="; ".join(f"{n} {name}" for n, name in enumerate(names)),
+                  var1=var1, index_1=_grid_text(idx1), index_2=_grid_text(idx2), tag=table,
+                  open=open_, close=close, spread=spread_lines,
+                  probe=indent(_probe_lines(bodies, scale, rel, bracket=[]), 4))
 
 
 REFINE_TOL = 0.010     # V: a midpoint whose direct value the chord misses by more than this becomes a grid width
@@ -697,24 +773,29 @@ def refine_rows(n_widths: int) -> int:
     return (n_widths - 1) * (2 ** REFINE_DEPTH - 1)
 
 
-def _lowest_lines(state_tags: list[str]) -> list[str]:
-    """m, win: the lowest k over the states' TAG_kv at index ix, and the first state that holds it."""
-    lines = [f"let m = {NOISE_KFULL + 1}", "let win = 0"]
-    for n, tag in enumerate(state_tags):
-        lines += [f"if {tag}_kv[ix] lt m", f"  let m = {tag}_kv[ix]", f"  let win = {n}", "end"]
-    return lines
+def _lowest_lines(tag: str) -> list[str]:
+    """m, win: the grid table's lowest k over the states at index ix (TAG_kv), and the state that held it (TAG_kw)."""
+    return [f"let m = {tag}_kv[ix]", f"let win = {tag}_kw[ix]"]
 
 
-def _probe_lines(bodies: list[list[str]], scale: str, rel: str) -> list[str]:
-    """One probe at (w, c), seeded at `seed` with a bracket of kr steps either side: kmin, kwin (the lowest k
-    over the states and its state), runs, widen, bad."""
+def _seeded_bracket() -> list[str]:
+    """kh, kl: kr steps either side of `seed` (the refinement's probes)."""
+    kfull = NOISE_KFULL
+    return ["let kh = floor(seed) + 1 + kr", "let kl = floor(seed) - kr",
+            f"if kh gt {kfull}", f"  let kh = {kfull}", "end", "if kl lt 0", "  let kl = 0", "end",
+            "if kl ge kh", "  let kl = kh - 1", "end"]
+
+
+def _probe_lines(bodies: list[list[str]], scale: str, rel: str, bracket: list[str] | None = None) -> list[str]:
+    """The lowest k over the states at (w, c), winner first: state `first` is bisected from the bracket kl..kh
+    (bracket: lines that set them; default _seeded_bracket), then each other state runs once at the lowest k so far
+    and is bisected below it only where it fails there. Sets kmin, kwin (the lowest k and its state), runs, widen,
+    bad, searches (states bisected) and probes (single runs that passed)."""
     kfull, n = NOISE_KFULL, len(bodies)
     lines = ["alter cload = $&c", f"let sc = {scale}", "if w lt sc", "  let sc = w", "end", f"let tstep = {rel} * sc",
-             f"let kmin = {kfull}", "let kwin = first", "let t = 0", "let so = first",
-             "let kh = floor(seed) + 1 + kr", "let kl = floor(seed) - kr",
-             f"if kh gt {kfull}", f"  let kh = {kfull}", "end", "if kl lt 0", "  let kl = 0", "end",
-             "if kl ge kh", "  let kl = kh - 1", "end",
-             "* phases: 1 first state's failing end, 2 a passing end, 3 halvings, 5 another state at kmin",
+             f"let kmin = {kfull}", "let kwin = first", "let t = 0", "let so = first", "let searches = searches + 1"]
+    lines += _seeded_bracket() if bracket is None else bracket
+    lines += ["* phases: 1 first state's failing end, 2 a passing end, 3 halvings, 5 another state at kmin",
              "let ph = 1", "let busy = 1",
              "while busy gt 0",
              "  let ph0 = ph",
@@ -747,9 +828,9 @@ def _probe_lines(bodies: list[list[str]], scale: str, rel: str) -> list[str]:
               "    if ok", "      let kl = k", "    else", "      let kh = k", "    end",
               "  end",
               "  if ph0 eq 5",
-              "    if ok", "      let ph = 8",
+              "    if ok", "      let ph = 8", "      let probes = probes + 1",
               "    else", "      let kh = kmin", f"      let kl = kmin - {REFINE_KDOWN}", "      if kl lt 0",
-              "        let kl = 0", "      end", "      let ph = 2", "    end",
+              "        let kl = 0", "      end", "      let ph = 2", "      let searches = searches + 1", "    end",
               "  end",
               "  if ph eq 3", "    if kh - kl le 1", "      let ph = 9", "    end", "  end",
               "  destroy all",
@@ -768,32 +849,32 @@ def _probe_lines(bodies: list[list[str]], scale: str, rel: str) -> list[str]:
 
 def immunity_refine(about: str, net: str, sense: str, nodes: list[str], states: list[dict], t_glitch: str,
                     settle: str, idx1: list[float], loads: list[float], env: Env, table: str, rel: str, scale: str,
-                    state_tags: list[str], spread: str, meta: dict | None = None) -> Section:
-    """The width grid's refinement of one pin and sense (template refine.sp), after the state tables
-    state_tags (outer loads loads[0] and loads[-1]) and their inner loads. states: per pin state, dict(prep,
+                    grid_tag: str, spread: str, meta: dict | None = None) -> Section:
+    """The width grid's refinement of one pin and sense (template refine.sp), after the grid table grid_tag
+    (outer loads loads[0] and loads[-1], lowest over the states) and its inner loads. states: per pin state, dict(prep,
     start, pre) as for immunity(); loads: every load of the table (F), the inner ones run on added widths where
     the control variable `spread` is above 0. An open table: one row a probe, points (row, load index)."""
     if sense not in ("low", "high"):
         raise ValueError(f"{table}: sense {sense!r} is not low or high")
-    if len(states) != len(state_tags) or not states:
-        raise ValueError(f"{table}: {len(states)} pin states for {len(state_tags)} state tables")
+    if not states:
+        raise ValueError(f"{table}: no pin states")
     idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
     timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
     bodies = [_immunity_body(net, idle, sign, nodes, st["prep"], timeline, env, table, st["start"], st["pre"], False)
               for st in states]
-    text = refine_text(about, bodies, idx1, loads, table, rel, scale, state_tags, spread, ", ".join(nodes))
+    text = refine_text(about, bodies, idx1, loads, table, rel, scale, grid_tag, spread, ", ".join(nodes))
     return Section(table, "refine", text, REFINE_NAMES, (refine_rows(len(idx1)), len(loads)),
-                   dict(meta or {}, sense=sense, index_1=list(idx1), loads=list(loads), state_tags=list(state_tags),
+                   dict(meta or {}, sense=sense, index_1=list(idx1), loads=list(loads), grid_tag=grid_tag,
                         spread=spread, open_rows=True))
 
 
 def refine_text(about: str, bodies: list[list[str]], idx1: list[float], loads: list[float], table: str, rel: str,
-                scale: str, state_tags: list[str], spread: str, nodes_text: str) -> str:
+                scale: str, grid_tag: str, spread: str, nodes_text: str) -> str:
     """refine.sp filled: bodies are the control lines of one run of each pin state at (w, c, h), setting `ok`."""
     return render("refine", table=table, about=about, index_1=" ".join(repr(float(x)) for x in idx1),
                   loads=" ".join(repr(float(x)) for x in loads), nstates=len(bodies),
-                  state_tags=", ".join(state_tags), tol_text=f"{REFINE_TOL * 1e3:g} mV", tol=repr(REFINE_TOL),
+                  grid_tag=grid_tag, tol_text=f"{REFINE_TOL * 1e3:g} mV", tol=repr(REFINE_TOL),
                   depth=REFINE_DEPTH, spread=spread, kfull=NOISE_KFULL, kr=REFINE_KR, kr_heavy=REFINE_KR_HEAVY,
                   kr_inner=REFINE_KR_INNER, kdown=REFINE_KDOWN, nodes_text=nodes_text,
-                  tag=table, qmax=refine_rows(len(idx1)), lowest=indent(_lowest_lines(state_tags), 4),
+                  tag=table, qmax=refine_rows(len(idx1)), lowest=indent(_lowest_lines(grid_tag), 4),
                   probe=indent(_probe_lines(bodies, scale, rel), 4))

@@ -14,8 +14,8 @@ from cusp.char.corner import read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import ARCS, CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
-from cusp.char.tables import (full_bisection_count, immunity_table, largest_over_states, lowest_over_states,
-                               pincap_value, refine_table, search_table, sweep_table, worst_over_states)
+from cusp.char.tables import (full_bisection_count, immunity_table, pincap_value, refine_table, search_table,
+                              sweep_table, worst_over_states)
 from cusp.errors import CuspError, SimError
 from cusp.spice.corner import parse_corner
 from cusp.spice import session
@@ -219,47 +219,39 @@ def tables(built: dict, sim: dict) -> dict:
 
 
 def _constraints(spec, built: dict, sim: dict) -> tuple[list, list]:
-    """Constraint groups (largest over the side states per point) and their report rows."""
+    """Constraint groups (largest over the side states per point, winner first in the deck) and their report rows."""
     values = sim["values"]
-    groups: dict[tuple, list] = {}
-    for s in built["sections"]:
-        if s.kind == "search":
-            groups.setdefault((s.meta["pin"], s.meta["related_pin"], s.meta["timing_type"], s.meta["sense"]), []).append(s)
     cgrid = {(g["pin"], g["related_pin"], g["timing_type"]): g for g in built["cgrids"].values()}
     out: dict[tuple, dict] = {}
     report = []
-    for (pin, related, ttype, sense), secs in groups.items():
-        per_state = [search_table(spec.name, s, values.get(s.table, {})) for s in secs]
+    for s in (s for s in built["sections"] if s.kind == "search"):
+        pin, related, ttype, sense = s.meta["pin"], s.meta["related_pin"], s.meta["timing_type"], s.meta["sense"]
+        t = search_table(spec.name, s, values.get(s.table, {}))
         table = f"{sense}_constraint"
-        val, win = largest_over_states(spec.name, secs[0].table, [t["value"] for t in per_state])
         g = cgrid[(pin, related, ttype)]
         entry = out.setdefault((pin, related, ttype), {"pin": pin, "related_pin": related, "timing_type": ttype,
                                                        "index_1": g["index_1"], "index_2": g["index_2"], "tables": {}})
-        entry["tables"][table] = val
-        full = 0
-        for s, t in zip(secs, per_state):
-            k = 0
-            for i, row in enumerate(t["value"]):
-                for j, v in enumerate(row):
-                    got = values[s.table][(i, j)]
-                    full += full_bisection_count(t["span0"][k], got["value"] if v is None else v,
-                                                 s.meta["relaxed"])
-                    k += 1
+        if table in entry["tables"]:
+            raise SimError(spec.name, s.table, None, f"a second {table} of {pin} {ttype}")
+        entry["tables"][table] = t["value"]
+        flat = [v for row in t["value"] for v in row]
+        full = sum(full_bisection_count(t["span0"][k], v, p["relaxed"] is not None)
+                   for k, v in enumerate(flat) for p in s.meta["pieces"])
+        states = s.meta["states"]
         report.append({"pin": pin, "related_pin": related, "timing_type": ttype, "table": table,
-                       "shape": (len(val), len(val[0])), "states": len(secs),
-                       "winners": [B.state_name(secs[k].meta["state"]) for row in win for k in row],
-                       "no_limit": {B.state_name(s.meta["state"]): t["no_limit"] for s, t in zip(secs, per_state)
-                                    if t["no_limit"]},
-                       "slew_limited": sum(t["slew_limited"] for t in per_state),
-                       "widen": sum(sum(t["widen"]) for t in per_state),
-                       "transients": sum(sim["transients"].get(s.table, 0) for s in secs),
-                       "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in secs), "full_bisection": full})
+                       "shape": (len(t["value"]), len(t["value"][0])), "states": len(states),
+                       "winners": [B.state_name(states[k]) for row in t["win"] for k in row],
+                       "no_limit": t["no_limit"], "slew_limited": t["slew_limited"],
+                       "widen": sum(t["widen"]), "searches": int(sum(t["searches"])),
+                       "single_probes": int(sum(t["probes"])),
+                       "transients": sim["transients"].get(s.table, 0),
+                       "cpu_s": sim["cpu_s"].get(s.table, 0.0), "full_bisection": full})
     return list(out.values()), report
 
 
 def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
-    """Immunity tables (lowest over the states per point; the inner loads where they ran) of every noisy pin
-    and sense, the static limit, and their report rows."""
+    """Immunity tables (lowest over the states per point, winner first; the inner loads where they ran) of every
+    noisy pin and sense, the static limit, and their report rows."""
     env, values = built["env"], sim["values"]
     skipped = sim.get("skipped", set())
     step = env.vdd / B.NOISE_KFULL
@@ -274,50 +266,54 @@ def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:
                               {"outer": [], "inner": [], "static": [], "refine": []})[part].append(s)
     out, report = [], []
     for (pin, sense), g in groups.items():
-        secs = g["outer"]
-        ran = [s for s in g["inner"] if s.table not in skipped]
-        if ran and len(ran) != len(g["inner"]):
-            raise SimError(spec.name, g["inner"][0].table, None, "the inner loads ran in some states and not others")
-        per = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in secs]
-        idx1, idx2 = secs[0].meta["index_1"], list(secs[0].meta["index_2"])
+        for part in ("outer", "inner", "static"):
+            if len(g[part]) != 1:
+                raise SimError(spec.name, None, None, f"{len(g[part])} {part} immunity sections of {pin} {sense}, "
+                               "not one")
+        sec, isec, ssec = g["outer"][0], g["inner"][0], g["static"][0]
+        sts = sec.meta["states"]
+        ran = isec.table not in skipped
+        t = immunity_table(spec.name, sec, values.get(sec.table, {}), env.vdd)
+        idx1, idx2 = sec.meta["index_1"], list(sec.meta["index_2"])
+        parts = [t]
         if ran:
-            inner = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in ran]
-            loads = sorted(idx2 + list(ran[0].meta["index_2"]))
-            per = [_merge_loads(t, idx2, u, list(ran[0].meta["index_2"]), loads) for t, u in zip(per, inner)]
+            u = immunity_table(spec.name, isec, values.get(isec.table, {}), env.vdd)
+            parts.append(u)
+            loads = sorted(idx2 + list(isec.meta["index_2"]))
+            t = _merge_loads(t, idx2, u, list(isec.meta["index_2"]), loads)
             idx2 = loads
-        val, win = lowest_over_states([t["value"] for t in per])
-        rail = [[per[win[i][j]]["rail"][i][j] for j in range(len(val[0]))] for i in range(len(val))]
+        val, rail, win = t["value"], t["rail"], t["win"]
         grid = idx1
-        refine = _refine(spec, g["refine"], values, env.vdd, idx1, idx2, val, bool(ran), len(secs))
+        refine = _refine(spec, g["refine"], values, env.vdd, idx1, idx2, val, ran, len(sts))
         idx1, val, rail, win = _with_added(idx1, idx2, val, rail, win, refine["added"])
-        static = [immunity_table(spec.name, s, values.get(s.table, {}), env.vdd) for s in g["static"]]
-        sval, swin = lowest_over_states([t["value"] for t in static])
+        static = immunity_table(spec.name, ssec, values.get(ssec.table, {}), env.vdd)
+        names = [[noise.state_name(sts[k]) for k in row] for row in win]
         out.append({"pin": pin, "sense": sense, "index_1": idx1, "index_2": idx2, "values": val, "rail": rail,
-                    "static": sval[0][0], "probes": [dict(r) for r in refine["rows"]]})
+                    "states": names, "static": static["value"][0][0], "probes": [dict(r) for r in refine["rows"]]})
         last = [abs(val[-1][j] - val[-2][j]) for j in range(len(idx2))]
         spread = [abs(row[0] - row[-1]) for row in val]
-        by_clk = {}
-        for s, t in zip(secs, per):
-            st = s.meta["state"]
-            by_clk.setdefault(st["stored"], {})[st["clk"]] = [row[0] for row in t["value"]]
-        every = secs + g["inner"] + g["static"] + g["refine"]
-        report.append({"pin": pin, "sense": sense, "shape": (len(idx1), len(idx2)), "states": len(secs),
-                       "winners": [noise.state_name(secs[k].meta["state"]) for row in win for k in row],
+        every = g["outer"] + g["inner"] + g["static"] + g["refine"]
+        npoints = len(grid) * len(idx2)
+        report.append({"pin": pin, "sense": sense, "shape": (len(idx1), len(idx2)), "states": len(sts),
+                       "winners": [n for row in names for n in row],
                        "rail": sum(r for row in rail for r in row),
                        "settled": all(d < step for d in last), "last_move_v": max(last),
-                       "static_v": sval[0][0], "static_state": noise.state_name(g["static"][swin[0][0]].meta["state"]),
-                       "static_rail": static[swin[0][0]]["rail"][0][0],
-                       "widest_above_static_v": min(row for row in val[-1]) - sval[0][0],
-                       "load_spread_v": max(spread), "inner": bool(ran),
-                       "widen": sum(t["widen"] for t in per),
-                       "by_clk": by_clk, "widths": grid, "loads": idx2,
+                       "static_v": static["value"][0][0], "static_state": noise.state_name(sts[static["win"][0][0]]),
+                       "static_rail": static["rail"][0][0],
+                       "widest_above_static_v": min(row for row in val[-1]) - static["value"][0][0],
+                       "load_spread_v": max(spread), "inner": ran,
+                       "widen": sum(p["widen"] for p in parts),
+                       "searches": sum(p["searches"] for p in parts) + static["searches"],
+                       "single_probes": sum(p["probes"] for p in parts) + static["probes"],
+                       "grid_points": npoints + 1,
+                       "widths": grid, "loads": idx2,
                        "transients": sum(sim["transients"].get(s.table, 0) for s in every),
                        "cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in every),
                        "static_transients": sum(sim["transients"].get(s.table, 0) for s in g["static"]),
                        "probes": refine["rows"],
                        "refine_transients": sum(sim["transients"].get(s.table, 0) for s in g["refine"]),
                        "refine_cpu_s": sum(sim["cpu_s"].get(s.table, 0.0) for s in g["refine"]),
-                       "full_bisection": (B.NOISE_STEPS + 2) * (len(idx1) * len(idx2) + 1) * len(secs)})
+                       "full_bisection": (B.NOISE_STEPS + 2) * (npoints + 1) * len(sts)})
     return out, report
 
 
@@ -348,14 +344,14 @@ def _with_added(idx1: list, idx2: list, val: list, rail: list, win: list, added:
 
 
 def _merge_loads(outer: dict, outer_loads: list, inner: dict, inner_loads: list, loads: list) -> dict:
-    """One state's table over the outer and inner loads, columns in the order of `loads`."""
+    """One table over the outer and inner loads, columns in the order of `loads`."""
     col = {c: ("o", j) for j, c in enumerate(outer_loads)}
     col.update({c: ("i", j) for j, c in enumerate(inner_loads)})
     src = {"o": outer, "i": inner}
-    out = {"value": [], "rail": [], "widen": outer["widen"] + inner["widen"]}
+    out = {"value": [], "rail": [], "win": []}
     for i in range(len(outer["value"])):
-        out["value"].append([src[col[c][0]]["value"][i][col[c][1]] for c in loads])
-        out["rail"].append([src[col[c][0]]["rail"][i][col[c][1]] for c in loads])
+        for key in out:
+            out[key].append([src[col[c][0]][key][i][col[c][1]] for c in loads])
     return out
 
 

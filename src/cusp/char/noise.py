@@ -98,16 +98,17 @@ def _bench(spec: CellSpec, pin: str, sense: str, st: dict, table: str) -> dict:
                 settle=f"{T_AFTER} + {k3!r} * c", start=start, pre=pre)
 
 
-def section(spec: CellSpec, pin: str, sense: str, st: dict, nodes: list[str], idx1, idx2, env: B.Env, table: str,
-            rel: str, static: bool = False, spread: str | None = None, guard: str | None = None,
+def section(spec: CellSpec, pin: str, sense: str, sts: list[dict], nodes: list[str], idx1, idx2, env: B.Env,
+            table: str, rel: str, static: bool = False, spread: str | None = None, guard: str | None = None,
             reset_spread: bool = False) -> B.Section:
-    b = _bench(spec, pin, sense, st, table)
+    """One immunity section of a pin and sense, lowest over the states sts, winner first."""
+    benches = [_bench(spec, pin, sense, st, table) for st in sts]
+    b = benches[0]
     what = "static limit" if static else f"noise_immunity_{sense}"
-    about = f"{what} of {pin}, {state_name(st)}; monitored Q and the stored nodes"
-    return B.immunity(about, b["net"], sense, nodes, b["prep"], b["t_glitch"], b["settle"], idx1, idx2, env, table,
-                      rel, B._out_scale(spec), start=b["start"], pre=b["pre"],
-                      meta=dict(pin=pin, state=st), static=static, spread=spread, guard=guard,
-                      reset_spread=reset_spread)
+    about = f"{what} of {pin}; monitored Q and the stored nodes"
+    return B.immunity(about, b["net"], sense, nodes, benches, b["t_glitch"], b["settle"], idx1, idx2, env, table,
+                      rel, B._out_scale(spec), meta=dict(pin=pin, states=sts), static=static, spread=spread,
+                      guard=guard, reset_spread=reset_spread, state_names=[state_name(st) for st in sts])
 
 
 WIDTH0 = 0.02e-9          # s: the narrowest input_noise_width
@@ -148,10 +149,10 @@ REL = "rel_noise"         # the control variable of the noise step check
 
 def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
              chosen: list[tuple[str, str]] | None = None) -> list[B.Section]:
-    """The noise step check, then per chosen (pin, sense) (default: every pin and sense): every state at the
-    lightest and heaviest load, every state at the inner loads (run only where the outer two differ by more
-    than one step at some width and state), every state's static limit at the lightest load, and the
-    refinement of the width grid (benches.immunity_refine).
+    """The noise step check, then per chosen (pin, sense) (default: every pin and sense), each section lowest over
+    the pin states, winner first: the lightest and heaviest load, the inner loads (run only where the outer two
+    differ by more than one step at some width), the static limit at the lightest load, and the refinement of the
+    width grid (benches.immunity_refine).
     grids: pin -> (widths s, delay-grid loads F)."""
     if len(spec.data) > 1:
         raise CuspError(f"{spec.name}: the noise benches set up one data pin, and the cell has "
@@ -172,25 +173,22 @@ def sections(spec: CellSpec, nodes: list[str], grids: dict, env: B.Env,
         sts = states(spec, pin, sense)
         outer, inner = [loads[0], loads[-1]], inner_loads(loads)
         base = f"noise_{pin.lower()}_{sense}"
-        for k, st in enumerate(sts):
-            out.append(section(spec, pin, sense, st, nodes, idx1, outer, env, f"{base}_{k}", REL,
-                               spread=_var(pin, sense), reset_spread=k == 0))
-        for k, st in enumerate(sts):
-            out.append(section(spec, pin, sense, st, nodes, idx1, inner, env, f"{base}_{k}_inner", REL,
-                               guard=_var(pin, sense)))
-        for k, st in enumerate(sts):
-            out.append(section(spec, pin, sense, st, nodes, [B.NOISE_RAMP], [loads[0]], env, f"{base}_{k}_static",
-                               REL, static=True))
+        out.append(section(spec, pin, sense, sts, nodes, idx1, outer, env, base, REL, spread=_var(pin, sense),
+                           reset_spread=True))
+        out.append(section(spec, pin, sense, sts, nodes, idx1, inner, env, f"{base}_inner", REL,
+                           guard=_var(pin, sense)))
+        out.append(section(spec, pin, sense, sts, nodes, [B.NOISE_RAMP], [loads[0]], env, f"{base}_static", REL,
+                           static=True))
         out.append(refine_section(spec, pin, sense, sts, nodes, idx1, sorted(outer + inner), env, f"{base}_refine",
-                                  [f"{base}_{k}" for k in range(len(sts))], _var(pin, sense)))
+                                  base, _var(pin, sense)))
     return out
 
 
 def refine_section(spec: CellSpec, pin: str, sense: str, sts: list[dict], nodes: list[str], idx1, loads, env: B.Env,
-                   table: str, state_tags: list[str], spread: str) -> B.Section:
+                   table: str, grid_tag: str, spread: str) -> B.Section:
     benches = [_bench(spec, pin, sense, st, table) for st in sts]
     b = benches[0]
     about = f"noise_immunity_{sense} of {pin}, lowest over {'; '.join(state_name(st) for st in sts)}"
     return B.immunity_refine(about, b["net"], sense, nodes, benches, b["t_glitch"], b["settle"], idx1, loads, env,
-                             table, REL, B._out_scale(spec), state_tags, spread,
+                             table, REL, B._out_scale(spec), grid_tag, spread,
                              meta=dict(pin=pin, states=sts))

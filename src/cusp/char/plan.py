@@ -52,39 +52,45 @@ def constrained_data(spec: CellSpec) -> list[str]:
 
 
 def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) -> list[B.Section]:
-    """Every constraint table in every side state the cell file allows, at the delay step check's time step.
+    """Every constraint table, largest over the side states the cell file allows (one section each, winner first),
+    at the delay step check's time step.
     cgrids: check -> (index_1 s, index_2 s or None, {table: shipped values s})."""
     out: list[B.Section] = []
     table = {"rise": "rise_constraint", "fall": "fall_constraint"}
     setup_hold, pulse = SETUP_HOLD[spec.kind], PULSE[spec.kind]
+
+    def over(tag, make, states):
+        out.append(B.search_over_states([make(st) for st in states], tag))
+
     for pin in constrained_data(spec):
         # the first data pin's tables carry no pin name in their tag
         named = () if pin == spec.data[0] else (pin,)
         for check in ("setup", "hold"):
             i1, i2, kit = cgrids[f"{check}_{pin}"]
             for sense in ("rise", "fall"):
-                for k, st in enumerate(spec.side_states(f"setup_hold_{pin}")):
-                    out.append(setup_hold(spec, st, check, sense, i1, i2, env, _tag(check, *named, sense, k), cload,
-                                          kit=kit[table[sense]], pin=pin))
+                tag = _tag(check, *named, sense)
+                over(tag, lambda st: setup_hold(spec, st, check, sense, i1, i2, env, tag, cload,
+                                                kit=kit[table[sense]], pin=pin),
+                     spec.side_states(f"setup_hold_{pin}"))
     if spec.clear:
         for check in ("recovery", "removal"):
             i1, i2, kit = cgrids[check]
-            for k, st in enumerate(spec.side_states("recovery")):
-                out.append(B.recovery_removal(spec, st, check, i1, i2, env, _tag(check, k), cload,
-                                              kit=kit["rise_constraint"]))
+            tag = _tag(check)
+            over(tag, lambda st: B.recovery_removal(spec, st, check, i1, i2, env, tag, cload,
+                                                    kit=kit["rise_constraint"]), spec.side_states("recovery"))
     i1, _, kit = cgrids["mpw_clock"]
     for sense in ("rise", "fall"):
         arc = f"min_pulse_width_{spec.clock}"
         if sense == "rise" and f"{arc}_high" in spec.arcs:
             arc = f"{arc}_high"
-        for k, st in enumerate(spec.side_states(arc)):
-            out.append(pulse(spec, st, spec.clock, sense, i1, env, _tag("mpw", spec.clock, sense, k),
-                             cload, kit=kit.get(table[sense])))
+        tag = _tag("mpw", spec.clock, sense)
+        over(tag, lambda st: pulse(spec, st, spec.clock, sense, i1, env, tag, cload, kit=kit.get(table[sense])),
+             spec.side_states(arc))
     if spec.clear:
         i1, _, kit = cgrids["mpw_clear"]
-        for k, st in enumerate(spec.side_states(f"min_pulse_width_{spec.clear}")):
-            out.append(B.min_pulse_width(spec, st, spec.clear, "fall", i1, env, _tag("mpw", spec.clear, "fall", k),
-                                         cload, kit=kit["fall_constraint"]))
+        tag = _tag("mpw", spec.clear, "fall")
+        over(tag, lambda st: B.min_pulse_width(spec, st, spec.clear, "fall", i1, env, tag, cload,
+                                               kit=kit["fall_constraint"]), spec.side_states(f"min_pulse_width_{spec.clear}"))
     return out
 
 

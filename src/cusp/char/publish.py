@@ -2,7 +2,8 @@
 the written library, the cell list, the run record, the report, the deck hashes, the kit medians and
 each cell's results CSV (named by the cell's full name), so that CI can compare decks and re-assemble. A run
 with noise tables adds the noise playback's verdicts and each such cell's noise tables and width-grid probes
-(lib/NETLIST/noise/CELL.noise.csv and CELL.noise_probes.csv)."""
+(lib/NETLIST/noise/CELL.noise.csv and CELL.noise_probes.csv). With an earlier run's output folder (against), the
+report gains a section comparing the two runs (cusp.char.against)."""
 from __future__ import annotations
 
 import argparse
@@ -11,6 +12,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from cusp.char import against as A
 from cusp.errors import CuspError
 
 FILES = ("char.json", "report.md", "decks.csv", "kit_median.csv", "kit_median.md")
@@ -18,7 +20,7 @@ VERDICTS = "noise_verdicts.csv"
 NOISE_FILES = (".noise.csv", ".noise_probes.csv")
 
 
-def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
+def publish(out: Path, dest: Path, cells_file: Path, earlier: Path | None = None, label: str = "") -> list[Path]:
     try:
         record = json.loads((out / "char.json").read_text())
     except OSError as e:
@@ -33,6 +35,10 @@ def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
         raise CuspError(f"{out}: {', '.join(missing)} missing; run {steps} first")
     if not cells_file.is_file():
         raise CuspError(f"{cells_file}: the cell list is not there")
+    section = None
+    if earlier is not None:
+        text, _ = A.markdown(earlier, out)
+        section = f"\n## Against the earlier run\n\n{label or earlier}. " + text
     if dest.exists():
         shutil.rmtree(dest)
     (dest / "results").mkdir(parents=True)
@@ -47,6 +53,9 @@ def publish(out: Path, dest: Path, cells_file: Path) -> list[Path]:
             for ext in NOISE_FILES:
                 written.append(Path(shutil.copyfile(out / "cells" / f"{cell}{ext}", dest / "noise" / f"{cell}{ext}")))
     written.append(Path(shutil.copyfile(cells_file, dest / "cells.txt")))
+    if section:
+        with open(dest / "report.md", "a") as f:
+            f.write(section)
     return written
 
 
@@ -55,9 +64,13 @@ def main(argv=None) -> int:
     p.add_argument("out", help="output folder of cusp char and cusp select")
     p.add_argument("dest", help="committed library folder, e.g. lib/extracted (emptied first)")
     p.add_argument("--cells", required=True, help="the cell list the run was made from")
+    p.add_argument("--against", help="an earlier run's output folder of the same cells and netlist (char.json, all/, "
+                   "cells/, runs/): report.md gains the two runs' cost per table and every table that moved")
+    p.add_argument("--against-label", default="", help="what the earlier run is, for the report (default: its folder)")
     args = p.parse_args(argv)
     try:
-        for path in publish(Path(args.out), Path(args.dest), Path(args.cells)):
+        for path in publish(Path(args.out), Path(args.dest), Path(args.cells),
+                            Path(args.against) if args.against else None, args.against_label):
             print(path)
     except CuspError as e:
         print(f"publish: error: {e}", file=sys.stderr)

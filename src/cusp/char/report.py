@@ -57,20 +57,22 @@ def markdown(record: dict, cells: list[dict]) -> str:
         out += ["", "Side states with no output change:", ""] + held
     out += ["", "## Constraint tables", "",
             "Smallest passing offset by bisection, stopping at 1 ps or 1% of the value, whichever is larger. Pass "
-            "rule: " + PASS_RULE + " Each point's bracket starts at the last value found, moved by the shipped "
-            "table's step between the two points, +- 4 resolution steps, and widens by doubling while an end does "
-            "not hold the limit; the full-bisection column counts what a fixed full-range bisection of every point "
-            "and side state would have spent (relaxed probe, both ends, halvings to the resolution).", "",
-            "| cell | pin | timing_type | table | grid | side states | transients | CPU (s) | full bisection (transients) | widening runs | side state that won (points) | states with no limit (points) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "rule: " + PASS_RULE + " Winner first over the side states: at each point the state that held the "
+            "largest value at the previous point is searched, its bracket starting at the last value found, moved by "
+            "the shipped table's step between the two points, +- 4 resolution steps, widening by doubling while an "
+            "end does not hold the limit; every other state runs once at the largest value so far (a single probe) "
+            "and is searched above it only where it fails there; a state that takes a relaxed clock-to-Q runs its "
+            "own once a row (dlxtn_1's D-to-Q at every point). The full-bisection column counts what a fixed "
+            "full-range bisection of every point and side state would have spent (relaxed probe, both ends, halvings "
+            "to the resolution).", "",
+            "| cell | pin | timing_type | table | grid | side states | transients | CPU (s) | full bisection (transients) | searches | single probes | widening runs | side state that won (points) | searched states with no limit | slew-limited points |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         for t in c.get("constraints", []):
-            free = "; ".join(f"{k}: {n}" for k, n in t["no_limit"].items()) or "-"
-            if t["slew_limited"]:
-                free += f"; slew-limited pulse (the pin's own ramps): {t['slew_limited']}"
             out.append(f"| {c['short']} | {t['pin']} | {t['timing_type']} | {t['table']} | {t['shape'][0]}x{t['shape'][1]} | "
-                       f"{t['states']} | {t['transients']:.0f} | {t['cpu_s']:.1f} | {t['full_bisection']} | {t['widen']:.0f} | "
-                       f"{winners(t['winners'])} | {free} |")
+                       f"{t['states']} | {t['transients']:.0f} | {t['cpu_s']:.1f} | {t['full_bisection']} | "
+                       f"{t['searches']} | {t['single_probes']} | {t['widen']:.0f} | "
+                       f"{winners(t['winners'])} | {t['no_limit']} | {t['slew_limited']} |")
     if any(c.get("noise") for c in cells):
         out += noise_section(cells)
     out += ["", "## Grid points added to the kit's own indices", ""]
@@ -110,14 +112,18 @@ def noise_section(cells: list[dict]) -> list[str]:
            f"glitch-free failure is an error), then {NOISE_STEPS} halvings. Each wider width starts from the one before "
            f"at the same load: {NOISE_KUP} steps above its value and {NOISE_KSPAN} below (or twice the last drop), both "
            "ends first, widening by doubling where an end does not hold its side (counted). The lowest over the pin "
-           "states is written. Failure: Q or a stored node of the cell file crossing 50% of vdd from the glitch on, or "
+           "states is written, winner first: at each point the state that held the lowest value at the previous width "
+           "and the same load is bisected, every other state runs once at that height (a single probe) and is "
+           "bisected below it only where it fails there; a losing state's own value is not measured. Failure: Q or a "
+           "stored node of the cell file crossing 50% of vdd from the glitch on, or "
            "not back within 10% of its rail at the window's end. CLK at its idle level with the stored value 0 and 1 "
            "and D opposite; D and RESET_B at both CLK levels and stored 0 and 1. Widths double from 0.02 ns to "
            f"{N.WIDTH0 * 2 ** (N.WIDTH_COUNT - 1) * 1e9:g} ns ({N.WIDTH_COUNT} widths), longer where 3x the pin's shipped "
            "min_pulse_width needs it. Loads: the lightest and heaviest of the CLK->Q grid; 3 inner loads of that grid "
-           "are run where those two differ by more than one step at some width and state. Settled: the last two widths "
-           "differ by less than one step at every load. Static limit: the pin ramps to the level over "
-           f"{NOISE_RAMP * 1e9:g} ns and holds it {NOISE_HOLD * 1e9:g} ns, the same 50% criterion, lowest over the states, "
+           "are run where the lowest values at those two differ by more than one step at some width. Settled: the last "
+           "two widths differ by less than one step at every load. Static limit: the pin ramps to the level over "
+           f"{NOISE_RAMP * 1e9:g} ns and holds it {NOISE_HOLD * 1e9:g} ns, the same 50% criterion, lowest over the states "
+           "(winner first), "
            "at the lightest load. Tables of D have no output arc to sit in: they are in out/cells/CELL.noise.csv "
            "(lib/NETLIST/noise/), with every other measured table (marked also_in_liberty).", ""]
     for c in cells:
@@ -130,33 +136,19 @@ def noise_section(cells: list[dict]) -> list[str]:
                        f"{hi * 1e12:.3g} ps over the noise grids; {ns['transients']:.0f} transients, "
                        f"{ns['cpu_s']:.1f} CPU-s.")
     out += ["", "| cell | pin | sense | grid | states | transients | CPU (s) | CPU per state (s) | full 9-step count "
-            "| widenings | rail points | settled at the widest (last move, mV) | static limit (V) | widest above static "
+            "| searches | single probes | widenings | rail points | settled at the widest (last move, mV) | static limit (V) | widest above static "
             "(mV) | load spread (mV) | inner loads | state that won (points) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         for t in c.get("noise", []):
             static = "rail" if t["static_rail"] else f"{t['static_v']:.4f} ({t['static_state']})"
             out.append(f"| {c['short']} | {t['pin']} | {t['sense']} | {t['shape'][0]}x{t['shape'][1]} | {t['states']} | "
                        f"{t['transients']:.0f} | {t['cpu_s']:.1f} | {t['cpu_s'] / t['states']:.1f} | "
-                       f"{t['full_bisection']} | {t['widen']} | {t['rail']} | "
+                       f"{t['full_bisection']} | {t['searches']} | {t['single_probes']} | {t['widen']} | {t['rail']} | "
                        f"{'yes' if t['settled'] else 'no'} ({1e3 * t['last_move_v']:.1f}) | {static} | "
                        f"{1e3 * t['widest_above_static_v']:.1f} | {1e3 * t['load_spread_v']:.1f} | "
                        f"{'yes' if t['inner'] else 'no'} | {winners(t['winners'])} |")
     out += refine_section(cells)
-    for c in cells:
-        for t in c.get("noise", []):
-            if t["pin"] == "RESET_B" and 1 in t["by_clk"] and len(t["by_clk"][1]) == 2:
-                low, high = t["by_clk"][1][0], t["by_clk"][1][1]
-                top = max(low + high)
-                below = [n for n in range(len(low)) if min(low[n], high[n]) < top]
-                k = below[0] if below else len(low) - 1
-                out += ["", f"{c['short']} RESET_B noise_immunity_{t['sense']} with Q=1, lightest load, CLK low and "
-                        "CLK high side by side (V):", "",
-                        "| input_noise_width (ns) | CLK low | CLK high | high - low (mV) |", "|---|---|---|---|"]
-                for n in range(len(low)):
-                    mark = " (first below the rail)" if n == k else ""
-                    out.append(f"| {t['widths'][n] * 1e9:g}{mark} | {low[n]:.4f} | {high[n]:.4f} | "
-                               f"{1e3 * (high[n] - low[n]):.1f} |")
     return out
 
 

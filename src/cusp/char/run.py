@@ -105,12 +105,13 @@ def decks_csv(cells: list[dict]) -> str:
 
 
 NOISE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
-                 "height_v", "rail", "also_in_liberty"]
+                 "height_v", "rail", "also_in_liberty", "state"]
 
 
 def noise_csv(cell: dict, netlist: str) -> str:
     """out/cells/CELL.noise.csv: every measured immunity table; also_in_liberty says whether the table also
-    stands in the cell's Liberty (the pins with an output arc, CLK and RESET_B), where it is played back."""
+    stands in the cell's Liberty (the pins with an output arc, CLK and RESET_B), where it is played back; state is
+    the pin state that held the lowest height at the point, which the playback tries first there."""
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(NOISE_COLUMNS)

@@ -161,7 +161,8 @@ def placed_groups(fragment: Path, spec) -> set[tuple[str, str]]:
 
 
 def read_noise_csv(path: Path, cell: str, netlist: str) -> list[list[str]]:
-    """The rows of a CELL.noise.csv (the header left off); also_in_liberty may read left_out (an earlier select)."""
+    """The rows of a CELL.noise.csv (the header left off); also_in_liberty may read left_out (an earlier select).
+    Each row's state is checked against its pin's states by measured_tables."""
     try:
         rows = list(csv.reader(path.read_text().splitlines()))
     except OSError as e:
@@ -190,7 +191,8 @@ def measured_tables(out: Path, record: dict) -> list[dict]:
             continue
         path = out / "cells" / f"{cell}.noise.csv"
         rows = read_noise_csv(path, cell, record["netlist"])
-        placed = placed_groups(out / "cells" / f"{cell}.lib", cellspec.load(short))
+        spec = cellspec.load(short)
+        placed = placed_groups(out / "cells" / f"{cell}.lib", spec)
         keys = list(dict.fromkeys((r[2], r[3]) for r in rows))
         if sorted(keys) != sorted(chosen):
             raise NoiseVerdictError(f"{path}: tables {_names(keys) or 'none'}; char.json says the run measured "
@@ -198,7 +200,11 @@ def measured_tables(out: Path, record: dict) -> list[dict]:
         stray = sorted(placed - set(keys))
         if stray:
             raise NoiseVerdictError(f"{out / 'cells' / f'{cell}.lib'}: holds {_names(stray)}, which {path} lacks")
+        names = {key: [noise.state_name(st) for st in noise.states(spec, *key)] for key in keys}
         for n, r in enumerate(rows, start=2):
+            if r[9] not in names[r[2], r[3]]:
+                raise NoiseVerdictError(f"{path} line {n}: state {r[9]!r} is not a pin state of {r[2]} "
+                                        f"noise_immunity_{r[3]} ({', '.join(names[r[2], r[3]])})")
             inside = (r[2], r[3]) in placed
             if r[8] != "left_out" and (r[8] == "yes") != inside:
                 raise NoiseVerdictError(f"{path} line {n}: also_in_liberty {r[8]}, but the cell's Liberty "
@@ -325,7 +331,7 @@ def marked_noise_csv(rows: list[list[str]], tables: list[dict]) -> str:
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(NOISE_COLUMNS)
     for r in rows:
-        w.writerow(r[:8] + [mark[r[2], r[3]]])
+        w.writerow(r[:8] + [mark[r[2], r[3]]] + r[9:])
     return buf.getvalue()
 
 

@@ -2,10 +2,11 @@
 
 Delay and transition tables: each point's precondition and end checks must hold; the table is the
 largest over the side states, per point, and the winning state of each point is kept.
-Constraints: a search must close (bracket 0); a min_pulse_width whose narrowest applicable pulse
-(the pin's own ramps, lo) already passes is slew-limited and written as that pulse (bracket 1);
-another check whose full range's low end passes has no limit in that side state (None), and the
-largest value over the states that have one is written.
+Constraints: the deck writes the largest over the side states (winner first); every search must close; a
+min_pulse_width whose narrowest applicable pulse (the pin's own ramps) already passes is slew-limited and
+written as that pulse; a state of another check whose full range's low end passes has no limit there, and a
+point where no state has one is an error.
+Immunity: the deck writes the lowest over the pin states (winner first), a whole step k vdd / 512 each.
 Pin capacitance: charge over swing, rise and fall, with the output held within 10% of its rail.
 Anything else is SimError naming cell, table and point; no value is ever filled in.
 """
@@ -61,35 +62,47 @@ def sweep_table(cell: str, section, res: dict) -> dict:
 
 
 def search_table(cell: str, section, res: dict) -> dict:
-    """One search section -> {'value': 2-D list (None where the state has no limit), 'slew_limited': count,
-    'no_limit': count, 'steps', 'span0', 'widen'}."""
+    """One search section (largest over its side states, winner first) -> {'value': 2-D list, 'win': 2-D state
+    positions, 'slew_limited': points whose value is the narrowest pulse the pin's own ramps allow, 'no_limit':
+    searched states whose full range's low end passes, 'steps', 'span0', 'widen', 'searches', 'probes': per point}."""
     n1, n2 = section.shape
-    vals = [[None] * n2 for _ in range(n1)]
+    nstates = section.meta.get("nstates", 1)
+    vals = [[0.0] * n2 for _ in range(n1)]
+    win = [[0] * n2 for _ in range(n1)]
     limited = free = 0
-    steps, spans, widen = [], [], []
+    out = {k: [] for k in ("steps", "span0", "widen", "searches", "probes")}
     for i in range(n1):
         for j in range(n2):
             got = _point(cell, section.table, res, i, j, section.names)
             b = int(round(got["bracket"]))
-            if b == 0:
-                vals[i][j] = got["value"]
-            elif b == 1 and section.meta.get("slew_limited_ok"):
-                vals[i][j] = got["lo"]
-                limited += 1
-            elif b == 1:
-                free += 1
-            elif b == 2:
-                raise SimError(cell, section.table, (i, j), "the high end of the full range fails")
-            elif b == 3:
-                raise SimError(cell, section.table, (i, j), "the bisection did not close within its step limit")
-            else:
+            who = f"side state {int(got['errstate'])}"
+            if b == 2:
+                raise SimError(cell, section.table, (i, j), f"{who}: the high end of the full range fails")
+            if b == 3:
+                raise SimError(cell, section.table, (i, j), f"{who}: the bisection did not close within its step limit")
+            if b != 0:
                 raise SimError(cell, section.table, (i, j), f"unknown bracket code {got['bracket']}")
-            if b == 0 and section.meta.get("relaxed") and got["relaxed"] <= 0:
-                raise SimError(cell, section.table, (i, j), f"relaxed clock-to-Q {got['relaxed']:.6g} s")
-            steps.append(got["steps"])
-            spans.append(got["span0"])
-            widen.append(got["widen"])
-    return {"value": vals, "slew_limited": limited, "no_limit": free, "steps": steps, "span0": spans, "widen": widen}
+            if got["have"] != 1:
+                raise SimError(cell, section.table, (i, j),
+                               "no side state has a limit: the full range's low end passes in each")
+            k = got["win"]
+            if k != int(k) or not 0 <= k < nstates:
+                raise SimError(cell, section.table, (i, j), f"state {k:g} is not one of the {nstates} side states")
+            searches, probes = int(got["searches"]), int(got["probes"])
+            if searches < 1 or searches + probes != nstates:
+                raise SimError(cell, section.table, (i, j), f"{searches} searches and {probes} single probes for "
+                               f"{nstates} side states")
+            if got["slew"] == 1:
+                if not section.meta.get("slew_limited_ok"):
+                    raise SimError(cell, section.table, (i, j), "a slew-limited value in a table that takes none")
+                limited += 1
+            if section.meta.get("relaxed") and got["relaxed"] <= 0:
+                raise SimError(cell, section.table, (i, j), f"relaxed delay {got['relaxed']:.6g} s")
+            vals[i][j], win[i][j] = got["value"], int(k)
+            free += int(got["nolimit"])
+            for n in out:
+                out[n].append(got[n])
+    return {"value": vals, "win": win, "slew_limited": limited, "no_limit": free, **out}
 
 
 def full_bisection_count(span0: float, value: float, relaxed: bool) -> int:
@@ -97,22 +110,6 @@ def full_bisection_count(span0: float, value: float, relaxed: bool) -> int:
     halvings of span0 down to the resolution at `value`."""
     res = max(RES_ABS, RES_REL * abs(value))
     return int(relaxed) + 2 + max(0, math.ceil(math.log2(span0 / res)))
-
-
-def largest_over_states(cell: str, table: str, tables: list) -> tuple[list, list]:
-    """Per point, the largest value over the side states that have a limit there, and which state gave it;
-    a point where no state has a limit is SimError."""
-    n1, n2 = len(tables[0]), len(tables[0][0])
-    val = [[0.0] * n2 for _ in range(n1)]
-    win = [[0] * n2 for _ in range(n1)]
-    for i in range(n1):
-        for j in range(n2):
-            got = [(t[i][j], k) for k, t in enumerate(tables) if t[i][j] is not None]
-            if not got:
-                raise SimError(cell, table, (i, j), "no side state has a limit: the full range's low end passes in each")
-            best = worst([v for v, _ in got])
-            val[i][j], win[i][j] = best[0], got[best[1]][1]
-    return val, win
 
 
 def pincap_value(cell: str, section, res: dict, vdd: float) -> dict:
@@ -144,45 +141,30 @@ def worst_over_states(tables: list[list[list[float]]]) -> tuple[list[list[float]
 
 
 def immunity_table(cell: str, section, res: dict, vdd: float) -> dict:
-    """One immunity section -> {'value': 2-D heights (V), 'rail': 2-D bools, 'widen': count}. A point whose
-    glitch-free run already fails, whose bracket did not close to one step, or whose printed value (6
-    digits) is not its passing end is SimError; the height written is the passing end klo vdd / 512."""
+    """One immunity section (lowest over its pin states, winner first) -> {'value': 2-D heights (V), 'rail': 2-D
+    bools, 'win': 2-D state positions, 'widen', 'searches', 'probes', 'runs': counts}. A point whose glitch-free run
+    already fails, whose k is not a whole step, whose printed value (6 digits) is not k vdd / 512 or whose state is
+    not one of the section's is SimError; a point that bisected no state or whose searches and probes do not make up
+    its states is SimError too."""
     n1, n2 = section.shape
-    kfull = NOISE_KFULL
+    nstates = section.meta.get("nstates", 1)
     vals = [[0.0] * n2 for _ in range(n1)]
     rail = [[False] * n2 for _ in range(n1)]
-    widen = 0
-    for i in range(n1):
-        for j in range(n2):
-            got = _point(cell, section.table, res, i, j, section.names)
-            if got["bad"] != 0:
-                raise SimError(cell, section.table, (i, j), "the run without a glitch already fails the criterion")
-            klo, khi = got["klo"], got["khi"]
-            if got["rail"] == 1:
-                if abs(got["value"] - vdd) > 1e-6 * vdd or klo != kfull:
-                    raise SimError(cell, section.table, (i, j), f"rail point with value {got['value']:.6g} V")
-                rail[i][j] = True
-            elif not (0 <= klo < khi <= kfull and khi - klo == 1):
-                raise SimError(cell, section.table, (i, j), f"the bracket ended at k {klo:g}..{khi:g}, not one step")
-            elif abs(got["value"] - klo * vdd / kfull) > 1e-5 * vdd:
-                raise SimError(cell, section.table, (i, j), f"height {got['value']:.6g} V is not the passing end "
-                               f"{klo * vdd / kfull:.6g} V")
-            vals[i][j] = vdd if got["rail"] == 1 else klo * vdd / kfull
-            widen += int(got["widen"])
-    return {"value": vals, "rail": rail, "widen": widen}
-
-
-def lowest_over_states(tables: list) -> tuple[list, list]:
-    """Per point, the lowest value over side states and the position of the first state that holds it."""
-    n1, n2 = len(tables[0]), len(tables[0][0])
-    val = [[0.0] * n2 for _ in range(n1)]
     win = [[0] * n2 for _ in range(n1)]
+    count = {"widen": 0, "searches": 0, "probes": 0, "runs": 0}
     for i in range(n1):
         for j in range(n2):
-            col = [t[i][j] for t in tables]
-            k = min(range(len(col)), key=lambda n: (col[n], n))
-            val[i][j], win[i][j] = col[k], k
-    return val, win
+            got = _probe_point(cell, section.table, res, (i, j), section.names, vdd, nstates)
+            searches, probes = int(got["searches"]), int(got["probes"])
+            if searches < 1 or searches + probes != nstates:
+                raise SimError(cell, section.table, (i, j), f"{searches} searches and {probes} single probes for "
+                               f"{nstates} pin states")
+            vals[i][j] = got["k"] * vdd / NOISE_KFULL
+            rail[i][j] = bool(got["rail"])
+            win[i][j] = int(got["win"])
+            for n in count:
+                count[n] += int(got[n])
+    return {"value": vals, "rail": rail, "win": win, **count}
 
 
 ROW_NAMES = ("width", "level", "added", "miss", "runs", "widen")

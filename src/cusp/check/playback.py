@@ -30,6 +30,7 @@ SENSES = ("low", "high")
 HALF = 0.5             # share of VPWR: a monitored node must not cross 50%
 RAIL = 0.1             # share of VPWR: within 10% of its rail at the window's end
 HALVINGS = 9           # after VDD and 0: resolution VDD / 2^9
+KFULL = 2 ** HALVINGS  # heights are k * VDD / KFULL for whole k
 
 STEP_MAX = 10e-12      # s: a point's maximum time step is min(STEP_MAX, max(STEP_MIN, w / STEP_PER_WIDTH))
 STEP_MIN = 1e-12       # s
@@ -48,7 +49,7 @@ TIMEOUT_S = 3600       # one ngspice session
 
 CELLS = resources.files("cusp.cells")
 CSV_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "total_output_net_capacitance_pf",
-               "height_v", "rail", "also_in_liberty"]
+               "height_v", "rail", "also_in_liberty", "state"]
 PLACED = ("yes", "no", "left_out")
 PROBE_COLUMNS = ["cell", "netlist", "pin", "sense", "input_noise_width_ns", "level", "added", "miss_mv", "transients"]
 LEVELS = (1, 2, 3)
@@ -73,6 +74,7 @@ class NoiseTable:
     loads: list[float]     # F: total_output_net_capacitance
     values: list[list[float]]  # V: [width][load]
     where: str
+    states: list[list[str]] | None = None  # [width][load]: the char run's winning pin state (its CSV), if given
 
 
 @dataclass
@@ -84,6 +86,7 @@ class Point:
     expect: float          # V: the table's own value there
     tag: str = ""
     origin: str = ""       # a fixed point: its points file and line
+    first: int = 0         # the pin state tried first, by its number in states()
 
 
 # interpolation
@@ -206,10 +209,11 @@ def liberty_tables(lib: Library, head: Header, lib_path) -> list[NoiseTable]:
 
 def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
                lib_tables: list[NoiseTable] = ()) -> list[NoiseTable]:
-    """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V; a missing or garbled file is an error.
-    A table marked also_in_liberty yes must equal the library's own group (lib_tables), and is not returned: it
-    is played back from the library. One marked no or left_out (measured, but left out of the library after it
-    missed the playback) is returned, and the library must not hold its group."""
+    """The tables of one CELL.noise.csv (ns, pF, V), in s, F and V, with the winning pin state of every point; a
+    missing or garbled file is an error. A table marked also_in_liberty yes must equal the library's own group
+    (lib_tables), and is not returned: it is played back from the library, and its states go to that table. One
+    marked no or left_out (measured, but left out of the library after it missed the playback) is returned, and
+    the library must not hold its group."""
     path = Path(path)
     if not path.is_file():
         raise NoiseCheckError(f"noise CSV {path} is not there")
@@ -221,23 +225,32 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
     if len(rows) == 1:
         raise NoiseCheckError(f"noise CSV {path} holds no rows")
     cells = {c.name for c in lib.cells()}
-    grids: dict[tuple[str, str, str], dict[tuple[float, float], float]] = {}
+    pins_of: dict[str, Pins] = {}
+    grids: dict[tuple[str, str, str], dict[tuple[float, float], tuple[float, str]]] = {}
     placed_of: dict[tuple[str, str, str], str] = {}
     for n, row in enumerate(rows[1:], 2):
         where = f"noise CSV {path} line {n}"
         if len(row) != len(CSV_COLUMNS):
             raise NoiseCheckError(f"{where}: {len(row)} fields, expected {len(CSV_COLUMNS)}")
-        cell, netlist, pin, sense, w, c, h, rail, placed = row
+        cell, netlist, pin, sense, w, c, h, rail, placed, state = row
         if cell not in cells:
             raise NoiseCheckError(f"{where}: cell {cell!r} is not in the library")
         if netlist != netlist_kind:
             raise NoiseCheckError(f"{where}: netlist {netlist!r}, but the library's netlist is {netlist_kind}")
         if sense not in SENSES:
             raise NoiseCheckError(f"{where}: sense {sense!r} is neither low nor high")
+        if cell not in pins_of:
+            pins_of[cell] = read_pins(lib.cell(cell))
+        if pin not in pins_of[cell].inputs:
+            raise NoiseCheckError(f"{where}: pin {pin!r} is not an input pin of the cell")
         if rail not in ("yes", "no"):
             raise NoiseCheckError(f"{where}: rail {rail!r} is neither yes nor no")
         if placed not in PLACED:
             raise NoiseCheckError(f"{where}: also_in_liberty {placed!r} is not one of {', '.join(PLACED)}")
+        names = [state_name(st) for st in states(pins_of[cell], pin, sense)]
+        if state not in names:
+            raise NoiseCheckError(f"{where}: state {state!r} is not a pin state of {pin} noise_immunity_{sense} "
+                                  f"({', '.join(names)})")
         try:
             w, c, h = float(w), float(c), float(h)
         except ValueError:
@@ -253,7 +266,7 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
         grid = grids.setdefault((cell, pin, sense), {})
         if (w, c) in grid:
             raise NoiseCheckError(f"{where}: a second row at {w} ns, {c} pF")
-        grid[w, c] = h
+        grid[w, c] = (h, state)
     out = []
     for (cell, pin, sense), grid in grids.items():
         where = f"noise CSV {path}: cell {cell}, pin {pin}, noise_immunity_{sense}"
@@ -261,14 +274,11 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
         cs = sorted({c for _, c in grid})
         if len(grid) != len(ws) * len(cs):
             raise NoiseCheckError(f"{where}: {len(grid)} rows do not fill the {len(ws)} x {len(cs)} grid")
-        pins = read_pins(lib.cell(cell))
-        if pin not in pins.inputs:
-            raise NoiseCheckError(f"{where}: pin {pin} is not an input pin of the cell")
         table = NoiseTable(cell, pin, sense, "csv", [w * 1e-9 for w in ws], [c * 1e-12 for c in cs],
-                           [[grid[w, c] for c in cs] for w in ws], where)
+                           [[grid[w, c][0] for c in cs] for w in ws], where, [[grid[w, c][1] for c in cs] for w in ws])
         placed = placed_of[(cell, pin, sense)]
         if placed == "yes":
-            _same_as_liberty(table, lib_tables)
+            _same_as_liberty(table, lib_tables).states = table.states
             continue
         held = [u for u in lib_tables if (u.cell, u.pin, u.sense) == (cell, pin, sense)]
         if held:
@@ -278,8 +288,9 @@ def csv_tables(path, lib: Library, head: Header, netlist_kind: str,
     return out
 
 
-def _same_as_liberty(t: NoiseTable, lib_tables) -> None:
-    """A CSV table marked also_in_liberty against the library's group of the same cell, pin and sense."""
+def _same_as_liberty(t: NoiseTable, lib_tables) -> NoiseTable:
+    """The library's group of the same cell, pin and sense as a CSV table marked also_in_liberty, which it must
+    equal."""
     got = [u for u in lib_tables if (u.cell, u.pin, u.sense) == (t.cell, t.pin, t.sense)]
     if len(got) != 1:
         raise NoiseCheckError(f"{t.where}: marked also_in_liberty, but the library holds {len(got)} such groups")
@@ -289,6 +300,29 @@ def _same_as_liberty(t: NoiseTable, lib_tables) -> None:
              and all(abs(a - b) <= 1e-6 for ra, rb in zip(u.values, t.values) for a, b in zip(ra, rb)))
     if not close:
         raise NoiseCheckError(f"{t.where}: differs from the library's group ({u.where})")
+    return u
+
+
+def _nearest(axis: list[float], x: float, log: bool) -> int:
+    """The index of the axis value nearest x (in log scale with `log`); on a tie, the lower."""
+    d = [abs(math.log(x / a)) if log else abs(x - a) for a in axis]
+    tie = 1e-9 * (1.0 if log else max(abs(a) for a in axis))
+    return next(i for i, v in enumerate(d) if v <= min(d) + tie)
+
+
+def first_state(p: Point, sts: list[dict[str, int]]) -> int:
+    """The pin state a point is searched in first, by its number in sts: the one the char run's CSV names at the
+    table's grid point nearest the point (nearest input_noise_width in log scale, so the widest beyond it;
+    nearest total_output_net_capacitance; the lower on a tie); the first of sts where no CSV gave the table's
+    states."""
+    t = p.table
+    if t.states is None:
+        return 0
+    name = t.states[_nearest(t.widths, p.width, True)][_nearest(t.loads, p.load, False)]
+    names = [state_name(st) for st in sts]
+    if name not in names:
+        raise NoiseCheckError(f"{t.where}: state {name!r} is not a pin state of {t.pin} noise_immunity_{t.sense}")
+    return names.index(name)
 
 
 # table filters
@@ -699,74 +733,107 @@ def _pwl(points) -> str:
     return "[ " + " ".join(f"{_g(t)} {_g(v)}" for t, v in points) + " ]"
 
 
+def search_lines(n: int, first: int, set_ups: list[list[str]], run: list[str]) -> list[str]:
+    """The control lines of one point's search over n pin states, winner first, at heights k * vdd / KFULL:
+    state `first` is bisected alone (k = KFULL, passing: done there; then k = 0, failing: bad; then HALVINGS halvings);
+    then each other state, in turn from first + 1, runs once at the lowest k so far: passing, it is done; failing,
+    it is bisected below that k (k = 0 first, failing: bad; then halvings to one step) and holds the new lowest (at
+    a lowest of 0, its one run is its k = 0 run).
+    set_ups[s]: the lines that set state s up; run: the lines that run it at height k and set ok (1: passes).
+    Sets kmin (the lowest k), kwin (the state holding it; with bad, the state that failed at 0), rail, bad, runs,
+    probes (single runs that passed) and searches (states bisected)."""
+    lines = [f"let kmin = {KFULL}", f"let first = {first}", f"let kwin = {first}", f"let so = {first}", "let t = 0",
+             "let kl = 0", f"let kh = {KFULL}", "let ph = 1", "let busy = 1", "let bad = 0", "let runs = 0",
+             "let probes = 0", "let searches = 1",
+             "* phases: 1 the first state at vdd, 2 at 0, 3 halvings, 4 another state at kmin",
+             "while busy gt 0",
+             "  let ph0 = ph",
+             "  if ph0 eq 1", "    let k = kh", "  end",
+             "  if ph0 eq 2", "    let k = 0", "  end",
+             "  if ph0 eq 3", "    let k = floor((kl + kh) / 2)", "  end",
+             "  if ph0 eq 4", "    let k = kmin", "  end"]
+    for k, body in enumerate(set_ups):
+        lines += [f"  if so eq {k}"] + ["    " + b for b in body] + ["  end"]
+    lines += ["  " + b for b in run]
+    lines += ["  let runs = runs + 1",
+              "* next: 5 bad, 6 closed at kl, 7 the state is done at kmin",
+              "  if ph0 eq 1",
+              "    if ok", "      let ph = 7", "    else", "      let ph = 2", "    end",
+              "  end",
+              "  if ph0 eq 2",
+              "    if ok", "      let ph = 3", "    else", "      let ph = 5", "    end",
+              "  end",
+              "  if ph0 eq 3",
+              "    if ok", "      let kl = k", "    else", "      let kh = k", "    end",
+              "  end",
+              "  if ph0 eq 4",
+              "    if ok", "      let probes = probes + 1", "      let ph = 7",
+              "    else", "      let searches = searches + 1", "      let kh = kmin", "      let ph = 2",
+              "      if kmin eq 0", "        let ph = 5", "      end",
+              "    end",
+              "  end",
+              "  if ph eq 3", "    if kh - kl le 1", "      let ph = 6", "    end", "  end",
+              "  if ph eq 5", "    let bad = 1", "    let kwin = so", "    let busy = 0", "  end",
+              "  if ph eq 6", "    let kmin = kl", "    let kwin = so", "  end",
+              "  if ph ge 6",
+              "    let t = t + 1",
+              f"    if t ge {n}", "      let busy = 0",
+              "    else", "      let so = first + t", f"      if so ge {n}", f"        let so = so - {n}", "      end",
+              "      let kl = 0", "      let ph = 4",
+              "    end",
+              "  end",
+              "end",
+              f"let rail = (bad eq 0) * (kmin ge {KFULL})",
+              f"let height = kmin * vdd / {KFULL}"]
+    return lines
+
+
+CHK_NAMES = ["height", "k", "rail", "bad", "state", "first", "runs", "probes", "searches"]
+_CHK_VECTORS = dict(height="height", k="kmin", rail="rail", bad="bad", state="kwin", first="first", runs="runs",
+                    probes="probes", searches="searches")
+# made in the const plot before the points, so that `destroy all` keeps them
+SEARCH_VECTORS = ("kmin", "first", "kwin", "so", "t", "kl", "kh", "k", "ph", "ph0", "busy", "rail", "bad", "runs",
+                  "probes", "searches", "height", "h", "g", "ok", "fails")
+
+
+def result_lines(tag: str) -> list[str]:
+    """`CHK <tag> <name> = <value>` of every figure of a point's search (CHK_NAMES)."""
+    return [f'echo "CHK {tag} {name} = $&{_CHK_VECTORS[name]}"' for name in CHK_NAMES]
+
+
 def point_lines(p: Point, pins: Pins, watched: list[str], kohm: float, vdd: float) -> list[str]:
     t = p.table
     sts = states(pins, t.pin, t.sense)
     win = window(p.width, p.load, kohm)
-    n = len(sts)
     glitch = f"v_glitch_{net(t.pin)}"
     sign = "" if t.sense == "low" else "-1 * "
     lines = [f"* {p.tag}: noise_immunity_{t.sense} of {t.pin} ({t.source}), point ({p.label}), "
              f"input_noise_width {p.width * 1e12:.4g} ps, total_output_net_capacitance {p.load * 1e15:.4g} fF; "
              f"tg = {win.tg:.6g} s, window end {win.tz:.6g} s, maximum step {win.step:.4g} s",
-             "* states: " + "; ".join(f"{k} {state_name(st)}" for k, st in enumerate(sts)),
-             f"alter cload = {_g(p.load)}",
-             "let lo = 0", "let hi = vdd", "let phase = 1", "let halvings = 0", "let rail = 0", "let bad = 0",
-             "let worst = 0", "let runs = 0",
-             "while phase lt 4",
-             "  if phase eq 1", "    let h = vdd", "  end",
-             "  if phase eq 2", "    let h = 0", "  end",
-             "  if phase eq 3", "    let h = (lo + hi) / 2", "  end",
-             f"  let g = {sign}h",
-             f"  alter @{glitch}[pwl] = [ 0 0 {_g(win.tg)} 0 {_g(win.tp)} $&g {_g(win.te)} 0 {_g(HOLD_END)} 0 ]",
-             "  let ok = 1", "  let k = 0",
-             f"  while k lt {n}",
-             "    let st = worst + k",
-             f"    if st ge {n}", f"      let st = st - {n}", "    end"]
-    for k, st in enumerate(sts):
-        lines.append(f"    if st eq {k}")
-        for pin, wave in set_up(pins, t.pin, t.sense, st, vdd).items():
-            lines.append(f"      alter @v_{net(pin)}[pwl] = {_pwl(wave)}")
-        lines.append("    end")
-    lines.append(f"    tran {_g(win.step)} {_g(win.tstop)} 0 {_g(win.step)}")
-    lines.append("    let fails = 0")
+             "* states: " + "; ".join(f"{k} {state_name(st)}" for k, st in enumerate(sts))
+             + f"; first {p.first}" + (" (the char run's winner at the nearest grid point)" if t.states else ""),
+             f"alter cload = {_g(p.load)}"]
+    set_ups = [[f"alter @v_{net(pin)}[pwl] = {_pwl(wave)}"
+                for pin, wave in set_up(pins, t.pin, t.sense, st, vdd).items()] for st in sts]
+    run = [f"let h = k * vdd / {KFULL}",
+           f"let g = {sign}h",
+           f"alter @{glitch}[pwl] = [ 0 0 {_g(win.tg)} 0 {_g(win.tp)} $&g {_g(win.te)} 0 {_g(HOLD_END)} 0 ]",
+           f"tran {_g(win.step)} {_g(win.tstop)} 0 {_g(win.step)}",
+           "let fails = 0"]
     for i, v in enumerate(watched):
-        lines += [f"    meas tran na{i} find {v} at={_g(win.tg)}",
-                  f"    meas tran nx{i} max {v} from={_g(win.tg)} to={_g(win.tz)}",
-                  f"    meas tran nn{i} min {v} from={_g(win.tg)} to={_g(win.tz)}",
-                  f"    meas tran ne{i} find {v} at={_g(win.tz)}",
-                  f"    let fails = fails + (na{i} gt half) * ((nn{i} lt half) + (ne{i} lt near_high))"
-                  f" + (na{i} le half) * ((nx{i} gt half) + (ne{i} gt near_low))"]
-    lines += ["    let runs = runs + 1",
-              "    destroy all",
-              "    if fails gt 0", "      let ok = 0", "      let worst = st", "      break", "    end",
-              "    let k = k + 1",
-              "  end",
-              "  if phase eq 1",
-              "    if ok", "      let rail = 1", "      let lo = vdd", "      let phase = 4",
-              "    else", "      let phase = 2", "    end",
-              "  else",
-              "    if phase eq 2",
-              "      if ok", "        let phase = 3",
-              "      else", "        let bad = 1", "        let phase = 4", "      end",
-              "    else",
-              "      if ok", "        let lo = h", "      else", "        let hi = h", "      end",
-              "      let halvings = halvings + 1",
-              f"      if halvings ge {HALVINGS}", "        let phase = 4", "      end",
-              "    end",
-              "  end",
-              "end",
-              f"alter @{glitch}[pwl] = [ 0 0 {_g(HOLD_END)} 0 ]"]
-    lines += [f'echo "CHK {p.tag} {name} = $&{vec}"'
-              for name, vec in (("height", "lo"), ("rail", "rail"), ("bad", "bad"), ("state", "worst"),
-                                ("runs", "runs"))]
-    return lines
+        run += [f"meas tran na{i} find {v} at={_g(win.tg)}",
+                f"meas tran nx{i} max {v} from={_g(win.tg)} to={_g(win.tz)}",
+                f"meas tran nn{i} min {v} from={_g(win.tg)} to={_g(win.tz)}",
+                f"meas tran ne{i} find {v} at={_g(win.tz)}",
+                f"let fails = fails + (na{i} gt half) * ((nn{i} lt half) + (ne{i} lt near_high))"
+                f" + (na{i} le half) * ((nx{i} gt half) + (ne{i} gt near_low))"]
+    run += ["let ok = fails eq 0", "destroy all"]
+    lines += search_lines(len(sts), p.first, set_ups, run)
+    lines.append(f"alter @{glitch}[pwl] = [ 0 0 {_g(HOLD_END)} 0 ]")
+    return lines + result_lines(p.tag)
 
 
 # ngspice output
-
-CHK_NAMES = ["height", "rail", "bad", "state", "runs"]
-
 
 def read_session(text: str, rc: int | None, tags: list[str]) -> dict[str, dict[str, float]]:
     """The figures of every point; a time-out, any trouble line, a non-zero exit, or a missing CHK line is an
@@ -818,6 +885,7 @@ def plan_table(bench: CellBench, head: Header, found: list[Point], netlist_kind:
     body = []
     for k, p in enumerate(found):
         p.tag = f"p{k}"
+        p.first = first_state(p, states(pins, t.pin, t.sense))
         body += point_lines(p, pins, watched, bench.kohm, head.vdd)
     level = {1: head.vdd, 0: 0.0}
     sources = []
@@ -830,7 +898,8 @@ def plan_table(bench: CellBench, head: Header, found: list[Point], netlist_kind:
         models=models, section=head.section, temp=repr(head.temp), subckt=bench.subckt,
         step_max=f"{STEP_MAX * 1e12:g} ps", step_min=f"{STEP_MIN * 1e12:g} ps", per_width=STEP_PER_WIDTH,
         vdd=f"{head.vdd:.10g}", half=f"{HALF * head.vdd:.10g}", near_low=f"{RAIL * head.vdd:.10g}",
-        near_high=f"{(1 - RAIL) * head.vdd:.10g}", halvings=HALVINGS,
+        near_high=f"{(1 - RAIL) * head.vdd:.10g}", halvings=HALVINGS, kfull=KFULL,
+        vectors="\n".join(f"let {v} = 0" for v in SEARCH_VECTORS),
         nodes_note=", ".join([pins.out] + bench.nodes),
         supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
         supplies="\n".join(f"v_pg_{net(p)} {net(p)} 0 {level[v]!r}" for p, v in pins.supplies.items()),
@@ -847,7 +916,14 @@ def _row(p: Point, netlist: str) -> dict:
     t = p.table
     return dict(cell=t.cell, netlist=netlist, pin=t.pin, sense=t.sense, source=t.source, point=p.label,
                 width=p.width, load=p.load, table=p.expect, direct=None, rail=None, error=None, verdict="fail",
-                state=None, reason="")
+                state=None, first=None, runs=None, probes=None, searches=None, reason="")
+
+
+def _whole(fig: dict[str, float], name: str, lo: int, hi: int) -> int:
+    x = fig[name]
+    if x != int(x) or not lo <= x <= hi:
+        raise NoiseCheckError(f"ngspice gave {name} {x!r}, not a whole number in {lo}..{hi}")
+    return int(x)
 
 
 def judge_table(run: TableRun, rc: int | None, text: str) -> list[dict]:
@@ -864,19 +940,29 @@ def judge_table(run: TableRun, rc: int | None, text: str) -> list[dict]:
             continue
         fig = got[p.tag]
         sts = states(run.pins, p.table.pin, p.table.sense)
-        k = int(fig["state"])
-        if not 0 <= k < len(sts):
-            rows.append(row | dict(reason=f"ngspice gave state {k} of {len(sts)}"))
+        try:
+            win, first = (_whole(fig, name, 0, len(sts) - 1) for name in ("state", "first"))
+            k = _whole(fig, "k", 0, KFULL)
+            runs, probes, searches = (_whole(fig, name, 0, len(sts) * (2 + HALVINGS))
+                                      for name in ("runs", "probes", "searches"))
+            rail, bad = (_whole(fig, name, 0, 1) for name in ("rail", "bad"))
+            if not bad and rail != (k == KFULL):
+                raise NoiseCheckError(f"ngspice gave rail {rail} with k {k} of {KFULL}")
+            if first != p.first:
+                raise NoiseCheckError(f"ngspice gave first state {first}; the deck's is {p.first}")
+        except NoiseCheckError as e:
+            rows.append(row | dict(reason=str(e)))
             continue
-        if fig["bad"]:
-            rows.append(row | dict(state=state_name(sts[k]),
-                                   reason=f"with no glitch the bench already fails in {state_name(sts[k])}"))
+        row |= dict(first=state_name(sts[first]), runs=runs, probes=probes, searches=searches)
+        if bad:
+            rows.append(row | dict(state=state_name(sts[win]),
+                                   reason=f"with no glitch the bench already fails in {state_name(sts[win])}"))
             continue
-        rail = bool(fig["rail"])
-        direct = run.vdd if rail else fig["height"]
+        rail = bool(rail)
+        direct = k * run.vdd / KFULL
         error = p.expect - direct
         rows.append(row | dict(direct=direct, rail=rail, error=error, verdict=verdict(error),
-                               state=None if rail else state_name(sts[k]),
+                               state=None if rail else state_name(sts[win]),
                                reason="" if verdict(error) == "pass" else
                                f"table - direct = {error * 1e3:.1f} mV, beyond {BOUND_V * 1e3:g} mV"))
     return rows
@@ -965,6 +1051,17 @@ def _md(text: str) -> str:
     return text.replace("|", "\\|")
 
 
+def search_line(rows: list[dict]) -> str:
+    """The transients of the points that ran, and how often the state tried first held the lowest."""
+    ran = [r for r in rows if r["runs"] is not None]
+    below = [r for r in ran if r["direct"] is not None and not r["rail"]]
+    held = sum(r["state"] == r["first"] for r in below)
+    return (f"Search: {sum(r['runs'] for r in ran)} transients over {len(ran)} points run (the first state in "
+            f"full, each other once at the lowest height so far); {sum(r['searches'] - 1 for r in ran)} other "
+            f"states failed there and were searched below it; the first state held the lowest at {held} of "
+            f"{len(below)} points below the rail.")
+
+
 def tables_line(only) -> str:
     return "Tables: " + (f"only {', '.join(dict.fromkeys(only))}." if only else "all tables.")
 
@@ -974,13 +1071,15 @@ def markdown(lib_path, out_dir, rows: list[dict], verdicts: list[dict], only=(),
     """The report of a playback: a row a point, then a verdict a table (table_verdicts)."""
     lines = [f"## Noise immunity playback of {lib_path} (run {out_dir})", "",
              "| cell | pin | table | source | point | input_noise_width (ps) | total_output_net_capacitance (fF) "
-             "| table (mV) | direct (mV) | rail | error (mV) | limiting state | verdict | reason |",
-             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- | ---: | --- | --- | --- |"]
+             "| table (mV) | direct (mV) | rail | error (mV) | limiting state | first state | transients | verdict "
+             "| reason |",
+             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- | ---: | --- | --- | ---: | --- | --- |"]
     for r in rows:
         rail = "-" if r["rail"] is None else ("yes" if r["rail"] else "no")
         lines.append(f"| {r['cell']} | {r['pin']} | noise_immunity_{r['sense']} | {r['source']} | {r['point']} | "
                      f"{r['width'] * 1e12:.2f} | {r['load'] * 1e15:.3f} | {_mv(r['table'])} | {_mv(r['direct'])} | "
-                     f"{rail} | {_mv(r['error'])} | {r['state'] or '-'} | {r['verdict']} | {_md(r['reason'])} |")
+                     f"{rail} | {_mv(r['error'])} | {r['state'] or '-'} | {r['first'] or '-'} | "
+                     f"{'-' if r['runs'] is None else r['runs']} | {r['verdict']} | {_md(r['reason'])} |")
     lines += ["", f"Worst |table - direct| per table (bound {BOUND_V * 1e3:g} mV) and the table's verdict:", ""]
     for v in verdicts:
         worst = "not run" if v["worst"] is None else f"{v['worst'] * 1e3:.1f} mV"
@@ -988,7 +1087,8 @@ def markdown(lib_path, out_dir, rows: list[dict], verdicts: list[dict], only=(),
         lines.append(f"- {v['cell']} {v['pin']} noise_immunity_{v['sense']} ({v['source']}): {worst} over "
                      f"{v['points']} points: {v['verdict']}{note}")
     bad = sum(r["verdict"] != "pass" for r in rows)
-    lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail.", "", tables_line(only)]
+    lines += ["", f"{len(rows)} points: {len(rows) - bad} pass, {bad} fail.", "", search_line(rows), "",
+              tables_line(only)]
     if fixed_files:
         lines.append(f"Fixed points besides each table's own: {', '.join(map(str, fixed_files))}.")
     lines.append(f"Pending list: {pending}." if pending else "Pending list: none (every miss fails).")

@@ -14,11 +14,16 @@
 * set-up: D starts at the stored value s, RESET_B at 1, CLK pulses high 0.1 ns..0.4 ns (50% times, 20 ps
 * ramps) to store s and rises at 0.8 ns when it idles high; at 1.0 ns D goes to its final level (1 - s, or
 * the idle level when D is the noisy pin) and a noisy RESET_B idling low falls
-* height: bisection in [0, ${vdd} V]: ${vdd} V first (passing: the point is rail), then 0 (must pass, else
-* bad = 1), then ${halvings} halvings; the highest passing height is echoed. A height passes when it passes
-* in every state; the state that failed last is tried first, so a failing height mostly costs one run.
-* each point echoes `CHK <point> <name> = <value>`: height (V), rail (1: ${vdd} V passes), bad (1: no
-* glitch already fails), state (the state that failed last, by its number in the point's comment), runs
+* height: k * ${vdd} V / ${kfull} for whole k, searched winner first over the point's states. The first state (the
+* char run's winning state at the table's grid point nearest the point, from its noise CSV; without one, state
+* 0) is bisected alone: k = ${kfull} first (passing: the lowest stays ${kfull}), then k = 0 (must pass, else
+* bad = 1), then ${halvings} halvings. Each other state then runs once at the lowest passing k so far: passing, it
+* cannot lower it; failing, it is bisected below that k (k = 0 must pass, else bad = 1; halvings to one step)
+* and its k is the new lowest. The lowest k over the states is echoed; rail when it is ${kfull}.
+* each point echoes `CHK <point> <name> = <value>`: height (V, k * ${vdd} / ${kfull}), k, rail (1: ${vdd} V passes
+* in every state), bad (1: no glitch already fails), state (the state holding the lowest; with bad, the one
+* that failed at k = 0), first (the state searched first; states by their number in the point's comment), runs
+* (transients), probes (other states that passed their one run), searches (states bisected)
 .lib "${models}" ${section}
 .temp ${temp}
 .option noinit
@@ -40,20 +45,7 @@ let vdd = ${vdd}
 let half = ${half}
 let near_low = ${near_low}
 let near_high = ${near_high}
-let lo = 0
-let hi = 0
-let h = 0
-let g = 0
-let phase = 0
-let halvings = 0
-let rail = 0
-let bad = 0
-let worst = 0
-let runs = 0
-let k = 0
-let st = 0
-let ok = 0
-let fails = 0
+${vectors}
 ${points}
 echo "CHK end"
 .endc

@@ -1,10 +1,10 @@
 * table ${table}: refinement of the input_noise_width grid of ${about}
 * After the doubling grid ${index_1} (s): the geometric midpoint w = sqrt(wa wb) of each interval [wa, wb] is
-* bisected directly at the lightest and the heaviest load, lowest over the ${nstates} pin states of the tables
-* ${state_tags} (their points' k are in TAG_kv). Where linear interpolation between the interval's ends misses the
-* direct value by more than ${tol_text} at either load, w becomes a grid width and its halves [wa, w] and [w, wb]
-* are tested the same way, down to level ${depth}. Where ${spread} is above 0 (the outer loads differ), each added
-* width is then bisected at the inner loads too.
+* bisected directly at the lightest and the heaviest load, lowest over the ${nstates} pin states, against the grid's
+* values in table ${grid_tag} (TAG_kv: each point's lowest k, TAG_kw: the state that held it). Where linear
+* interpolation between the interval's ends misses the direct value by more than ${tol_text} at either load, w
+* becomes a grid width and its halves [wa, w] and [w, wb] are tested the same way, down to level ${depth}. Where
+* ${spread} is above 0 (the outer loads differ), each added width is then bisected at the inner loads too.
 * A probe at (w, c): h = k vdd / ${kfull} for a whole k. The state that held the lowest value at wb goes first,
 * bracketed kr steps either side of its seed: the chord at the lightest load (kr ${kr}), the lightest load's value
 * moved by the chords' difference at the heaviest (kr ${kr_heavy}), the lightest load's value at an inner load
@@ -67,6 +67,8 @@ let busy = 0
 let runs = 0
 let widen = 0
 let bad = 0
+let searches = 0
+let probes = 0
 let rail = 0
 let span = 0
 let miss = 0

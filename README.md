@@ -13,10 +13,12 @@ noise side of the shipped tables.
 SPICE, the shipped Liberty and the LEF), python3 with venv (the Makefile makes .venv and installs the
 package into it), `signoff` (its measuring runs give the kit medians that decide which cells each written
 library holds) and the committed extracted netlists in lib/netlists; `JOBS=N` sets the cells at once
-(default 2). Time: 3311 s wall with `make char JOBS=6` from an empty out/ on a clone of commit b32ca95
-(6 of 8 cores, `taskset -c 2-7`, empty HOME, 2026-12-24 01:01 to 01:57 UTC): cusp char 1538 s plain and
-1344 s extracted (8608 CPU-s of user time together), the measuring runs 10 and 15 s, the playback of
-every noise table 215 and 174 s; its written libraries were byte for byte the committed ones in lib/.
+(default 2). Time: cusp char 1182 s wall plain and 1166 s extracted (7117 CPU-s of user time together) with
+`make char JOBS=6` from an empty out/ on a copy of the work tree of the winner-first change (7 of 8 cores,
+`taskset -c 1-7`, 2026-12-24 03:55 to 04:37 UTC), the measuring runs 10 and 12 s, the playback of every noise
+table 110 s plain; the same results, reused by `make char JOBS=6` in the work tree (04:38 to 04:42 UTC), gave the
+playback 105 and 106 s and the libraries now in lib/. Before winner first (a clone of commit b32ca95, 6 of 8
+cores, 01:01 to 01:57 UTC) cusp char took 1538 and 1344 s and the whole of make char 3311 s.
 With the default JOBS=2 it was not timed.
 
 `make test` needs all of that and Magic 8.3, OpenSTA (`sta`), Yosys, GNU time and patch; `.ci/run`
@@ -208,6 +210,12 @@ Constraints (setup_rising and hold_rising of every data pin, recovery_rising and
 min_pulse_width of CLK high and low and of RESET_B low) are the smallest passing offset, found by
 bisection to 1 ps or 1% of the value, whichever is larger, on the shipped table's own grid, in every
 side state the cell file allows; the largest is written and the report names the state that won.
+Winner first (src/cusp/spice/templates/search.sp): at each point the state that held the largest value
+at the previous point is searched, and every other state runs once at the largest value so far; only a
+state that fails there is searched above it and becomes the winner, so under the monotonic pass/fail
+every bisection here assumes the table is the one a full search of every state gives. A state that takes
+a relaxed clock-to-Q still runs its own once a row. The report counts each table's searches and single
+probes.
 Pass rule, also written in each library's `comment`: setup, hold, recovery and min_pulse_width of CLK
 pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed
 value, with Q past 50% from then on and within 10% of its rail at the end; where the side state makes the
@@ -251,10 +259,14 @@ is written as vdd and reported as rail; a glitch-free failure is an error), then
 width starts from the previous width's k at the same load (2 steps above, 32 or twice the last drop
 below), both ends first, widening by doubling where an end does not hold its side. The highest passing
 height is written, the lowest over the pin states: CLK at its idle level with stored 0 and 1 and D
-opposite; D and RESET_B at both CLK levels, stored 0 and 1. Widths double from 0.02 ns to 20.48 ns (11
+opposite; D and RESET_B at both CLK levels, stored 0 and 1. Winner first (src/cusp/spice/templates/immunity.sp,
+with the refinement's own probe code): at each point the state that held the lowest value at the previous
+width and the same load is bisected, and every other state runs once at that height; only a state that
+fails there is bisected below it and becomes the winner, so a losing state's own value is not measured.
+CELL.noise.csv names each point's winning state (column state). Widths double from 0.02 ns to 20.48 ns (11
 widths; longer where 3x the pin's shipped min_pulse_width needs it); loads are the lightest and
-heaviest of the CLK->Q grid, and 3 inner loads of that grid run where those two differ by more than
-one step. The static limit (the pin ramped over 1 ns to a level held 40 ns, the same 50% criterion) is
+heaviest of the CLK->Q grid, and 3 inner loads of that grid run where the lowest values at those two
+differ by more than one step. The static limit (the pin ramped over 1 ns to a level held 40 ns, the same 50% criterion) is
 reported beside the widest width, with whether the limit has settled there (last two widths within one
 step). A noise step check picks the relative time step: the limit at one point must move by at most
 one step when the step halves.
@@ -275,8 +287,9 @@ added it and the transients it cost. OUT/cells/CELL.noise_probes.csv lists every
 simulated, added or not.
 
 CLK's tables go in Q's rising_edge group and RESET_B's in its clear group; OUT/cells/CELL.noise.csv holds
-every measured table (ns, pF, V; its last column says which also stand in the Liberty, and `left_out`
-marks a table that missed its playback), which is where D's tables live.
+every measured table (ns, pF, V; its column also_in_liberty says which also stand in the Liberty, and
+`left_out` marks a table that missed its playback; its last column, state, names the state that won at
+each point), which is where D's tables live.
 
 `python -m cusp.check.playback LIB --noise CSV... -o DIR [--only CELL:PIN[:SENSE]] [--select FILE]
 [--points FILE] [--probes CSV...] [--pending FILE] [--verdicts CSV]` is the project's own check: for each
@@ -284,7 +297,10 @@ table a direct bisection with its own decks at one fixed point in every width in
 third of the way in log width (w_lo (w_hi / w_lo)^(1/3), which no halving reaches), at the midpoint of a
 load interval (taken in turn from the last), and at 1.5x the widest width (the table clamped there), plus
 the fixed points of a points file; a width the char run simulated (a grid width or a refinement probe, at
-any load) is refused. |table - direct| must be at most 25 mV. It judges every table a run measured, before
+any load) is refused. The direct value is the lowest over the pin states, winner first: the state the
+noise CSV names at the table's nearest grid point (state 0 where no CSV gives one) is bisected, every
+other state runs once at that height and is bisected below it only where it fails there, so a wrong
+winner costs runs, never the height. |table - direct| must be at most 25 mV. It judges every table a run measured, before
 selection (OUT/all and the noise CSVs); a table that misses fails the gate unless signoff/pending already
 names it (`cusp:playback:NETLIST/CELL/PIN/SENSE`) with its worst error within one step (3.5 mV), and
 `cusp select --noise-verdicts` then leaves it out of the written library and marks its CSV rows. `cusp
