@@ -511,8 +511,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        within 400 s with winner first in the playback
      - partly: each closing note gives the CI step times against the shares; lib/'s playback
        selection took 468 s on 2 cores in the clean-clone CI of commit b32ca95, 422 s in that of
-       commit 429d58e (both over its 400 s share) and 386 s in that of commit dd10648
-       (``cusp:ci:playback_lib_share``); the new cells' noise not built yet
+       commit 429d58e (both over its 400 s share), 386 s in that of commit dd10648 and, with winner first
+       in the playback, 331.6 s in that of commit 4e3ed6c (the unit tests at 254.6 s of 240 s and the
+       own constraint check at 120.3 s of 120 s in that run: ``cusp:ci:shares``); the new cells' noise
+       not built yet
    * - V5
      - dlclkp_2 CLK noise_immunity_high written at the rail although a GATE-low state fails
      - CLK high, GATE fallen after the rising edge: the latch holds 1 and GCLK is high, so a CLK dip

@@ -170,24 +170,22 @@ def test_a_liberty_table_takes_its_first_states_from_its_csv_copy(tmp_path):
     assert [P.first_state(p, sts) for p in P.points(own)] == [0, 0, 1]
 
 
-def test_real_deck_with_the_csv_winner_first_and_without(tmp_path, monkeypatch):
-    # one point of the test library's CLK table (i1, 2.42 ns, 8.5 fF), where CLK=0 stored=1 holds the lowest: first
-    # from a CSV copy of the table, then without a CSV (CLK=0 stored=0 first)
+def test_real_deck_with_a_wrong_winner_in_the_csv(tmp_path, monkeypatch):
+    # one point of the test library's CLK table (i1, 2.42 ns, 8.5 fF), where CLK=0 stored=1 holds the lowest; the CSV
+    # copy of the table names CLK=0 stored=0 at every point, so that state is bisected first and the other is
+    # bisected below it (the same height a right winner gives: test_wrong_winner_in_the_csv_costs_runs_only)
     own = P.points
     monkeypatch.setattr(P, "points", lambda t: own(t)[1:2])
     lib = Library(parse_file(LIB))
     (t,) = P.liberty_tables(lib, P.read_header(lib, LIB), LIB)
     path = noise_csv(tmp_path, [[CELL, "extracted", "CLK", "low", w * 1e9, c * 1e12, t.values[i][j], "no", "yes",
-                                 "CLK=0 stored=1"] for i, w in enumerate(t.widths) for j, c in enumerate(t.loads)])
+                                 "CLK=0 stored=0"] for i, w in enumerate(t.widths) for j, c in enumerate(t.loads)])
     probes = tmp_path / f"{CELL}.noise_probes.csv"
     probes.write_text(",".join(P.PROBE_COLUMNS) + "\n" + "".join(
         f"{CELL},extracted,CLK,low,{w},1,no,4.2,40\n" for w in (1.357645, 2.71529)))
-    (right,) = P.playback(LIB, [path], tmp_path / "right", ROOT)
-    (wrong,) = P.playback(LIB, [], tmp_path / "wrong", ROOT, probes=[probes])
-    assert (right["first"], right["state"], right["searches"]) == ("CLK=0 stored=1", "CLK=0 stored=1", 1)
-    assert (wrong["first"], wrong["state"], wrong["searches"]) == ("CLK=0 stored=0", "CLK=0 stored=1", 2)
-    assert right["direct"] == wrong["direct"] and right["direct"] < 1.8 and right["verdict"] == "pass"
-    assert right["runs"] == full(0) + 1 < wrong["runs"]
+    (got,) = P.playback(LIB, [path], tmp_path / "wrong", ROOT)
+    assert (got["first"], got["state"], got["searches"], got["probes"]) == ("CLK=0 stored=0", "CLK=0 stored=1", 2, 0)
+    assert got["direct"] < 1.8 and got["verdict"] == "pass" and got["runs"] > full(0) + 1
 
 
 # the state column of the noise CSV

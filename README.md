@@ -23,8 +23,8 @@ With the default JOBS=2 it was not timed.
 
 `make test` needs all of that and Magic 8.3, OpenSTA (`sta`), Yosys, GNU time and patch; `.ci/run`
 installs python3-venv, make, time and patch with apt where they are missing and stops when ngspice,
-magic, sta, yosys, signoff or the kit is missing. Time: 1800 s wall on 2 cores (`make test` in
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 429d58e with an empty HOME, 2026-12-24 01:06 UTC;
+magic, sta, yosys, signoff or the kit is missing. Time: 1963 s wall on 2 cores (`make test` in
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4e3ed6c with an empty HOME, 2026-12-24 04:51 UTC;
 each step prints its own time).
 
 ## State
