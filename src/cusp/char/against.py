@@ -14,7 +14,8 @@ import sys
 from pathlib import Path
 
 from cusp.char import results
-from cusp.char.benches import NOISE_KFULL, RES_ABS, RES_REL
+from cusp.char.benches import NOISE_KFULL
+from cusp.char.sample import within
 from cusp.errors import CuspError
 from cusp.liberty.model import Library
 from cusp.liberty.parse import parse_file
@@ -111,13 +112,14 @@ def tables(folder: Path, record: dict) -> tuple[dict, float, float]:
     return out, float(units[TIME].scale), vdd.as_float() / scale_v
 
 
-def step_of(kind: str, old: float, t_unit: float, vdd: float) -> float:
-    """One resolution step of a table kind at an earlier value, in the table's units; 0: the value must not move."""
+def one_step(kind: str, old: float, new: float, t_unit: float, vdd: float) -> bool:
+    """Whether a table kind's new value is within one resolution step of the earlier one (sample.within's rules:
+    a constraint to 1 ps or 1% of the earlier value, an immunity to vdd / 512, anything else equal)."""
     if kind in CONSTRAINT:
-        return max(RES_ABS, RES_REL * abs(old * t_unit)) / t_unit
+        return within("res", None, new * t_unit, old * t_unit)
     if kind in NOISE:
-        return vdd / NOISE_KFULL
-    return 0.0
+        return within("abs", vdd / NOISE_KFULL, new, old)
+    return within("equal", 0.0, new, old)
 
 
 def _near(a: float, b: float) -> bool:
@@ -151,8 +153,7 @@ def compare(old: dict, new: dict, t_unit: float, vdd: float) -> tuple[list, list
                     continue
                 o, n = ov[a][b], nv[na[0]][nb[0]]
                 worst = max(worst, abs(n - o))
-                step = step_of(key[4], o, t_unit, vdd)
-                if abs(n - o) > step * (1 + 1e-6) + 1e-9 * max(abs(o), 1.0):
+                if not one_step(key[4], o, n, t_unit, vdd):
                     beyond += 1
                     misses.append(f"{name} at ({x:g}, {y:g}): {o:.6g} before, {n:.6g} after")
         if worst > 1e-9 * max(1.0, max(abs(v) for r in ov for v in r)) or grid:
