@@ -17,7 +17,7 @@ $(PY):
 
 .PHONY: test unit char char-publish netlists check-netlists report-extraction ci-char ci-signoff ci-committed ci-constraint ci-playback \
 	roundtrip arrivals merged ci-merged bench-read
-test: unit roundtrip arrivals ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-clock-gating ci-mapping ci-playback
+test: unit roundtrip arrivals into-kit ci-merged check-netlists ci-char ci-signoff ci-committed ci-constraint ci-clock-gating ci-mapping ci-playback
 	@echo "== signoff/pending: what is not built or not met yet"
 	@cat signoff/pending
 
@@ -183,6 +183,19 @@ ARRIVAL_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 arrivals: roundtrip
 	$(call TIMED,arrivals shipped against round-tripped) $(PY) -m cusp.check.arrivals --copy build/roundtrip \
 	  $(addprefix --corner ,$(ARRIVAL_CORNERS))
+
+# the kit's tt file less the cells each written library holds (cusp subset -x), merged with that library (cusp merge, the
+# shipped part first), in one process that parses the shipped file once: no refusal, the shipped file's 428 cells, the
+# written cells and the kit's cells unchanged on exact decimals, OpenSTA reads the merged file (tests/sta/read_liberty.tcl)
+# with no warning; OpenSTA arrivals of tests/cases/sta/arrivals.v with lib/extracted's merged file and with the shipped
+# file alone, side by side (build/into-kit/). make into-kit INTO_KIT_REPORT=reports/into-kit-tt.md rewrites the committed report
+INTO_KIT_REPORT ?= build/into-kit.md
+.PHONY: into-kit
+into-kit: $(PY)
+	mkdir -p build/into-kit $(dir $(INTO_KIT_REPORT))
+	$(call TIMED,written libraries into the shipped $(CORNER) file) $(PY) -m cusp.check.into_kit \
+	  lib/extracted/$(LIBNAME) lib/plain/$(LIBNAME) --arrivals lib/extracted/$(LIBNAME) --corner $(CORNER) --kit-cells 428 \
+	  -o build/into-kit --report $(INTO_KIT_REPORT)
 
 # lib/extracted cut into one file a cell by cusp subset and put back together by cusp merge (build/merged/); the [[fault]] of
 # signoff/merged.toml rebuilds it with the merge fault's patch

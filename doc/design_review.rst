@@ -3,8 +3,9 @@ Design review table
 
 One row per finding of the project's design review of the plan (first and second round), of the
 review of 2026-12-23 (K rows: decks run on the committed lib/extracted), of the third round (T
-rows: read only, on the changes made for the K rows) and of the fourth round (V rows: read only, with
-the committed results of lib/extracted and a CI log), with the failing case, its severity, the fix
+rows: read only, on the changes made for the K rows), of the fourth round (V rows: read only, with
+the committed results of lib/extracted and a CI log) and of the fifth round (M rows: on the change that
+merges the written cells into the kit's own file; M0 run, the others read against the code), with the failing case, its severity, the fix
 or the reason for none, and the test or run that shows it handled, or the work and the
 ``signoff/pending`` row that will. Severity is high where a wrong table
 or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and are kept once.
@@ -523,6 +524,69 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - CLK noise_immunity_high takes both latch states, the lowest written; the rail is expected
        for _low alone
      - not built yet: dlclkp_2's noise tables (``cusp:noise:dlxtn_1_dlclkp_2``)
+   * - M0
+     - the written library cannot be merged into the kit's own file
+     - ``cusp subset`` of the shipped tt file less the six (listing 422 names), then ``cusp merge`` with
+       lib/extracted: exit 2 on default_arc_mode, then default_cell_leakage_power, then
+       default_wire_load
+     - high
+     - the written header carries the shipped header's library level apart from its templates and
+       normalized_driver_waveform (src/cusp/char/corner.py); ``cusp subset -x``
+     - ``make into-kit`` (src/cusp/check/into_kit.py) in CI: the shipped file less the cells each
+       written library holds, merged with lib/extracted and with lib/plain, no refusal, 428 cells,
+       the written and the kit cells unchanged on exact decimals, OpenSTA reads both merged files with
+       no warning (reports/into-kit-tt.md); tests/test_kit_header.py (a library-level attribute
+       missing from the written header is refused in both orders; the written header equals the
+       shipped one apart from templates), tests/test_cli_subset_exclude.py, tests/test_into_kit.py
+   * - M1
+     - the merge fault's patch would stop the merge before signoff judges it
+     - merge_cap_x1000 converted the whole second file to ff; with wire_load groups in both headers the
+       header comparison refuses on their capacitance
+     - high
+     - the patch converts only the cells of every file after the first (tests/faults/merge_cap_x1000.patch)
+     - ``signoff run signoff/merged.toml`` on lib/ rebuilt with the new header (2026-12-24 10:40 UTC,
+       outside CI): the fault caught on arcs:sky130_fd_sc_hd__dfrtp_1/tt/capacitance/CLK, SIGNOFF PASS;
+       tests/test_kit_header.py applies the patch to a copy: the merge completes with dfrtp_1's CLK
+       capacitance 1000 times too large and the wire_load groups unchanged; in CI, ``make ci-merged``
+   * - M2
+     - a merged-file timing of the mapped shift register would run before its netlist exists and outside
+       its share
+     - make test builds the mapping netlist about 30 minutes after the round trip
+     - medium
+     - the arrivals design, whose netlist is committed, is timed instead, in the round trip's share
+     - ``make into-kit`` right after ``make arrivals``: 14.9 s wall on 8 cores (2026-12-24 10:38 UTC);
+       its time in CI is in the closing note of the work and in ``cusp:ci:shares`` where over
+   * - M3
+     - the mapped shift register holds no kit cell, and nothing compared the merged file's kit cells
+     - shift8_en maps to eight edfxtp_1 and nothing else; a merge that altered a first-file cell
+       would pass
+     - high
+     - the arrivals design (the six among kit cells) timed both ways; the kit cells compared exactly
+       with the shipped file
+     - ``make into-kit``: 422 kit cells (426 with lib/plain) equal to ``subset -x`` of the shipped file,
+       550414 numbers on exact decimals; every one of the 24 endpoint lines of tests/cases/sta/arrivals.v
+       with arrival, required time and slack both ways (reports/into-kit-tt.md, README); a changed kit
+       cell and an endpoint missing on one side fail in tests/test_into_kit.py
+   * - M4
+     - the copied default_cell_leakage_power would give every written cell 0 nW that no run measured
+     - lib/extracted had no cell_leakage_power or leakage_power
+     - high
+     - leakage measured in each state of the kit's cell, in each cell's own session (the deck's last
+       section, src/cusp/char/leakage.py); every written cell carries it, and assembly refuses a cell
+       without it
+     - lib/ rebuilt by make char (2026-12-24, lib/*/report.md: Leakage power; every other table equal at
+       every point, section Against the earlier run); signoff's measuring runs on both netlists and
+       ``signoff run signoff/committed.toml`` judge three leakage states of each cell, all passed
+       (2026-12-24 10:40 UTC, outside CI; in CI through ci-signoff and ci-committed);
+       tests/test_leakage_hand.py (dfxtp_4 !CLK&D&!Q against a second transient, within 5%),
+       tests/test_leakage.py (a made-up cell of resistors against V^2/R within 0.1%, rows in both
+       orders, a settle just past 1%, an unreachable state)
+   * - M5
+     - the other-corner refusal test expected the wrong message
+     - merging with ss_n40C_1v60 refuses first on nom_temperature, before operating_conditions
+     - low
+     - the test asserts exit 2 naming nom_temperature, nothing written
+     - tests/test_kit_header.py, both file orders
 
 Held on reading
 ---------------

@@ -13,7 +13,7 @@ STEP = VDD / 512
     ("noise_clk_low_0", "noise_clk_low"), ("noise_clk_low_1_inner", "noise_clk_low"),
     ("noise_reset_b_high_static", "noise_reset_b_high"), ("noise_d_low_refine", "noise_d_low"),
     ("noise_d_low", "noise_d_low"), ("clk2q_0", A.TIMING_KEY), ("step_noise", A.TIMING_KEY),
-    ("pincap_clk", A.TIMING_KEY)])
+    ("pincap_clk", A.TIMING_KEY), ("leakage", "leakage")])
 def test_section_key(name, key):
     assert A.section_key(name) == key
 

@@ -19,6 +19,10 @@ GRID = ([1e-11, 5e-11, 2e-10], [5e-16, 4e-15])            # s, F: 3x2
 OTHER = ([1e-11, 5e-11, 2e-10], [5e-16, 3e-15])
 
 
+# made-up leakage states (W); the assembly writes them in the library's leakage_power_unit
+LEAKAGE = [{"when": "CLK&!D&Q", "power": 10.5e-12}, {"when": "!CLK&!D&!Q", "power": 24.5e-12}]
+
+
 @pytest.fixture
 def header(tmp_path):
     p = tmp_path / "header.lib"
@@ -28,6 +32,7 @@ def header(tmp_path):
 
 def _units(time_unit, cap):
     return library_units(Group.new("library", ["u"], [Attr.new("time_unit", time_unit),
+                                                      Attr.new("leakage_power_unit", "1nW"),
                                                       Complex.new("capacitive_load_unit", cap)]))
 
 
@@ -49,7 +54,7 @@ def _data(short, grid=GRID):
     if short == "dfrtp_1":
         pins["RESET_B"] = {"rise_capacitance": 3.7e-15, "fall_capacitance": 3.5e-15}
         arcs.append(_arc("RESET_B", "clear", "positive_unate", ["cell_fall", "fall_transition"], 3e-10, OTHER))
-    return {"area": 21.27, "pins": pins, "arcs": arcs}
+    return {"area": 21.27, "pins": pins, "arcs": arcs, "leakage": LEAKAGE}
 
 
 def _first(cell, kind):
@@ -217,7 +222,7 @@ def _scan_data(short):
              "tables": {"rise_constraint": [[1.2e-10, 1.8e-10], [9e-11, 1.5e-10]],
                         "fall_constraint": [[2.1e-10, 3.3e-10], [1.4e-10, 2.6e-10]]}}
     return {"area": {"sdfxtp_2": 27.5264, "edfxtp_1": 30.0288}[short], "pins": pins, "arcs": [arc],
-            "constraints": [setup]}
+            "constraints": [setup], "leakage": LEAKAGE}
 
 
 def _pin_attrs(cell, pin):

@@ -26,7 +26,7 @@ def _con(pin, related, ttype, tables, one_axis=False):
 
 def _latch_data():
     both = ["rise_constraint", "fall_constraint"]
-    return {"area": 15.0144,
+    return {"area": 15.0144, "leakage": [{"when": "D&!GATE_N&Q", "power": 8.2e-12}],
             "pins": {"D": {"rise_capacitance": 2.02e-15, "fall_capacitance": 2.02e-15},
                      "GATE_N": {"rise_capacitance": 1.98e-15, "fall_capacitance": 1.98e-15}},
             "arcs": [_arc("D", "combinational", "positive_unate", FOUR, 3e-10, GRID),
@@ -37,7 +37,7 @@ def _latch_data():
 
 def _gate_data():
     both = ["rise_constraint", "fall_constraint"]
-    return {"area": 18.768,
+    return {"area": 18.768, "leakage": [{"when": "CLK&GATE&GCLK", "power": 12.6e-12}],
             "pins": {"CLK": {"rise_capacitance": 4.3e-15, "fall_capacitance": 4.3e-15},
                      "GATE": {"rise_capacitance": 1.9e-15, "fall_capacitance": 1.87e-15}},
             "arcs": [dict(_arc("CLK", "combinational", "positive_unate", FOUR, 1e-10, GRID), pin="GCLK")],

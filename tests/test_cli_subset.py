@@ -86,7 +86,7 @@ def test_full_name_compared_with_full_names(capsys):
 
 @pytest.mark.parametrize("argv, words", [
     (["-c", ","], "subset needs at least one cell name"),
-    ([], "the following arguments are required: -c/--cells"),
+    ([], "one of the arguments -c/--cells -x/--exclude is required"),
 ])
 def test_usage_errors(capsys, argv, words):
     code, out, err = cusp(capsys, "subset", SMALL, *argv)

@@ -60,7 +60,12 @@ def test_real_tt_header():
     assert h["units"]["time_unit"] == "1ns" and h["units"]["capacitive_load_unit"] == (1.0, "pf")
     assert h["voltage_map"]["VPWR"] == 1.8 and h["default_operating_conditions"] == "tt_025C_1v80"
     kinds = [getattr(i, "kind", None) for i in h["items"]]
-    assert "operating_conditions" in kinds
+    assert kinds.count("operating_conditions") == 1 and kinds.count("wire_load") == 4
+    # items: the library level but the templates and normalized_driver_waveform
+    left_out = [g for g in h["library"].groups() if g.kind.endswith("_template") or g.kind == "normalized_driver_waveform"]
+    assert [g.label() for g in left_out][-1] == "normalized_driver_waveform(driver_waveform_template)"
+    assert len(h["items"]) + len(left_out) == len(h["library"].items)
+    assert [i for i in h["library"].items if not any(i is g for g in left_out)] == h["items"]
     assert not h["library"].groups("cell")
 
 

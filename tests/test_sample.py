@@ -45,9 +45,10 @@ def test_read_sample_with_nothing_on_the_netlist(tmp_path):
 
 def test_read_the_committed_sample():
     got = dict(S.read_sample(ROOT / "tests" / "cases" / "ci_sample.txt", "extracted"))
-    assert got["dfxtp_4"] == ["pincap", "clk2q", "setup_D", "noise:CLK:low"]
-    assert all("pincap" in t and {"clk2q", "gate2q", "clk2gclk"} & set(t) for t in got.values())
-    assert got["dlxtn_1"] == ["pincap", "gate2q", "setup_D"] and got["dlclkp_2"] == ["pincap", "clk2gclk", "setup_GATE"]
+    assert got["dfxtp_4"] == ["pincap", "leakage", "clk2q", "setup_D", "noise:CLK:low"]
+    assert all("pincap" in t and "leakage" in t and {"clk2q", "gate2q", "clk2gclk"} & set(t) for t in got.values())
+    assert got["dlxtn_1"] == ["pincap", "leakage", "gate2q", "setup_D"]
+    assert got["dlclkp_2"] == ["pincap", "leakage", "clk2gclk", "setup_GATE"]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -93,6 +94,7 @@ def test_read_sample_of_a_missing_file(tmp_path):
     ("clk2q", ("sweep", "clk2q")),
     ("clear", ("sweep", "clear")),
     ("pincap", ("sweep", "pincap")),
+    ("leakage", ("leakage",)),
     ("setup_D", ("search", "setup", "D")),
     ("hold_SCE", ("search", "hold", "SCE")),
     ("recovery_RESET_B", ("search", "recovery", "RESET_B")),
@@ -371,7 +373,7 @@ def deck():
         return cellrun.build("dfxtp_4", CORNER, "extracted", noise_tables="all")["sections"]
 
 
-CI_TABLES = ["pincap", "clk2q", "setup_D", "noise:CLK:low"]
+CI_TABLES = ["pincap", "leakage", "clk2q", "setup_D", "noise:CLK:low"]
 
 
 def kept_names(sections, tables):
@@ -398,7 +400,8 @@ def test_keep_the_ci_tables_whole(deck):
             if (s.kind == "step" and s.meta["var"] in ("rel_clk2q", "rel_pincap", "rel_delay", "rel_noise"))
             or (s.kind == "sweep" and s.meta["arc"] in ("clk2q", "pincap"))
             or (s.kind == "search" and s.meta["arc"] == "setup" and s.meta["pin"] == "D")
-            or (s.kind in ("immunity", "refine") and (s.meta["pin"], s.meta["sense"]) == ("CLK", "low"))}
+            or (s.kind in ("immunity", "refine") and (s.meta["pin"], s.meta["sense"]) == ("CLK", "low"))
+            or s.kind == "leakage"}
     assert kept == want
     left = {s.table for s in deck} - kept
     assert {"hold_rise", "hold_fall", "mpw_clk_rise", "mpw_clk_fall", "noise_clk_high_refine",
@@ -406,7 +409,7 @@ def test_keep_the_ci_tables_whole(deck):
 
 
 def test_keep_is_in_deck_order(deck):
-    for tables in (CI_TABLES, ["noise:D:high", "setup_D", "clk2q", "pincap"], ["pincap", "clk2q", "hold_D"]):
+    for tables in (CI_TABLES, ["noise:D:high", "setup_D", "clk2q", "leakage", "pincap"], ["pincap", "leakage", "clk2q", "hold_D"]):
         kept = kept_names(deck, tables)
         order = [s.table for s in deck]
         assert kept == [t for t in order if t in kept]
@@ -417,32 +420,34 @@ def test_the_table_order_of_the_sample_does_not_matter(deck):
 
 
 def test_keep_without_a_constraint_table_keeps_no_step_delay(deck):
-    assert kept_names(deck, ["pincap", "clk2q"]) == ["step_clk2q", "step_pincap", "clk2q_0", "pincap_clk",
-                                                      "pincap_d"]
+    assert kept_names(deck, ["pincap", "leakage", "clk2q"]) == ["step_clk2q", "step_pincap", "clk2q_0", "pincap_clk",
+                                                                 "pincap_d", "leakage"]
 
 
 def test_keep_a_min_pulse_width_table(deck):
-    kept = kept_names(deck, ["pincap", "clk2q", "min_pulse_width_CLK"])
+    kept = kept_names(deck, ["pincap", "leakage", "clk2q", "min_pulse_width_CLK"])
     assert "step_delay" in kept and "step_noise" not in kept
     assert [t for t in kept if t.startswith("mpw")] == ["mpw_clk_rise", "mpw_clk_fall"]
 
 
 def test_keep_a_noise_table_of_d_keeps_the_noise_step_check(deck):
-    kept = kept_names(deck, ["pincap", "clk2q", "noise:D:high"])
+    kept = kept_names(deck, ["pincap", "leakage", "clk2q", "noise:D:high"])
     assert "step_noise" in kept and "step_delay" not in kept
     assert "noise_d_high_refine" in kept and "noise_d_low_refine" not in kept
 
 
 @pytest.mark.parametrize("tables, words", [
     (["clk2q", "setup_D"], "names no dfxtp_4:pincap"),
+    (["pincap", "clk2q", "setup_D"], "names no dfxtp_4:leakage"),
     (["pincap", "setup_D"], "names no dfxtp_4:clk2q"),
     ([], "names no dfxtp_4:pincap"),
-    (["pincap", "clk2q", "setup_SCE"], "setup_SCE selects no table"),
-    (["pincap", "clk2q", "recovery_RESET_B"], "recovery_RESET_B selects no table"),
-    (["pincap", "clk2q", "clear"], "clear selects no table"),
-    (["pincap", "clk2q", "noise:RESET_B:low"], "noise:RESET_B:low selects no table"),
-    (["pincap", "clk2q", "noise:clk:low"], "noise:clk:low selects no table"),
-    (["pincap", "clk2q", "setup"], "is not one of"),
+    (["pincap", "leakage", "clk2q", "setup_SCE"], "setup_SCE selects no table"),
+    (["pincap", "leakage", "clk2q", "recovery_RESET_B"], "recovery_RESET_B selects no table"),
+    (["pincap", "leakage", "clk2q", "clear"], "clear selects no table"),
+    (["pincap", "leakage", "clk2q", "noise:RESET_B:low"], "noise:RESET_B:low selects no table"),
+    (["pincap", "leakage", "clk2q", "noise:clk:low"], "noise:clk:low selects no table"),
+    (["pincap", "leakage", "clk2q", "setup"], "is not one of"),
+    (["pincap", "leakage", "clk2q", "leakage_D"], "is not one of"),
 ])
 def test_keep_refuses(deck, tables, words):
     with pytest.raises(SampleError, match=words):
@@ -466,10 +471,10 @@ def test_build_with_the_sample_tables(deck, monkeypatch):
 
 def test_keep_the_latch_tables():
     sections = cellrun.build("dlxtn_1", CORNER, "extracted")["sections"]
-    kept = S.keep(sections, ["pincap", "gate2q", "setup_D"], "dlxtn_1")
+    kept = S.keep(sections, ["pincap", "leakage", "gate2q", "setup_D"], "dlxtn_1")
     assert sorted(s.table for s in kept if s.kind == "step") == ["step_delay", "step_gate2q", "step_pincap"]
     assert [s.table for s in kept if s.kind == "sweep" and s.meta["arc"] != "pincap"] == ["gate2q_0"]
     with pytest.raises(SampleError, match="names no dlxtn_1:clk2q \\(or gate2q, clk2gclk\\)"):
-        S.keep(sections, ["pincap", "d2q", "setup_D"], "dlxtn_1")
+        S.keep(sections, ["pincap", "leakage", "d2q", "setup_D"], "dlxtn_1")
     with pytest.raises(SampleError, match="clk2q selects no table"):
-        S.keep(sections, ["pincap", "gate2q", "clk2q"], "dlxtn_1")
+        S.keep(sections, ["pincap", "leakage", "gate2q", "clk2q"], "dlxtn_1")

@@ -46,7 +46,8 @@ def _data(cell):
               "rail": [[False] * 2 for _ in range(3)],
               "states": [[f"CLK={int(sn == 'high')} stored={(i + j) % 2}" for j in range(2)] for i in range(3)]}
              for p, sn in TABLES[cell]]
-    return {"area": 21.27, "pins": pins, "arcs": arcs, "noise": noise}
+    return {"area": 21.27, "pins": pins, "arcs": arcs, "noise": noise,
+            "leakage": [{"when": "CLK&!D&Q", "power": 10.5e-12}]}
 
 
 def make_run(out: Path, cells, netlist="extracted") -> Path:

@@ -1,13 +1,34 @@
 library ("cusp_tt_025C_1v80") {
-    comment : "cusp char: netlist plain, the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. Constraints: setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% of its rail at the end; where the side state makes the value captured at the judged clock edge the one stored before it (edfxtp_1 DE with D opposite the stored value), setup and hold pass when Q keeps that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within 10% of VGND at the end). dlxtn_1 (latch, enable !GATE_N): setup_rising of D to GATE_N passes when Q takes D's new value with its D-to-Q delay (D at 50% to Q at 50%) within 10% of the transparent D-to-Q delay (D moving long before the closing edge), Q past 50% from then on and within 10% of its rail at the end; hold_rising of D passes when Q keeps the captured value within 10% of vdd of its rail from the start of GATE_N's closing edge to the end; min_pulse_width of GATE_N low passes when the transparent pulse makes Q take D's value, opposite the stored one, with GATE_N-to-Q (GATE_N at 50% to Q at 50%) within 10% of its relaxed value, Q past 50% from then on and within 10% of its rail at the end; min_pulse_width of GATE_N high passes when Q keeps the stored value on its side of 50% through the opaque pulse, D moving to the other level at the pulse's middle, and then takes D's new value with GATE_N-to-Q from the reopening edge within 10% of its relaxed value, past 50% from then on and within 10% of its rail at the end. dlclkp_2 (clock gate latch_posedge, the latch transparent while CLK is low, GCLK = CLK and the latch): setup_rising and hold_rising of GATE to CLK, and min_pulse_width of CLK low, pass by the value that the judged rising edge of CLK captures: enabling (1), GCLK rises with CLK-to-GCLK (CLK at 50% to GCLK at 50%) within 10% of its relaxed value, stays above 50% until CLK's falling edge starts and ends within 10% of VGND; disabling (0), GCLK's peak stays below 10% of vdd from the start of the rising edge to the end, so a runt pulse fails; min_pulse_width of CLK high passes when the pulse, GATE latched high, gives GCLK a rise with CLK-to-GCLK within 10% of its relaxed value and GCLK ends within 10% of VGND.";
+    comment : "cusp char: netlist plain, the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. Header: the library level of the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib apart from its templates and normalized_driver_waveform (units, thresholds, slew derate, operating_conditions, voltage_map, the define attributes, default_* values, *_mode attributes, driver_model, the wire_load groups). cell_leakage_power: the mean of the cell's leakage_power states, as the kit's files take it. Constraints: setup, hold, recovery and min_pulse_width of CLK pass on a correct capture whose clock-to-Q (CLK at 50% to Q at 50%) is within 10% of its relaxed value, with Q past 50% from then on and within 10% of its rail at the end; where the side state makes the value captured at the judged clock edge the one stored before it (edfxtp_1 DE with D opposite the stored value), setup and hold pass when Q keeps that value (on its side of 50% from the clock edge on, within 10% of its rail at the end); removal passes when the clock edge leaves Q cleared (below 50% throughout, within 10% of VGND at the end), and min_pulse_width of RESET_B when the low pulse clears Q (below 50% from the pulse's end on, within 10% of VGND at the end). dlxtn_1 (latch, enable !GATE_N): setup_rising of D to GATE_N passes when Q takes D's new value with its D-to-Q delay (D at 50% to Q at 50%) within 10% of the transparent D-to-Q delay (D moving long before the closing edge), Q past 50% from then on and within 10% of its rail at the end; hold_rising of D passes when Q keeps the captured value within 10% of vdd of its rail from the start of GATE_N's closing edge to the end; min_pulse_width of GATE_N low passes when the transparent pulse makes Q take D's value, opposite the stored one, with GATE_N-to-Q (GATE_N at 50% to Q at 50%) within 10% of its relaxed value, Q past 50% from then on and within 10% of its rail at the end; min_pulse_width of GATE_N high passes when Q keeps the stored value on its side of 50% through the opaque pulse, D moving to the other level at the pulse's middle, and then takes D's new value with GATE_N-to-Q from the reopening edge within 10% of its relaxed value, past 50% from then on and within 10% of its rail at the end. dlclkp_2 (clock gate latch_posedge, the latch transparent while CLK is low, GCLK = CLK and the latch): setup_rising and hold_rising of GATE to CLK, and min_pulse_width of CLK low, pass by the value that the judged rising edge of CLK captures: enabling (1), GCLK rises with CLK-to-GCLK (CLK at 50% to GCLK at 50%) within 10% of its relaxed value, stays above 50% until CLK's falling edge starts and ends within 10% of VGND; disabling (0), GCLK's peak stays below 10% of vdd from the start of the rising edge to the end, so a runt pulse fails; min_pulse_width of CLK high passes when the pulse, GATE latched high, gives GCLK a rise with CLK-to-GCLK within 10% of its relaxed value and GCLK ends within 10% of VGND.";
+    define(def_sim_opt, library, string);
+    define(default_arc_mode, library, string);
+    define(default_constraint_arc_mode, library, string);
+    define(driver_model, library, string);
+    define(leakage_sim_opt, library, string);
+    define(min_pulse_width_mode, library, string);
+    define(simulator, library, string);
+    define(switching_power_split_model, library, string);
+    define(sim_opt, timing, string);
+    define(violation_delay_degrade_pct, timing, string);
     technology("cmos");
     delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
     time_unit : "1ns";
     voltage_unit : "1V";
     leakage_power_unit : "1nW";
     current_unit : "1mA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_arc_mode : "worst_edges";
+    default_constraint_arc_mode : "worst";
+    default_leakage_power_density : 0.0000000000;
     default_operating_conditions : "tt_025C_1v80";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8000000000;
@@ -15,6 +36,52 @@ library ("cusp_tt_025C_1v80") {
         temperature : 25.000000000;
         tree_type : "balanced_tree";
     }
+    wire_load ("Small") {
+        capacitance : 1.42e-05;
+        resistance : 0.0745;
+        slope : 8.3631;
+        fanout_length(1, 23.2746);
+        fanout_length(2, 32.1136);
+        fanout_length(3, 48.4862);
+        fanout_length(4, 64.0974);
+        fanout_length(5, 86.2649);
+        fanout_length(6, 84.2649);
+    }
+    wire_load ("Medium") {
+        capacitance : 1.42e-05;
+        resistance : 0.0745;
+        slope : 8.3631;
+        fanout_length(1, 23.2746);
+        fanout_length(2, 32.1136);
+        fanout_length(3, 48.4862);
+        fanout_length(4, 64.0974);
+        fanout_length(5, 86.2649);
+        fanout_length(6, 84.2649);
+    }
+    wire_load ("Large") {
+        capacitance : 1.42e-05;
+        resistance : 0.0745;
+        slope : 8.3631;
+        fanout_length(1, 23.2746);
+        fanout_length(2, 32.1136);
+        fanout_length(3, 48.4862);
+        fanout_length(4, 64.0974);
+        fanout_length(5, 86.2649);
+        fanout_length(6, 84.2649);
+    }
+    wire_load ("Huge") {
+        capacitance : 1.42e-05;
+        resistance : 0.0745;
+        slope : 8.3631;
+        fanout_length(1, 23.2746);
+        fanout_length(2, 32.1136);
+        fanout_length(3, 48.4862);
+        fanout_length(4, 64.0974);
+        fanout_length(5, 86.2649);
+        fanout_length(6, 84.2649);
+    }
+    default_wire_load : "Small";
+    default_wire_load_mode : top;
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
     voltage_map("KAPWR", 1.8000000000);
@@ -24,19 +91,23 @@ library ("cusp_tt_025C_1v80") {
     voltage_map("VPB", 1.8000000000);
     voltage_map("VPWR", 1.8000000000);
     voltage_map("VPWRIN", 1.8000000000);
+    driver_model : "ramp";
     in_place_swap_mode : "match_footprint";
     input_threshold_pct_fall : 50.000000000;
     input_threshold_pct_rise : 50.000000000;
+    min_pulse_width_mode : "max";
     nom_process : 1.0000000000;
     nom_temperature : 25.000000000;
     nom_voltage : 1.8000000000;
     output_threshold_pct_fall : 50.000000000;
     output_threshold_pct_rise : 50.000000000;
+    simulation : "true";
     slew_derate_from_library : 1.0000000000;
     slew_lower_threshold_pct_fall : 20.000000000;
     slew_lower_threshold_pct_rise : 20.000000000;
     slew_upper_threshold_pct_fall : 80.00000000;
     slew_upper_threshold_pct_rise : 80.00000000;
+    switching_power_split_model : "true";
     lu_table_template ("cusp_del_7x7_a6e95811") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -67,6 +138,31 @@ library ("cusp_tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__dlxtn_1") {
         area : 15.0144;
+        cell_leakage_power : 0.009178788333;
+        leakage_power () {
+            value : 0.00838214;
+            when : "D&!GATE_N&Q";
+        }
+        leakage_power () {
+            value : 0.00997732;
+            when : "!D&GATE_N&!Q";
+        }
+        leakage_power () {
+            value : 0.00994172;
+            when : "!D&!GATE_N&!Q";
+        }
+        leakage_power () {
+            value : 0.00835915;
+            when : "D&GATE_N&Q";
+        }
+        leakage_power () {
+            value : 0.0125082;
+            when : "D&GATE_N&!Q";
+        }
+        leakage_power () {
+            value : 0.0059042;
+            when : "!D&GATE_N&Q";
+        }
         latch ("IQ", "IQ_N") {
             data_in : "D";
             enable : "!GATE_N";
@@ -263,6 +359,31 @@ library ("cusp_tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__dlclkp_2") {
         area : 18.768;
+        cell_leakage_power : 0.01193226667;
+        leakage_power () {
+            value : 0.0110629;
+            when : "CLK&!GATE&!GCLK";
+        }
+        leakage_power () {
+            value : 0.0126959;
+            when : "!CLK&GATE&!GCLK";
+        }
+        leakage_power () {
+            value : 0.0128293;
+            when : "CLK&GATE&GCLK";
+        }
+        leakage_power () {
+            value : 0.011055;
+            when : "!CLK&!GATE&!GCLK";
+        }
+        leakage_power () {
+            value : 0.0111167;
+            when : "CLK&GATE&!GCLK";
+        }
+        leakage_power () {
+            value : 0.0128338;
+            when : "CLK&!GATE&GCLK";
+        }
         clock_gating_integrated_cell : "latch_posedge";
         statetable ("CLK GATE", "M0") {
             table : "L L : - : L, L H : - : H, H - : - : N";

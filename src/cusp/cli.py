@@ -82,7 +82,11 @@ def cmd_subset(args) -> int:
     from cusp.liberty.ops import subset_file
     from cusp.liberty.write import write_output
 
-    write_output(subset_file(args.library, _cells(args.cells)), args.output)
+    if args.exclude is not None:
+        lib = subset_file(args.library, _cells(args.exclude), exclude=True)
+    else:
+        lib = subset_file(args.library, _cells(args.cells))
+    write_output(lib, args.output)
     return 0
 
 
@@ -188,11 +192,14 @@ def parser() -> argparse.ArgumentParser:
                     help="one line an item: kind, path (cell/pin/...), key=value words; '-' for an absent attribute")
     rd.add_argument("--cell", help="with --dump: only this cell (short or full name)")
     rd.set_defaults(run=cmd_read)
-    sb = _one_line_errors(sub.add_parser("subset", help="the named cells with the library's header and the "
-                                         "templates they use"))
+    sb = _one_line_errors(sub.add_parser("subset", help="the named cells, or every cell but those, with the "
+                                         "library's header and the templates they use"))
     sb.add_argument("library", help="Liberty file")
-    sb.add_argument("-c", "--cells", action="append", required=True,
-                    help="cell names, short (dfxtp_4) or full, comma-separated; may be given more than once")
+    which = sb.add_mutually_exclusive_group(required=True)
+    which.add_argument("-c", "--cells", action="append",
+                       help="cell names, short (dfxtp_4) or full, comma-separated; may be given more than once")
+    which.add_argument("-x", "--exclude", action="append", metavar="CELLS",
+                       help="every cell but these, named as for -c; may be given more than once")
     sb.add_argument("-o", "--output", help="Liberty file to write (default: standard output)")
     sb.set_defaults(run=cmd_subset)
     mg = _one_line_errors(sub.add_parser("merge", help="one library from several: the first one's header and "

@@ -35,7 +35,9 @@ class AgainstError(CuspError):
 def section_key(name: str) -> str:
     """The table a deck section belongs to: noise_PIN_SENSE for every immunity, inner-load, static and refinement
     section of that pin and sense; a constraint search without its side-state number (an earlier run made one
-    section a side state); everything else the timing key."""
+    section a side state); the leakage states their own; everything else the timing key."""
+    if name == "leakage":
+        return name
     m = re.match(r"(noise_.+?_(?:low|high))(?:_\d+)?(?:_inner|_static|_refine)?$", name)
     if m:
         return m.group(1)

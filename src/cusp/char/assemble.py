@@ -7,7 +7,7 @@ from fractions import Fraction
 
 from cusp.char.noise import state_name
 from cusp.liberty.model import Attr, Complex, Group, Value
-from cusp.liberty.units import CAP, TIME, VOLT
+from cusp.liberty.units import CAP, LEAK, TIME, VOLT
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -103,7 +103,7 @@ def cell_group(spec, data, units) -> Group:
     scale_t, scale_c = _scales(units)
     cell = spec.name
     area = _positive(data.get("area"), f"cell {cell}: area")
-    items = [Attr.new("area", area)] + _storage(spec)
+    items = [Attr.new("area", area)] + _leakage(cell, data.get("leakage"), units) + _storage(spec)
     items += [Group.new("pg_pin", [n], [Attr.new("pg_type", PG_PINS[n]), Attr.new("voltage_name", n)])
               for n in sorted(PG_PINS)]
     inputs = [spec.clock] + list(spec.data) + ([spec.clear] if spec.clear else [])
@@ -142,6 +142,31 @@ def cell_group(spec, data, units) -> Group:
     if spec.test_cell:
         items.append(_test_cell(spec, inputs))
     return Group.new("cell", [cell], items)
+
+
+def _leakage(cell: str, states, units) -> list:
+    """cell_leakage_power, the mean over the states as the kit's files take it, then one leakage_power group a
+    state (W in, leakage_power_unit out). Every written cell carries its own: none takes the header's default."""
+    if not states:
+        raise AssembleError(f"cell {cell}: no leakage state measured; a written cell carries its own leakage "
+                            "power, never the header's default_cell_leakage_power")
+    unit = units.get(LEAK)
+    if unit is None:
+        raise AssembleError("library units lack a leakage_power_unit")
+    seen, groups, total = set(), [], Fraction(0)
+    for st in states:
+        when = st.get("when")
+        if not isinstance(when, str) or not when:
+            raise AssembleError(f"cell {cell}: a leakage state without its when: {st!r}")
+        if when in seen:
+            raise AssembleError(f"cell {cell}: leakage state {when} given twice")
+        seen.add(when)
+        p = _positive(st.get("power"), f"cell {cell}: leakage_power when {when}")
+        total += Fraction(p)
+        groups.append(Group.new("leakage_power", [], [Attr.new("value", float(Fraction(p) / unit.scale)),
+                                                      Attr.new("when", when)]))
+    mean = float(total / len(states) / unit.scale)
+    return [Attr.new("cell_leakage_power", mean)] + groups
 
 
 def _scales(units) -> tuple[Fraction, Fraction]:

@@ -9,8 +9,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import benches as B
-from cusp.char import cellspec, noise, plan, results, sample
-from cusp.char.corner import read_header
+from cusp.char import cellspec, leakage, noise, plan, results, sample
+from cusp.char.corner import kit_cell, read_header
 from cusp.char.deckplan import deck
 from cusp.char.grids import ARCS, CONSTRAINTS, cell_grids, constraint_grid
 from cusp.char.library import KIT_NETLIST
@@ -75,7 +75,8 @@ def build(short: str, corner_name: str, netlist: str, kit: Kit | None = None, no
         chosen = None if noise_tables == "all" else [tuple(t) for t in noise_tables]
         ngrids = {"grids": noise_grids(spec, grids, cgrids), "chosen": chosen}
     sections = plan.sections(spec, {a: (g["index_1"], g["index_2"]) for a, g in grids.items()}, env,
-                             {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes)
+                             {c: (g["index_1"], g["index_2"], g["kit"]) for c, g in cgrids.items()}, ngrids, nodes,
+                             leakage.kit_states(kit_cell(kit, corner, short)))
     text = deck(spec, corner, subckt, ports, str(kit.models), sections, nodes if noise_tables else ())
     full_hash = results.deck_hash(text)
     if tables is not None:
@@ -210,9 +211,11 @@ def tables(built: dict, sim: dict) -> dict:
                       "step_s": (min(sc), max(sc)), "transients": sim["transients"].get(st["table"], 0),
                       "cpu_s": sim["cpu_s"].get(st["table"], 0.0)}
     step_cost = [s.table for s in sections if s.kind == "step"]
+    leak, lreport = _leakage(spec, built, sim)
     return {"data": {"area": built["kit"].area(spec.short), "pins": pins, "arcs": arcs, "constraints": constraints,
-                     "noise": noise_tables},
+                     "noise": noise_tables, "leakage": leak},
             "constraints": creport, "noise": nreport, "search_step": search_step, "noise_step": noise_step,
+            "leakage": lreport,
             "report": report,
             "step_cost": {"transients": sum(sim["transients"].get(t, 0) for t in step_cost),
                           "cpu_s": sum(sim["cpu_s"].get(t, 0.0) for t in step_cost)}}
@@ -247,6 +250,21 @@ def _constraints(spec, built: dict, sim: dict) -> tuple[list, list]:
                        "transients": sim["transients"].get(s.table, 0),
                        "cpu_s": sim["cpu_s"].get(s.table, 0.0), "full_bisection": full})
     return list(out.values()), report
+
+
+def _leakage(spec, built: dict, sim: dict) -> tuple[list, dict | None]:
+    """[{when, power W}] in the kit's order, and the report's figures; none where the deck has no leakage section
+    (a sample that names no leakage table)."""
+    secs = [s for s in built["sections"] if s.kind == "leakage"]
+    if not secs:
+        return [], None
+    if len(secs) != 1:
+        raise SimError(spec.name, secs[0].table, None, f"{len(secs)} leakage sections, not one")
+    s = secs[0]
+    states = leakage.leakage_states(spec.name, s, sim["values"].get(s.table, {}), built["env"].vdd)
+    return ([{"when": st["when"], "power": st["power"]} for st in states],
+            {"states": states, "mean": leakage.cell_leakage_power(states),
+             "transients": sim["transients"].get(s.table, 0), "cpu_s": sim["cpu_s"].get(s.table, 0.0)})
 
 
 def _noise(spec, built: dict, sim: dict) -> tuple[list, list]:

@@ -5,7 +5,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from cusp.errors import CornerError, KitError
-from cusp.liberty.model import Attr, Cell, Complex, Group
+from cusp.liberty.model import Cell, Complex, Group, is_template
 from cusp.liberty.parse import parse_text
 from cusp.spice.corner import Corner, parse_corner
 from cusp.spice.kit import file_key
@@ -19,9 +19,8 @@ FIGURES = ("input_threshold_pct_rise", "input_threshold_pct_fall",
            "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
            "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage")
 WORDS = ("default_operating_conditions", "delay_model", "in_place_swap_mode")
-COMPLEX = ("capacitive_load_unit", "voltage_map", "library_features", "technology")
-GROUPS = ("operating_conditions",)
-HEADER_NAMES = set(UNITS) | set(FIGURES) | set(WORDS) | set(COMPLEX) | set(GROUPS)
+# header groups no written cell uses: normalized_driver_waveform names driver_waveform_template
+LEFT_OUT = ("normalized_driver_waveform",)
 
 
 def _corner(corner) -> Corner:
@@ -38,11 +37,11 @@ def header_of(path, corner) -> dict:
     """The header of a Liberty file, checked against `corner`.
 
     Returns {"path", "library" (the library Group with every item before the first cell),
-    "items" (the header items named in HEADER_NAMES, Attr/Complex/Group, in file order, for
-    assembly to copy), "figures" (thresholds in %, slew_derate_from_library, nom_* as floats),
-    "units" ({name: text}; capacitive_load_unit: (float, unit)), "operating_conditions"
-    ({name: {voltage, process, temperature}}), "default_operating_conditions", "voltage_map"
-    ({name: V}), "delay_model", "in_place_swap_mode", "library_features", "technology"}.
+    "items" (those items, Attr/Complex/Group in file order, but the templates and the groups
+    of LEFT_OUT, for assembly to copy), "figures" (thresholds in %, slew_derate_from_library,
+    nom_* as floats), "units" ({name: text}; capacitive_load_unit: (float, unit)),
+    "operating_conditions" ({name: {voltage, process, temperature}}), "default_operating_conditions",
+    "voltage_map" ({name: V}), "delay_model", "in_place_swap_mode", "library_features", "technology"}.
     A missing attribute or a header that disagrees with the corner is CornerError.
     """
     corner = _corner(corner)
@@ -54,7 +53,7 @@ def header_of(path, corner) -> dict:
     lib = parse_text(text[:cut] + "\n}\n", str(path))
     where = f"{path}"
     out: dict = {"path": path, "library": lib,
-                 "items": [i for i in lib.items if _name(i) in HEADER_NAMES]}
+                 "items": [i for i in lib.items if not _left_out(i)]}
     out["units"] = {u: _need(lib, u, where).as_str() for u in UNITS}
     cap = lib.complex("capacitive_load_unit")
     if cap is None or len(cap.args) != 2:
@@ -118,12 +117,8 @@ def _agree(corner: Corner, header: dict, where: str) -> None:
                           f"(operating_conditions {name}): " + "; ".join(wrong))
 
 
-def _name(item) -> str | None:
-    if isinstance(item, (Attr, Complex)):
-        return item.name
-    if isinstance(item, Group):
-        return item.kind
-    return None
+def _left_out(item) -> bool:
+    return isinstance(item, Group) and (is_template(item) or item.kind in LEFT_OUT)
 
 
 def _need(group: Group, name: str, where: str):

@@ -18,6 +18,7 @@ def head(spec: CellSpec, corner, subckt: str, ports: list[str], models: str, ext
         raise ValueError(f"{spec.name}: subckt ports {unknown} have no role in {spec.source}")
     sources = "\n".join(f"v_{_net(p)} {_net(p)} 0 pwl(0 0 1 0)" for p in pins)
     saves = " ".join([f"v({_net(spec.output)})"] + [f"v({_net(p)})" for p in pins] + [f"v_{_net(p)}#branch" for p in pins]
+                     + ["vvpwr#branch"]
                      + [v for v in extra_saves if v != f"v({_net(spec.output)})"])
     return render("head", cell=spec.name, corner=corner.name, models=models, section=corner.process,
                   temp=repr(corner.temperature), subckt=subckt.strip(), vdd=repr(corner.voltage), sources=sources,

@@ -14,6 +14,7 @@ from cusp.liberty.units import library_units
 from cusp.liberty.write import write_file
 
 KIT_NETLIST = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 
 
 def library_name(corner: str) -> str:
@@ -26,8 +27,16 @@ def netlist_comment(netlist: str) -> str:
     return "cusp char: netlist extracted, lib/netlists/CELL.spice of each cell (cusp extract)"
 
 
+def header_comment(head: dict) -> str:
+    shipped = KIT_LIBERTY.format(corner=head["default_operating_conditions"])
+    return (f"Header: the library level of the kit's {shipped} apart from its templates and "
+            "normalized_driver_waveform (units, thresholds, slew derate, operating_conditions, voltage_map, "
+            "the define attributes, default_* values, *_mode attributes, driver_model, the wire_load groups). "
+            "cell_leakage_power: the mean of the cell's leakage_power states, as the kit's files take it")
+
+
 def header_items(head: dict, netlist: str) -> list:
-    text = f"{netlist_comment(netlist)}. Constraints: {PASS_RULE}"
+    text = f"{netlist_comment(netlist)}. {header_comment(head)}. Constraints: {PASS_RULE}"
     return [Attr.new("comment", text)] + [i.copy() for i in head["items"]]
 
 

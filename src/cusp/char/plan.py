@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from cusp.char import benches as B
 from cusp.char import latch as L
-from cusp.char import noise
+from cusp.char import leakage, noise
 from cusp.char.cellspec import CellSpec
 
 # every delay and transition arc, and its bench
@@ -95,8 +95,9 @@ def constraint_sections(spec: CellSpec, cgrids: dict, env: B.Env, cload: float) 
 
 
 def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None, ngrids: dict | None = None,
-             nodes: list[str] | None = None) -> list[B.Section]:
-    """Step checks first, then every sweep, then the constraint searches, in a fixed order.
+             nodes: list[str] | None = None, leak: list[str] | None = None) -> list[B.Section]:
+    """Step checks first, then every sweep, then the constraint searches, the immunity tables and last the leakage
+    states (leak: the kit cell's `when` of each; its transients change ngspice's options), in a fixed order.
     grids: arc -> (index_1 s, index_2 F); cgrids: check -> (index_1 s, index_2 s or None, shipped values).
     The searches run at the step of a check on the CLK->Q bench's delays alone (step_delay): their pass
     rule reads only Q's 50% crossing and its levels, never a transition."""
@@ -126,4 +127,5 @@ def sections(spec: CellSpec, grids: dict, env: B.Env, cgrids: dict | None = None
         sweeps.append(B.sweep(B.pincap(spec, pin, env, tag), tag, [slew], [cload], env, "rel_pincap"))
     searches = constraint_sections(spec, cgrids, env, cload) if cgrids else []
     glitches = noise.sections(spec, nodes, ngrids["grids"], env, ngrids["chosen"]) if ngrids else []
-    return steps + sweeps + searches + glitches
+    leaks = [leakage.section(spec, leak, env)] if leak else []
+    return steps + sweeps + searches + glitches + leaks

@@ -5,6 +5,7 @@ from __future__ import annotations
 from collections import Counter
 
 from cusp.char import cellspec, logic
+from cusp.char import leakage as LK
 from cusp.char import noise as N
 from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_STEPS,
                                 PASS_RULE, REFINE_DEPTH, REFINE_KR, REFINE_KR_HEAVY, REFINE_TOL)
@@ -84,15 +85,21 @@ def markdown(record: dict, cells: list[dict]) -> str:
         for pin, caps in sorted(c["data"]["pins"].items()):
             out.append(f"| {c['short']} | {pin} | {caps['rise_capacitance'] * 1e15:.4f} | "
                        f"{caps['fall_capacitance'] * 1e15:.4f} |")
+    out += leakage_section(cells)
     out += ["", "## Cost per cell", "",
             "Timing: the delay, transition and capacitance tables, the constraint tables and the step checks that "
-            "serve them; noise: the immunity tables with their refinement and their step check. Transients and "
-            "CPU-s of ngspice's analyses, as the results file of each session records them.", "",
-            "| cell | timing transients | timing CPU (s) | noise transients | noise CPU (s) |", "|---|---|---|---|---|"]
+            "serve them; noise: the immunity tables with their refinement and their step check; leakage: one held "
+            "transient a state. Transients and CPU-s of ngspice's analyses, as the results file of each session "
+            "records them.", "",
+            "| cell | timing transients | timing CPU (s) | noise transients | noise CPU (s) | leakage transients | "
+            "leakage CPU (s) |", "|---|---|---|---|---|---|---|"]
     for c in cells:
         nt = sum(t["transients"] for t in c.get("noise", [])) + (c["noise_step"]["transients"] if c.get("noise_step") else 0)
         nc = sum(t["cpu_s"] for t in c.get("noise", [])) + (c["noise_step"]["cpu_s"] if c.get("noise_step") else 0.0)
-        out.append(f"| {c['short']} | {c['transients'] - nt:.0f} | {c['cpu_s'] - nc:.1f} | {nt:.0f} | {nc:.1f} |")
+        lk = c.get("leakage") or {"transients": 0, "cpu_s": 0.0}
+        out.append(f"| {c['short']} | {c['transients'] - nt - lk['transients']:.0f} | "
+                   f"{c['cpu_s'] - nc - lk['cpu_s']:.1f} | {nt:.0f} | {nc:.1f} | {lk['transients']:.0f} | "
+                   f"{lk['cpu_s']:.1f} |")
     out += ["", "## Sessions", "",
             "| cell | netlist file | transients | CPU (s) | session wall (s) | max RSS (MB) | reused | deck sha256 |",
             "|---|---|---|---|---|---|---|---|"]
@@ -102,6 +109,31 @@ def markdown(record: dict, cells: list[dict]) -> str:
                    f"{s.get('wall_s', 0):.1f} | {s.get('max_rss_mb', 0):.0f} | {'yes' if c['reused'] else 'no'} | "
                    f"{c['deck_sha256'][:16]} |")
     return "\n".join(out) + "\n"
+
+
+def leakage_section(cells: list[dict]) -> list[str]:
+    """Each state's leakage power (pW) and how far it moved over the last nine tenths of its hold."""
+    out = ["", "## Leakage power", "",
+           "One transient a state, in the states the kit's cell of that name writes (its `when`s): the inputs first "
+           "store the state's output value (a clock edge, or the latch open), then move to the state's levels; the "
+           f"state is held {LK.LEAK_HOLD * 1e3:g} ms with Gear integration and gmin {LK.LEAK_GMIN:g} S, and the power "
+           "drawn from every source (VPWR with VPB, and each input) is read at the end; the reading at "
+           f"{LK.LEAK_MID * 1e3:g} ms must be within {100 * LK.LEAK_SETTLE:g}% of it, and the output within 10% of vdd "
+           "of the state's level. cell_leakage_power is the mean over the states, as the kit's files take it.", "",
+           "| cell | states | cell_leakage_power (pW) | least (pW, state) | greatest (pW, state) | largest settle move (%) | "
+           "transients | CPU (s) |", "|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        lk = c.get("leakage")
+        if not lk:
+            out.append(f"| {c['short']} | not measured in this run | - | - | - | - | - | - |")
+            continue
+        sts = lk["states"]
+        lo = min(sts, key=lambda s: s["power"])
+        hi = max(sts, key=lambda s: s["power"])
+        out.append(f"| {c['short']} | {len(sts)} | {lk['mean'] * 1e12:.3f} | {lo['power'] * 1e12:.3f} ({lo['when']}) | "
+                   f"{hi['power'] * 1e12:.3f} ({hi['when']}) | {100 * max(s['settle'] for s in sts):.3f} | "
+                   f"{lk['transients']:.0f} | {lk['cpu_s']:.1f} |")
+    return out
 
 
 def noise_section(cells: list[dict]) -> list[str]:

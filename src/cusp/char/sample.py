@@ -2,7 +2,7 @@
 comparison of their re-simulation with the committed results.
 
 A sample line is CELL:TABLE followed by the netlists it runs on. TABLE is clk2q, clear, d2q, gate2q, clk2gclk,
-pincap, setup_PIN,
+pincap, leakage, setup_PIN,
 hold_PIN, recovery_PIN, removal_PIN, min_pulse_width_PIN or noise:PIN:SENSE; each keeps every side state and
 sense of that table and the step check its sections read their time step from. The comparison cannot tell a
 re-simulation that agrees by chance from one that repeats the same error: it shows that the committed rows
@@ -13,7 +13,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from cusp.char import benches as B
-from cusp.char import noise, plan
+from cusp.char import leakage, noise, plan
 from cusp.errors import CuspError
 from cusp.spice.kit import NETLISTS
 
@@ -61,9 +61,11 @@ def read_sample(path, netlist: str) -> list[tuple[str, list[str]]]:
 
 
 def parse_table(table: str, where: str = "") -> tuple:
-    """('sweep', arc) | ('search', check, pin) | ('noise', pin, sense)."""
+    """('sweep', arc) | ('leakage',) | ('search', check, pin) | ('noise', pin, sense)."""
     if table in SWEEPS:
         return ("sweep", table)
+    if table == leakage.TABLE:
+        return ("leakage",)
     if table.startswith("noise:"):
         parts = table.split(":")
         if len(parts) != 3 or not parts[1] or parts[2] not in noise.SENSES:
@@ -72,7 +74,7 @@ def parse_table(table: str, where: str = "") -> tuple:
     for check in sorted(SEARCHES, key=len, reverse=True):
         if table.startswith(check + "_") and len(table) > len(check) + 1:
             return ("search", check, table[len(check) + 1:])
-    raise SampleError(f"{where}: {table!r} is not one of {', '.join(SWEEPS)}, CHECK_PIN (CHECK one of "
+    raise SampleError(f"{where}: {table!r} is not one of {', '.join(SWEEPS)}, {leakage.TABLE}, CHECK_PIN (CHECK one of "
                       f"{', '.join(SEARCHES)}) or noise:PIN:SENSE")
 
 
@@ -80,6 +82,8 @@ def _takes(section: B.Section, key: tuple) -> bool:
     m = section.meta
     if key[0] == "sweep":
         return section.kind == "sweep" and m.get("arc") == key[1]
+    if key[0] == "leakage":
+        return section.kind == "leakage"
     if key[0] == "search":
         return section.kind == "search" and m.get("arc") == key[1] and m.get("pin") == key[2]
     return section.kind in ("immunity", "refine") and m.get("pin") == key[1] and m.get("sense") == key[2]
@@ -88,13 +92,14 @@ def _takes(section: B.Section, key: tuple) -> bool:
 def _rel_var(section: B.Section) -> str:
     if section.kind in ("immunity", "refine"):
         return noise.REL
-    return section.meta["rel_var"]
+    return section.meta.get("rel_var")
 
 
 def keep(sections: list[B.Section], tables: list[str], cell: str) -> list[B.Section]:
     """The sections of the named tables and the step checks they read their time step from, in deck order.
     A table that selects no section is an error; a sample cell needs its pincap table and its clock arc (clk2q,
-    gate2q or clk2gclk: its Liberty pins need a capacitance and its output an arc)."""
+    gate2q or clk2gclk: its Liberty pins need a capacitance and its output an arc) and its leakage table (a written
+    cell carries its own leakage power)."""
     keys = [parse_table(t, cell) for t in tables]
     if "pincap" not in tables:
         raise SampleError(f"{cell}: the sample names no {cell}:pincap; every sample cell needs its pincap and "
@@ -102,13 +107,16 @@ def keep(sections: list[B.Section], tables: list[str], cell: str) -> list[B.Sect
     if not any(a in tables for a in CLOCK_ARCS):
         raise SampleError(f"{cell}: the sample names no {cell}:clk2q (or gate2q, clk2gclk); every sample cell needs "
                           "its pincap and clock arc tables")
+    if leakage.TABLE not in tables:
+        raise SampleError(f"{cell}: the sample names no {cell}:{leakage.TABLE}; every sample cell needs its "
+                          "leakage table (a written cell carries its own leakage power)")
     chosen = set()
     for t, key in zip(tables, keys):
         got = [s.table for s in sections if s.kind != "step" and _takes(s, key)]
         if not got:
             raise SampleError(f"{cell}:{t} selects no table of the committed library's deck of {cell}")
         chosen.update(got)
-    rels = {_rel_var(s) for s in sections if s.table in chosen}
+    rels = {_rel_var(s) for s in sections if s.table in chosen} - {None}
     return [s for s in sections if s.table in chosen or (s.kind == "step" and s.meta["var"] in rels)]
 
 
@@ -120,6 +128,8 @@ def _step_bound(section: B.Section, name: str, vdd: float):
         return ("rel", B.CONVERGED) if name in section.meta["figures"] else None
     if section.kind == "search":
         return ("res", None) if name == "value" else (("equal", 0.0) if name == "bracket" else None)
+    if section.kind == "leakage":
+        return ("rel", leakage.LEAK_SETTLE) if name == "p_end" else None
     if section.kind == "immunity":
         return ("abs", vdd / B.NOISE_KFULL) if name == "value" else (("equal", 0.0) if name == "rail" else None)
     if section.kind == "refine":

@@ -1,4 +1,4 @@
-"""Library operations: subset (named cells and what they use), merge and scale.
+"""Library operations: subset (named cells, or every cell but those, and what they use), merge and scale.
 
 merge takes the first library's header and units, converts the others' values into
 them, writes each library-level default that differs into the cells and pins that
@@ -41,13 +41,18 @@ _PIN_KINDS = ("pin", "bus", "bundle")
 
 # ----------------------------------------------------------------- subset
 
-def subset(lib: Group, cells: list[str]) -> Group:
+def subset(lib: Group, cells: list[str], exclude: bool = False) -> Group:
     """A library with `lib`'s header, the named cells (full or short names, in library
-    order) and only the templates that a kept table or header group references."""
+    order), or with `exclude` every cell but the named ones, and only the templates that
+    a kept table or header group references. Leaving out every cell is a LibertyValueError."""
     view = Library(lib)
     if not cells:
-        raise LibertyValueError("subset needs at least one cell name")
+        raise LibertyValueError("subset needs at least one cell name" + (" to leave out" if exclude else ""))
     keep = {find_cell(view, name).name for name in cells}
+    if exclude:
+        keep = {c.name for c in view.cells()} - keep
+        if not keep:
+            raise LibertyValueError(f"every cell of library {view.name} is left out: no cell would be kept")
     kept = [it for it in lib.items
             if not (isinstance(it, Group) and (it.kind == "cell" and it.name not in keep or is_template(it)))]
     used = {id(it) for it in kept}
@@ -58,11 +63,11 @@ def subset(lib: Group, cells: list[str]) -> Group:
     return Group(lib.kind, list(lib.args), items, lib.line)
 
 
-def subset_file(path, cells: list[str]) -> Group:
+def subset_file(path, cells: list[str], exclude: bool = False) -> Group:
     """subset() of the Liberty file `path`; a lookup error names the file."""
     lib = parse_file(path)
     try:
-        return subset(lib, cells)
+        return subset(lib, cells, exclude)
     except LibertyLookupError as e:
         raise LibertyLookupError(f"{path}: {e}") from None
 

@@ -56,6 +56,15 @@ library ("cusp_tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__dfrtp_1") {
         area : 21.27;
+        cell_leakage_power : 0.0175;
+        leakage_power () {
+            value : 0.0105;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0245;
+            when : "!CLK&!D&!Q";
+        }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
             next_state : "D";

@@ -13,13 +13,13 @@ noise side of the shipped tables.
 SPICE, the shipped Liberty and the LEF), python3 with venv (the Makefile makes .venv and installs the
 package into it), `signoff` (its measuring runs give the kit medians that decide which cells each written
 library holds) and the committed extracted netlists in lib/netlists; `JOBS=N` sets the cells at once
-(default 2). Time: cusp char 1182 s wall plain and 1166 s extracted (7117 CPU-s of user time together) with
-`make char JOBS=6` from an empty out/ on a copy of the work tree of the winner-first change (7 of 8 cores,
-`taskset -c 1-7`, 2026-12-24 03:55 to 04:37 UTC), the measuring runs 10 and 12 s, the playback of every noise
-table 110 s plain; the same results, reused by `make char JOBS=6` in the work tree (04:38 to 04:42 UTC), gave the
-playback 105 and 106 s and the libraries now in lib/. Before winner first (a clone of commit b32ca95, 6 of 8
-cores, 01:01 to 01:57 UTC) cusp char took 1538 and 1344 s and the whole of make char 3311 s.
-With the default JOBS=2 it was not timed.
+(default 2). Time, for the libraries now in lib/ (the leakage change): `cusp char cells.txt --netlist plain -j 3`
+and `--netlist extracted -j 3`, started together from an empty out/ on a copy of the work tree (8 cores, shared
+with other work; 2026-12-24 09:58 UTC), took 1376 s wall plain (3834 CPU-s of user time) and 1104 s extracted
+(3141 CPU-s); those results, reused by `make char JOBS=6` in the work tree (10:24 to 10:31 UTC), gave the
+measuring runs 15 and 18 s, the playback of every noise table 132 and 128 s, and lib/. Before winner first (a
+clone of commit b32ca95, 6 of 8 cores, 01:01 to 01:57 UTC) cusp char took 1538 and 1344 s and the whole of make
+char 3311 s. With the default JOBS=2 it was not timed.
 
 `make test` needs all of that and Magic 8.3, OpenSTA (`sta`), Yosys, GNU time and patch; `.ci/run`
 installs python3-venv, make, time and patch with apt where they are missing and stops when ngspice,
@@ -44,12 +44,16 @@ dlclkp_2 at tt_025C_1v80: CLK->Q (rising_edge), RESET_B->Q (clear), D->Q (combin
 setup_rising and hold_rising of every data pin (D, SCD, SCE, DE; dlxtn_1's D to GATE_N's closing edge;
 dlclkp_2's GATE), recovery, removal and min_pulse_width tables (GATE_N and dlclkp_2's CLK high and low),
 each in every side state its cell file allows, with the latch's and the clock gate's own pass rules,
-pin capacitance, area, pg_pins, the ff group with its next_state, nextstate_type and sdfxtp_2's
+pin capacitance, leakage power (cell_leakage_power and one leakage_power group a state of the kit's cell),
+area, pg_pins, the ff group with its next_state, nextstate_type and sdfxtp_2's
 test_cell, dlxtn_1's latch group, dlclkp_2's clock_gating_integrated_cell with its statetable, internal
 pin M0, GCLK's state_function and the clock_gate_* pin attributes, on the plain and the extracted netlist;
 OpenSTA's clock-gating check at dlclkp_2's GATE on a small design, compared with the written tables;
 Yosys's mapping of an 8-bit shift register with an enable onto edfxtp_1 with the extracted libraries, and
-OpenSTA's register-to-register report of it with lib/extracted; noise_immunity_low and _high of CLK, D and
+OpenSTA's register-to-register report of it with lib/extracted; the written libraries merged into the kit's
+tt file in place of the kit's own cells (`cusp subset -x`, the shipped header's library level in every written
+header, measured leakage in every written cell) and OpenSTA timing a design with the merged file and with the
+shipped one (Using the cells in a design); noise_immunity_low and _high of CLK, D and
 RESET_B of dfxtp_4 and dfrtp_1 on a width grid refined where the limit bends, with the own playback check
 of every width interval in CI; four planted faults (two noise, one merge, dfxtp_4's clock inverter). Not
 built yet: the noise tables of
@@ -59,6 +63,7 @@ sdfxtp_2, edfxtp_1, dlxtn_1 and dlclkp_2, propagated noise and everything else i
 
     cusp read LIB [--dump cells|pins|arcs|tables|header] [--cell NAME]
     cusp subset LIB -c dfxtp_4,dfrtp_1 [-o OUT]
+    cusp subset LIB -x dfxtp_4,dfrtp_1 [-o OUT]
     cusp merge A.lib B.lib [MORE.lib ...] [-o OUT]
     cusp scale LIB [--cap-unit 1ff] [--time-unit 1ps] [--voltage-unit 1mV] [--resistance-unit 1ohm]
                [--current-unit 1uA] [--leakage-power-unit 1pW] [-o OUT]
@@ -68,8 +73,10 @@ With `--dump` it prints one line an item: the kind (cell, pin, pg_pin, arc, tabl
 library, unit, threshold, voltage_map, operating_conditions, template), the path
 (`CELL/PIN/timing#2/cell_rise`), then key=value words, values as the file writes them and `-` for an
 absent attribute (no Liberty default is filled in). `--cell` narrows to one cell, by short or full name.
-`subset` keeps the header, units, thresholds, operating_conditions and only the templates the kept cells
-use; an unknown name is refused with the five nearest cells. `merge` keeps the first file's header and
+`subset -c` keeps the named cells and `subset -x` every cell but the named ones (short or full names,
+comma-separated, repeatable), either way with the library header and only the templates the kept cells use;
+an unknown name is refused with the five nearest cells, and `-c` with `-x`, neither, or `-x` of every cell is
+an error (exit 2, nothing written). `merge` keeps the first file's header and
 units and converts the others into them; it refuses a difference in thresholds,
 slew_derate_from_library, delay_model, nom_*, operating_conditions, a same-named template's variables or
 indices, or a cell present in two files with other content, naming the attribute, both values and both
@@ -151,8 +158,68 @@ with its own deck).
 `make merged` cuts lib/extracted into one file a cell with `cusp subset` and puts it back together with
 `cusp merge` (build/merged/); `make ci-merged` (part of `make test`) compares the result with
 lib/extracted on exact decimals and runs `signoff run signoff/merged.toml`, whose `[[fault]]`
-merge_cap_x1000 (tests/faults/merge_cap_x1000.patch: merge converts the second file's capacitances to ff
-under the first file's pf) must fail signoff's pin-capacitance item of dfrtp_1 CLK.
+merge_cap_x1000 (tests/faults/merge_cap_x1000.patch: merge converts the cells of every file after the first
+into ff while the merged library keeps pf; the rest of those files is converted right, so the merge completes
+and does not refuse on the wire_load groups' capacitance) must fail signoff's pin-capacitance item of dfrtp_1 CLK.
+
+## Using the cells in a design
+
+The kit's tt file with the characterised cells in place of the kit's own: cut the cells the written library
+holds out of the shipped file, merge the written library in, the shipped part first (its header and units are
+kept), and give the merged file to OpenSTA in place of the shipped one:
+
+    cusp subset $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+        -x dfxtp_4,dfrtp_1,sdfxtp_2,edfxtp_1,dlxtn_1,dlclkp_2 -o rest.lib
+    cusp merge rest.lib lib/extracted/cusp_tt_025C_1v80.lib -o merged.lib
+    LIBERTY=merged.lib sta -no_init -no_splash -exit tests/sta/arrivals.tcl
+
+(lib/plain holds dlxtn_1 and dlclkp_2 only: `-x dlxtn_1,dlclkp_2`.) The merge refuses nothing because a written
+library's header is the library level of the shipped file of its corner, item for item, apart from its
+templates and normalized_driver_waveform (which names driver_waveform_template, a template no written cell
+uses): units, thresholds, slew derate, operating_conditions, voltage_map, the define attributes, default_*
+values, *_mode attributes, driver_model and the wire_load groups; the library comment says so. No cell of the
+written library takes a header default in place of a measured value: every one carries its own leakage (see
+Characterisation), pin capacitances and tables. A written library merged with a shipped file of another corner
+is refused on nom_temperature. merged.lib holds the kit's 428 cells and keeps the shipped library's name, so a
+netlist of kit cells links to it unchanged.
+
+`make into-kit` (part of `make test`): `python -m cusp.check.into_kit WRITTEN.lib... --arrivals WRITTEN.lib -o
+DIR [--report FILE.md]` does this in one process that parses the shipped file once, for lib/extracted and
+lib/plain, and fails on a merge refusal, a cell count other than the shipped file's, a written or kit cell the
+merge changed (the written cells and their templates against the written library, the 422 or 426 kit cells
+against `subset -x` of the shipped file, on exact decimals) or a warning when OpenSTA reads the merged file
+(tests/sta/read_liberty.tcl). It then times tests/cases/sta/arrivals.v (the six among the kit cells clkbuf_4,
+nand2_1, xor2_1, inv_1, and2_1, buf_2 and nor2_1) with lib/extracted's merged file and with the shipped file
+alone; an endpoint not timed on either side, an unparsed line or a warning fails. reports/into-kit-tt.md is the
+committed run (`make into-kit INTO_KIT_REPORT=reports/into-kit-tt.md`); its endpoints, in ns (RUNLINE):
+
+| endpoint | analysis (check) | arrival, shipped (ns) | arrival, merged (ns) | required, shipped (ns) | required, merged (ns) | slack, shipped (ns) | slack, merged (ns) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| u_cg/GATE | setup (setup) | 2.000000 | 2.000000 | 9.967152 | 9.933462 | 7.967151 | 7.933462 |
+| u_cg/GATE | hold (hold) | 0.400000 | 0.400000 | 0.049204 | 0.055328 | 0.350796 | 0.344672 |
+| r1/D | setup (setup) | 2.123832 | 2.124852 | 10.091608 | 10.078233 | 7.967776 | 7.953381 |
+| r1/D | hold (hold) | 0.465337 | 0.467573 | 0.111676 | 0.115381 | 0.353661 | 0.352192 |
+| r2/D | setup (setup) | 0.635127 | 0.657908 | 10.048022 | 10.043150 | 9.412895 | 9.385243 |
+| r2/D | hold (hold) | 0.532738 | 0.537371 | 0.117560 | 0.132466 | 0.415178 | 0.404905 |
+| r2/RESET_B | setup (recovery) | 2.500000 | 2.500000 | 10.336545 | 10.308446 | 7.836545 | 7.808445 |
+| r2/RESET_B | hold (removal) | 1.500000 | 1.500000 | 0.535590 | 0.519296 | 0.964410 | 0.980704 |
+| r3/D | setup (setup) | 0.535344 | 0.568504 | 9.957158 | 9.954622 | 9.421814 | 9.386119 |
+| r3/D | hold (hold) | 0.535344 | 0.568504 | 0.048687 | 0.067903 | 0.486657 | 0.500601 |
+| r3/SCD | setup (setup) | 2.000000 | 2.000000 | 9.818760 | 9.805556 | 7.818760 | 7.805556 |
+| r3/SCD | hold (hold) | 0.400000 | 0.400000 | 0.007079 | 0.008345 | 0.392921 | 0.391655 |
+| r3/SCE | setup (setup) | 2.000000 | 2.000000 | 9.852497 | 9.853567 | 7.852496 | 7.853567 |
+| r3/SCE | hold (hold) | 0.400000 | 0.400000 | 0.017725 | 0.012889 | 0.382275 | 0.387111 |
+| r4/D | setup (setup) | 0.677942 | 0.708092 | 10.040534 | 9.973471 | 9.362592 | 9.265380 |
+| r4/D | hold (hold) | 0.593748 | 0.594031 | 0.180385 | 0.183203 | 0.413363 | 0.410828 |
+| r4/DE | setup (setup) | 2.000000 | 2.000000 | 9.967692 | 9.909315 | 7.967691 | 7.909315 |
+| r4/DE | hold (hold) | 0.400000 | 0.400000 | 0.110744 | 0.118905 | 0.289256 | 0.281095 |
+| l5/D | setup (latch_setup) | 0.621272 | 0.645906 | 5.168659 | 5.172127 | 4.547387 | 4.526220 |
+| l5/D | hold (hold) | 0.621272 | 0.645906 | 0.047470 | 0.031099 | 0.573801 | 0.614807 |
+| y | setup (output_setup) | 5.694176 | 5.729847 | 8.500000 | 8.500000 | 2.805824 | 2.770153 |
+| y | hold (output_hold) | 5.555828 | 5.585834 | -0.300000 | -0.300000 | 5.855828 | 5.885834 |
+| z | setup (output_setup) | 0.759759 | 0.788295 | 8.500000 | 8.500000 | 7.740240 | 7.711705 |
+| z | hold (output_hold) | 0.662625 | 0.666429 | -0.300000 | -0.300000 | 0.962625 | 0.966429 |
+
 
 ## Characterisation
 
@@ -178,7 +245,21 @@ four corners of the grid by 0.2% or more. Grids are the shipped table's own indi
 with midpoints added where the shipped table predicts that linear interpolation would miss half of
 signoff's between-point bound (5% or 2 ps). Each table is the slowest of the side states the cell file
 allows, per point; the report names the winner. Pin capacitance is charge over swing from the pin's
-source current, the cell held so that no output switches. Results are kept in OUT/runs/CELL/results.csv
+source current, the cell held so that no output switches. Leakage power is measured in each state the kit's
+cell of that name writes (its leakage_power groups' `when`s, read as conditions only; no value of the kit is
+used), the last section of the deck (src/cusp/spice/templates/leakage.sp, src/cusp/char/leakage.py): one
+transient a state, whose inputs first store the state's output value (a clock edge with data levels that make
+next_state that value, the latch or the clock gate's latch open) and then move to the state's levels, the
+clock or enable first and the data pins last; the state is held 10 ms with Gear integration and gmin 1e-15 S
+(Gear steps grow to the hold time without the trapezoidal rule's ringing, and ngspice's default gmin of
+1e-12 S adds its shunts' current: 37.0 pA against 7.3 pA of supply current in a dfxtp_4 state in a probe
+deck run outside CI on 2026-12-24, not kept), and the power drawn from every source (VPWR with VPB, and each
+input at its level) is read at the end. The reading at 1 ms must be within 1% of it and the output within 10%
+of vdd of the state's level, or the run stops (SimError). A state the inputs cannot reach (Q high with RESET_B
+low) is an error. cell_leakage_power is the mean over the states, as the kit's files take it, and every
+written cell carries it, so none inherits the header's default_cell_leakage_power; lib/*/report.md's section
+Leakage power gives each cell's mean, least and greatest state. tests/test_leakage_hand.py reads one dfxtp_4
+state again by a second, hand-written transient of its own deck (other edges, a 50 ms hold, VPWR alone). Results are kept in OUT/runs/CELL/results.csv
 under the hash of the deck text; `--reuse` re-runs only cells whose deck changed, and `--no-simulate`
 fails instead of running one. OUT gets a fragment a cell (OUT/cells), the library of every cell
 (OUT/all), decks.csv, char.json and report.md (transients, CPU-seconds, time steps, winners, added
@@ -341,7 +422,8 @@ dfxtp_4 and dfrtp_1 on both netlists against the shipped tt tables).
 
     make test     # creates .venv, installs the package with its pinned test dependencies,
                   # runs the unit tests, the round trip of the 18 shipped hd corners and the
-                  # OpenSTA arrivals with three of them, the merged library with signoff/merged.toml
+                  # OpenSTA arrivals with three of them, the written libraries merged into the
+                  # shipped tt file (make into-kit), the merged library with signoff/merged.toml
                   # and its fault, extracts the six cells afresh and compares them with
                   # lib/netlists/, runs cusp char + the measuring run + cusp select on the whole
                   # tables of tests/cases/ci_sample.txt, cut from lib/'s decks and compared row for
