@@ -191,7 +191,7 @@ against `subset -x` of the shipped file, on exact decimals) or a warning when Op
 (tests/sta/read_liberty.tcl). It then times tests/cases/sta/arrivals.v (the six among the kit cells clkbuf_4,
 nand2_1, xor2_1, inv_1, and2_1, buf_2 and nor2_1) with lib/extracted's merged file and with the shipped file
 alone; an endpoint not timed on either side, an unparsed line or a warning fails. reports/into-kit-tt.md is the
-committed run (`make into-kit INTO_KIT_REPORT=reports/into-kit-tt.md`); its endpoints, in ns (RUNLINE):
+committed run (`make into-kit INTO_KIT_REPORT=reports/into-kit-tt.md`); its endpoints, in ns (`make into-kit INTO_KIT_REPORT=reports/into-kit-tt.md` on commit 839d181, 2026-12-24 10:55 UTC):
 
 | endpoint | analysis (check) | arrival, shipped (ns) | arrival, merged (ns) | required, shipped (ns) | required, merged (ns) | slack, shipped (ns) | slack, merged (ns) |
 |---|---|---:|---:|---:|---:|---:|---:|

@@ -1,6 +1,6 @@
 # The written libraries in the kit's tt file
 
-Run: `python -m cusp.check.into_kit lib/extracted/cusp_tt_025C_1v80.lib lib/plain/cusp_tt_025C_1v80.lib --arrivals lib/extracted/cusp_tt_025C_1v80.lib --corner tt_025C_1v80 --kit-cells 428 -o build/into-kit --report reports/into-kit-tt.md` on 2026-12-24 10:38 UTC, commit cd3d5af19be7 with 50 tracked files changed in the working tree; shipped file $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (428 cells); OpenSTA 3.1.0; 8 cores usable by this run. Every figure below is this run's.
+Run: `python -m cusp.check.into_kit lib/extracted/cusp_tt_025C_1v80.lib lib/plain/cusp_tt_025C_1v80.lib --arrivals lib/extracted/cusp_tt_025C_1v80.lib --corner tt_025C_1v80 --kit-cells 428 -o build/into-kit --report reports/into-kit-tt.md` on 2026-12-24 10:55 UTC, commit 839d18184853; shipped file $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (428 cells); OpenSTA 3.1.0; 8 cores usable by this run. Every figure below is this run's.
 
 For each written library: the shipped file less the cells it holds (`cusp.liberty.ops.subset` with `exclude`, as `cusp subset -x`), merged with it (`cusp.liberty.ops.merge`, the shipped part first, as `cusp merge REST.lib OURS.lib`), written to the output folder and read by OpenSTA (`tests/sta/read_liberty.tcl`). *written cells*: the written cell groups and the templates they use, merged against written (the written side in the merged file's units), on exact decimals; the headers are not compared. *kit cells*: `subset -x` of the merged file against `subset -x` of the shipped file, header included, on exact decimals.
 
@@ -20,9 +20,9 @@ For each written library: the shipped file less the cells it holds (`cusp.libert
 | plain | written cells | pass | 2 cells and the 5 templates they use, merged against written: equal; 70 groups, 196 attributes, 1078 numbers compared on exact decimals |
 | plain | kit cells | pass | 426 kit cells with the header, merged against shipped: equal; 25791 groups, 72123 attributes, 553109 numbers compared on exact decimals |
 | plain | write | pass | build/into-kit/plain/sky130_fd_sc_hd__tt_025C_1v80.lib |
-| extracted | sta read | pass | library sky130_fd_sc_hd__tt_025C_1v80, 428 cells, no warning or error line; 0.60 s wall, 0.56 CPU-s |
-| plain | sta read | pass | library sky130_fd_sc_hd__tt_025C_1v80, 428 cells, no warning or error line; 0.44 s wall, 0.44 CPU-s |
-| arrivals | shipped against extracted | pass | 12 endpoints of the design, setup and hold; largest slack difference -0.097212 ns at r4/D setup (merged minus shipped), every one timed both ways, no warning or error line; sta 0.60 + 0.70 s wall, 0.58 + 0.52 CPU-s (shipped + merged) |
+| extracted | sta read | pass | library sky130_fd_sc_hd__tt_025C_1v80, 428 cells, no warning or error line; 0.64 s wall, 0.60 CPU-s |
+| plain | sta read | pass | library sky130_fd_sc_hd__tt_025C_1v80, 428 cells, no warning or error line; 0.58 s wall, 0.58 CPU-s |
+| arrivals | shipped against extracted | pass | 12 endpoints of the design, setup and hold; largest slack difference -0.097212 ns at r4/D setup (merged minus shipped), every one timed both ways, no warning or error line; sta 0.66 + 0.86 s wall, 0.63 + 0.63 CPU-s (shipped + merged) |
 
 ## Arrivals, the shipped file alone and the merged file of extracted
 
@@ -61,20 +61,20 @@ CPU-s (user + system) and wall s of each step of this process, and of each OpenS
 
 | step | CPU-s | wall (s) |
 |---|---:|---:|
-| parse the shipped file | 2.91 | 2.91 |
-| extracted: subset -x of the shipped file | 1.78 | 1.78 |
-| extracted: merge | 0.39 | 0.39 |
+| parse the shipped file | 2.87 | 2.88 |
+| extracted: subset -x of the shipped file | 1.58 | 1.58 |
+| extracted: merge | 0.45 | 0.45 |
 | extracted: written cells compared | 0.03 | 0.03 |
-| extracted: kit cells compared (two subset -x and compare) | 3.11 | 3.11 |
-| extracted: write the merged file | 0.15 | 0.17 |
-| plain: subset -x of the shipped file | 1.01 | 1.01 |
-| plain: merge | 0.84 | 0.84 |
+| extracted: kit cells compared (two subset -x and compare) | 4.30 | 4.30 |
+| extracted: write the merged file | 0.21 | 0.25 |
+| plain: subset -x of the shipped file | 1.57 | 1.57 |
+| plain: merge | 0.86 | 0.86 |
 | plain: written cells compared | 0.01 | 0.01 |
-| plain: kit cells compared (two subset -x and compare) | 3.50 | 3.50 |
-| plain: write the merged file | 0.13 | 0.15 |
-| extracted: OpenSTA reads the merged file | 0.56 | 0.60 |
-| plain: OpenSTA reads the merged file | 0.44 | 0.44 |
-| OpenSTA arrivals with the shipped file | 0.58 | 0.60 |
-| OpenSTA arrivals with the merged file of extracted | 0.52 | 0.70 |
+| plain: kit cells compared (two subset -x and compare) | 4.74 | 4.74 |
+| plain: write the merged file | 0.18 | 0.21 |
+| extracted: OpenSTA reads the merged file | 0.60 | 0.64 |
+| plain: OpenSTA reads the merged file | 0.58 | 0.58 |
+| OpenSTA arrivals with the shipped file | 0.63 | 0.66 |
+| OpenSTA arrivals with the merged file of extracted | 0.63 | 0.86 |
 
-Total: 15 checks, 0 failed; 14.14 CPU-s in this process from the parse of the shipped file on, 2.10 CPU-s in 4 OpenSTA runs, 14.62 s wall; exit status 0.
+Total: 15 checks, 0 failed; 17.09 CPU-s in this process from the parse of the shipped file on, 2.43 CPU-s in 4 OpenSTA runs, 17.75 s wall; exit status 0.
