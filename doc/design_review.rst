@@ -554,8 +554,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - make test builds the mapping netlist about 30 minutes after the round trip
      - medium
      - the arrivals design, whose netlist is committed, is timed instead, in the round trip's share
-     - ``make into-kit`` right after ``make arrivals``: 14.9 s wall on 8 cores (2026-12-24 10:38 UTC);
-       its time in CI is in the closing note of the work and in ``cusp:ci:shares`` where over
+     - ``make into-kit`` right after ``make arrivals``: 13.0 s wall in the clean-clone CI of commit
+       31d3977 on 2 cores (2026-12-24 10:56 UTC); the round trip's part took 132.6 s there against its
+       120 s share (the round trip of the 18 corners 73.6 s, 49.4 s in the CI of fef84e9), listed in
+       ``cusp:ci:shares``
    * - M3
      - the mapped shift register holds no kit cell, and nothing compared the merged file's kit cells
      - shift8_en maps to eight edfxtp_1 and nothing else; a merge that altered a first-file cell

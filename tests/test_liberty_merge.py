@@ -108,3 +108,34 @@ def test_subset_keeps_named_cells_and_used_templates(liberty_cases):
     assert [a.name for a in sub.attrs()] == [a.name for a in lib.attrs()]
     with pytest.raises(LibertyLookupError, match="no cell 'nokit_dff'"):
         subset(lib, ["nokit_dff"])
+
+
+def _with(cases, tmp_path, name, extra):
+    """merge_a.lib with library-level attributes added after its time_unit line, as tmp_path/name."""
+    text = (cases / "merge_a.lib").read_text().replace('    time_unit : "1ns";\n', '    time_unit : "1ns";\n' + extra, 1)
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("a_extra, b_extra, words", [
+    ('    driver_model : "ramp";\n', '    driver_model : "waveform";\n', 'driver_model: "ramp" in'),
+    ('    min_pulse_width_mode : "max";\n', "", 'min_pulse_width_mode: "max" in'),
+    ('    bus_naming_style : "%s[%d]";\n', '    bus_naming_style : "%s<%d>";\n', "bus_naming_style"),
+])
+def test_other_library_attribute_that_differs_refused_both_orders(liberty_cases, tmp_path, a_extra, b_extra, words):
+    a = _with(liberty_cases, tmp_path, "a.lib", a_extra)
+    b = _with(liberty_cases, tmp_path, "b.lib", b_extra)
+    for first, second in ((a, b), (b, a)):
+        with pytest.raises(MergeError) as e:
+            merge([parse_file(first), parse_file(second)], [str(first), str(second)])
+        assert words.split(":")[0] in str(e.value) and str(first) in str(e.value) and str(second) in str(e.value)
+    with pytest.raises(MergeError, match=words.replace("[", r"\[")):
+        merge([parse_file(a), parse_file(b)], [str(a), str(b)])
+
+
+def test_metadata_that_differs_is_the_first_files(liberty_cases, tmp_path):
+    a = _with(liberty_cases, tmp_path, "a.lib", '    comment : "one";\n    revision : 1.0;\n')
+    b = _with(liberty_cases, tmp_path, "b.lib", '    comment : "two";\n    revision : 2.0;\n    date : "today";\n')
+    got = merge([parse_file(a), parse_file(b)], [str(a), str(b)])
+    assert (got.get("comment").as_str(), got.get("revision").as_str(), got.get("date")) == ("one", "1.0", None)

@@ -23,6 +23,9 @@ MATCHED_ATTRS = tuple(f"{kind}_pct_{edge}" for kind in
                       ("input_threshold", "output_threshold", "slew_lower_threshold",
                        "slew_upper_threshold") for edge in ("rise", "fall")) + ("slew_derate_from_library", "delay_model")
 
+# Library-level attributes that describe the file, not its cells: they may differ, the first file's kept.
+METADATA_ATTRS = ("comment", "date", "revision", "version")
+
 # Library defaults that can be written on the cell or pin that inherits them:
 # default -> (attribute, "cell" or "pin", pin directions it applies to; None: every pin).
 # default_max_transition goes on every pin, as the broadest reader applies it.
@@ -160,6 +163,7 @@ def _merge_one(out: Group, fa: str, origin: dict[str, str], lib: Group, fb: str)
     """Merges converted library `lib` (from fb) into `out` (header from fa), in place."""
     _check_header(out, fa, lib, fb)
     pushed = _differing_defaults(out, fa, lib, fb)
+    _check_other_attrs(out, fa, lib, fb)
     _merge_header_groups(out, fa, lib, fb)
     _merge_keyed_complexes(out, fa, lib, fb, "voltage_map", 1)
     _merge_keyed_complexes(out, fa, lib, fb, "define", 2)
@@ -184,6 +188,22 @@ def _merge_one(out: Group, fa: str, origin: dict[str, str], lib: Group, fb: str)
 def _check_header(out: Group, fa: str, lib: Group, fb: str) -> None:
     nom = sorted({a.name for g in (out, lib) for a in g.attrs() if a.name.startswith("nom_")})
     for name in MATCHED_ATTRS + tuple(nom):
+        va, vb = out.get(name), lib.get(name)
+        if not _same_value(va, vb):
+            raise MergeError(f"{name}: {_show(va)} in {fa}, {_show(vb)} in {fb}")
+
+
+def _check_other_attrs(out: Group, fa: str, lib: Group, fb: str) -> None:
+    """Every other library-level simple attribute (driver_model, *_mode, bus_naming_style, simulation, ...) must
+    be equal, both absent or the same value: the merged library keeps one, and the other file's cells were
+    written under theirs. Units are converted, defaults checked above, METADATA_ATTRS not compared."""
+    skip = set(UNIT_ATTRS.values()) | set(METADATA_ATTRS) | set(MATCHED_ATTRS)
+    names = []
+    for g in (out, lib):
+        for a in g.attrs():
+            if a.name not in skip and not a.name.startswith(("default_", "nom_")) and a.name not in names:
+                names.append(a.name)
+    for name in names:
         va, vb = out.get(name), lib.get(name)
         if not _same_value(va, vb):
             raise MergeError(f"{name}: {_show(va)} in {fa}, {_show(vb)} in {fb}")

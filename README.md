@@ -78,9 +78,12 @@ comma-separated, repeatable), either way with the library header and only the te
 an unknown name is refused with the five nearest cells, and `-c` with `-x`, neither, or `-x` of every cell is
 an error (exit 2, nothing written). `merge` keeps the first file's header and
 units and converts the others into them; it refuses a difference in thresholds,
-slew_derate_from_library, delay_model, nom_*, operating_conditions, a same-named template's variables or
-indices, or a cell present in two files with other content, naming the attribute, both values and both
-files; a `default_*` that differs is written onto the cells and pins that inherit it. `scale` converts
+slew_derate_from_library, delay_model, nom_*, operating_conditions, any other library-level attribute
+(driver_model, the *_mode attributes, bus_naming_style, simulation, ...; comment, date, revision and version
+excepted, the first file's kept), a same-named template's variables or indices, or a cell present in two files
+with other content, naming the attribute, both values and both files; a `default_*` that differs is written
+onto the cells and pins that inherit it where it can be, and refused where it cannot (default_arc_mode,
+default_wire_load and the like, or a default one file lacks). `scale` converts
 every value of each changed dimension (pin capacitances, rise/fall_capacitance, max_capacitance, every
 capacitance index and table; every delay, transition, constraint and index, input_noise_width included;
 the ccsn stages' miller_cap, dc_current and vectors) and rewrites the unit attribute; a number whose
