@@ -129,9 +129,9 @@ def test_other_library_attribute_that_differs_refused_both_orders(liberty_cases,
     for first, second in ((a, b), (b, a)):
         with pytest.raises(MergeError) as e:
             merge([parse_file(first), parse_file(second)], [str(first), str(second)])
-        assert words.split(":")[0] in str(e.value) and str(first) in str(e.value) and str(second) in str(e.value)
-    with pytest.raises(MergeError, match=words.replace("[", r"\[")):
-        merge([parse_file(a), parse_file(b)], [str(a), str(b)])
+        said = str(e.value)
+        assert said.startswith(words.split(":")[0] + ":") and str(first) in said and str(second) in said
+        assert first is b or said.startswith(words)
 
 
 def test_metadata_that_differs_is_the_first_files(liberty_cases, tmp_path):

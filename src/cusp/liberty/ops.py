@@ -187,7 +187,12 @@ def _merge_one(out: Group, fa: str, origin: dict[str, str], lib: Group, fb: str)
 
 def _check_header(out: Group, fa: str, lib: Group, fb: str) -> None:
     nom = sorted({a.name for g in (out, lib) for a in g.attrs() if a.name.startswith("nom_")})
-    for name in MATCHED_ATTRS + tuple(nom):
+    _refuse_unequal(MATCHED_ATTRS + tuple(nom), out, fa, lib, fb)
+
+
+def _refuse_unequal(names, out: Group, fa: str, lib: Group, fb: str) -> None:
+    """MergeError naming the first of `names` whose value differs, both values and both files."""
+    for name in names:
         va, vb = out.get(name), lib.get(name)
         if not _same_value(va, vb):
             raise MergeError(f"{name}: {_show(va)} in {fa}, {_show(vb)} in {fb}")
@@ -203,10 +208,7 @@ def _check_other_attrs(out: Group, fa: str, lib: Group, fb: str) -> None:
         for a in g.attrs():
             if a.name not in skip and not a.name.startswith(("default_", "nom_")) and a.name not in names:
                 names.append(a.name)
-    for name in names:
-        va, vb = out.get(name), lib.get(name)
-        if not _same_value(va, vb):
-            raise MergeError(f"{name}: {_show(va)} in {fa}, {_show(vb)} in {fb}")
+    _refuse_unequal(names, out, fa, lib, fb)
 
 
 def _differing_defaults(out: Group, fa: str, lib: Group, fb: str) -> list[str]:
