@@ -554,9 +554,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - make test builds the mapping netlist about 30 minutes after the round trip
      - medium
      - the arrivals design, whose netlist is committed, is timed instead, in the round trip's share
-     - ``make into-kit`` right after ``make arrivals``: 13.8 s wall in the clean-clone CI of commit
-       229aff7 on 2 cores (2026-12-24 14:39 UTC); the round trip's part took 133.6 s there against its
-       120 s share (the round trip of the 18 corners 75.7 s, 49.4 s in the CI of fef84e9), listed in
+     - ``make into-kit`` right after ``make arrivals``: 11.1 s wall in the clean-clone CI of commit
+       312b78a on 2 cores (2026-12-24 15:12 UTC), the round trip's part 103.0 s of its 120 s share;
+       13.8 s in that of 229aff7, where the part took 133.6 s (the round trip 75.7 s), listed in
        ``cusp:ci:shares``
    * - M3
      - the mapped shift register holds no kit cell, and nothing compared the merged file's kit cells
