@@ -88,10 +88,10 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        never before 3× min_pulse_width; beyond the widest width the static (DC) limit stands
      - partly: widths double from 0.02 ns to 20.48 ns (11, a count) and past 3x min_pulse_width
        (tests/test_noise_states.py: 6.826 ns gives 11 widths, 6.827 ns gives 12); a rail point never
-       ends the grid. The settle rule is not met: last moves 17.6 to 31.6 mV on lib/extracted
-       (reports/noise-tt.md, ``cusp:noise:settle``). The static limit stands beside the widest width
-       as a held level, not a DC sweep (``cusp:noise:static_dc``); the widest value is 17.6 to
-       45.7 mV above it. Playback at 1.5x the widest width, the table clamped, is within 10.5 mV on
+       ends the grid. The settle rule is not met: last moves 14.1 to 31.6 mV on lib/extracted
+       (make char of 2026-12-25, reports/noise-tt.md, ``cusp:noise:settle``). The static limit stands
+       beside the widest width as a held level, not a DC sweep (``cusp:noise:static_dc``); the widest
+       value is 21.1 to 49.2 mV above it there. Playback at 1.5x the widest width, the table clamped, is within 10.5 mV on
        every table of lib/extracted (make char 2026-12-23) and runs in CI on the sample and on
        tests/cases/playback_lib.txt; playback of dfxtp_4 CLK at 0.30 ns itself was not run (its
        points are the last interval, the first interval and beyond the widest)
@@ -201,7 +201,7 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        limit; lowest failing height written (the plan, section 6.4)
      - the GATE bench (src/cusp/char/gate_edge.py) crosses a rising CLK edge at offsets w/4 apart, refined by
        golden-section search to 1 ps; tests/test_gate_edge.py measures 1.5152 V (k = 431) at 0.1 ns and 0.5 fF on
-       the plain netlist, below the rail. In lib/ (char runs of 2026-12-24 19:49 to 20:16 UTC): plain 1.652 V at
+       the plain netlist, below the rail. In lib/ (make char of 2026-12-25, sessions from 09:23 UTC): plain 1.652 V at
        0.08 ns down to 0.826 V at 20.48 ns, rail at 0.02 and 0.04 ns only. The highest passing height is written,
        as for every other noise table (the plan's Bisection rule), not the lowest failing one, one step (3.5 mV)
        lower
@@ -470,8 +470,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        (tests/test_refine_grid.py); the width grid itself still stops at a count (11 widths,
        ``cusp:noise:settle``); dlclkp_2's and dlxtn_1's min_pulse_width high and low, which the end
        rule reads, are in lib/ (runs of 2026-12-23 21:29 UTC). dlclkp_2 CLK noise_immunity_low reads the
-       rail at all 11 widths and at DC on both netlists, 43 transients on the plain one (char runs of
-       2026-12-24 19:49 to 20:16 UTC, lib/NETLIST/report.md): finite, but by the count, not by the end rule
+       rail at all 11 widths and at DC on both netlists, 43 transients on the plain one (make char of
+       2026-12-25, sessions from 09:23 UTC, lib/NETLIST/report.md): finite, but by the count, not by the end rule
    * - T5
      - ``cusp scale`` can half-write to standard output
      - scale of a ccsnoise corner fails at a ccsn value after megabytes are printed
@@ -565,8 +565,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - CLK noise_immunity_high takes both latch states, the lowest written; the rail is expected
        for _low alone
      - tests/test_latch_noise.py (test_dlclkp_2_clk_high_below_the_rail_low_at_the_rail): at 0.64 ns the _high
-       table sits below the rail with the state holding 1 winning, _low at the rail. In lib/ (char runs of
-       2026-12-24 19:49 to 20:16 UTC): CLK noise_immunity_high static limit 0.9879 V (plain), the state holding 1
+       table sits below the rail with the state holding 1 winning, _low at the rail. In lib/ (make char of
+       2026-12-25, sessions from 09:23 UTC): CLK noise_immunity_high static limit 0.9879 V (plain), the state holding 1
        winning 90 of 105 points
    * - M0
      - the written library cannot be merged into the kit's own file
@@ -633,6 +633,12 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
      - low
      - the test asserts exit 2 naming nom_temperature, nothing written
      - tests/test_kit_header.py, both file orders
+   * - N1
+     - the immunity glitch met an unsettled set-up
+     - sdfxtp_2 SCD noise_immunity_low, extracted, 0.1289 ns, 0.5 fF: table 68 mV under a settled run
+     - high
+     - glitch at 3.0 ns + 3 R C; a node off its rail then is an error
+     - tests/test_noise_settled.py
 
 Held on reading
 ---------------

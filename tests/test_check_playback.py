@@ -407,3 +407,14 @@ def test_csv_copy_that_disagrees_with_the_liberty_fails(tmp_path, bump, sense, m
     path.write_text(csv_text(rows))
     with pytest.raises(P.NoiseCheckError, match=message):
         P.playback(LIB, [path], tmp_path / "run", ROOT)
+
+
+def test_a_glitch_before_the_set_up_has_settled_is_an_error(tmp_path, monkeypatch):
+    # the glitch moved to 0.25 ns, within the storing CLK pulse (0.1 to 0.4 ns), where Q and the stored nodes
+    # of the state whose stored value differs from the operating point's are still moving: not a value
+    own = P.points
+    monkeypatch.setattr(P, "points", lambda t: own(t)[:1])
+    monkeypatch.setattr(P, "T_SETTLED", 0.25e-9)
+    rows = P.playback(LIB, [], tmp_path / "run", ROOT, probes=[lib_probes(tmp_path)])
+    assert len(rows) == 1 and rows[0]["verdict"] == "fail" and rows[0]["direct"] is None
+    assert rows[0]["reason"].startswith("the set-up has not settled when the glitch starts: in ")

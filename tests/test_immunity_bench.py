@@ -3,6 +3,7 @@ once its peak crosses 50% of vdd, so the written height is within one step (vdd 
 import pytest
 
 from cusp.char import benches as B
+from cusp.errors import SimError
 from cusp.spice import session
 
 from fakecell import SPEC, fake_deck
@@ -34,18 +35,27 @@ def test_a_node_that_does_not_react_is_rail(tmp_path):
     assert got["runs"] == 1                             # the rail-high end passes: nothing to bisect
 
 
+def test_a_node_off_its_rail_when_the_glitch_starts_is_an_error(tmp_path):
+    # v(d) held at 0.17 V from time 0: within 10% of its rail, but 0.17 V from it at the glitch's start
+    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.17 1 0.17 ]"]
+    with pytest.raises(SimError, match="the set-up has not settled when the glitch starts"):
+        _run(tmp_path, "low", ["v(d)"], prep)
+
+
 def test_a_node_already_failing_without_glitch_is_bad(tmp_path):
     # v(clk) idles low, so in noise_immunity_high (pin idle high) the monitored v(q) held low by a resistor is
-    # fine; a node set away from its rail (v(d) at half supply) is not within 10% of a rail: bad
-    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.9 1 0.9 ]"]
+    # fine; a node at its rail when the glitch starts (0.2 ns) that moves to half supply after it is not within
+    # 10% of a rail: bad
+    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0 0.25e-9 0 0.3e-9 0.9 1 0.9 ]"]
     got = _run(tmp_path, "high", ["v(d)"], prep)
     assert got["bad"] == 1 and got["runs"] == 2           # the rail-high end, then the glitch-free end
 
 
 @pytest.mark.parametrize("level, ok", [(0.17, True), (0.19, False), (1.63, True), (1.61, False)])
 def test_settle_rule_just_inside_and_just_past_10pct_of_a_rail(tmp_path, level, ok):
-    # v(d) held at a level: within 10% of its rail (0.18 V, 1.62 V) it passes every height (rail), past it the
-    # glitch-free run already fails (bad)
-    prep = ["let order_bad = 0", f"alter @v_d[pwl] = [ 0 {level} 1 {level} ]"]
+    # v(d) at its rail when the glitch starts (0.2 ns), then held at a level: within 10% of its rail (0.18 V,
+    # 1.62 V) it passes every height (rail), past it the glitch-free run already fails (bad)
+    rail = 0 if level < 0.9 else 1.8
+    prep = ["let order_bad = 0", f"alter @v_d[pwl] = [ 0 {rail} 0.25e-9 {rail} 0.3e-9 {level} 1 {level} ]"]
     got = _run(tmp_path, "low", ["v(d)"], prep)
     assert (got["rail"], got["bad"]) == ((1, 0) if ok else (0, 1))

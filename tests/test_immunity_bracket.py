@@ -91,9 +91,9 @@ def test_real_run_passes_immunity_table(tmp_path):
 
 
 def test_two_pin_states_write_the_lowest_and_seed_from_the_winner(tmp_path):
-    # state 1: CLK starts high and falls 0.4 ns before the glitch, so Q (R-C of CLK) still holds part of it and
-    # the limit is lower at 0.5 ns; state 0 is bisected first at the first point only
-    states = [dict(prep=PREP, start=None, pre=[]), dict(prep=PREP, start="vdd", pre=[("1.6e-9", "0")])]
+    # state 1 is judged on CLK itself, state 0 on Q (R-C of CLK, which lowers the glitch's peak), so state 1's
+    # limit is lower at every point; state 0 is bisected first at the first point only
+    states = [dict(prep=PREP, start=None, pre=[]), dict(prep=PREP, start=None, pre=[], nodes=["v(clk)"])]
     widths = [0.5e-9, 2e-9]
 
     def sec(sts, table):
@@ -117,8 +117,9 @@ def test_two_pin_states_write_the_lowest_and_seed_from_the_winner(tmp_path):
 
 
 def test_glitch_free_failure_at_every_width_is_bad(tmp_path):
-    # the monitored v(d) sits at half supply: not on either side of 50%, so even no glitch fails
-    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 0.9 1 0.9 ]"]
+    # the monitored v(d), at its rail when the glitch starts (0.2 ns), then sits at half supply: not on either
+    # side of 50%, so even no glitch fails
+    prep = ["let order_bad = 0", "alter @v_d[pwl] = [ 0 1.8 0.25e-9 1.8 0.3e-9 0.9 1 0.9 ]"]
     sec = _imm([0.1e-9, 0.2e-9], loads=[1e-15], sense="high", nodes=["v(d)"], prep=prep)
     got = _run(tmp_path, [sec], subckt=SUBCKT).values["imm"]
     assert [got[(i, 0)]["bad"] for i in range(2)] == [1, 1]

@@ -197,7 +197,8 @@ def test_whole_playback_with_sessions_played_by_a_stand_in(tmp_path, monkeypatch
                 worst[r.table.pin] = max(worst.get(r.table.pin, 0.0), abs(p.expect - k * 1.8 / P.KFULL))
                 lines += [f"CHK {p.tag} {name} = {x}" for name, x in
                           [("height", k * 1.8 / P.KFULL), ("k", k), ("rail", 0), ("bad", 0), ("state", 1),
-                           ("first", p.first), ("runs", 14), ("probes", 2), ("searches", 2), ("widen", 0)]]
+                           ("first", p.first), ("runs", 14), ("probes", 2), ("searches", 2), ("widen", 0),
+                           ("unsettled", 0)]]
             out.append((0, "\n".join(lines + ["CHK end"])))
         return out
 

@@ -150,7 +150,8 @@ def test_wrong_winner_in_the_csv_costs_runs_only(tmp_path):
         assert fig["runs"] > right["runs"] and fig["searches"] > 1
 
 
-GOOD_FIGURES = dict(height=0.998438, k=284, rail=0, bad=0, state=1, first=0, runs=22, probes=0, searches=2, widen=0)
+GOOD_FIGURES = dict(height=0.998438, k=284, rail=0, bad=0, state=1, first=0, runs=22, probes=0, searches=2, widen=0,
+                    unsettled=0)
 
 
 @pytest.mark.parametrize("edit, reason", [
@@ -161,6 +162,9 @@ GOOD_FIGURES = dict(height=0.998438, k=284, rail=0, bad=0, state=1, first=0, run
     (dict(first=1), "ngspice gave first state 1; the deck's is 0"),
     (dict(rail=1), "ngspice gave rail 1 with k 284 of 512"),
     (dict(k=512), "ngspice gave rail 0 with k 512 of 512"),
+    (dict(unsettled=1), "the set-up has not settled when the glitch starts: in 1 of 22 runs a judged node was more "
+                        "than 9 mV from both rails at tg"),
+    (dict(unsettled=23), "ngspice gave unsettled 23.0, not a whole number in 0..22"),
 ])
 def test_garbled_figures_of_a_point(tmp_path, edit, reason):
     probes = tmp_path / "probes.csv"

@@ -394,7 +394,7 @@ library ("cusp_tt_025C_1v80") {
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
                         "1.8, 1.8, 1.8, 1.8, 1.8", \
-                        "1.8, 1.8, 1.8, 1.8, 1.8", \
+                        "1.796484375, 1.8, 1.796484375, 1.8, 1.8", \
                         "1.75078125, 1.75078125, 1.75078125, 1.75078125, 1.761328125", \
                         "1.662890625, 1.662890625, 1.662890625, 1.662890625, 1.66640625", \
                         "1.5890625, 1.5890625, 1.5890625, 1.5890625, 1.5890625", \

@@ -612,6 +612,7 @@ NOISE_H0 = 0.25        # the first relative time step the noise step check tries
 NOISE_HOLD = 40e-9     # s: the static limit's level is held this long after its ramp
 NOISE_RAMP = 1e-9      # s: ... and reached by a ramp this long
 IMMUNITY_NAMES = ["k", "value", "rail", "bad", "win", "runs", "widen", "searches", "probes"]
+NOISE_SETTLED = 0.005  # share of vdd: every monitored node is this close to a rail when the glitch starts, else an error
 
 
 def _node_ok(k: int, node: str, env: Env, settle: bool = True) -> tuple[list[str], str]:
@@ -659,14 +660,27 @@ def glitch_lines(net: str, idle: str, sign: str, tag: str, start: str | None = N
     return lines + [f"alter @v_{net}[pwl] = {vec}"]
 
 
+def settled_lines(nodes: list[str], env: Env, table: str, state: int) -> list[str]:
+    """An UNSETTLED line (an error of the session) where a monitored node is more than NOISE_SETTLED vdd from
+    both rails at the glitch's start (n<k>i, measured at tg): the set-up has not settled."""
+    lo, hi = NOISE_SETTLED * env.vdd, (1 - NOISE_SETTLED) * env.vdd
+    off = " + ".join(f"(n{k}i gt {lo:.6g}) * (n{k}i lt {hi:.6g})" for k in range(len(nodes)))
+    said = " ".join(f"{node} = $&n{k}i" for k, node in enumerate(nodes))
+    return [f"* settled: every monitored node within {lo:.4g} V of a rail at tg, else UNSETTLED (an error)",
+            f"if {off} gt 0",
+            f'  echo "UNSETTLED {table} state {state}: w = $&w c = $&c, at the glitch start tg = $&tg {said}"',
+            "end"]
+
+
 def _immunity_body(net: str, idle: str, sign: str, nodes: list[str], prep: list[str], timeline: list[str], env: Env,
-                   table: str, start: str | None, pre, static: bool) -> list[str]:
-    """One run at height h: the waves, the transient, the measures and `ok`."""
+                   table: str, start: str | None, pre, static: bool, state: int = 0) -> list[str]:
+    """One run at height h: the waves, the transient, the measures, the settled check and `ok`."""
     meas, oks = [], []
     for k, node in enumerate(nodes):
         lines, ok = _node_ok(k, node, env, settle=not static)
         meas += lines
         oks.append(ok)
+    meas += settled_lines(nodes, env, table, state)
     last = pre[-1][1] if pre else (idle if start is None else start)
     if last != idle:
         raise ValueError(f"{table}: the noisy pin's set-up ends at {last}, not at its idle level {idle}")
@@ -720,8 +734,9 @@ def immunity(about: str, net: str, sense: str, nodes: list[str], states: list[di
         timeline = [f"let tg = {t_glitch}", f"let tstop = tg + w + {NOISE_HOLD!r}"]
     else:
         timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
-    bodies = [_immunity_body(net, idle, sign, st.get("nodes") or nodes, st["prep"], timeline, env, table, st["start"], st["pre"], static)
-              for st in states]
+    bodies = [_immunity_body(net, idle, sign, st.get("nodes") or nodes, st["prep"], timeline, env, table, st["start"], st["pre"],
+                             static, n)
+              for n, st in enumerate(states)]
     if static:
         shape = (f"the pin ramps to a level h from that rail over the time index_1 and holds it "
                  f"{NOISE_HOLD * 1e9:g} ns (the static limit)")
@@ -867,8 +882,9 @@ def immunity_refine(about: str, net: str, sense: str, nodes: list[str], states: 
         raise ValueError(f"{table}: no pin states")
     idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
     timeline = [f"let tg = {t_glitch}", f"let tstop = tg + 2 * w + {settle}"]
-    bodies = [_immunity_body(net, idle, sign, st.get("nodes") or nodes, st["prep"], timeline, env, table, st["start"], st["pre"], False)
-              for st in states]
+    bodies = [_immunity_body(net, idle, sign, st.get("nodes") or nodes, st["prep"], timeline, env, table, st["start"], st["pre"],
+                             False, n)
+              for n, st in enumerate(states)]
     text = refine_text(about, bodies, idx1, loads, table, rel, scale, grid_tag, spread, _nodes_text(nodes, states))
     return Section(table, "refine", text, REFINE_NAMES, (refine_rows(len(idx1)), len(loads)),
                    dict(meta or {}, sense=sense, index_1=list(idx1), loads=list(loads), grid_tag=grid_tag,

@@ -208,7 +208,7 @@ def waves(spec: CellSpec, pin: str, sense: str, st: dict, tag: str) -> tuple[lis
     return prep, _lvl(start[pin]), pre
 
 
-T_GLITCH = "1.6e-9"       # the glitch starts here, plus 3 R C of the output
+T_GLITCH = "3.0e-9"       # the glitch starts here, plus 3 R C of the output: 1.8 ns after the last set-up move (T_IDLE)
 T_AFTER = "0.5e-9"        # the window ends this, plus 3 R C, after the glitch's end
 
 

@@ -7,7 +7,7 @@ from collections import Counter
 from cusp.char import cellspec, logic
 from cusp.char import leakage as LK
 from cusp.char import noise as N
-from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_STEPS,
+from cusp.char.benches import (CONVERGED, NOISE_HOLD, NOISE_KSPAN, NOISE_KUP, NOISE_RAMP, NOISE_SETTLED, NOISE_STEPS,
                                 PASS_RULE, REFINE_DEPTH, REFINE_KR, REFINE_KR_HEAVY, REFINE_TOL)
 
 
@@ -191,7 +191,9 @@ def noise_section(cells: list[dict]) -> list[str]:
            "and the same load is bisected, every other state runs once at that height (a single probe) and is "
            "bisected below it only where it fails there; a losing state's own value is not measured. Failure: Q or a "
            "stored node of the cell file crossing 50% of vdd from the glitch on, or "
-           "not back within 10% of its rail at the window's end. CLK at its idle level with the stored value 0 and 1 "
+           "not back within 10% of its rail at the window's end. The glitch starts "
+           f"{float(N.T_GLITCH) * 1e9:g} ns + 3 R C after time 0 (R the cell file's window_kohm, C the load); a run "
+           f"with a monitored node more than {NOISE_SETTLED * 100:g}% of vdd from both rails then is an error. CLK at its idle level with the stored value 0 and 1 "
            "and D opposite; D and RESET_B at both CLK levels and stored 0 and 1. Widths double from 0.02 ns to "
            f"{N.WIDTH0 * 2 ** (N.WIDTH_COUNT - 1) * 1e9:g} ns ({N.WIDTH_COUNT} widths), longer where 3x the pin's shipped "
            "min_pulse_width needs it. Loads: the lightest and heaviest of the CLK->Q grid; 3 inner loads of that grid "

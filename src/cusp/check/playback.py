@@ -44,7 +44,8 @@ T_STORE = 0.1e-9       # s: 50% time of the storing CLK pulse's rise
 T_STORE_END = 0.4e-9   # s: and of its fall
 T_CLK_LEVEL = 0.8e-9   # s: CLK rises to a high idle level
 T_FINAL = 1.0e-9       # s: the data pins go to their final levels, a noisy RESET_B idling low falls
-T_SETTLED = 1.6e-9     # s: the glitch starts this + 3 R C after time 0
+T_SETTLED = 3.0e-9     # s: the glitch starts this + 3 R C after time 0, 2.0 ns after the data pins' last move
+SETTLED = 0.005        # share of VPWR: at the glitch's start every judged node is this close to a rail, else an error
 T_AFTER = 0.5e-9       # s: the window ends this + 3 R C after the glitch's end
 RC_TIMES = 3
 TIMEOUT_S = 3600       # one ngspice session
@@ -925,7 +926,7 @@ def search_lines(n: int, first: int, set_ups: list[list[str]], run: list[str], s
             bottom = top - 1
     lines = [f"let kmin = {KFULL}", f"let first = {first}", f"let kwin = {first}", f"let so = {first}", "let t = 0",
              f"let kl = {bottom}", f"let kh = {top}", "let lok = 0", "let ph = 1", "let busy = 1", "let bad = 0",
-             "let runs = 0", "let probes = 0", "let searches = 1", "let widen = 0",
+             "let runs = 0", "let probes = 0", "let searches = 1", "let widen = 0", "let unsettled = 0",
              "* phases: 1 the first state's failing end, 2 a passing end, 3 halvings, 4 another state at kmin",
              "while busy gt 0",
              "  let ph0 = ph",
@@ -982,12 +983,13 @@ def search_lines(n: int, first: int, set_ups: list[list[str]], run: list[str], s
     return lines
 
 
-CHK_NAMES = ["height", "k", "rail", "bad", "state", "first", "runs", "probes", "searches", "widen"]
+CHK_NAMES = ["height", "k", "rail", "bad", "state", "first", "runs", "probes", "searches", "widen", "unsettled"]
 _CHK_VECTORS = dict(height="height", k="kmin", rail="rail", bad="bad", state="kwin", first="first", runs="runs",
-                    probes="probes", searches="searches", widen="widen")
+                    probes="probes", searches="searches", widen="widen", unsettled="unsettled")
 # made in the const plot before the points, so that `destroy all` keeps them
 SEARCH_VECTORS = ("kmin", "first", "kwin", "so", "t", "kl", "kh", "k", "ph", "ph0", "busy", "rail", "bad", "runs",
-                  "probes", "searches", "height", "h", "g", "ok", "fails", "lok", "span", "widen")
+                  "probes", "searches", "height", "h", "g", "ok", "fails", "lok", "span", "widen", "unsettled",
+                  "off")
 
 
 def result_lines(tag: str) -> list[str]:
@@ -1017,19 +1019,20 @@ def point_lines(p: Point, pins: Pins, watched: list[str], kohm: float, vdd: floa
            f"let g = {sign}h",
            f"alter @{glitch}[pwl] = [ 0 0 {_g(win.tg)} 0 {_g(win.tp)} $&g {_g(win.te)} 0 {_g(HOLD_END)} 0 ]",
            f"tran {_g(win.step)} {_g(win.tstop)} 0 {_g(win.step)}",
-           "let fails = 0"]
+           "let fails = 0", "let off = 0"]
     for i, v in enumerate(watched):
         node = [f"meas tran na{i} find {v} at={_g(win.tg)}",
                 f"meas tran nx{i} max {v} from={_g(win.tg)} to={_g(win.tz)}",
                 f"meas tran nn{i} min {v} from={_g(win.tg)} to={_g(win.tz)}",
                 f"meas tran ne{i} find {v} at={_g(win.tz)}",
                 f"let fails = fails + (na{i} gt half) * ((nn{i} lt half) + (ne{i} lt near_high))"
-                f" + (na{i} le half) * ((nx{i} gt half) + (ne{i} gt near_low))"]
+                f" + (na{i} le half) * ((nx{i} gt half) + (ne{i} gt near_low))",
+                f"let off = off + (na{i} gt settled_low) * (na{i} lt settled_high)"]
         # skipped in the states not judged on it
         for k in [k for k, nodes in enumerate(judged) if v not in nodes]:
             node = [f"if so ne {k}"] + ["  " + b for b in node] + ["end"]
         run += node
-    run += ["let ok = fails eq 0", "destroy all"]
+    run += ["let unsettled = unsettled + (off gt 0)", "let ok = fails eq 0", "destroy all"]
     seed = min(KFULL, max(0, round(p.expect * KFULL / vdd)))
     lines += search_lines(len(sts), p.first, set_ups, run, seed)
     lines.append(f"alter @{glitch}[pwl] = [ 0 0 {_g(HOLD_END)} 0 ]")
@@ -1109,6 +1112,7 @@ def plan_table(bench: CellBench, head: Header, found: list[Point], netlist_kind:
         step_max=f"{STEP_MAX * 1e12:g} ps", step_min=f"{STEP_MIN * 1e12:g} ps", per_width=STEP_PER_WIDTH,
         seed_steps=SEED_STEPS, vdd=f"{head.vdd:.10g}", half=f"{HALF * head.vdd:.10g}", near_low=f"{RAIL * head.vdd:.10g}",
         near_high=f"{(1 - RAIL) * head.vdd:.10g}", kfull=KFULL,
+        settled_low=f"{SETTLED * head.vdd:.10g}", settled_high=f"{(1 - SETTLED) * head.vdd:.10g}",
         vectors="\n".join(f"let {v} = 0" for v in SEARCH_VECTORS),
         nodes_note=", ".join([pins.out] + bench.nodes) + alone,
         supplies_note=", ".join(f"{p} at {level[v]:g} V" for p, v in pins.supplies.items()),
@@ -1156,6 +1160,11 @@ def judge_table(run: TableRun, rc: int | None, text: str) -> list[dict]:
             runs, probes, searches, widen = (_whole(fig, name, 0, len(sts) * (2 + 2 * HALVINGS))
                                              for name in ("runs", "probes", "searches", "widen"))
             rail, bad = (_whole(fig, name, 0, 1) for name in ("rail", "bad"))
+            unsettled = _whole(fig, "unsettled", 0, runs)
+            if unsettled:
+                raise NoiseCheckError(f"the set-up has not settled when the glitch starts: in {unsettled} of {runs} "
+                                      f"runs a judged node was more than {SETTLED * run.vdd * 1e3:.3g} mV from both "
+                                      "rails at tg")
             if not bad and rail != (k == KFULL):
                 raise NoiseCheckError(f"ngspice gave rail {rail} with k {k} of {KFULL}")
             if first != p.first:

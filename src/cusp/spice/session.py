@@ -6,6 +6,7 @@ The deck protocol (src/cusp/spice/templates):
   RES <table> <i> <j> <name> = <value>   one measured figure of point (i, j)
   SKIP <table>   a table whose guard did not hold: it prints no TRAN and no RES line
   ROWS <table> <n>   the number of rows an open table printed (its points are (i, j) with i < n)
+  UNSETTLED <table> <text>   a noise bench whose monitored node is off its rail when the glitch starts (an error)
   DONE           at the end
 `rusage time` prints ngspice's "Total analysis time (seconds) = X": the wall-clock time spent in
 analyses since the circuit was loaded (a `reset` sets it back to 0). The difference between two
@@ -79,6 +80,7 @@ _MARK = re.compile(r"^MARK\s+(\S+)\s*$")
 _TRAN = re.compile(r"^TRAN\s+(\S+)\s*$")
 _SKIP = re.compile(r"^SKIP\s+(\S+)\s*$")
 _ROWS = re.compile(r"^ROWS\s+(\S+)\s+(\S+)\s*$")
+_UNSETTLED = re.compile(r"^UNSETTLED\s+(\S+)\b")
 _CLOCK = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _INDEX = re.compile(r"\d+")
@@ -357,6 +359,11 @@ class _Reader:
                           f"{_entry(self.expect, name)[0][0]} rows: {where}", table=name, point=None)
             else:
                 self.rows[name] = int(m.group(2))
+            return
+        if text.startswith("UNSETTLED"):
+            m = _UNSETTLED.match(text)
+            self.fail(f"the set-up has not settled when the glitch starts: {where}",
+                      table=m.group(1) if m else ...)
             return
         if text.startswith("RES"):
             m = _RES.match(text)

@@ -6,9 +6,11 @@
 * it (tran STEP TSTOP 0 STEP), this check's own choice
 * glitch: a symmetric triangle on the noisy pin from its idle rail, height h, full width at half height w
 * (base 2 w); noise_immunity_low: the pin idles at VGND and the glitch bumps up; noise_immunity_high: the
-* pin idles at VPWR and the glitch dips down. It starts at tg, 1.6 ns + 3 R C after time 0 (R the cell
-* file's window_kohm, C the load), when the set-up has settled; the window ends 0.5 ns + 3 R C after the
-* glitch's end.
+* pin idles at VPWR and the glitch dips down. It starts at tg, 3.0 ns + 3 R C after time 0 (R the cell
+* file's window_kohm, C the load), 2.0 ns after the set-up's last move; the window ends 0.5 ns + 3 R C after
+* the glitch's end.
+* settled: a judged node more than ${settled_low} V from both rails at tg is counted in unsettled, and a point
+* with unsettled above 0 is an error, not a value
 * fail: ${out_pin} or a stored node crossing 50% of ${vdd} V between tg and the window's end, or not within
 * 10% of the rail it started at (its side of 50% at tg) at the window's end; monitored: ${nodes_note}
 ${set_up}
@@ -46,6 +48,8 @@ let vdd = ${vdd}
 let half = ${half}
 let near_low = ${near_low}
 let near_high = ${near_high}
+let settled_low = ${settled_low}
+let settled_high = ${settled_high}
 ${vectors}
 ${points}
 echo "CHK end"

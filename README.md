@@ -13,11 +13,11 @@ noise side of the shipped tables.
 SPICE, the shipped Liberty and the LEF), python3 with venv (the Makefile makes .venv and installs the
 package into it), `signoff` (its measuring runs give the kit medians that decide which cells each written
 library holds) and the committed extracted netlists in lib/netlists; `JOBS=N` sets the cells at once
-(default 2). Time, for the libraries now in lib/ (the leakage change): `cusp char cells.txt --netlist plain -j 3`
-and `--netlist extracted -j 3`, started together from an empty out/ on a copy of the work tree (8 cores, shared
-with other work; 2026-12-24 09:58 UTC), took 1376 s wall plain (3834 CPU-s of user time) and 1104 s extracted
-(3141 CPU-s); those results, reused by `make char JOBS=6` in the work tree (10:24 to 10:31 UTC), gave the
-measuring runs 15 and 18 s, the playback of every noise table 132 and 128 s, and lib/. Before winner first (a
+(default 2). Time, for the libraries now in lib/: `cusp char cells.txt --netlist plain -j 6` and `--netlist
+extracted -j 6`, started together from an empty out/ under `taskset -c 1-7` (2026-12-25 09:23 UTC), took 4417 s
+wall plain (9035.8 CPU-s in ngspice analyses) and 3990 s extracted (8213.4 CPU-s), sdfxtp_2's session the
+longest; those results, reused by `make run-extracted` and `make run-plain` (NOISE_GATE=record, 10:29 to 10:44
+UTC), gave the measuring runs 15 and 13 s, the playback of every noise table 271 and 253 s, and lib/. Before winner first (a
 clone of commit b32ca95, 6 of 8 cores, 01:01 to 01:57 UTC) cusp char took 1538 and 1344 s and the whole of make
 char 3311 s. With the default JOBS=2 it was not timed.
 
@@ -353,7 +353,9 @@ next_state follows it (sdfxtp_2 D with SCE=0 and SCD at both levels, SCD with SC
 SCE with D and SCD opposite; edfxtp_1 D with DE=1, DE with D opposite the stored value); RESET_B at both
 CLK levels, stored 0 and 1, D opposite. A CLK pulse stores the value first with the data pins at the levels
 nearest their final ones whose next_state is that value whatever IQ holds; they then move to their final
-levels. The state names of a cell with several data pins give the other data pins' levels
+levels. The glitch starts 3.0 ns plus 3 R C after time 0 (R the cell file's window_kohm, C the load), 1.8 ns
+after the set-up's last move, and a run in which Q or a stored node is then more than 0.5% of vdd from both
+rails is an error, not a value (the playback's own benches likewise, 2.0 ns after their last move). The state names of a cell with several data pins give the other data pins' levels
 (`CLK=0 stored=1 D=0 SCD=0 SCE=0`). Winner first (src/cusp/spice/templates/immunity.sp,
 with the refinement's own probe code): at each point the state that held the lowest value at the previous
 width and the same load is bisected, and every other state runs once at that height; only a state that

@@ -2,7 +2,7 @@
 
 Pooled figure (delays and slews, signoff's definition) from signoff's reference CSV build/signoff/measure-plain/models/reference.tt.csv (measuring run's verdict, which gates nothing: SIGNOFF PASS measure-plain: 4 passed; not applicable: lock, spec, rebuilt, goals, faults); delays alone (cell_rise and cell_fall of the clock arc: CLK->Q, GATE_N->Q, CLK->GCLK) from the run's own tables against the shipped tt_025C_1v80 tables at the shipped grid points; each the median of |ngspice / shipped - 1|.
 
-Kit median per cell, plain netlist, run `cusp char cells.txt --corner tt_025C_1v80 --netlist plain -o out/plain -j 6 --reuse` of 2026-12-24 20:51 UTC:
+Kit median per cell, plain netlist, run `cusp char cells.txt --corner tt_025C_1v80 --netlist plain -o out/plain -j 2 --reuse` of 2026-12-25 10:38 UTC:
 
 | cell | netlist | pooled (%) | delays alone (%) | bound (%) | in the library |
 |---|---|---|---|---|---|
