@@ -409,7 +409,9 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        a run typed without ``--netlist`` (dfrtp_1, 921 transients, 2026-12-23) ran on the extracted
        netlist
    * - K4
-     - constraint tables miss 5% or 2 ps between the shipped 3x3 grid's slews, on the safe side
+     - constraint tables miss 5% or 2 ps between the shipped 3x3 grid's slews: setup on the safe side, hold
+       on the optimistic side (the hold_rising tables of the four flip-flops' D and of dlclkp_2's GATE fail
+       at 0.25/0.25 ns)
      - dfxtp_4 setup_rising fall_constraint at 0.25/0.25 ns: table 167.8 ps, direct 154.8 ps
        (+8.4%); rise_constraint at 0.25/1.0 ns: 174.5 against 160.8 ps
      - medium
