@@ -558,7 +558,8 @@ or verdict could ship or CI would pass wrongly; L3 and L5 repeat O2 and O5 and a
        level tables, the GATE-edge and the propagated playback), over the five clean-clone CI runs of commits
        5d10ae8 to 0197017 (2026-12-24 21:19 to 2026-12-25 01:41 UTC, make test 2132 to 2394 s) lib/'s playback
        took 333.2 to 393.4 s of its 400 s and the CI sample 843.2 to 941.7 s of its 900 s, over in three of
-       them (``cusp:ci:shares`` gives every part's range)
+       them; with the glitch 1.4 ns later (N1) both were over in the clean-clone CI of commit 00dcb59
+       (``cusp:ci:shares`` gives every part)
    * - V5
      - dlclkp_2 CLK noise_immunity_high written at the rail although a GATE-low state fails
      - CLK high, GATE fallen after the rising edge: the latch holds 1 and GCLK is high, so a CLK dip
