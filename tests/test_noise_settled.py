@@ -4,7 +4,6 @@ The settled check (benches.settled_lines) on a tiny R-C session just inside and 
 the set-up of every state of sdfxtp_2 SCD (extracted), run with no glitch and measured here, against the
 tolerance at the glitch's start; a direct bisection of sdfxtp_2 SCD noise_immunity_low at 0.1289 ns, 0.5 fF with
 the glitch 5 ns after the last input move plus five output time constants, against lib/extracted's table."""
-import csv
 import re
 import subprocess
 from pathlib import Path
@@ -15,8 +14,11 @@ from cusp.char import benches as B
 from cusp.char import noise
 from cusp.char.cellrun import build
 from cusp.char.deckplan import head
-from cusp.check.playback import BOUND_V, table_height
+from cusp.check.constraint import read_header
+from cusp.check.playback import BOUND_V, csv_tables, liberty_tables, table_height
 from cusp.errors import SimError
+from cusp.liberty.model import Library
+from cusp.liberty.parse import parse_file
 from cusp.spice import session
 
 from test_session import CELL, EXPECT, GOOD_ECHO, GOOD_MEAS, at_point_1_1, deck, fails
@@ -61,8 +63,9 @@ TSTEP = 2e-12                # s: the direct bisection's fixed step
 TSTEP_SET_UP = 5e-12         # s: the set-up runs' fixed step
 
 
-def _setup_deck(b, pin: str, sense: str, sts: list[dict], t_glitch, t_end, load: float) -> tuple[str, list]:
-    """Every state's set-up (no glitch) at one load: each state node measured at t_glitch and at t_end."""
+def _setup_deck(b, pin: str, sense: str, sts: list[dict], t_end: float, load: float) -> tuple[str, list]:
+    """Every state's set-up (no glitch) at one load: each state node measured when the characteriser's glitch
+    would start (noise._bench's t_glitch) and t_end later."""
     spec, env = b["spec"], b["env"]
     subckt, ports = b["kit"].subckt(spec.name.split("__")[-1], "extracted")
     nodes = noise.monitored(spec, subckt, "the extracted netlist")
@@ -71,7 +74,7 @@ def _setup_deck(b, pin: str, sense: str, sts: list[dict], t_glitch, t_end, load:
         bench = noise._bench(spec, pin, sense, st, f"s{s}", nodes)
         idle, sign = ("0", "+") if sense == "low" else ("vdd", "-")
         lines += [f"alter cload = {load!r}", f"let c = {load!r}", "let w = 1e-10", "let h = 0",
-                  f"let tstep = {TSTEP_SET_UP!r}", f"let tg = {t_glitch(bench)}", f"let tstop = tg + {t_end!r}"]
+                  f"let tstep = {TSTEP_SET_UP!r}", f"let tg = {bench['t_glitch']}", f"let tstop = tg + {t_end!r}"]
         lines += B._run_lines() + bench["prep"]
         lines += B.glitch_lines(bench["net"], idle, sign, f"s{s}", bench["start"], bench["pre"])
         lines += ["tran $&tstep $&tstop 0 $&tstep"]
@@ -98,7 +101,7 @@ def test_sdfxtp_2_scd_states_have_settled_when_the_glitch_starts(tmp_path, sense
     ends on, 5 ns later, when the characteriser's glitch would start (noise._bench's t_glitch)."""
     b = build("sdfxtp_2", CORNER, "extracted")
     sts = noise.states(b["spec"], "SCD", sense)
-    text, order = _setup_deck(b, "SCD", sense, sts, lambda bench: bench["t_glitch"], 5e-9, CASE_LOAD)
+    text, order = _setup_deck(b, "SCD", sense, sts, 5e-9, CASE_LOAD)
     out = _run(tmp_path, text)
     got = {(int(m[1]), int(m[2])): (float(m[3]), float(m[4]))
            for m in re.finditer(r"^SET (\d+) (\d+) (\S+) (\S+)\s*$", out, re.M)}
@@ -118,20 +121,20 @@ RC_LONG = 5                  # ... plus this many output time constants (window_
 HALVINGS = 10                # vdd / 1024
 
 
-def _table_at(path: Path, pin: str, sense: str, width: float, load: float) -> tuple[float, str]:
-    """The noise CSV's table of pin and sense, bilinear at (width, load), and the winning state at the grid
-    point nearest in width at the lightest load."""
-    rows = [r for r in csv.DictReader(open(path)) if r["pin"] == pin and r["sense"] == sense]
-    ws = sorted({float(r["input_noise_width_ns"]) * 1e-9 for r in rows})
-    cs = sorted({float(r["total_output_net_capacitance_pf"]) * 1e-12 for r in rows})
-    grid = {(float(r["input_noise_width_ns"]) * 1e-9, float(r["total_output_net_capacitance_pf"]) * 1e-12):
-            (float(r["height_v"]), r["state"]) for r in rows}
-    values = [[grid[w, c][0] for c in cs] for w in ws]
-    near = min(ws, key=lambda w: abs(w - width))
-    return table_height(ws, cs, values, width, load), grid[near, cs[0]][1]
+def _table_at(netlist: str, cell: str, pin: str, sense: str, width: float, load: float) -> tuple[float, str]:
+    """lib/NETLIST's noise CSV table of pin and sense (read by the playback's csv_tables), bilinear at (width,
+    load), and the winning state at the grid point nearest in width at the lightest load."""
+    lib_path = ROOT / f"lib/{netlist}/cusp_tt_025C_1v80.lib"
+    lib = Library(parse_file(lib_path))
+    head_ = read_header(lib, lib_path)
+    tables = csv_tables(ROOT / f"lib/{netlist}/noise/sky130_fd_sc_hd__{cell}.noise.csv", lib, head_, netlist,
+                        liberty_tables(lib, head_, lib_path))
+    (t,) = [t for t in tables if (t.pin, t.sense) == (pin, sense)]
+    near = min(range(len(t.widths)), key=lambda i: abs(t.widths[i] - width))
+    return table_height(t.widths, t.loads, t.values, width, load), t.states[near][0]
 
 
-def _run_lines(b, bench: dict, nodes: list[str]) -> list[str]:
+def _state_run(b, bench: dict, nodes: list[str]) -> list[str]:
     """One transient of one state with the triangle of height h: ok = 1 where every state node stays on its side
     of 50% from the glitch on and ends within 10% of its rail."""
     k3 = RC_LONG * b["spec"].window_kohm * 1e3 * CASE_LOAD
@@ -154,7 +157,7 @@ def _bisection_deck(b, benches: list[dict], order: list[int], nodes: list[str]) 
     full = 2 ** HALVINGS
     run = []
     for s, bench in enumerate(benches):
-        run += [f"  if s eq {s}"] + ["    " + x for x in _run_lines(b, bench, nodes)] + ["  end"]
+        run += [f"  if s eq {s}"] + ["    " + x for x in _state_run(b, bench, nodes)] + ["  end"]
     lines = [f"alter cload = {CASE_LOAD!r}", f"let c = {CASE_LOAD!r}", f"let w = {CASE_WIDTH!r}",
              f"let tstep = {TSTEP!r}", "let h = 0", "let ok = 0", "let lo = 0", f"let hi = {full}", "let k = 0",
              "let s = 0"]
@@ -186,8 +189,7 @@ def test_sdfxtp_2_scd_low_table_against_a_settled_direct_bisection(tmp_path):
     spec = b["spec"]
     subckt, _ = b["kit"].subckt("sdfxtp_2", "extracted")
     nodes = noise.monitored(spec, subckt, "the extracted netlist")
-    table, winner = _table_at(ROOT / "lib/extracted/noise/sky130_fd_sc_hd__sdfxtp_2.noise.csv", "SCD", "low",
-                              CASE_WIDTH, CASE_LOAD)
+    table, winner = _table_at("extracted", "sdfxtp_2", "SCD", "low", CASE_WIDTH, CASE_LOAD)
     sts = noise.states(spec, "SCD", "low")
     names = [noise.state_name(st) for st in sts]
     order = [names.index(winner)] + [s for s in range(len(sts)) if names[s] != winner]
